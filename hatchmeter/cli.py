@@ -1,0 +1,70 @@
+"""hatchmeter command line"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .design import load_design
+from .spec import OdometerSpec, SpecError
+
+VIEWS = ("spice", "gds", "lef")
+
+
+def _size(args) -> int:
+    from .sizing import size
+
+    spec = OdometerSpec.load(args.spec)
+    design = size(spec)
+    for line in design.reasoning:
+        print(line)
+    path = design.write(args.out)
+    print(f"wrote {path}")
+    return 0
+
+
+def _emit(args) -> int:
+    views = [view.strip() for view in args.views.split(",") if view.strip()]
+    unknown = [view for view in views if view not in VIEWS]
+    if unknown or not views:
+        print(f"hatchmeter: unknown view {', '.join(unknown) or '(none)'}; allowed: {', '.join(VIEWS)}", file=sys.stderr)
+        return 2
+    design = load_design(args.dir)
+    out = Path(args.dir)
+    written = []
+    for view in views:
+        if view == "spice":
+            from . import netlist
+            written += netlist.write(design, out)
+        elif view == "gds":
+            from . import layout
+            written += layout.write_gds(design, out)
+        elif view == "lef":
+            from . import lef
+            written += lef.write(design, out)
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="hatchmeter", description="Sizes the odometer LDO and writes its views.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    size_parser = commands.add_parser("size", help="size every block and write DIR/design.json")
+    size_parser.add_argument("spec")
+    size_parser.add_argument("--out", required=True)
+    size_parser.set_defaults(run=_size)
+
+    emit_parser = commands.add_parser("emit", help="write the views of a sized design")
+    emit_parser.add_argument("dir")
+    emit_parser.add_argument("--views", default=",".join(VIEWS))
+    emit_parser.set_defaults(run=_emit)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (SpecError, ValueError, RuntimeError) as error:
+        print(f"hatchmeter: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,61 @@
+"""Process kit paths, corners and device limits"""
+
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+KITS = ("ihp-sg13g2",)
+
+PDK_NAME = "ihp-sg13g2"
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_dir(name: str = PDK_NAME) -> Path:
+    if name not in KITS:
+        raise ValueError(f"unknown kit '{name}'; allowed: {', '.join(KITS)}")
+    return pdk_root() / name
+
+
+def ngspice_models(name: str = PDK_NAME) -> Path:
+    return kit_dir(name) / "libs.tech" / "ngspice" / "models"
+
+
+def spiceinit(name: str = PDK_NAME) -> Path:
+    return kit_dir(name) / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def klayout_path(name: str = PDK_NAME) -> Path:
+    return kit_dir(name) / "libs.tech" / "klayout"
+
+
+# process corners of the HV MOS library, by section of cornerMOShv.lib
+MOS_HV_LIB = "cornerMOShv.lib"
+MOS_HV_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+
+# signed-off corners (process, VDD, temperature)
+CORNERS = {
+    "tt": ("tt", 3.3, 27.0),
+    "ss_cold": ("ss", 3.0, -40.0),
+    "ff_hot": ("ff", 3.6, 125.0),
+}
+
+# thick-oxide PMOS limits from the PCell
+HV_PMOS = "sg13_hv_pmos"
+HV_PMOS_PCELL = "pmosHV"
+HV_PMOS_MIN_L_UM = 0.45
+HV_PMOS_MIN_W_UM = 0.30
+
+# Square-law triode constants of sg13_hv_pmos at L = 0.45 um, ss, -40 C.
+# Fitted to two ngspice operating points at Vsd = 0.3 V (Vsg 1.114 V and
+# 1.464 V, 10 um); tests/test_sizing.py holds the fitted width against a
+# fresh operating point. The gm/ID tables replace them.
+HV_PMOS_SS_COLD_KP_UA_V2 = 45.8
+HV_PMOS_SS_COLD_VTH_V = 0.7825
+
+# layout pitches of one pmosHV finger at L = 0.45 um, for the floorplan aspect
+HV_PMOS_FINGER_PITCH_UM = 0.814
+ROW_OVERHEAD_UM = 4.0

@@ -1,0 +1,132 @@
+"""Pass pair sizing"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from .. import kit
+from ..spec import OdometerSpec
+
+PORTS = (
+    "VDD", "VDDS", "VSS", "VOUT", "GATE", "SGATE", "SDRAIN",
+    "RGATE", "RDRAIN", "RSGATE", "RSDRAIN",
+)
+
+# lowest pass gate level that the NMOS-input OTA reaches at dropout
+GATE_LOW_V = 0.35
+
+
+@dataclass(frozen=True)
+class PassPair:
+    cell: str
+    model: str
+    length_um: float
+    unit_width_um: float
+    unit_fingers: int
+    finger_width_um: float
+    width_required_um: float
+    units: int
+    sense_units: int
+    main_units: int
+    rows: int
+    units_per_row: int
+    sense_current_ua: float
+    sense_density_ua_per_um: float
+    ports: tuple = field(default=PORTS)
+
+    @property
+    def width_um(self) -> float:
+        return self.units * self.unit_width_um
+
+    @property
+    def sense_width_um(self) -> float:
+        return self.sense_units * self.unit_width_um
+
+    @property
+    def main_width_um(self) -> float:
+        return self.main_units * self.unit_width_um
+
+    def to_dict(self) -> dict:
+        data = {name: getattr(self, name) for name in self.__dataclass_fields__}
+        data["ports"] = list(self.ports)
+        data["width_um"] = self.width_um
+        data["sense_width_um"] = self.sense_width_um
+        data["main_width_um"] = self.main_width_um
+        return data
+
+
+def dropout_width_um(current_a: float, vsg: float, vsd: float, length_um: float,
+                     kp_ua_v2: float = kit.HV_PMOS_SS_COLD_KP_UA_V2,
+                     vth: float = kit.HV_PMOS_SS_COLD_VTH_V) -> float:
+    """W = I L / (k' ((Vsg - |Vth|) Vsd - Vsd^2 / 2)), square-law triode"""
+    overdrive = vsg - vth
+    if overdrive <= vsd:
+        raise ValueError(f"the pass device is not in triode at dropout (Vsg - |Vth| = {overdrive:.3f} V, Vsd = {vsd:.3f} V)")
+    drive = overdrive * vsd - vsd * vsd / 2
+    return current_a * length_um / (kp_ua_v2 * 1e-6 * drive)
+
+
+def size(spec: OdometerSpec, reasoning: list) -> PassPair:
+    geometry = spec.pass_pair
+    regulator = spec.regulator
+
+    # dropout condition at ss, -40 C
+    vout_low = regulator.vout * 0.97
+    vdd_dropout = vout_low + regulator.dropout_v
+    vsg = vdd_dropout - GATE_LOW_V
+    vsd = regulator.dropout_v
+    current = spec.output_load.iload_max_ma * 1e-3 * geometry.dropout_margin
+    width = dropout_width_um(current, vsg, vsd, geometry.length_um)
+    reasoning.append(
+        f"pass_pair: dropout at ss, -40 C: VDD = {vout_low:.3f} + {vsd:.2f} = {vdd_dropout:.3f} V, "
+        f"gate at {GATE_LOW_V:.2f} V, so Vsg = {vsg:.3f} V and Vsd = {vsd:.2f} V")
+    reasoning.append(
+        f"pass_pair: W = I L / (k' ((Vsg - |Vth|) Vsd - Vsd^2/2)) with k' = {kit.HV_PMOS_SS_COLD_KP_UA_V2} uA/V2, "
+        f"|Vth| = {kit.HV_PMOS_SS_COLD_VTH_V} V, I = {spec.output_load.iload_max_ma} mA x {geometry.dropout_margin} margin "
+        f"= {current * 1e3:.2f} mA, L = {geometry.length_um} um: W = {width:.0f} um")
+
+    # whole units, sense segment included
+    units = math.ceil(width / geometry.unit_width_um)
+    sense = geometry.sense_units
+    if units <= sense:
+        raise ValueError(f"the pass device needs only {units} units, no more than its {sense} sense units")
+    main_needed = units - sense
+
+    # rows of the main part, near-square block
+    finger_width = geometry.unit_width_um / geometry.unit_fingers
+    unit_pitch = geometry.unit_fingers * kit.HV_PMOS_FINGER_PITCH_UM
+    row_pitch = finger_width + kit.ROW_OVERHEAD_UM
+    rows = max(1, round(math.sqrt(main_needed * unit_pitch / row_pitch)))
+    per_row = math.ceil(main_needed / rows)
+    main = rows * per_row
+    units = main + sense
+    reasoning.append(
+        f"pass_pair: {width:.0f} um / {geometry.unit_width_um} um units = {math.ceil(width / geometry.unit_width_um)} units; "
+        f"main part {rows} rows x {per_row} units = {main} units, sense segment {sense} units, "
+        f"{units} units = {units * geometry.unit_width_um:.0f} um for each device")
+    reasoning.append(
+        f"pass_pair: each unit is {geometry.unit_fingers} fingers of {finger_width:g} um at L = {geometry.length_um} um; "
+        f"the reference device is drawn the same and mirrored")
+
+    density = spec.sense.current_ua / (sense * geometry.unit_width_um)
+    reasoning.append(
+        f"pass_pair: sense segment {sense * geometry.unit_width_um:g} um at I_m = {spec.sense.current_ua:g} uA, "
+        f"{density:.1f} uA/um against the zero-temperature-coefficient density of about 17 to 20 uA/um")
+
+    return PassPair(
+        cell="pass_pair",
+        model=kit.HV_PMOS,
+        length_um=geometry.length_um,
+        unit_width_um=geometry.unit_width_um,
+        unit_fingers=geometry.unit_fingers,
+        finger_width_um=finger_width,
+        width_required_um=round(width, 3),
+        units=units,
+        sense_units=sense,
+        main_units=main,
+        rows=rows,
+        units_per_row=per_row,
+        sense_current_ua=spec.sense.current_ua,
+        sense_density_ua_per_um=round(density, 3),
+    )
