@@ -1,0 +1,28 @@
+kit = "nokit"
+
+[supply]
+vdd_min = 3.0
+vdd_max = 3.6
+
+[output_load]
+iload_min_ma = 0.0
+iload_max_ma = 5.0
+
+[regulator]
+vout = 1.2
+vref = 0.9
+ibias_ua = 2.0
+dropout_v = 0.3
+
+[sense]
+current_ua = 720.0
+
+[pass_pair]
+unit_width_um = 10.0
+unit_fingers = 2
+length_um = 0.45
+sense_units = 4
+dropout_margin = 1.25
+
+[floorplan]
+chain_height_um = 40.0

@@ -1,0 +1,98 @@
+"""Pass-pair sizing tests"""
+
+from pathlib import Path
+
+import pytest
+
+from hatchmeter import OdometerSpec, size
+from hatchmeter import netlist, ngspice
+from hatchmeter.sizing.pass_pair import GATE_LOW_V, dropout_width_um
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "odometer_3v3.toml"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return size(OdometerSpec.load(SPEC))
+
+
+def test_width_by_hand():
+    # 6.25 mA, Vsg 1.114 V, Vsd 0.3 V, k' 45.8 uA/V2, |Vth| 0.7825 V, L 0.45 um
+    drive = (1.114 - 0.7825) * 0.3 - 0.045
+    expected = 6.25e-3 * 0.45 / (45.8e-6 * drive)
+    assert dropout_width_um(6.25e-3, 1.114, 0.3, 0.45) == pytest.approx(expected, rel=1e-9)
+    assert 1000 < expected < 1500
+
+
+def test_width_scales_with_current_and_length():
+    base = dropout_width_um(5e-3, 1.114, 0.3, 0.45)
+    assert dropout_width_um(10e-3, 1.114, 0.3, 0.45) == pytest.approx(2 * base)
+    assert dropout_width_um(5e-3, 1.114, 0.3, 0.9) == pytest.approx(2 * base)
+
+
+def test_saturated_device_is_refused():
+    with pytest.raises(ValueError, match="not in triode"):
+        dropout_width_um(5e-3, 1.0, 0.3, 0.45)
+
+
+def test_units_cover_width(design):
+    pair = design.pass_pair
+    assert pair.units == pair.main_units + pair.sense_units
+    assert pair.main_units == pair.rows * pair.units_per_row
+    assert pair.width_um >= pair.width_required_um
+    assert pair.width_um < pair.width_required_um + (pair.rows + 1) * pair.unit_width_um
+    assert pair.finger_width_um * pair.unit_fingers == pytest.approx(pair.unit_width_um)
+
+
+def test_reasoning_for_every_device(design):
+    text = "\n".join(design.reasoning)
+    for word in ("dropout", "W = I L", "main part", "sense segment"):
+        assert word in text
+
+
+def test_netlist_matches_design(design, tmp_path):
+    data = design.to_dict()
+    text = netlist.pass_pair(data)
+    pair = data["pass_pair"]
+    widths = {"VOUT": 0.0, "SDRAIN": 0.0, "RSDRAIN": 0.0, "RDRAIN": 0.0}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            assert fields[5] == "sg13_hv_pmos"
+            assert not any(field.startswith("m=") for field in fields)
+            width = float(fields[6].removeprefix("w=").removesuffix("u"))
+            widths[fields[1]] += width
+    assert widths["VOUT"] == pytest.approx(pair["main_width_um"])
+    assert widths["RDRAIN"] == pytest.approx(pair["main_width_um"])
+    assert widths["SDRAIN"] == pytest.approx(pair["sense_width_um"])
+    assert widths["RSDRAIN"] == pytest.approx(pair["sense_width_um"])
+
+
+def test_width_against_ngspice(design, tmp_path):
+    """The equation's width passes the design current at the dropout point at ss, -40 C"""
+    pair = design.pass_pair
+    spec = design.spec
+    vdd = spec.regulator.vout * 0.97 + spec.regulator.dropout_v
+    target = spec.output_load.iload_max_ma * 1e-3 * spec.pass_pair.dropout_margin
+    deck = "\n".join([
+        "* pass device at dropout, ss, -40 C",
+        ngspice.corner_lib("ss"),
+        ".temp -40",
+        f"vs s 0 {vdd}",
+        f"vg g 0 {GATE_LOW_V}",
+        f"vd d 0 {vdd - spec.regulator.dropout_v}",
+        f"xm d g s s sg13_hv_pmos w={pair.width_required_um:.2f}u l={pair.length_um}u ng=100",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let id_src = -i(vd)*1000",
+        "echo id_src_ma = $&id_src",
+        ".endc",
+        ".end",
+        "",
+    ])
+    figures = ngspice.run(deck, tmp_path / "dropout_op")
+    current_ma = abs(figures["id_src_ma"])
+    print(f"ngspice: {current_ma:.3f} mA at W = {pair.width_required_um:.0f} um against {target * 1e3:.3f} mA")
+    assert current_ma == pytest.approx(target * 1e3, rel=0.15)
