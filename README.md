@@ -1,0 +1,71 @@
+# hatchmeter
+
+hatchmeter sizes the odometer, a 3.3 V to 1.2 V LDO on IHP SG13G2 thick-oxide devices that also tells a fresh die from a used one, and writes its SPICE, GDS and LEF views from a typed specification. The regulating pass device has an identical idle twin. When EN is asserted, a sense segment of each is biased alone at the same current, and the aged one settles lower. The two drains supply two delay chains, and a counter reads out the difference in their arrival as a 4-bit count.
+
+Today the tool builds the pass pair, the cell `pass_pair` with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains. The LDO loop, the sensor path and the top cell `odometer` are not built yet. `signoff/pending` lists each of them.
+
+## On a fresh machine
+
+You build every view of the default specification with
+
+```
+make odometer
+```
+
+and run the tests with
+
+```
+make test
+```
+
+Both create a Python environment in `build/venv` on first use and install the package and pytest into it. The views are written to `build/odometer`.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 | hatchmeter itself (tomllib, dataclasses) |
+| ngspice with the kit's OSDI models | the sizing cross-check and, later, every bench |
+| KLayout | the layout, drawn with klayout.db and the kit's SG13_dev PCells through `klayout -zz -r` |
+| IHP SG13G2 under `$PDK_ROOT` | device models, PCells and rule decks |
+| `signoff`, with Magic and Netgen | the project's sign-off: DRC, LVS, extraction, LEF and the specification |
+
+`signoff run signoff/odometer.toml` judges the built views against the locked specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of the project today.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `hatchmeter size SPEC --out DIR` | Sizes the blocks, prints the reasoning for every device and writes `DIR/design.json` |
+| `hatchmeter emit DIR --views spice,gds,lef` | Writes the schematic netlist, the layout and the LEF abstract from `DIR/design.json` |
+| `make signoff` | Builds the views and runs `signoff run signoff/odometer.toml` |
+| `make lock` | Copies the locked limits from `../shared/lock` after they change; CI never runs it |
+
+From Python you write `spec = OdometerSpec.load(path)`, `design = size(spec)` and `design.write(out)`.
+
+## Specification
+
+`specs/odometer_3v3.toml` holds the supply and load ranges, VOUT, VREF, IBIAS, the sense current, the pass-pair geometry and the kit. A missing or unknown key, a wrong type, a value out of range or an unknown kit stops the tool with a message that names the key and what is allowed.
+
+| Table | Keys |
+|---|---|
+| `[supply]` | `vdd_min`, `vdd_max` (V) |
+| `[output_load]` | `iload_min_ma`, `iload_max_ma` |
+| `[regulator]` | `vout`, `vref`, `dropout_v` (V), `ibias_ua` |
+| `[sense]` | `current_ua`, the sense current I_m of one segment |
+| `[pass_pair]` | `unit_width_um`, `unit_fingers`, `length_um`, `sense_units`, `dropout_margin` |
+| `[floorplan]` | `chain_height_um`, the room kept inside the guard ring for the delay chains |
+
+The limits that the block is signed off against are the locked `signoff/odometer.limits.toml`, an exact copy of the lock.
+
+## Pass-pair sizing
+
+The pass device is sized for dropout at ss and -40 C. At 5 mA the output may fall to 1.164 V with 0.3 V across the device, so VDD is 1.464 V, and the error amplifier pulls the gate down to about 0.35 V. The device must carry the load current times `dropout_margin` in triode there:
+
+W = I L / (k' ((Vsg - |Vth|) Vsd - Vsd^2 / 2))
+
+k' and |Vth| of sg13_hv_pmos at ss and -40 C were fitted to two ngspice operating points. The test `tests/test_sizing.py::test_width_against_ngspice` simulates the sized width at the dropout point and holds its current within 15 % of the design current. The gm/ID tables replace the equation later.
+
+## Continuous integration
+
+`.ci/run` installs what it needs, runs `make test`, builds every view from source, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
