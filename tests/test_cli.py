@@ -1,0 +1,51 @@
+"""Command-line tests"""
+
+import json
+from pathlib import Path
+
+from hatchmeter.cli import main
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "odometer_3v3.toml"
+CASES = Path(__file__).parent / "cases"
+
+
+def test_size_writes_design(tmp_path, capsys):
+    assert main(["size", str(SPEC), "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "pass_pair: W = I L" in printed
+    data = json.loads((tmp_path / "design.json").read_text())
+    assert data["pass_pair"]["cell"] == "pass_pair"
+    assert data["spec"]["kit"] == "ihp-sg13g2"
+
+
+def test_emit_spice(tmp_path):
+    assert main(["size", str(SPEC), "--out", str(tmp_path)]) == 0
+    assert main(["emit", str(tmp_path), "--views", "spice"]) == 0
+    text = (tmp_path / "pass_pair.spice").read_text()
+    assert ".subckt pass_pair VDD VDDS VSS VOUT GATE" in text
+
+
+def test_bad_spec_fails(capsys):
+    assert main(["size", str(CASES / "spec_nokit.toml"), "--out", "/nonexistent/out"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_unknown_view_fails(tmp_path, capsys):
+    assert main(["size", str(SPEC), "--out", str(tmp_path)]) == 0
+    assert main(["emit", str(tmp_path), "--views", "spice,oasis"]) == 2
+    assert "unknown view oasis" in capsys.readouterr().err
+
+
+def test_emit_without_design_fails(tmp_path, capsys):
+    assert main(["emit", str(tmp_path), "--views", "spice"]) == 1
+    assert "run 'hatchmeter size' first" in capsys.readouterr().err
+
+
+def test_emit_garbled_design_fails(tmp_path, capsys):
+    (tmp_path / "design.json").write_text('{"spec": {"kit": ')
+    assert main(["emit", str(tmp_path), "--views", "spice"]) == 1
+    assert "not valid JSON" in capsys.readouterr().err
+    (tmp_path / "design.json").write_text('{"spec": {}}')
+    assert main(["emit", str(tmp_path), "--views", "spice"]) == 1
+    assert "missing section 'pass_pair'" in capsys.readouterr().err
