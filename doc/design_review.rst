@@ -1,0 +1,341 @@
+=============
+Design review
+=============
+
+Before any design work, a design review of the odometer plan found fifteen
+failing cases (R1 to R15 in ../shared/design-review.md). Each has a fix that
+is now part of the architecture and a test or run that must cover it. A
+second reading of the plan raised four more cases. They are listed in the
+second table with the rule that each puts on the part that will carry it.
+
+Every row is open today, because the parts that would cover the rows are not
+built yet. Two rows concern the pass pair, which is partly built (R5 and R12),
+and their state says what already exists. When a part lands with its test,
+its row names that test instead of the part.
+
+Findings R1 to R15
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 26 26 20 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - State
+   * - R1
+     - high
+     - The counter and XOR are enabled as soon as EN rises. The reference
+       chain starts from 0 V and its nodes sit near mid-supply for about
+       23 ns, so a fresh die at tt and 3.0 V can see a 20 ns pulse and count
+       to 15.
+     - The ring enable is gated by START and the counter is held clear until
+       START. The settling delay is longer than the chain-supply settling
+       plus one chain propagation at ss_cold.
+     - Count bench from EN low over the mismatch seeds. The XOR output must
+       stay low between EN and START.
+     - Open. Will be covered by the count bench, with the settling delay,
+       START, chains, XOR and counter.
+   * - R2
+     - high
+     - The count budget left out the time from ring enable to the first
+       counted edge and assumed a 0.8 ns ring. An unstarved 7-stage HV ring
+       runs at 0.91 ns to 1.0 ns with its first edge 0.75 ns after enable,
+       and a tracking starved ring of 3 ns counts 0 on about half of the
+       40 mV samples.
+     - size() requires 40 S - 1.645 sigma > t_thr + t_first at every corner,
+       with t_first and T_RO simulated with the counter as load. Counting
+       both ring edges is allowed.
+     - size() prints the five count quantities at every corner, and the
+       count model is compared with the count bench at 40 mV.
+     - Open. Will be covered by the count sizing in size(), the count model and
+       the count bench, with the ring oscillator and counter.
+   * - R3
+     - high
+     - An rppd sink passes only 75 % of the threshold shift to the chain
+       supply, and the zero-temperature-coefficient bias puts the chain at
+       1.69 V rather than 1.5 V. Together they halve S.
+     - High-impedance sinks mirrored from IBIAS. The bias point is stated as
+       1.59 V to 1.74 V and S is computed there.
+     - size() prints the drain shift per mV of threshold and S, and both are
+       compared with the count bench.
+     - Open. Will be covered by size() and the count bench, with the sense
+       sinks.
+   * - R4
+     - medium
+     - When EN falls, the decoupling capacitor of the stressed chain rejoins
+       VOUT. At 3.6 V and 0 mA it lifts VOUT to 1.39 V to 1.58 V, and the
+       PMOS LDO cannot sink the charge.
+     - Each chain and its decoupling capacitor sit on a chain-supply node
+       behind switches, held at VSS in normal operation. The sense drain
+       rejoins VOUT only after the chain supply is off.
+     - Count bench continued past EN falling at 3.6 V and 0 mA, printing
+       measure_vout_step and measure_recovery. The locked rows sit at 3.0 V
+       and carry no limit, so the 3.6 V point is a run of the project's
+       own. Both rows show the step without failing on it.
+     - Open. Will be covered by the count bench, with the mode switches,
+       chain-supply switches and decoupling capacitors.
+   * - R5
+     - medium
+     - The 5 mA of the main part flows in a source bus shared with the
+       stressed sense segment. 1 ohm of bus gives 5 mV, 380 ps of arrival
+       difference and a fresh_zero yield near 86 %.
+     - The sense segments take VDD on a strap of their own from the pin.
+       The strap drop counts in the systematic budget of 0.2 t_thr.
+     - Row fresh_count_corners at 0 mA and 5 mA on the extracted netlist.
+     - Open. In the pass_pair netlist both sense segments already take their
+       source from VDDS, which meets VDD nowhere in the cell. Their wells
+       stay on VDD, so the main-part drop reaches them only through the body
+       effect, which belongs in the same budget. Still to come are the strap
+       to the VDD pin in the top layout and the count bench on the extracted
+       netlist.
+   * - R6
+     - high
+     - At ff and 125 C on 3.0 V the sense drain sits at 1.74 V, where 40 mV
+       slows a stage by only 3.4 %. S falls to 33 ps/mV, the pulse left
+       after the shrinker is shorter than one ring period, and
+       aged40_count_corners fails.
+     - The count design is redone at the real chain supply with about twice
+       the total delay and checked at ff_hot.
+     - Row aged40_count_corners at ff_hot, and a ring-period sweep over the
+       corners.
+     - Open. Will be covered by the count bench and the ring-period sweep, with
+       the chains, ring oscillator and count sizing.
+   * - R7
+     - high
+     - Power-up with EN high starts a count before VDD settles, and nothing
+       resets the counter. An EN low pulse shorter than about 40 ns is
+       counted as aging.
+     - A power-on reset. START also waits for VDD power-good, the counter is
+       clear until START, and the settling delay restarts on every EN rise.
+     - Count bench with VDD ramped while EN is high, and with a 20 ns EN low
+       pulse. A fresh die must read 0.
+     - Open. Will be covered by the count bench, with the power-on reset,
+       power-good detector and settling delay. Case 3 below adds IBIAS to this.
+   * - R8
+     - high
+     - With IBIAS absent at power-up the pass gate floats low. VOUT reaches
+       2.57 V at tt and 3.14 V at ff_hot on 3.6 V with no load.
+     - A weak pull-up holds the pass gate at VDD until the amplifier's tail
+       current flows.
+     - Row startup_vout with IBIAS 20 us late, with startup_peak printed.
+     - Open. Will be covered by the startup bench, with the pull-up and error
+       amplifier.
+   * - R9
+     - medium
+     - The charge dump of R4 seen from the mode change. At 3.0 V VOUT
+       reaches 1.39 V.
+     - As R4.
+     - As R4, and at 3.0 V, where measure_vout_step is printed.
+     - Open, as R4.
+   * - R10
+     - high
+     - Halving both devices of the input pair in weak inversion moves gm by
+       only 6 % to 7 % and raises the phase margin. Neither phase margin nor
+       accuracy fails, so the planted fault survives.
+     - No design change, because a sound amplifier is expected to survive
+       this fault. The fault is planted as written and a survivor is listed
+       as a miss with its figures. A second entry halves one device only,
+       which gives about 42 mV of output offset at ff_hot against a 36 mV
+       band.
+     - The two [[fault]] entries, each tried with ``signoff sim`` before it
+       lands.
+     - Open. Will be covered by the two [[fault]] entries, with the error
+       amplifier.
+   * - R11
+     - high
+     - The count bench was budgeted at 20 s a run, but a stand-in without RC,
+       counter or LDO takes 56 s for 100 ns on one core. About 100 count runs
+       would take at least 95 core-minutes.
+     - About 30 s a run at ss_cold on one core, and 100 core-minutes for all
+       of CI. The bench stops once the count settles, the chains use fewer
+       heavily loaded stages, about 75 count runs are planned, and every run
+       logs its time.
+     - CI logs the time of each stage and each count run. The first
+       extracted count run at ss_cold is timed before the count rows land.
+     - Open. Will be covered by the count bench and the CI timing log.
+   * - R12
+     - high
+     - The fresh sigma is 266 ps to 354 ps rather than 200 ps. The kit's
+       per-instance length mismatch on one 40 um segment gives 4 mV between
+       the chain supplies, so a t_thr of 600 ps misses 2 % to 9 % of fresh
+       dies.
+     - Segments and sinks are built from many interleaved unit devices, with
+       a target of at most 2 mV. t_thr is set at 3 sigma from a Monte Carlo
+       with the full kit mismatch.
+     - A 300-sample count run at tt in the yield study, and a size() test
+       that holds its sigma against a 30-sample Monte Carlo.
+     - Open. The pass_pair netlist already builds each sense segment from 4
+       separate 10 um devices per side (XSS1 to XSS4 and XRS1 to XRS4). The
+       architecture gives 2.9 mV for this split, above the 2 mV target, so
+       the split alone does not meet it. Still to come are the interleaved
+       placement, the sinks, the yield study and the size() test.
+   * - R13
+     - medium
+     - S is 53 ps/mV of threshold rather than 68 after the sink loss. At
+       ff_hot the window for t_thr closes, with 3 sigma at 1,062 ps against a
+       ceiling of 1,059 ps.
+     - S is defined per mV of threshold including the sink loss, and the
+       margin check includes the first ring edge.
+     - Row aged40_count_corners at ff_hot with the chosen t_thr.
+     - Open. Will be covered by the count bench, with the pulse shrinker and
+       count sizing.
+   * - R14
+     - medium
+     - ngspice runs two threads by default. Eight parallel runs took 32 s of
+       wall time instead of 2.6 s.
+     - Every ngspice run that the project starts sets num_threads=1. signoff
+       already does so for its own runs.
+     - The project's runners are tested for the setting, and CI logs CPU and
+       wall time.
+     - Open. Will be covered by the gm/ID table runner, the verify runner and
+       the yield runner, each tested for num_threads=1.
+   * - R15
+     - low
+     - Keeping the pass device out of subthreshold costs 100 uA to 150 uA,
+       against the 60 uA stretch row.
+     - The minimum load is sized from the pass transconductance alone, about
+       1 uA per pF of output capacitance at 125 C. The output capacitor is
+       about 50 pF of MIM devices of at most 5,625 um2 each.
+     - Row iq at ff_hot, and row phase_margin at 0 mA.
+     - Open. Will be covered by the dc and stb benches, with the minimum load
+       and output capacitor.
+
+Cases from the second review
+============================
+
+These four cases come from reading the plan. Nothing was simulated for them.
+Each is open under the pending key in its state until the part that carries
+it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 27 29 17 23
+
+   * - No.
+     - Case
+     - Fix
+     - State
+     - Run that will show it
+   * - 1
+     - Holding EN high ages the reference segment. COUNT stays valid until
+       EN falls and the load can keep running, so you may tie EN high. For
+       all that time both sense segments carry the same I_m (17 uA/um to
+       20 uA/um at a Vsg of about 1.3 V), well above the 3 uA/um to 5 uA/um
+       that the regulating device carries at 5 mA. Both segments then age
+       alike and a used die reads 0. The single EN pin of the published
+       design is there so that the reference path cannot be aged alone
+       (Self-contained LDO Odometer to Detect Recycled Counterfeit AMS Chips,
+       Section I). A held EN reaches the same result another way, because
+       the stressed sense segment then leaves the main part and ages like the
+       reference.
+     - Once the count has settled, the measurement control must latch
+       COUNT and end the measurement on chip while EN stays high. Both sense
+       sinks turn off, the chain supplies are disconnected and discharged,
+       the stressed sense segment then rejoins the main part, and the
+       reference sense segment returns to zero gate-source voltage, in the
+       order of R4. COUNT holds its value until EN falls.
+     - Not built yet. Carried by the measurement control (settling delay,
+       START and counter control) and the mode switches. Pending key
+       ``build:case:en_held_high``.
+     - Count bench with EN held high well past the settled count, fresh and
+       with 40 mV. COUNT must keep its value until EN falls, both sense sinks
+       must be off and both segments back in their normal-operation state,
+       and the VOUT excursion at the hand-back is printed. The run goes on
+       past the settled count, so its time counts against the budget of
+       R11.
+   * - 2
+     - The counts are checked only at VDD 3.0 V, where a shift is easiest
+       to see. The chain supply is VDD - Vsg, about 1.67 V, 2.0 V and 2.3 V
+       at 3.0 V, 3.3 V and 3.6 V (tt). An alpha-power fit to the 3.4 % to
+       4 % slowdown at 1.7 V gives about 2.6 % and 2 % at the higher
+       supplies, so the 40 mV arrival difference falls to about 57 % and
+       37 % of its 3.0 V value while t_thr falls only to about 79 % and
+       67 %. A design with 1.5 t_thr at 3.0 V has 0.8 t_thr at 3.6 V.
+     - size() must refuse a design unless a fresh die counts 0 and a die
+       with 40 mV counts at least 1 at VDD 3.0 V, 3.3 V and 3.6 V at every
+       process corner. The project's count runs must include the same
+       points.
+       The locked rows stay at 3.0 V.
+     - Not built yet. Carried by the count sizing in size() and the count
+       bench. Pending key ``build:case:count_vdd_range``.
+     - Count bench without mismatch at 3.3 V and 3.6 V at each signed-off
+       corner, fresh and with 40 mV, beside the locked 3.0 V runs, and the
+       margins that size() prints at all three supplies. The 12 added runs
+       take about 6 core-minutes at 30 s each, which must fit the CI budget
+       of R11.
+   * - 3
+     - With EN high at power-up, START can rise before the sense currents
+       exist. IBIAS may arrive 20 us after the supply ramp, and START waits
+       only for the settling delay, which runs from EN, and for VDD
+       power-good. START then rises with both sense sinks off, the ring,
+       starved from the reference sense current, never runs, and a used die
+       reads 0 until EN toggles. On a slow ramp the delay can also expire
+       before power-good.
+     - The settling delay must start only while EN is high, VDD is above
+       power-good and the sense current flows. If any of the three is lost,
+       START falls, the counter is cleared and the delay starts again.
+     - Not built yet. Carried by the settling delay and START logic, with
+       the power-on reset and power-good detector. Pending key
+       ``build:case:start_before_ibias``.
+     - Count bench with EN high from power-up and IBIAS 20 us after the
+       ramp, and again with a VDD ramp slower than the settling delay. A
+       fresh die must read 0 and a die with 40 mV at least 1, with no EN
+       toggle.
+   * - 4
+     - VOUT has no stated load capacitance, and the loop is stable only
+       for a small one. The loop is sized for about 50 pF on chip. At no
+       load and 125 C the pass device carries about 50 uA, about 1 mS, so
+       the output pole sits near 3.2 MHz against a unity-gain frequency of
+       1.2 MHz. 150 pF of load brings the pole to 0.8 MHz (about 45 degrees)
+       and 1 nF leaves about 20 degrees.
+     - The locked specification names no load capacitance on VOUT, and
+       neither do the Ports table of the architecture or
+       specs/odometer_3v3.toml. The project must state the largest load
+       capacitance allowed on VOUT in the Ports table of the datasheet,
+       sized for a realistic 5 mA domain, and run stb, steps and startup at
+       zero and at that value, with at least 50 degrees of phase margin at
+       both. The locked rows stay as they are.
+     - Not built yet. Carried by the datasheet Ports table and the stb,
+       steps and startup benches, with the output capacitor and Miller
+       compensation. Pending key ``build:case:vout_load_capacitance``.
+     - stb at 0 mA and 5 mA and at VDD 3.0 V and 3.6 V, then steps and
+       startup, each at zero load capacitance and at the stated maximum.
+       The phase margin must be at least 50 degrees at both.
+
+Output pole of case 4
+---------------------
+
+The output pole of case 4 was redone by hand as f_p = gm / (2 pi C) with
+gm = 1 mS, where C is the 50 pF on chip plus the load. This is the only figure
+of the four cases that was redone, and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Capacitance on VOUT
+     - f_p
+     - f_p / 1.2 MHz
+     - Phase margin, two-pole estimate
+   * - 50 pF (no load capacitance)
+     - 3.18 MHz
+     - 2.7
+     - 70 degrees
+   * - 200 pF (150 pF of load)
+     - 0.80 MHz
+     - 0.66
+     - 44 degrees
+   * - 1.05 nF (1 nF of load)
+     - 152 kHz
+     - 0.13
+     - 20 degrees
+
+The phase margin column takes a dominant pole that alone would put the
+unity-gain frequency at 1.2 MHz, and f_p as the second pole. It leaves out
+the gate pole and the Miller zero, so the stb bench will give the real
+figure. The estimates agree with the 45 and 20 degrees of the case. By this
+estimate, 150 pF of load already takes the loop below the 50 degree row.
