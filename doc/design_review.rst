@@ -192,7 +192,11 @@ Findings R1 to R15
      - The project's runners are tested for the setting, and CI logs CPU and
        wall time.
      - Open. Will be covered by the gm/ID table runner, the verify runner and
-       the yield runner, each tested for num_threads=1.
+       the yield runner, each tested for num_threads=1. The present runner
+       in hatchmeter/ngspice.py sets only OMP_NUM_THREADS=1, which ngspice
+       overrides. A probe run of ngspice-45 on this machine kept 2 threads
+       with that variable alone and 1 thread with ``set num_threads=1`` in
+       the deck, as the pass-pair sizing test writes it.
    * - R15
      - low
      - Keeping the pass device out of subthreshold costs 100 uA to 150 uA,
