@@ -191,12 +191,11 @@ Findings R1 to R15
        already does so for its own runs.
      - The project's runners are tested for the setting, and CI logs CPU and
        wall time.
-     - Open. Will be covered by the gm/ID table runner, the verify runner and
-       the yield runner, each tested for num_threads=1. The present runner
-       in hatchmeter/ngspice.py sets only OMP_NUM_THREADS=1, which ngspice
-       overrides. A probe run of ngspice-45 on this machine kept 2 threads
-       with that variable alone and 1 thread with ``set num_threads=1`` in
-       the deck, as the pass-pair sizing test writes it.
+     - Partly covered. The runner in hatchmeter/ngspice.py appends
+       ``set num_threads=1`` to the .spiceinit of every run folder, and
+       ``tests/test_ngspice.py::test_run_sets_one_thread`` reads the thread
+       count back from ngspice. Open for the gm/ID table, verify and yield
+       runners, which must use this runner and carry the same test.
    * - R15
      - low
      - Keeping the pass device out of subthreshold costs 100 uA to 150 uA,

@@ -25,10 +25,11 @@ def run(deck: str, folder: Path, timeout_s: float = 120.0, name: str = "deck.sp"
         raise NgspiceError("ngspice not found on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    # one thread for every run, because two threads made parallel runs far slower
+    (folder / ".spiceinit").write_text(kit.spiceinit().read_text() + "\nset num_threads=1\n")
     (folder / name).write_text(deck)
 
-    # one thread, the kit named for .spiceinit
+    # the kit named for .spiceinit
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run([binary, "-b", name], cwd=folder, env=env, capture_output=True,

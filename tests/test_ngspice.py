@@ -45,3 +45,10 @@ def test_real_run_gives_figures(tmp_path):
     deck = "* divider\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet i_ma = -i(v1)*1000\necho i_ma = $&i_ma\n.endc\n.end\n"
     figures = ngspice.run(deck, tmp_path / "run")
     assert figures["i_ma"] == pytest.approx(1.0)
+
+
+def test_run_sets_one_thread(tmp_path):
+    deck = "* threads\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho threads = $num_threads\n.endc\n.end\n"
+    figures = ngspice.run(deck, tmp_path / "run")
+    assert figures["threads"] == 1
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
