@@ -1,0 +1,205 @@
+"""Layout tests"""
+
+import copy
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from hatchmeter import OdometerSpec, layout, size
+from hatchmeter.layout import floorplan as fp
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "odometer_3v3.toml"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return json.loads(json.dumps(size(OdometerSpec.load(SPEC)).to_dict()))
+
+
+@pytest.fixture(scope="module")
+def plan(design):
+    return fp.pass_pair(design)
+
+
+def _boxes(plan, net, layers=fp.METALS):
+    return sorted(r.box for r in plan.rects if r.net == net and r.layer in layers)
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def test_devices_follow_the_design(design, plan):
+    pair = design["pass_pair"]
+    rows = [d for d in plan.devices if d.name.startswith("XM")]
+    units = [d for d in plan.devices if d.name.startswith(("XSS", "XRS"))]
+    assert len(rows) == 2 * pair["rows"] and len(units) == 2 * pair["sense_units"]
+    assert rows[0].params == {"model": "sg13_hv_pmos", "w": "280u", "l": "0.45u", "ng": "56"}
+    assert units[0].params == {"model": "sg13_hv_pmos", "w": "10u", "l": "0.45u", "ng": "2"}
+
+
+def test_sizes_are_read_from_the_design(design):
+    changed = copy.deepcopy(design)
+    changed["pass_pair"].update(units_per_row=20, rows=3, sense_units=2)
+    plan = fp.pass_pair(changed)
+    rows = [d for d in plan.devices if d.name.startswith("XM")]
+    assert len(rows) == 6 and rows[0].params["w"] == "200u" and rows[0].params["ng"] == "40"
+    assert plan.width < fp.pass_pair(design).width
+
+
+def test_bad_finger_width_fails(design):
+    changed = copy.deepcopy(design)
+    changed["pass_pair"].update(unit_width_um=10.01, finger_width_um=5.005)
+    with pytest.raises(ValueError, match="multiple of 10 nm"):
+        fp.pass_pair(changed)
+
+
+def test_spacing_check_finds_a_short():
+    shapes = [fp.Rect("Metal2", 0, 0, 1000, 1000, "VOUT"), fp.Rect("Metal2", 1100, 0, 2000, 1000, "VDD")]
+    with pytest.raises(ValueError, match="Metal2 of VOUT"):
+        fp.check_spacing(shapes)
+    fp.check_spacing(shapes[:1] + [fp.Rect("Metal2", 1210, 0, 2000, 1000, "VDD")])
+
+
+def test_sense_order_is_common_centroid_and_turns_into_itself():
+    order = fp.sense_order(4)
+    assert order == "SRRSRSSR"
+    swapped = "".join("R" if c == "S" else "S" for c in reversed(order))
+    assert swapped == order
+    assert sum(i for i, c in enumerate(order) if c == "S") / 4 == 3.5
+
+
+def test_reference_is_the_mirror_image(plan):
+    axis = plan.width
+    mirrored = sorted((axis - x1, y0, axis - x0, y1) for x0, y0, x1, y1 in _boxes(plan, "VOUT"))
+    assert mirrored == _boxes(plan, "RDRAIN")
+    mirrored = sorted((axis - x1, y0, axis - x0, y1) for x0, y0, x1, y1 in _boxes(plan, "GATE"))
+    assert mirrored == _boxes(plan, "RGATE")
+
+
+def test_sense_drains_are_images_of_equal_length(plan):
+    sense = [d for d in plan.devices if d.name.startswith("XSS")]
+    yc2 = sense[0].activ[1] + sense[0].activ[3]  # twice the middle line
+    for a, b in (("SDRAIN", "RSDRAIN"), ("SGATE", "RSGATE")):
+        turned = sorted((plan.width - x1, yc2 - y1, plan.width - x0, yc2 - y0) for x0, y0, x1, y1 in _boxes(plan, a))
+        assert turned == _boxes(plan, b)
+
+
+def test_vdds_meets_vdd_nowhere(plan):
+    vdds = [r for r in plan.rects if r.net == "VDDS"]
+    vdd = [r for r in plan.rects if r.net == "VDD"]
+    for a in vdds:
+        for b in vdd:
+            if a.layer == b.layer:
+                assert _gap(a.box, b.box) > 0, (a, b)
+
+
+def test_every_p_plus_activ_is_within_20_um_of_a_tap(plan):
+    taps = [r.box for r in plan.rects if r.layer == "Activ" and r.net == "VDD"]
+    for device in plan.devices:
+        x0, y0, x1, y1 = device.activ
+        points = [((x0 + x1) // 2, (y0 + y1) // 2)]
+        for step in range(0, 11):
+            x = x0 + (x1 - x0) * step // 10
+            points += [(x, y0), (x, y1)]
+        for x, y in points:
+            assert min(_gap((x, y, x, y), t) for t in taps) <= 20000, (device.name, x, y)
+
+
+def test_ring_is_one_closed_loop(plan):
+    ring = [r.box for r in plan.rects if r.layer == "Activ" and r.net == "VSS"]
+    m1 = [p.rect.box for p in plan.pins if p.port == "VSS"]
+    w, h = plan.width, plan.height
+    for boxes in (ring, m1):
+        assert len(boxes) == 4
+        xs0, ys0 = min(b[0] for b in boxes), min(b[1] for b in boxes)
+        xs1, ys1 = max(b[2] for b in boxes), max(b[3] for b in boxes)
+        # each side touches both sides next to it
+        for b in boxes:
+            assert sum(1 for c in boxes if c is not b and _gap(b, c) == 0) >= 2
+        assert xs0 <= 180 and ys0 <= 180 and xs1 >= w - 180 and ys1 >= h - 180
+    contacts = [r.box for r in plan.rects if r.layer == "Cont" and r.net == "VSS"]
+    for side in ring:
+        inside = [c for c in contacts if c[0] >= side[0] and c[2] <= side[2] and c[1] >= side[1] and c[3] <= side[3]]
+        assert len(inside) > 50
+
+
+def test_chain_area_is_empty_and_as_wide_as_the_ring_inside(design, plan):
+    x0, y0, x1, y1 = plan.chain_area
+    assert y1 - y0 == round(design["floorplan"]["chain_height_um"] * 1000)
+    assert x0 == fp.RING_M1 + fp.RING_PSD and x1 == plan.width - x0
+    devices_bottom = min(d.activ[1] for d in plan.devices)
+    assert devices_bottom > y1
+    for r in plan.rects:
+        if r.layer == "prBoundary":
+            continue
+        inner = (r.x0 < x1 and r.x1 > x0 and r.y0 < y1 and r.y1 > y0)
+        assert not inner, r
+
+
+def test_every_port_has_a_pin_at_the_edge(design, plan):
+    assert {p.port for p in plan.pins} == set(design["pass_pair"]["ports"])
+    for pin in plan.pins:
+        x0, y0, x1, y1 = pin.rect.box
+        assert x0 == 0 or y0 == 0 or x1 == plan.width or y1 == plan.height, pin
+        assert pin.rect in plan.rects
+
+
+def test_all_coordinates_on_the_grid(plan):
+    for r in plan.rects:
+        assert all(v % fp.GRID == 0 for v in r.box), r
+    for d in plan.devices:
+        assert d.x % fp.GRID == 0 and d.y % fp.GRID == 0
+
+
+def test_missing_klayout_fails(design, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match="klayout is not on PATH"):
+        layout.write_gds(design, tmp_path)
+
+
+INSPECT = """
+import json
+import klayout.db as kdb
+layout = kdb.Layout()
+layout.read(gds)
+top = layout.top_cells()
+found = {"tops": [c.name for c in top], "bbox": None, "instances": [], "labels": []}
+cell = layout.cell("pass_pair")
+if cell is not None:
+    box = cell.bbox()
+    found["bbox"] = [box.left, box.bottom, box.right, box.top]
+    found["instances"] = [inst.cell.name for inst in cell.each_inst()]
+    for number in (8, 10, 30, 50):
+        metal = kdb.Region(cell.shapes(layout.layer(number, 0)))
+        for shape in cell.shapes(layout.layer(number, 25)).each():
+            text = shape.text
+            probe = kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            found["labels"].append([text.string, number, not (probe & metal).is_empty()])
+with open(report, "w") as handle:
+    json.dump(found, handle)
+"""
+
+
+def test_gds_matches_the_floorplan(design, plan, tmp_path):
+    (path,) = layout.write_gds(design, tmp_path)
+    script = tmp_path / "inspect.py"
+    script.write_text(INSPECT)
+    report = tmp_path / "inspect.json"
+    command = ["klayout", "-zz", "-r", str(script), "-rd", f"gds={path}", "-rd", f"report={report}"]
+    subprocess.run(command, check=True, env=layout.klayout_env())
+    found = json.loads(report.read_text())
+    assert found["tops"] == ["pass_pair"]
+    assert found["bbox"] == [0, 0, plan.width, plan.height]
+    assert len(found["instances"]) == len(plan.devices) == 16
+    assert all(name.startswith("pmosHV") for name in found["instances"])
+    assert {text for text, _, _ in found["labels"]} == set(design["pass_pair"]["ports"])
+    layer_of = {name: pair[0] for name, pair in fp.LAYERS.items()}
+    for text, number, on_metal in found["labels"]:
+        assert on_metal, text
+        assert any(p.port == text and layer_of[p.rect.layer] == number for p in plan.pins), text
