@@ -57,5 +57,5 @@ HV_PMOS_SS_COLD_KP_UA_V2 = 45.8
 HV_PMOS_SS_COLD_VTH_V = 0.7825
 
 # layout pitches of one pmosHV finger at L = 0.45 um, for the floorplan aspect
-HV_PMOS_FINGER_PITCH_UM = 0.814
+HV_PMOS_FINGER_PITCH_UM = 0.83
 ROW_OVERHEAD_UM = 4.0
