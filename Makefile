@@ -6,7 +6,7 @@ VENV ?= build/venv
 PYTHON = $(VENV)/bin/python
 HATCHMETER = $(PYTHON) -m hatchmeter
 
-.PHONY: odometer views size test signoff lock clean
+.PHONY: odometer views size test signoff lock refresh-views clean
 
 odometer: views
 
@@ -21,6 +21,11 @@ size: $(VENV)/.installed
 
 views: size
 	$(HATCHMETER) emit $(OUT) --views spice,gds,lef
+
+# copy the built small views into views/ after a change of spec or generator
+refresh-views: views
+	mkdir -p views
+	cp $(OUT)/design.json $(OUT)/pass_pair.spice $(OUT)/pass_pair.lef views/
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

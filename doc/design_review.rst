@@ -8,10 +8,11 @@ is now part of the architecture and a test or run that must cover it. A
 second reading of the plan raised four more cases. They are listed in the
 second table with the rule that each puts on the part that will carry it.
 
-Every row is open today, because the parts that would cover the rows are not
-built yet. Two rows concern the pass pair, which is partly built (R5 and R12),
-and their state says what already exists. When a part lands with its test,
-its row names that test instead of the part.
+Most rows are open, because the parts that would cover them are not built
+yet. Two rows concern the pass pair, which is built as the cell pass_pair (R5
+and R12), and R14 concerns the ngspice runner. Their state says what already
+exists. When a part lands with its test, its row names that test instead of
+the part.
 
 Findings R1 to R15
 ==================
@@ -86,11 +87,13 @@ Findings R1 to R15
      - The sense segments take VDD on a strap of their own from the pin.
        The strap drop counts in the systematic budget of 0.2 t_thr.
      - Row fresh_count_corners at 0 mA and 5 mA on the extracted netlist.
-     - Open. In the pass_pair netlist both sense segments already take their
-       source from VDDS, which meets VDD nowhere in the cell. Their wells
-       stay on VDD, so the main-part drop reaches them only through the body
-       effect, which belongs in the same budget. Still to come are the strap
-       to the VDD pin in the top layout and the count bench on the extracted
+     - Open. In pass_pair both sense segments take their source from VDDS,
+       a Metal3 strap from its own pin at the top edge that meets VDD
+       nowhere in the cell. signoff's lvs keeps VDDS and VDD as separate
+       ports on every landing. The wells stay on VDD, so the main-part drop
+       reaches the sense segments only through the body effect, which
+       belongs in the same budget. Still to come are the join of VDDS and
+       VDD at the top-level pin and the count bench on the extracted
        netlist.
    * - R6
      - high
@@ -168,11 +171,15 @@ Findings R1 to R15
        with the full kit mismatch.
      - A 300-sample count run at tt in the yield study, and a size() test
        that holds its sigma against a 30-sample Monte Carlo.
-     - Open. The pass_pair netlist already builds each sense segment from 4
-       separate 10 um devices per side (XSS1 to XSS4 and XRS1 to XRS4). The
-       architecture gives 2.9 mV for this split, above the 2 mV target, so
-       the split alone does not meet it. Still to come are the interleaved
-       placement, the sinks, the yield study and the size() test.
+     - Open. pass_pair builds each sense segment from 4 separate 10 um
+       devices per side, placed in one row at the centre in the
+       common-centroid order S R R S R S S R. The reference segment and its
+       wiring are the stressed one turned 180 degrees about the cell's
+       centre, and the extracted sense drains carry 22.45 fF each (signoff
+       pex on the first pass_pair layout). The architecture gives 2.9 mV for
+       four 10 um devices with rppd sinks, above the 2 mV target, so the
+       split alone may not meet it. Still to come are the sense-pair bench,
+       the sinks, the yield study and the size() test.
    * - R13
      - medium
      - S is 53 ps/mV of threshold rather than 68 after the sink loss. At

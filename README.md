@@ -18,7 +18,7 @@ and run the tests with
 make test
 ```
 
-Both create a Python environment in `build/venv` on first use and install the package and pytest into it. The views are written to `build/odometer`.
+Both create a Python environment in `build/venv` on first use and install the package and pytest into it. The views are written to `build/odometer`. The small ones (`design.json`, the netlist and the LEF) are also committed in `views/`, and signoff's rebuilt check holds them equal to the ones built. After you change the spec or the generator, run `make refresh-views` and commit the result.
 
 ## Tools you need
 
@@ -65,6 +65,25 @@ The pass device is sized for dropout at ss and -40 C. At 5 mA the output may fal
 W = I L / (k' ((Vsg - |Vth|) Vsd - Vsd^2 / 2))
 
 k' and |Vth| of sg13_hv_pmos at ss and -40 C were fitted to two ngspice operating points. The test `tests/test_sizing.py::test_width_against_ngspice` simulates the sized width at the dropout point and holds its current within 15 % of the design current. The gm/ID tables replace the equation later.
+
+## Pass-pair layout
+
+The cell is drawn from one floorplan, `hatchmeter/layout/floorplan.py`, which reads every size from `design.json`. The KLayout script places the kit's pmosHV PCells where the floorplan says and checks each one's active area against it, and `hatchmeter/lef.py` writes the LEF from the same floorplan.
+
+The stressed device is on the left and the reference device is its mirror image on the right, each drawn as one PCell a row. n+ tap strips run between the rows on VDD, so that rule LU.a holds. The eight sense units sit in one row at the centre in the common-centroid order S R R S R S S R. Their sources take VDDS, a strap from a pin of its own that meets VDD nowhere in the cell. One p+ guard ring on VSS, a closed loop of tap, contacts and Metal1, surrounds both devices and keeps an empty area of `chain_height_um` below them for the two delay chains.
+
+| Port | Layer and edge | Function |
+|---|---|---|
+| VDD | Metal3, top (two pins) | Sources of both main parts, and the well |
+| VDDS | Metal3, top | Sources of both sense segments |
+| VOUT | Metal3, top | Drain of the stressed main part |
+| RDRAIN | Metal3, top | Drain of the reference main part |
+| GATE, RGATE | Metal2, left and right | Gates of the main parts |
+| SGATE, SDRAIN | Metal4, left | Gate and drain of the stressed sense segment |
+| RSGATE, RSDRAIN | Metal4, right | Gate and drain of the reference sense segment |
+| VSS | Metal1, the whole ring | Guard ring |
+
+signoff extracts pass_pair with wire resistance (`parasitics = "rc"`), because the 5 mA buses and the sense straps must show their drop.
 
 ## Continuous integration
 
