@@ -3,20 +3,15 @@
 import copy
 import json
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from hatchmeter import OdometerSpec, layout, size
+from hatchmeter import layout
 from hatchmeter.layout import floorplan as fp
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = ROOT / "specs" / "odometer_3v3.toml"
-
-
 @pytest.fixture(scope="module")
-def design():
-    return json.loads(json.dumps(size(OdometerSpec.load(SPEC)).to_dict()))
+def design(design_dict):
+    return design_dict
 
 
 @pytest.fixture(scope="module")

@@ -1,20 +1,14 @@
 """LEF tests"""
 
-import json
-from pathlib import Path
 
 import pytest
 
-from hatchmeter import OdometerSpec, lef, size
+from hatchmeter import lef
 from hatchmeter.layout import floorplan as fp
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = ROOT / "specs" / "odometer_3v3.toml"
-
-
 @pytest.fixture(scope="module")
-def design():
-    return json.loads(json.dumps(size(OdometerSpec.load(SPEC)).to_dict()))
+def design(design_dict):
+    return design_dict
 
 
 @pytest.fixture(scope="module")

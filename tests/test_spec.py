@@ -1,6 +1,5 @@
 """Spec loader tests"""
 
-import copy
 import tomllib
 from pathlib import Path
 
