@@ -61,6 +61,28 @@ def test_spacing_check_finds_a_short():
     fp.check_spacing(shapes[:1] + [fp.Rect("Metal2", 1210, 0, 2000, 1000, "VDD")])
 
 
+@pytest.mark.parametrize("gap, fails", [(205, True), (210, False)])
+def test_spacing_just_past_the_limit_in_both_orders(gap, fails):
+    vout = fp.Rect("Metal2", 0, 0, 1000, 1000, "VOUT")
+    beside = fp.Rect("Metal2", 1000 + gap, 0, 2000, 1000, "VDD")
+    above = fp.Rect("Metal2", 0, 1000 + gap, 1000, 2000, "VDD")
+    for shapes in ([vout, beside], [beside, vout], [vout, above], [above, vout]):
+        if fails:
+            with pytest.raises(ValueError, match="closer than 210 nm"):
+                fp.check_spacing(shapes)
+        else:
+            fp.check_spacing(shapes)
+
+
+def test_spacing_of_one_net_is_not_checked():
+    fp.check_spacing([fp.Rect("Metal1", 0, 0, 1000, 1000, "VDD"), fp.Rect("Metal1", 1050, 0, 2000, 1000, "VDD")])
+
+
+def test_spacing_on_an_unknown_metal_fails():
+    with pytest.raises(ValueError, match="no minimum space known for Metal5"):
+        fp.check_spacing([fp.Rect("Metal5", 0, 0, 1000, 1000, "VDD")])
+
+
 def test_sense_order_is_common_centroid_and_turns_into_itself():
     order = fp.sense_order(4)
     assert order == "SRRSRSSR"

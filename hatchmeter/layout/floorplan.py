@@ -259,6 +259,9 @@ def _pass_pair_sizes(design: dict) -> dict:
 
 def check_spacing(rects: list) -> None:
     """Raise ValueError where metal of two nets comes closer than the minimum space."""
+    unchecked = {r.layer for r in rects if r.layer.startswith("Metal") and "." not in r.layer} - set(MIN_SPACE)
+    if unchecked:
+        raise ValueError(f"floorplan: no minimum space known for {', '.join(sorted(unchecked))}")
     for layer, space in MIN_SPACE.items():
         shapes = sorted((r for r in rects if r.layer == layer), key=lambda r: r.x0)
         for index, first in enumerate(shapes):
