@@ -54,33 +54,23 @@ def test_bad_finger_width_fails(design):
         fp.pass_pair(changed)
 
 
-def test_spacing_check_finds_a_short():
-    shapes = [fp.Rect("Metal2", 0, 0, 1000, 1000, "VOUT"), fp.Rect("Metal2", 1100, 0, 2000, 1000, "VDD")]
-    with pytest.raises(ValueError, match="Metal2 of VOUT"):
-        fp.check_spacing(shapes)
-    fp.check_spacing(shapes[:1] + [fp.Rect("Metal2", 1210, 0, 2000, 1000, "VDD")])
+@pytest.mark.parametrize("change, message", [
+    ({"model": "sg13_lv_pmos"}, "has no PCell here"),
+    ({"rows": 0}, "at least one row"),
+    ({"rows": 2}, "needs at least 3"),
+    ({"unit_fingers": 3}, "not unit_fingers x finger_width_um"),
+])
+def test_floorplan_refuses_bad_input(design, change, message):
+    changed = copy.deepcopy(design)
+    changed["pass_pair"].update(change)
+    with pytest.raises(ValueError, match=message):
+        fp.pass_pair(changed)
 
 
-@pytest.mark.parametrize("gap, fails", [(205, True), (210, False)])
-def test_spacing_just_past_the_limit_in_both_orders(gap, fails):
-    vout = fp.Rect("Metal2", 0, 0, 1000, 1000, "VOUT")
-    beside = fp.Rect("Metal2", 1000 + gap, 0, 2000, 1000, "VDD")
-    above = fp.Rect("Metal2", 0, 1000 + gap, 1000, 2000, "VDD")
-    for shapes in ([vout, beside], [beside, vout], [vout, above], [above, vout]):
-        if fails:
-            with pytest.raises(ValueError, match="closer than 210 nm"):
-                fp.check_spacing(shapes)
-        else:
-            fp.check_spacing(shapes)
-
-
-def test_spacing_of_one_net_is_not_checked():
-    fp.check_spacing([fp.Rect("Metal1", 0, 0, 1000, 1000, "VDD"), fp.Rect("Metal1", 1050, 0, 2000, 1000, "VDD")])
-
-
-def test_spacing_on_an_unknown_metal_fails():
-    with pytest.raises(ValueError, match="no minimum space known for Metal5"):
-        fp.check_spacing([fp.Rect("Metal5", 0, 0, 1000, 1000, "VDD")])
+def test_floorplan_takes_three_rows(design):
+    changed = copy.deepcopy(design)
+    changed["pass_pair"]["rows"] = 3
+    assert len([d for d in fp.pass_pair(changed).devices if d.name.startswith("XM")]) == 6
 
 
 def test_sense_order_is_common_centroid_and_turns_into_itself():
@@ -105,27 +95,6 @@ def test_sense_drains_are_images_of_equal_length(plan):
     for a, b in (("SDRAIN", "RSDRAIN"), ("SGATE", "RSGATE")):
         turned = sorted((plan.width - x1, yc2 - y1, plan.width - x0, yc2 - y0) for x0, y0, x1, y1 in _boxes(plan, a))
         assert turned == _boxes(plan, b)
-
-
-def test_vdds_meets_vdd_nowhere(plan):
-    vdds = [r for r in plan.rects if r.net == "VDDS"]
-    vdd = [r for r in plan.rects if r.net == "VDD"]
-    for a in vdds:
-        for b in vdd:
-            if a.layer == b.layer:
-                assert _gap(a.box, b.box) > 0, (a, b)
-
-
-def test_every_p_plus_activ_is_within_20_um_of_a_tap(plan):
-    taps = [r.box for r in plan.rects if r.layer == "Activ" and r.net == "VDD"]
-    for device in plan.devices:
-        x0, y0, x1, y1 = device.activ
-        points = [((x0 + x1) // 2, (y0 + y1) // 2)]
-        for step in range(0, 11):
-            x = x0 + (x1 - x0) * step // 10
-            points += [(x, y0), (x, y1)]
-        for x, y in points:
-            assert min(_gap((x, y, x, y), t) for t in taps) <= 20000, (device.name, x, y)
 
 
 def test_ring_is_one_closed_loop(plan):
@@ -159,19 +128,11 @@ def test_chain_area_is_empty_and_as_wide_as_the_ring_inside(design, plan):
         assert not inner, r
 
 
-def test_every_port_has_a_pin_at_the_edge(design, plan):
-    assert {p.port for p in plan.pins} == set(design["pass_pair"]["ports"])
+def test_every_pin_is_at_the_edge(plan):
     for pin in plan.pins:
         x0, y0, x1, y1 = pin.rect.box
         assert x0 == 0 or y0 == 0 or x1 == plan.width or y1 == plan.height, pin
         assert pin.rect in plan.rects
-
-
-def test_all_coordinates_on_the_grid(plan):
-    for r in plan.rects:
-        assert all(v % fp.GRID == 0 for v in r.box), r
-    for d in plan.devices:
-        assert d.x % fp.GRID == 0 and d.y % fp.GRID == 0
 
 
 def test_missing_klayout_fails(design, tmp_path, monkeypatch):
@@ -186,24 +147,18 @@ import klayout.db as kdb
 layout = kdb.Layout()
 layout.read(gds)
 top = layout.top_cells()
-found = {"tops": [c.name for c in top], "bbox": None, "instances": [], "labels": []}
+found = {"tops": [c.name for c in top], "bbox": None, "instances": []}
 cell = layout.cell("pass_pair")
 if cell is not None:
     box = cell.bbox()
     found["bbox"] = [box.left, box.bottom, box.right, box.top]
     found["instances"] = [inst.cell.name for inst in cell.each_inst()]
-    for number in (8, 10, 30, 50):
-        metal = kdb.Region(cell.shapes(layout.layer(number, 0)))
-        for shape in cell.shapes(layout.layer(number, 25)).each():
-            text = shape.text
-            probe = kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
-            found["labels"].append([text.string, number, not (probe & metal).is_empty()])
 with open(report, "w") as handle:
     json.dump(found, handle)
 """
 
 
-def test_gds_matches_the_floorplan(design, plan, tmp_path):
+def test_gds_has_the_floorplan_devices_and_extent(design, plan, tmp_path):
     (path,) = layout.write_gds(design, tmp_path)
     script = tmp_path / "inspect.py"
     script.write_text(INSPECT)
@@ -215,8 +170,3 @@ def test_gds_matches_the_floorplan(design, plan, tmp_path):
     assert found["bbox"] == [0, 0, plan.width, plan.height]
     assert len(found["instances"]) == len(plan.devices) == 16
     assert all(name.startswith("pmosHV") for name in found["instances"])
-    assert {text for text, _, _ in found["labels"]} == set(design["pass_pair"]["ports"])
-    layer_of = {name: pair[0] for name, pair in fp.LAYERS.items()}
-    for text, number, on_metal in found["labels"]:
-        assert on_metal, text
-        assert any(p.port == text and layer_of[p.rect.layer] == number for p in plan.pins), text

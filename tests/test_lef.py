@@ -1,83 +1,39 @@
 """LEF tests"""
 
+import copy
 
 import pytest
 
 from hatchmeter import lef
-from hatchmeter.layout import floorplan as fp
+from hatchmeter.cli import main
+
 
 @pytest.fixture(scope="module")
 def design(design_dict):
     return design_dict
 
 
-@pytest.fixture(scope="module")
-def parsed(design, tmp_path_factory):
-    (path,) = lef.write(design, tmp_path_factory.mktemp("lef"))
-    return _parse(path.read_text())
+def test_lef_is_written_for_the_cell(design, tmp_path):
+    (path,) = lef.write(design, tmp_path)
+    assert path.name == "pass_pair.lef"
+    assert "MACRO pass_pair" in path.read_text()
 
 
-def _nm(text):
-    return round(float(text) * 1000)
+def test_design_without_pass_pair_sizes_fails(design, tmp_path):
+    changed = copy.deepcopy(design)
+    del changed["pass_pair"]["rows"]
+    with pytest.raises(ValueError, match="pass_pair or floorplan lacks 'rows'"):
+        lef.write(changed, tmp_path)
 
 
-def _parse(text):
-    """MACRO name, SIZE, PIN -> [(layer, box)], OBS [(layer, box)] of a one-macro LEF."""
-    result = {"pins": {}, "obs": []}
-    layer = None
-    target = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] == "#":
-            continue
-        if words[0] == "MACRO":
-            result["macro"] = words[1]
-        elif words[0] == "CLASS":
-            result["class"] = words[1]
-        elif words[0] == "SIZE":
-            result["size"] = (_nm(words[1]), _nm(words[3]))
-        elif words[0] == "PIN":
-            target = result["pins"].setdefault(words[1], [])
-        elif words[0] == "OBS":
-            target = result["obs"]
-        elif words[0] == "LAYER":
-            layer = words[1]
-        elif words[0] == "RECT":
-            target.append((layer, tuple(_nm(w) for w in words[1:5])))
-    return result
+def test_missing_design_fails(tmp_path, capsys):
+    assert main(["emit", str(tmp_path), "--views", "lef"]) == 1
+    assert "cannot read the design" in capsys.readouterr().err
+    assert not (tmp_path / "pass_pair.lef").exists()
 
 
-def _inside(inner, outer):
-    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
-
-
-def _overlap(a, b):
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
-def test_macro_and_size(design, parsed):
-    plan = fp.pass_pair(design)
-    assert parsed["macro"] == "pass_pair" and parsed["class"] == "BLOCK"
-    assert parsed["size"] == (plan.width, plan.height)
-
-
-def test_one_pin_per_port_on_its_drawn_pin(design, parsed):
-    plan = fp.pass_pair(design)
-    assert list(parsed["pins"]) == design["pass_pair"]["ports"]
-    for port, shapes in parsed["pins"].items():
-        drawn = sorted((p.rect.layer, p.rect.box) for p in plan.pins if p.port == port)
-        assert sorted(shapes) == drawn
-        for layer, box in shapes:
-            assert box[0] == 0 or box[1] == 0 or box[2] == plan.width or box[3] == plan.height
-
-
-def test_obs_covers_all_other_metal(design, parsed):
-    plan = fp.pass_pair(design)
-    pins = {p.rect for p in plan.pins}
-    for rect in plan.rects:
-        if rect.layer in fp.METALS and rect not in pins:
-            assert any(layer == rect.layer and _inside(rect.box, box) for layer, box in parsed["obs"]), rect
-    for layer, box in parsed["obs"]:
-        for pin in plan.pins:
-            assert not (pin.rect.layer == layer and _overlap(pin.rect.box, box)), (pin.port, box)
-
+def test_garbled_design_fails(tmp_path, capsys):
+    (tmp_path / "design.json").write_text('{"spec": {"kit": "ihp-sg13g2"}, "pass_pair": {"ce')
+    assert main(["emit", str(tmp_path), "--views", "lef"]) == 1
+    assert "not valid JSON" in capsys.readouterr().err
+    assert not (tmp_path / "pass_pair.lef").exists()

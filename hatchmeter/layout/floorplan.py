@@ -33,7 +33,6 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-MIN_SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210}
 
 # All lengths are in nm, the GDS database unit.
 GRID = 5
@@ -67,6 +66,7 @@ SPINE_W = 800
 SPINE_OFF = 1400
 GATE_PIN_H = 600
 SIDE_MARGIN = 1000
+MIN_ROWS = 3
 
 # sense units, heights above the top of their Activ
 UNIT_GAP = 640
@@ -254,26 +254,13 @@ def _pass_pair_sizes(design: dict) -> dict:
         raise ValueError(f"design.json: pass_pair model {sizes['model']} has no PCell here; the layout draws {kit.HV_PMOS} as {kit.HV_PMOS_PCELL}")
     if sizes["rows"] < 1 or sizes["units_per_row"] < 1 or sizes["sense_units"] < 1:
         raise ValueError("design.json: pass_pair needs at least one row, one unit a row and one sense unit")
+
+    # Below three rows the Metal4 VDD straps over the outer source bands run
+    # through the sense exits at the middle.
+    if sizes["rows"] < MIN_ROWS:
+        raise ValueError(f"design.json: pass_pair has {sizes['rows']} rows; the floorplan needs at least {MIN_ROWS}, "
+                         "because the Metal4 VDD straps would cross the sense exits")
     return sizes
-
-
-def check_spacing(rects: list) -> None:
-    """Raise ValueError where metal of two nets comes closer than the minimum space."""
-    unchecked = {r.layer for r in rects if r.layer.startswith("Metal") and "." not in r.layer} - set(MIN_SPACE)
-    if unchecked:
-        raise ValueError(f"floorplan: no minimum space known for {', '.join(sorted(unchecked))}")
-    for layer, space in MIN_SPACE.items():
-        shapes = sorted((r for r in rects if r.layer == layer), key=lambda r: r.x0)
-        for index, first in enumerate(shapes):
-            for second in shapes[index + 1:]:
-                if second.x0 >= first.x1 + space:
-                    break
-                if first.net == second.net:
-                    continue
-                dx = max(second.x0 - first.x1, first.x0 - second.x1, 0)
-                dy = max(second.y0 - first.y1, first.y0 - second.y1, 0)
-                if dx * dx + dy * dy < space * space:
-                    raise ValueError(f"floorplan: {layer} of {first.net} at {first.box} and of {second.net} at {second.box} are closer than {space} nm")
 
 
 def sense_order(units: int) -> str:
@@ -589,12 +576,6 @@ def pass_pair(design: dict) -> Floorplan:
         chain_area=(ring_inside, ring_inside, width - ring_inside, chain_top),
         sense_order=order,
     )
-
-    # check spacing and ports
-    check_spacing(rects)
-    pinned = {p.port for p in pins}
-    if pinned != set(sizes["ports"]):
-        raise ValueError(f"pins {sorted(pinned)} do not match the ports {sorted(sizes['ports'])}")
 
     def um(value: int) -> float:
         return value / 1000.0

@@ -68,7 +68,9 @@ k' and |Vth| of sg13_hv_pmos at ss and -40 C were fitted to two ngspice operatin
 
 ## Pass-pair layout
 
-The cell is drawn from one floorplan, `hatchmeter/layout/floorplan.py`, which reads every size from `design.json`. The KLayout script places the kit's pmosHV PCells where the floorplan says and checks each one's active area against it, and `hatchmeter/lef.py` writes the LEF from the same floorplan.
+The cell is drawn from one floorplan, `hatchmeter/layout/floorplan.py`, which reads every size from `design.json`. The KLayout script places the kit's pmosHV PCells where the floorplan says and checks each one's active area against it, and `hatchmeter/lef.py` writes the LEF from the same floorplan. The floorplan refuses a design it cannot draw, such as a finger width off the 10 nm grid, a model other than sg13_hv_pmos or fewer than three rows of the main part, where the Metal4 VDD straps would cross the sense exits.
+
+Design rules, connectivity and the LEF are judged by `signoff run` alone, and the tests of the project do not repeat them. While you change the layout, run `signoff run signoff/odometer.toml --only drc,lvs,lef` for an early answer.
 
 The stressed device is on the left and the reference device is its mirror image on the right, each drawn as one PCell a row. n+ tap strips run between the rows on VDD, so that rule LU.a holds. The eight sense units sit in one row at the centre in the common-centroid order S R R S R S S R. Their sources take VDDS, a strap from a pin of its own that meets VDD nowhere in the cell. One p+ guard ring on VSS, a closed loop of tap, contacts and Metal1, surrounds both devices and keeps an empty area of `chain_height_um` below them for the two delay chains.
 
