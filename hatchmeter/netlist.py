@@ -15,8 +15,8 @@ def pass_pair(design: dict) -> str:
     length = _um(pair["length_um"])
     row_width = _um(pair["units_per_row"] * pair["unit_width_um"])
     row_fingers = pair["units_per_row"] * pair["unit_fingers"]
-    unit_width = _um(pair["unit_width_um"])
-    unit_fingers = pair["unit_fingers"]
+    unit_width = _um(pair["sense_unit_width_um"])
+    unit_fingers = pair["sense_unit_fingers"]
 
     lines = [
         "* pass_pair, written by 'hatchmeter emit' from design.json; edit the spec, not this file",

@@ -45,6 +45,7 @@ class PassPairGeometry:
     unit_fingers: int
     length_um: float
     sense_units: int
+    sense_unit_fingers: int
     dropout_margin: float
 
 
@@ -68,6 +69,7 @@ RANGES = {
     "pass_pair.unit_fingers": (1, 8),
     "pass_pair.length_um": (0.45, 2.0),
     "pass_pair.sense_units": (1, 32),
+    "pass_pair.sense_unit_fingers": (1, 8),
     "pass_pair.dropout_margin": (1.0, 3.0),
     "floorplan.chain_height_um": (0.0, 200.0),
 }

@@ -34,8 +34,8 @@ def test_devices_follow_the_design(design, plan):
     rows = [d for d in plan.devices if d.name.startswith("XM")]
     units = [d for d in plan.devices if d.name.startswith(("XSS", "XRS"))]
     assert len(rows) == 2 * pair["rows"] and len(units) == 2 * pair["sense_units"]
-    assert rows[0].params == {"model": "sg13_hv_pmos", "w": "280u", "l": "0.45u", "ng": "56"}
-    assert units[0].params == {"model": "sg13_hv_pmos", "w": "10u", "l": "0.45u", "ng": "2"}
+    assert rows[0].params == {"model": "sg13_hv_pmos", "w": "270u", "l": "0.45u", "ng": "54"}
+    assert units[0].params == {"model": "sg13_hv_pmos", "w": "5u", "l": "0.45u", "ng": "1"}
 
 
 def test_sizes_are_read_from_the_design(design):
@@ -59,6 +59,7 @@ def test_bad_finger_width_fails(design):
     ({"rows": 0}, "at least one row"),
     ({"rows": 2}, "needs at least 3"),
     ({"unit_fingers": 3}, "not unit_fingers x finger_width_um"),
+    ({"sense_unit_fingers": 2}, "not sense_unit_fingers x finger_width_um"),
 ])
 def test_floorplan_refuses_bad_input(design, change, message):
     changed = copy.deepcopy(design)
@@ -73,12 +74,14 @@ def test_floorplan_takes_three_rows(design):
     assert len([d for d in fp.pass_pair(changed).devices if d.name.startswith("XM")]) == 6
 
 
-def test_sense_order_is_common_centroid_and_turns_into_itself():
-    order = fp.sense_order(4)
-    assert order == "SRRSRSSR"
+@pytest.mark.parametrize("units, expected", [(4, "SRRSRSSR"), (16, "SRSRSRSRRSRSRSRSRSRSRSRSSRSRSRSR")])
+def test_sense_order_is_common_centroid_and_turns_into_itself(units, expected):
+    order = fp.sense_order(units)
+    assert order == expected
     swapped = "".join("R" if c == "S" else "S" for c in reversed(order))
     assert swapped == order
-    assert sum(i for i, c in enumerate(order) if c == "S") / 4 == 3.5
+    assert sum(i for i, c in enumerate(order) if c == "S") / units == units - 0.5
+    assert "SSS" not in order and "RRR" not in order
 
 
 def test_reference_is_the_mirror_image(plan):
@@ -168,5 +171,5 @@ def test_gds_has_the_floorplan_devices_and_extent(design, plan, tmp_path):
     found = json.loads(report.read_text())
     assert found["tops"] == ["pass_pair"]
     assert found["bbox"] == [0, 0, plan.width, plan.height]
-    assert len(found["instances"]) == len(plan.devices) == 16
+    assert len(found["instances"]) == len(plan.devices) == 2 * (design["pass_pair"]["rows"] + design["pass_pair"]["sense_units"])
     assert all(name.startswith("pmosHV") for name in found["instances"])

@@ -1,5 +1,6 @@
 """Pass-pair sizing tests"""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -38,11 +39,19 @@ def test_saturated_device_is_refused():
 
 def test_units_cover_width(design):
     pair = design.pass_pair
-    assert pair.units == pair.main_units + pair.sense_units
     assert pair.main_units == pair.rows * pair.units_per_row
+    assert pair.width_um == pytest.approx(pair.main_units * pair.unit_width_um + pair.sense_units * pair.sense_unit_width_um)
     assert pair.width_um >= pair.width_required_um
     assert pair.width_um < pair.width_required_um + (pair.rows + 1) * pair.unit_width_um
     assert pair.finger_width_um * pair.unit_fingers == pytest.approx(pair.unit_width_um)
+    assert pair.finger_width_um * pair.sense_unit_fingers == pytest.approx(pair.sense_unit_width_um)
+
+
+def test_sense_segment_as_wide_as_the_device_is_refused():
+    spec = OdometerSpec.load(SPEC)
+    geometry = dataclasses.replace(spec.pass_pair, sense_units=32, sense_unit_fingers=8)
+    with pytest.raises(ValueError, match="as wide as the whole pass device"):
+        size(dataclasses.replace(spec, pass_pair=geometry))
 
 
 def test_reasoning_for_every_device(design):

@@ -7,14 +7,14 @@ MACRO pass_pair
   CLASS BLOCK ;
   FOREIGN pass_pair 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 131.520 BY 74.340 ;
+  SIZE 164.040 BY 74.340 ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 19.170 73.560 27.170 74.340 ;
-        RECT 104.350 73.560 112.350 74.340 ;
+        RECT 18.340 73.560 26.340 74.340 ;
+        RECT 137.700 73.560 145.700 74.340 ;
     END
   END VDD
   PIN VDDS
@@ -22,7 +22,7 @@ MACRO pass_pair
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 64.760 73.560 66.760 74.340 ;
+        RECT 81.020 73.560 83.020 74.340 ;
     END
   END VDDS
   PIN VSS
@@ -30,10 +30,10 @@ MACRO pass_pair
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 131.520 0.780 ;
-        RECT 0.000 73.560 131.520 74.340 ;
+        RECT 0.000 0.000 164.040 0.780 ;
+        RECT 0.000 73.560 164.040 74.340 ;
         RECT 0.000 0.000 0.780 74.340 ;
-        RECT 130.740 0.000 131.520 74.340 ;
+        RECT 163.260 0.000 164.040 74.340 ;
     END
   END VSS
   PIN VOUT
@@ -41,7 +41,7 @@ MACRO pass_pair
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 27.570 73.560 35.570 74.340 ;
+        RECT 26.740 73.560 34.740 74.340 ;
     END
   END VOUT
   PIN GATE
@@ -73,7 +73,7 @@ MACRO pass_pair
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 130.740 57.360 131.520 57.960 ;
+        RECT 163.260 57.360 164.040 57.960 ;
     END
   END RGATE
   PIN RDRAIN
@@ -81,7 +81,7 @@ MACRO pass_pair
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 95.950 73.560 103.950 74.340 ;
+        RECT 129.300 73.560 137.300 74.340 ;
     END
   END RDRAIN
   PIN RSGATE
@@ -89,7 +89,7 @@ MACRO pass_pair
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 130.740 54.410 131.520 54.910 ;
+        RECT 163.260 54.410 164.040 54.910 ;
     END
   END RSGATE
   PIN RSDRAIN
@@ -97,31 +97,31 @@ MACRO pass_pair
     USE ANALOG ;
     PORT
       LAYER Metal4 ;
-        RECT 130.740 52.760 131.520 54.110 ;
+        RECT 163.260 52.760 164.040 54.110 ;
     END
   END RSDRAIN
   OBS
     LAYER Metal1 ;
-      RECT 1.780 43.960 129.740 71.360 ;
+      RECT 1.780 43.960 162.260 71.360 ;
     LAYER Metal2 ;
-      RECT 0.780 43.960 130.740 71.360 ;
+      RECT 0.780 43.960 163.260 71.360 ;
     LAYER Metal3 ;
-      RECT 19.170 43.960 27.170 73.560 ;
-      RECT 27.570 43.960 35.570 73.560 ;
-      RECT 52.780 60.410 53.380 60.910 ;
-      RECT 53.780 61.060 54.680 62.560 ;
-      RECT 64.760 49.760 66.760 73.560 ;
-      RECT 76.840 52.760 77.740 54.260 ;
-      RECT 78.140 54.410 78.740 54.910 ;
-      RECT 95.950 43.960 103.950 73.560 ;
-      RECT 104.350 43.960 112.350 73.560 ;
+      RECT 18.340 43.960 26.340 73.560 ;
+      RECT 26.740 43.960 34.740 73.560 ;
+      RECT 51.120 60.410 51.720 60.910 ;
+      RECT 52.120 61.060 53.020 62.560 ;
+      RECT 81.020 49.760 83.020 73.560 ;
+      RECT 111.020 52.760 111.920 54.260 ;
+      RECT 112.320 54.410 112.920 54.910 ;
+      RECT 129.300 43.960 137.300 73.560 ;
+      RECT 137.700 43.960 145.700 73.560 ;
     LAYER Metal4 ;
-      RECT 0.780 60.410 53.380 60.910 ;
-      RECT 0.780 61.210 54.680 62.560 ;
-      RECT 19.170 44.160 112.350 47.460 ;
-      RECT 19.170 67.860 112.350 71.160 ;
-      RECT 76.840 52.760 130.740 54.110 ;
-      RECT 78.140 54.410 130.740 54.910 ;
+      RECT 0.780 60.410 51.720 60.910 ;
+      RECT 0.780 61.210 53.020 62.560 ;
+      RECT 18.340 44.160 145.700 47.460 ;
+      RECT 18.340 67.860 145.700 71.160 ;
+      RECT 111.020 52.760 163.260 54.110 ;
+      RECT 112.320 54.410 163.260 54.910 ;
   END
 END pass_pair
 

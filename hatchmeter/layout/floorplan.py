@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from functools import lru_cache
 from itertools import product
 
 from .. import kit
@@ -238,6 +239,8 @@ def _pass_pair_sizes(design: dict) -> dict:
             "rows": int(pair["rows"]),
             "units_per_row": int(pair["units_per_row"]),
             "sense_units": int(pair["sense_units"]),
+            "sense_unit_fingers": int(pair["sense_unit_fingers"]),
+            "sense_unit_width_um": float(pair["sense_unit_width_um"]),
             "ports": list(pair["ports"]),
             "chain_height_um": float(design["floorplan"]["chain_height_um"]),
         }
@@ -250,6 +253,8 @@ def _pass_pair_sizes(design: dict) -> dict:
         raise ValueError(f"design.json: finger width {finger:g} nm is no multiple of 10 nm; the pmosHV PCell would draw it without contacts")
     if abs(sizes["unit_width_um"] - sizes["finger_width_um"] * sizes["unit_fingers"]) > 1e-9:
         raise ValueError("design.json: pass_pair unit_width_um is not unit_fingers x finger_width_um")
+    if abs(sizes["sense_unit_width_um"] - sizes["finger_width_um"] * sizes["sense_unit_fingers"]) > 1e-9:
+        raise ValueError("design.json: pass_pair sense_unit_width_um is not sense_unit_fingers x finger_width_um")
     if sizes["model"] != kit.HV_PMOS:
         raise ValueError(f"design.json: pass_pair model {sizes['model']} has no PCell here; the layout draws {kit.HV_PMOS} as {kit.HV_PMOS_PCELL}")
     if sizes["rows"] < 1 or sizes["units_per_row"] < 1 or sizes["sense_units"] < 1:
@@ -263,12 +268,15 @@ def _pass_pair_sizes(design: dict) -> dict:
     return sizes
 
 
+@lru_cache(maxsize=None)
 def sense_order(units: int) -> str:
     """Order of the 2 x units sense units, S stressed and R reference, from the left.
 
     Turned by 180 degrees the order swaps S and R, so the two segments and
     their wiring are images of each other. Of such orders the one whose S
-    units are centred best is taken, and of equals the first starting with S.
+    units are centred best is taken, then the one with the shortest run of
+    like units and the fewest like neighbours, and of equals the first
+    starting with S.
     """
     count = 2 * units
     best = None
@@ -279,7 +287,9 @@ def sense_order(units: int) -> str:
             order[stressed], order[reference] = "S", "R"
         text = "".join(order)
         offset = abs(sum(i for i, c in enumerate(text) if c == "S") / units - (count - 1) / 2)
-        key = (round(offset, 6), text[0] != "S", text)
+        runs = [len(run) for run in text.replace("SR", "S R").replace("RS", "R S").split()]
+        neighbours = sum(1 for a, b in zip(text, text[1:]) if a == b)
+        key = (round(offset, 6), max(runs), neighbours, text[0] != "S", text)
         if best is None or key < best[0]:
             best = (key, text)
     return best[1]
@@ -327,10 +337,10 @@ def pass_pair(design: dict) -> Floorplan:
     # device parameters
     row_fingers = sizes["units_per_row"] * sizes["unit_fingers"]
     row_width = activ_width(row_fingers)
-    unit_width = activ_width(sizes["unit_fingers"])
+    unit_width = activ_width(sizes["sense_unit_fingers"])
     length = _um_text(sizes["length_um"])
     row_params = {"model": sizes["model"], "w": _um_text(sizes["units_per_row"] * sizes["unit_width_um"]), "l": length, "ng": str(row_fingers)}
-    unit_params = {"model": sizes["model"], "w": _um_text(sizes["unit_width_um"]), "l": length, "ng": str(sizes["unit_fingers"])}
+    unit_params = {"model": sizes["model"], "w": _um_text(sizes["sense_unit_width_um"]), "l": length, "ng": str(sizes["sense_unit_fingers"])}
 
     # vertical plan of the rows
     rows, taps, gates = _row_plan(sizes["rows"], finger)
@@ -432,7 +442,7 @@ def pass_pair(design: dict) -> Floorplan:
     for count, i in enumerate(stressed_units, start=1):
         x_unit = unit_x[i]
         devices.append(Device(f"XSS{count}", unit_params, x_unit, unit_bottom, "R0", (x_unit, unit_bottom, x_unit + unit_width, unit_top)))
-        for column in range(sizes["unit_fingers"] + 1):
+        for column in range(sizes["sense_unit_fingers"] + 1):
             x = x_unit + column_in + column * pitch
             x0, x1 = x - COLUMN_M1_W // 2, x + COLUMN_M1_W // 2
             if column % 2 == 0:
@@ -484,9 +494,10 @@ def pass_pair(design: dict) -> Floorplan:
     # lay the VDDS band across every sense unit
     band = (sense_left - 200, middle - SENSE_BAND_H // 2, -sense_left + 200, middle + SENSE_BAND_H // 2)
     rects.append(Rect("Metal2", *band, "VDDS"))
-    for x_unit in unit_x:
-        for column in range(0, sizes["unit_fingers"] + 1, 2):
-            x = x_unit + column_in + column * pitch
+    # The R units are turned, so with an odd finger count their sources sit on the other side.
+    for x_unit, kind in zip(unit_x, order):
+        for column in range(0, sizes["sense_unit_fingers"] + 1, 2):
+            x = x_unit + column_in + column * pitch if kind == "S" else x_unit + unit_width - column_in - column * pitch
             rects += _cuts("Via1", (x - VIA // 2, band[1] + 100, x + VIA // 2, band[3] - 100), VIA, VIA_SPACE, "VDDS")
     rects += _vias("Via2", (-VDDS_FEED_W // 2, band[1], VDDS_FEED_W // 2, band[3]), 100, "VDDS")
     rects.append(Rect("pSD", sense_left - PSD_ROW_X, unit_bottom - GATE_POLY[1] - 100, -sense_left + PSD_ROW_X, unit_top + GATE_POLY[1] + 100))

@@ -26,8 +26,9 @@ class PassPair:
     unit_fingers: int
     finger_width_um: float
     width_required_um: float
-    units: int
     sense_units: int
+    sense_unit_fingers: int
+    sense_unit_width_um: float
     main_units: int
     rows: int
     units_per_row: int
@@ -37,11 +38,11 @@ class PassPair:
 
     @property
     def width_um(self) -> float:
-        return self.units * self.unit_width_um
+        return self.main_width_um + self.sense_width_um
 
     @property
     def sense_width_um(self) -> float:
-        return self.sense_units * self.unit_width_um
+        return self.sense_units * self.sense_unit_width_um
 
     @property
     def main_width_um(self) -> float:
@@ -86,32 +87,34 @@ def size(spec: OdometerSpec, reasoning: list) -> PassPair:
         f"|Vth| = {kit.HV_PMOS_SS_COLD_VTH_V} V, I = {spec.output_load.iload_max_ma} mA x {geometry.dropout_margin} margin "
         f"= {current * 1e3:.2f} mA, L = {geometry.length_um} um: W = {width:.0f} um")
 
-    # whole units, sense segment included
-    units = math.ceil(width / geometry.unit_width_um)
+    # sense segment of separate units, each a few fingers of the main unit
+    finger_width = geometry.unit_width_um / geometry.unit_fingers
     sense = geometry.sense_units
-    if units <= sense:
-        raise ValueError(f"the pass device needs only {units} units, no more than its {sense} sense units")
-    main_needed = units - sense
+    sense_unit_width = finger_width * geometry.sense_unit_fingers
+    sense_width = sense * sense_unit_width
+    if sense_width >= width:
+        raise ValueError(f"the sense segment ({sense_width:g} um) is as wide as the whole pass device ({width:.0f} um)")
 
     # rows of the main part, near-square block
-    finger_width = geometry.unit_width_um / geometry.unit_fingers
+    main_needed = math.ceil((width - sense_width) / geometry.unit_width_um)
     unit_pitch = geometry.unit_fingers * kit.HV_PMOS_FINGER_PITCH_UM
     row_pitch = finger_width + kit.ROW_OVERHEAD_UM
     rows = max(1, round(math.sqrt(main_needed * unit_pitch / row_pitch)))
     per_row = math.ceil(main_needed / rows)
     main = rows * per_row
-    units = main + sense
+    total = main * geometry.unit_width_um + sense_width
     reasoning.append(
-        f"pass_pair: {width:.0f} um / {geometry.unit_width_um} um units = {math.ceil(width / geometry.unit_width_um)} units; "
-        f"main part {rows} rows x {per_row} units = {main} units, sense segment {sense} units, "
-        f"{units} units = {units * geometry.unit_width_um:.0f} um for each device")
+        f"pass_pair: ({width:.0f} - {sense_width:g}) um / {geometry.unit_width_um} um units = {main_needed} units; "
+        f"main part {rows} rows x {per_row} units = {main} units, sense segment {sense} units of {sense_unit_width:g} um, "
+        f"{total:.0f} um for each device")
     reasoning.append(
-        f"pass_pair: each unit is {geometry.unit_fingers} fingers of {finger_width:g} um at L = {geometry.length_um} um; "
-        f"the reference device is drawn the same and mirrored")
+        f"pass_pair: each main unit is {geometry.unit_fingers} fingers of {finger_width:g} um and each sense unit "
+        f"{geometry.sense_unit_fingers}, at L = {geometry.length_um} um; the reference device is drawn the same and mirrored")
 
-    density = spec.sense.current_ua / (sense * geometry.unit_width_um)
+    # sense current against the zero-temperature-coefficient density
+    density = spec.sense.current_ua / sense_width
     reasoning.append(
-        f"pass_pair: sense segment {sense * geometry.unit_width_um:g} um at I_m = {spec.sense.current_ua:g} uA, "
+        f"pass_pair: sense segment {sense_width:g} um at I_m = {spec.sense.current_ua:g} uA, "
         f"{density:.1f} uA/um against the zero-temperature-coefficient density of about 17 to 20 uA/um")
 
     return PassPair(
@@ -122,8 +125,9 @@ def size(spec: OdometerSpec, reasoning: list) -> PassPair:
         unit_fingers=geometry.unit_fingers,
         finger_width_um=finger_width,
         width_required_um=round(width, 3),
-        units=units,
         sense_units=sense,
+        sense_unit_fingers=geometry.sense_unit_fingers,
+        sense_unit_width_um=sense_unit_width,
         main_units=main,
         rows=rows,
         units_per_row=per_row,

@@ -15,13 +15,14 @@ ibias_ua = 2.0
 dropout_v = 0.3
 
 [sense]
-current_ua = 720.0
+current_ua = 1440.0
 
 [pass_pair]
 unit_width_um = 10.0
 unit_fingers = 2
 length_um = 0.45
-sense_units = 4
+sense_units = 16
+sense_unit_fingers = 1
 dropout_margin = 1.25
 
 [floorplan]
