@@ -171,15 +171,14 @@ Findings R1 to R15
        with the full kit mismatch.
      - A 300-sample count run at tt in the yield study, and a size() test
        that holds its sigma against a 30-sample Monte Carlo.
-     - Open. pass_pair builds each sense segment from 4 separate 10 um
-       devices per side, placed in one row at the centre in the
-       common-centroid order S R R S R S S R. The reference segment and its
-       wiring are the stressed one turned 180 degrees about the cell's
-       centre, and the extracted sense drains carry 22.45 fF each (signoff
-       pex on the first pass_pair layout). The architecture gives 2.9 mV for
-       four 10 um devices with rppd sinks, above the 2 mV target, so the
-       split alone may not meet it. Still to come are the sense-pair bench,
-       the sinks, the yield study and the size() test.
+     - Covered for the sense segments. ``benches/sense.sp`` and the row
+       ``sense_sigma`` hold the sigma of the sense drain difference over 30
+       samples at tt on the extracted pass_pair to at most 2 mV. With 16
+       one-finger units of 5 um a side at 1.44 mA it is 1.553 mV
+       (``signoff sim signoff/odometer.toml sense`` at commit 192ea02). The
+       four attempts are in doc/sense_pair.rst. Still open are the sinks,
+       whose mismatch adds to this, the yield study and the size() test that
+       holds the count sigma against a Monte Carlo.
    * - R13
      - medium
      - S is 53 ps/mV of threshold rather than 68 after the sink loss. At

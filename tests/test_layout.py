@@ -2,7 +2,7 @@
 
 import copy
 import json
-import subprocess
+import threading
 
 import pytest
 
@@ -166,10 +166,36 @@ def test_gds_has_the_floorplan_devices_and_extent(design, plan, tmp_path):
     script = tmp_path / "inspect.py"
     script.write_text(INSPECT)
     report = tmp_path / "inspect.json"
-    command = ["klayout", "-zz", "-r", str(script), "-rd", f"gds={path}", "-rd", f"report={report}"]
-    subprocess.run(command, check=True, env=layout.klayout_env())
+    result = layout.run_klayout(["-r", str(script), "-rd", f"gds={path}", "-rd", f"report={report}"])
+    assert result.returncode == 0, result.stderr
     found = json.loads(report.read_text())
     assert found["tops"] == ["pass_pair"]
     assert found["bbox"] == [0, 0, plan.width, plan.height]
     assert len(found["instances"]) == len(plan.devices) == 2 * (design["pass_pair"]["rows"] + design["pass_pair"]["sense_units"])
     assert all(name.startswith("pmosHV") for name in found["instances"])
+
+
+def test_klayout_runs_in_a_temporary_folder_of_its_own(tmp_path):
+    script = tmp_path / "where.py"
+    script.write_text("import tempfile\nprint('tmp=' + tempfile.gettempdir())\n")
+    folders = [layout.run_klayout(["-r", str(script)]).stdout.split("tmp=")[-1].strip() for _ in range(2)]
+    assert all("hatchmeter-klayout-" in folder for folder in folders)
+    assert folders[0] != folders[1]
+
+
+def test_parallel_draws_do_not_collide(design, tmp_path):
+    errors = []
+
+    def draw(folder):
+        try:
+            layout.write_gds(design, folder)
+        except RuntimeError as error:
+            errors.append(str(error))
+
+    threads = [threading.Thread(target=draw, args=(tmp_path / f"run{index}",)) for index in range(3)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert errors == []
+    assert all((tmp_path / f"run{index}" / "pass_pair.gds").exists() for index in range(3))

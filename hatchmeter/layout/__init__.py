@@ -6,6 +6,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from .. import kit
@@ -20,12 +21,25 @@ def klayout_env() -> dict:
     return env
 
 
+def run_klayout(arguments: list) -> subprocess.CompletedProcess:
+    """Run klayout -zz with the kit's PCells and a temporary folder of its own"""
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise RuntimeError("klayout is not on PATH")
+
+    # The kit's PCell library writes its preprocessed modules under fixed
+    # names in the temporary folder, so parallel runs must not share one.
+    with tempfile.TemporaryDirectory(prefix="hatchmeter-klayout-") as private:
+        env = klayout_env()
+        env["TMPDIR"] = private
+        return subprocess.run([klayout, "-zz", *arguments], env=env, capture_output=True, text=True)
+
+
 def write_gds(design: dict, out: Path) -> list[Path]:
     """Write OUT/pass_pair.gds through klayout; raise RuntimeError if klayout is missing or fails."""
     out = Path(out)
     plan = floorplan.pass_pair(design)
-    klayout = shutil.which("klayout")
-    if klayout is None:
+    if shutil.which("klayout") is None:
         raise RuntimeError("klayout is not on PATH; the GDS view needs it")
     if not kit.klayout_path().is_dir():
         raise RuntimeError(f"no kit klayout folder at {kit.klayout_path()} (set PDK_ROOT)")
@@ -39,8 +53,7 @@ def write_gds(design: dict, out: Path) -> list[Path]:
         gds_path.unlink()
 
     # draw
-    command = [klayout, "-zz", "-r", str(SCRIPT), "-rd", f"floorplan={plan_path}", "-rd", f"gds={gds_path}"]
-    result = subprocess.run(command, env=klayout_env(), capture_output=True, text=True)
+    result = run_klayout(["-r", str(SCRIPT), "-rd", f"floorplan={plan_path}", "-rd", f"gds={gds_path}"])
     if result.returncode != 0 or not gds_path.exists():
         detail = (result.stderr.strip() or result.stdout.strip())[-2000:]
         raise RuntimeError(f"klayout failed (exit {result.returncode}) drawing {gds_path}: {detail}")

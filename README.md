@@ -53,7 +53,7 @@ From Python you write `spec = OdometerSpec.load(path)`, `design = size(spec)` an
 | `[output_load]` | `iload_min_ma`, `iload_max_ma` |
 | `[regulator]` | `vout`, `vref`, `dropout_v` (V), `ibias_ua` |
 | `[sense]` | `current_ua`, the sense current I_m of one segment |
-| `[pass_pair]` | `unit_width_um`, `unit_fingers`, `length_um`, `sense_units`, `dropout_margin` |
+| `[pass_pair]` | `unit_width_um`, `unit_fingers`, `length_um`, `sense_units`, `sense_unit_fingers` (fingers of one sense unit, of the main unit's finger width), `dropout_margin` |
 | `[floorplan]` | `chain_height_um`, the room kept inside the guard ring for the delay chains |
 
 The limits that the block is signed off against are the locked `signoff/odometer.limits.toml`, an exact copy of the lock.
@@ -72,7 +72,7 @@ The cell is drawn from one floorplan, `hatchmeter/layout/floorplan.py`, which re
 
 Design rules, connectivity and the LEF are judged by `signoff run` alone, and the tests of the project do not repeat them. While you change the layout, run `signoff run signoff/odometer.toml --only drc,lvs,lef` for an early answer.
 
-The stressed device is on the left and the reference device is its mirror image on the right, each drawn as one PCell a row. n+ tap strips run between the rows on VDD, so that rule LU.a holds. The eight sense units sit in one row at the centre in the common-centroid order S R R S R S S R. Their sources take VDDS, a strap from a pin of its own that meets VDD nowhere in the cell. One p+ guard ring on VSS, a closed loop of tap, contacts and Metal1, surrounds both devices and keeps an empty area of `chain_height_um` below them for the two delay chains.
+The stressed device is on the left and the reference device is its mirror image on the right, each drawn as one PCell a row. n+ tap strips run between the rows on VDD, so that rule LU.a holds. The 32 sense units (16 a side, each one 5 um finger) sit in one row at the centre in an interleaved common-centroid order, S R S R S R S R R S R S R S R S R S R S R S R S S R S R S R S R for the default design. The reference segment and its wiring are the stressed ones turned by 180 degrees. Their sources take VDDS, a strap from a pin of its own that meets VDD nowhere in the cell. One p+ guard ring on VSS, a closed loop of tap, contacts and Metal1, surrounds both devices and keeps an empty area of `chain_height_um` below them for the two delay chains.
 
 | Port | Layer and edge | Function |
 |---|---|---|
@@ -84,6 +84,12 @@ The stressed device is on the left and the reference device is its mirror image 
 | SGATE, SDRAIN | Metal4, left | Gate and drain of the stressed sense segment |
 | RSGATE, RSDRAIN | Metal4, right | Gate and drain of the reference sense segment |
 | VSS | Metal1, the whole ring | Guard ring |
+
+## Sense pair
+
+The count of a fresh die depends on how well the two sense segments match. `benches/sense.sp` diode-connects both segments of `pass_pair`, sinks I_m from each through an ideal bench source and prints both drain voltages and their difference `dv_mv`. The row `sense_sigma` holds the sigma of `dv_mv` over 30 mismatch samples at tt to at most 2 mV (design review R12), and the stretch row `sense_drain` prints the stressed drain at every corner. The sense current sits at 18 uA/um, near the zero-temperature-coefficient density of the HV PMOS, so it grows with the segment width. The kit draws its length mismatch once per device instance, so the segment is split into many separate units. doc/sense_pair.rst gives the attempts and their figures.
+
+You can run the bench alone with `signoff sim signoff/odometer.toml sense`.
 
 signoff extracts pass_pair with wire resistance (`parasitics = "rc"`), because the 5 mA buses and the sense straps must show their drop.
 
