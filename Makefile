@@ -6,7 +6,7 @@ VENV ?= build/venv
 PYTHON = $(VENV)/bin/python
 HATCHMETER = $(PYTHON) -m hatchmeter
 
-.PHONY: odometer views size test signoff lock refresh-views clean
+.PHONY: odometer views size guard-ring test signoff lock refresh-views clean
 
 odometer: views
 
@@ -21,6 +21,10 @@ size: $(VENV)/.installed
 
 views: size
 	$(HATCHMETER) emit $(OUT) --views spice,gds,lef
+
+# prove the guard ring of the built pass_pair is one closed loop
+guard-ring: $(VENV)/.installed
+	$(HATCHMETER) check-ring $(OUT)/pass_pair.gds --cell pass_pair
 
 # copy the built small views into views/ after a change of spec or generator
 refresh-views: views

@@ -48,6 +48,15 @@ def _emit(args) -> int:
     return 0
 
 
+def _check_ring(args) -> int:
+    from .checks import check_ring
+
+    status, lines = check_ring(args.gds, args.cell)
+    for line in lines:
+        print(line)
+    return 1 if status else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="hatchmeter", description="Sizes the odometer LDO and writes its views.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,6 +70,11 @@ def main(argv: list[str] | None = None) -> int:
     emit_parser.add_argument("dir")
     emit_parser.add_argument("--views", default=",".join(VIEWS))
     emit_parser.set_defaults(run=_emit)
+
+    ring_parser = commands.add_parser("check-ring", help="prove the guard ring of a cell is one closed loop around its MOS gates")
+    ring_parser.add_argument("gds")
+    ring_parser.add_argument("--cell", required=True)
+    ring_parser.set_defaults(run=_check_ring)
 
     args = parser.parse_args(argv)
     try:

@@ -23,12 +23,6 @@ def _boxes(plan, net, layers=fp.METALS):
     return sorted(r.box for r in plan.rects if r.net == net and r.layer in layers)
 
 
-def _gap(a, b):
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
-    return (dx * dx + dy * dy) ** 0.5
-
-
 def test_devices_follow_the_design(design, plan):
     pair = design["pass_pair"]
     rows = [d for d in plan.devices if d.name.startswith("XM")]
@@ -95,24 +89,6 @@ def test_sense_drains_are_images_of_equal_length(plan):
     for a, b in (("SDRAIN", "RSDRAIN"), ("SGATE", "RSGATE")):
         turned = sorted((plan.width - x1, yc2 - y1, plan.width - x0, yc2 - y0) for x0, y0, x1, y1 in _boxes(plan, a))
         assert turned == _boxes(plan, b)
-
-
-def test_ring_is_one_closed_loop(plan):
-    ring = [r.box for r in plan.rects if r.layer == "Activ" and r.net == "VSS"]
-    m1 = [p.rect.box for p in plan.pins if p.port == "VSS"]
-    w, h = plan.width, plan.height
-    for boxes in (ring, m1):
-        assert len(boxes) == 4
-        xs0, ys0 = min(b[0] for b in boxes), min(b[1] for b in boxes)
-        xs1, ys1 = max(b[2] for b in boxes), max(b[3] for b in boxes)
-        # each side touches both sides next to it
-        for b in boxes:
-            assert sum(1 for c in boxes if c is not b and _gap(b, c) == 0) >= 2
-        assert xs0 <= 180 and ys0 <= 180 and xs1 >= w - 180 and ys1 >= h - 180
-    contacts = [r.box for r in plan.rects if r.layer == "Cont" and r.net == "VSS"]
-    for side in ring:
-        inside = [c for c in contacts if c[0] >= side[0] and c[2] <= side[2] and c[1] >= side[1] and c[3] <= side[3]]
-        assert len(inside) > 50
 
 
 def test_chain_area_is_empty_and_as_wide_as_the_ring_inside(design, plan):

@@ -1,0 +1,188 @@
+"""Guard-ring check tests"""
+
+import json
+import re
+import subprocess
+
+import pytest
+
+from hatchmeter import layout
+from hatchmeter.checks import MAX_CONTACT_GAP
+from hatchmeter.cli import main
+from hatchmeter.layout import floorplan as fp
+
+RING_LAYERS = ["Activ", "pSD", "Cont", "Metal1"]
+
+EDIT = """
+import json
+import klayout.db as kdb
+
+layout = kdb.Layout()
+layout.read(source)
+top = layout.cell(cell)
+layers = json.loads(layers)
+for step in json.loads(steps):
+    if step["op"] == "cut":
+        box = kdb.Region(kdb.Box(*step["box"]))
+        for name in step["layers"]:
+            shapes = top.shapes(layout.layer(*layers[name]))
+            region = kdb.Region(shapes)
+            kept = region.not_overlapping(box) if name == "Cont" else region - box
+            shapes.clear()
+            shapes.insert(kept)
+    elif step["op"] == "add":
+        top.shapes(layout.layer(*layers[step["layer"]])).insert(kdb.Box(*step["box"]))
+    elif step["op"] == "move":
+        instance = list(top.each_inst())[step["instance"]]
+        instance.transform(kdb.Trans(step["dx"], step["dy"]))
+    elif step["op"] == "drop_instances":
+        for instance in list(top.each_inst()):
+            instance.delete()
+layout.write(target)
+"""
+
+
+@pytest.fixture(scope="module")
+def plan(design_dict):
+    return fp.pass_pair(design_dict)
+
+
+@pytest.fixture(scope="module")
+def built_gds(design_dict, tmp_path_factory):
+    (path,) = layout.write_gds(design_dict, tmp_path_factory.mktemp("built"))
+    return path
+
+
+def edited(built_gds, tmp_path, steps):
+    """Copy of the built GDS with steps applied by KLayout."""
+    script = tmp_path / "edit.py"
+    script.write_text(EDIT)
+    target = tmp_path / "edited.gds"
+    layers = json.dumps(fp.LAYERS)
+    command = ["klayout", "-b", "-r", str(script), "-rd", f"source={built_gds}", "-rd", f"target={target}",
+               "-rd", "cell=pass_pair", "-rd", f"layers={layers}", "-rd", f"steps={json.dumps(steps)}"]
+    subprocess.run(command, check=True)
+    return target
+
+
+def check(capsys, gds, cell="pass_pair"):
+    status = main(["check-ring", str(gds), "--cell", cell])
+    captured = capsys.readouterr()
+    print(captured.out + captured.err)
+    return status, captured.out + captured.err
+
+
+def ring_contacts(plan, side):
+    """Ring contacts of one side, bottom or left, in order along it."""
+    contacts = [r.box for r in plan.rects if r.layer == "Cont" and r.net == "VSS"]
+    if side == "bottom":
+        return sorted(c for c in contacts if c[3] <= fp.RING_M1)
+    return sorted((c for c in contacts if c[2] <= fp.RING_M1 and fp.RING_M1 <= c[1] and c[3] <= plan.height - fp.RING_M1), key=lambda c: c[1])
+
+
+def test_built_ring_passes(design_dict, plan, built_gds, capsys):
+    pair = design_dict["pass_pair"]
+    gates = 2 * pair["rows"] * pair["units_per_row"] * pair["unit_fingers"] + 2 * pair["sense_units"] * pair["unit_fingers"]
+    contacts = len([r for r in plan.rects if r.layer == "Cont" and r.net == "VSS"])
+    status, printed = check(capsys, built_gds)
+    assert status == 0
+    assert f"guard ring closed, p+ tap loop {(plan.width - 360) / 1000:.2f} x {(plan.height - 360) / 1000:.2f} um" in printed
+    assert f"around {gates} MOS gates" in printed and f"{contacts} contacts" in printed
+
+
+def test_side_removed_fails(plan, built_gds, tmp_path, capsys):
+    side = [plan.width - fp.RING_M1 - fp.RING_PSD, 0, plan.width, plan.height]
+    status, printed = check(capsys, edited(built_gds, tmp_path, [{"op": "cut", "layers": RING_LAYERS, "box": side}]))
+    assert status == 1
+    for name in ("Activ", "pSD", "Metal1"):
+        assert f"guard ring is open on {name}" in printed
+
+
+@pytest.mark.parametrize("layers, open_on", [
+    (RING_LAYERS, ["Activ", "pSD", "Metal1"]),
+    (["Activ"], ["Activ"]),
+    (["Metal1"], ["Metal1"]),
+    (["pSD"], ["pSD"]),
+])
+def test_grid_step_cut_fails(plan, built_gds, tmp_path, capsys, layers, open_on):
+    contacts = ring_contacts(plan, "bottom")
+    x = contacts[len(contacts) // 2][2] + fp.CONT_SPACE // 2
+    slot = [x, 0, x + fp.GRID, fp.RING_M1 + fp.RING_PSD]
+    status, printed = check(capsys, edited(built_gds, tmp_path, [{"op": "cut", "layers": layers, "box": slot}]))
+    assert status == 1
+    assert sorted(re.findall(r"guard ring is open on (\w+)", printed)) == sorted(open_on)
+
+
+@pytest.mark.parametrize("gap, passes", [(MAX_CONTACT_GAP - fp.GRID, True), (MAX_CONTACT_GAP, True), (MAX_CONTACT_GAP + fp.GRID, False)])
+def test_contact_gap(plan, built_gds, tmp_path, capsys, gap, passes):
+    contacts = ring_contacts(plan, "bottom")
+    x0, y0, x1, y1 = contacts[len(contacts) // 2]
+    moved = [x1 + gap, y0, x1 + gap + fp.CONT, y1]
+    steps = [
+        {"op": "cut", "layers": ["Cont"], "box": [x1, fp.RING_PSD, moved[2] + fp.CONT_SPACE, fp.RING_M1]},
+        {"op": "add", "layer": "Cont", "box": moved},
+    ]
+    status, printed = check(capsys, edited(built_gds, tmp_path, steps))
+    if passes:
+        assert status == 0 and "guard ring closed" in printed
+    else:
+        assert status == 1
+        assert f"stretch longer than {MAX_CONTACT_GAP / 1000:.2f} um without a contact" in printed
+        place = re.search(r"near \(([\d.]+), ([\d.]+)\) um", printed)
+        assert abs(float(place[1]) - (x1 + gap / 2) / 1000) < 0.01
+
+
+def test_side_at_minimum_contacted_width_passes(plan, built_gds, tmp_path, capsys):
+    contacts = ring_contacts(plan, "left")
+    left, right = contacts[0][0], contacts[0][2]
+    assert all((c[0], c[2]) == (left, right) for c in contacts)
+    low, high = fp.RING_M1, plan.height - fp.RING_M1
+    steps = [
+        {"op": "cut", "layers": ["Activ", "Metal1"], "box": [0, low, fp.RING_M1, high]},
+        {"op": "add", "layer": "Activ", "box": [left - 70, low, right + 70, high]},
+        {"op": "add", "layer": "Metal1", "box": [left, low, right, high]},
+    ]
+    assert right - left + 140 == 300
+    status, printed = check(capsys, edited(built_gds, tmp_path, steps))
+    assert status == 0 and "guard ring closed" in printed
+
+
+def test_device_outside_the_ring_fails(plan, built_gds, tmp_path, capsys):
+    steps = [{"op": "move", "instance": 0, "dx": plan.width + 10000, "dy": 0}]
+    status, printed = check(capsys, edited(built_gds, tmp_path, steps))
+    assert status == 1
+    assert re.search(r"\d+ of \d+ MOS gates lie outside the guard ring, one at", printed)
+
+
+def test_cell_without_gates_fails(plan, built_gds, tmp_path, capsys):
+    steps = [{"op": "drop_instances"}, {"op": "cut", "layers": ["GatPoly"], "box": [0, 0, plan.width, plan.height]}]
+    status, printed = check(capsys, edited(built_gds, tmp_path, steps))
+    assert status == 1
+    assert "no MOS gates (GatPoly over Activ) in cell pass_pair" in printed
+
+
+def test_missing_gds_fails(tmp_path, capsys):
+    status, printed = check(capsys, tmp_path / "pass_pair.gds")
+    assert status == 1
+    assert f"no GDS at {tmp_path / 'pass_pair.gds'}" in printed
+
+
+def test_garbled_gds_fails(tmp_path, capsys):
+    garbled = tmp_path / "pass_pair.gds"
+    garbled.write_bytes(b"pass_pair layout, not a stream\n" * 40)
+    status, printed = check(capsys, garbled)
+    assert status == 1
+    assert f"KLayout cannot read {garbled}" in printed
+
+
+def test_gds_without_the_cell_fails(built_gds, capsys):
+    status, printed = check(capsys, built_gds, cell="odometer")
+    assert status == 1
+    assert "no cell odometer in" in printed and "top cells: pass_pair" in printed
+
+
+def test_missing_klayout_fails(built_gds, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    status, printed = check(capsys, built_gds)
+    assert status == 1
+    assert "klayout is not on PATH" in printed

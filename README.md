@@ -38,6 +38,8 @@ Both create a Python environment in `build/venv` on first use and install the pa
 |---|---|
 | `hatchmeter size SPEC --out DIR` | Sizes the blocks, prints the reasoning for every device and writes `DIR/design.json` |
 | `hatchmeter emit DIR --views spice,gds,lef` | Writes the schematic netlist, the layout and the LEF abstract from `DIR/design.json` |
+| `hatchmeter check-ring GDS --cell NAME` | Proves that the guard ring of cell NAME is one closed loop of p+ tap, contacts and Metal1 around its MOS gates, and exits 1 if not |
+| `make guard-ring` | Runs `hatchmeter check-ring` on the built `build/odometer/pass_pair.gds` |
 | `make signoff` | Builds the views and runs `signoff run signoff/odometer.toml` |
 | `make lock` | Copies the locked limits from `../shared/lock` after they change; CI never runs it |
 
@@ -85,8 +87,10 @@ The stressed device is on the left and the reference device is its mirror image 
 | RSGATE, RSDRAIN | Metal4, right | Gate and drain of the reference sense segment |
 | VSS | Metal1, the whole ring | Guard ring |
 
+You check the guard ring with `make guard-ring` after `make odometer`, or with `hatchmeter check-ring GDS --cell NAME` on any GDS. The check is a KLayout script (`hatchmeter/checks/guard_ring.py`) that reads the cell flattened through its PCells and judges topology only, not widths or spacings, which signoff's DRC judges. It passes when the p+ tap (Activ and pSD outside NWell) forms a closed loop whose hole holds every MOS gate (GatPoly over Activ), when the Metal1 on that tap forms a closed loop too, and when contacts join the two all around the loop with no gap over 1 um between neighbours. The ring is contacted at the 360 nm minimum pitch, so the limit allows one or two missing contacts but not three in a row or a side without contacts. A ring that is cut on any layer fails with a message that names the layer, such as `guard ring is open on Metal1`. A missing or unreadable GDS, a missing cell and a cell without MOS gates fail with their own messages. CI runs the check after it builds the views, and the fault `ring_segment` in `signoff/odometer.toml` drops one side of the ring to show that the check catches it.
+
 signoff extracts pass_pair with wire resistance (`parasitics = "rc"`), because the 5 mA buses and the sense straps must show their drop.
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds every view from source, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
+`.ci/run` installs what it needs, runs `make test`, builds every view from source and checks its guard ring, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
