@@ -213,6 +213,55 @@ Findings R1 to R15
      - Open. Will be covered by the dc and stb benches, with the minimum load
        and output capacitor.
 
+Planted faults
+==============
+
+Each fault of the architecture's Verification table is a [[fault]] entry in
+``signoff/odometer.toml``, added with the part that it tests. Each is a patch
+in ``tests/faults/`` whose first lines say that it is a deliberate test bug.
+``signoff run`` plants it in a copy of the project, rebuilds the views and
+runs the named check, which must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Fault
+     - Entry
+     - Expected catch
+     - State
+   * - A spacing cut in the layout
+     - ``spacing_cut``
+     - drc
+     - Caught. The gap between the Metal3 VDD and drain buses is cut from
+       0.4 um to 0.2 um, and drc reports rule M3.b at both buses (the faults
+       check of ``signoff run`` at commit 87e427a).
+   * - VOUT shorted to VDD in the layout
+     - ``vout_short``
+     - lvs
+     - Caught. One Metal3 shape joins the VDD and VOUT buses of the stressed
+       device, and lvs reports the ports VDD and VOUT as shorted (same run).
+   * - A guard-ring segment missing
+     - ``ring_segment``
+     - The guard-ring check, ``make guard-ring``
+     - Caught. The right side of the ring is dropped, and the check prints
+       ``guard ring is open`` on Activ and Metal1 (the faults check of
+       ``signoff run --only faults`` on branch ring, commit 7eb6e19).
+   * - Stressed pass device at half width
+     - ``half_width``
+     - fresh_zero
+     - Not built. Needs the count bench (``build:fault:half_width``).
+   * - Error-amplifier input pair halved
+     - ``pair_halved``
+     - phase_margin or vout
+     - Not built. Needs the amplifier (``build:fault:pair_halved``). See
+       R10.
+   * - One input device at half width
+     - ``pair_one_side_half``
+     - vout at ff_hot
+     - Not built. Needs the amplifier and the dc bench
+       (``build:fault:pair_one_side_half``).
+
 Cases from the second review
 ============================
 

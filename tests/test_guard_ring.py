@@ -82,7 +82,7 @@ def ring_contacts(plan, side):
 
 def test_built_ring_passes(design_dict, plan, built_gds, capsys):
     pair = design_dict["pass_pair"]
-    gates = 2 * pair["rows"] * pair["units_per_row"] * pair["unit_fingers"] + 2 * pair["sense_units"] * pair["unit_fingers"]
+    gates = 2 * pair["rows"] * pair["units_per_row"] * pair["unit_fingers"] + 2 * pair["sense_units"] * pair["sense_unit_fingers"]
     contacts = len([r for r in plan.rects if r.layer == "Cont" and r.net == "VSS"])
     status, printed = check(capsys, built_gds)
     assert status == 0
