@@ -57,6 +57,21 @@ def _check_ring(args) -> int:
     return 1 if status else 0
 
 
+def _tables(args) -> int:
+    from . import tables
+
+    names = [name.strip() for name in args.devices.split(",") if name.strip()]
+    corners = [corner.strip() for corner in args.corners.split(",") if corner.strip()]
+    temps = [float(temp) for temp in args.temps.split(",") if temp.strip()]
+    if not names or not corners or not temps:
+        print("hatchmeter: give at least one device, corner and temperature", file=sys.stderr)
+        return 2
+    paths = tables.build_all(names, corners, temps, Path(args.out), jobs=args.jobs, force=args.force,
+                             report=lambda line: print(line, flush=True))
+    print(f"tables: {len(paths)} tables in {args.out}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="hatchmeter", description="Sizes the odometer LDO and writes its views.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -75,6 +90,15 @@ def main(argv: list[str] | None = None) -> int:
     ring_parser.add_argument("gds")
     ring_parser.add_argument("--cell", required=True)
     ring_parser.set_defaults(run=_check_ring)
+
+    tables_parser = commands.add_parser("tables", help="sweep devices in ngspice into gm/ID tables")
+    tables_parser.add_argument("--devices", default="sg13_hv_nmos,sg13_hv_pmos")
+    tables_parser.add_argument("--corners", default="tt,ss,ff")
+    tables_parser.add_argument("--temps", default="-40,27,125")
+    tables_parser.add_argument("--out", default="build/tables")
+    tables_parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the number of cores)")
+    tables_parser.add_argument("--force", action="store_true", help="rebuild current tables too")
+    tables_parser.set_defaults(run=_tables)
 
     args = parser.parse_args(argv)
     try:

@@ -18,8 +18,8 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def run(deck: str, folder: Path, timeout_s: float = 120.0, name: str = "deck.sp") -> dict:
-    """Run one deck in batch mode and return its 'name = number' figures"""
+def execute(deck: str, folder: Path, timeout_s: float = 120.0, name: str = "deck.sp") -> str:
+    """Run one deck in batch mode in folder; return what ngspice printed, or raise on any error"""
     binary = shutil.which("ngspice")
     if binary is None:
         raise NgspiceError("ngspice not found on PATH")
@@ -38,15 +38,25 @@ def run(deck: str, folder: Path, timeout_s: float = 120.0, name: str = "deck.sp"
         raise NgspiceError(f"ngspice timed out after {timeout_s:g} s in {folder}") from error
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
-    return parse(output, result.returncode, folder)
+    check(output, result.returncode, folder)
+    return output
 
 
-def parse(output: str, returncode: int = 0, folder: Path | str = "") -> dict:
+def run(deck: str, folder: Path, timeout_s: float = 120.0, name: str = "deck.sp") -> dict:
+    """Run one deck in batch mode and return its 'name = number' figures"""
+    return parse(execute(deck, folder, timeout_s, name), 0, folder)
+
+
+def check(output: str, returncode: int = 0, folder: Path | str = "") -> None:
     for line in output.splitlines():
         if ERROR.search(line):
             raise NgspiceError(f"ngspice error in {folder}: {line.strip()}")
     if returncode != 0:
         raise NgspiceError(f"ngspice exited {returncode} in {folder}")
+
+
+def parse(output: str, returncode: int = 0, folder: Path | str = "") -> dict:
+    check(output, returncode, folder)
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
