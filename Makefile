@@ -2,11 +2,12 @@
 
 SPEC ?= specs/odometer_3v3.toml
 OUT ?= build/odometer
+TABLES ?= build/tables
 VENV ?= build/venv
 PYTHON = $(VENV)/bin/python
 HATCHMETER = $(PYTHON) -m hatchmeter
 
-.PHONY: odometer views size guard-ring test signoff lock refresh-views clean
+.PHONY: odometer tables views size guard-ring test signoff lock refresh-views clean
 
 odometer: views
 
@@ -16,8 +17,12 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
 	touch $@
 
-size: $(VENV)/.installed
-	$(HATCHMETER) size $(SPEC) --out $(OUT)
+# sweep both thick-oxide devices at every corner and temperature; current tables are kept
+tables: $(VENV)/.installed
+	$(HATCHMETER) tables --devices sg13_hv_nmos,sg13_hv_pmos --out $(TABLES)
+
+size: tables
+	$(HATCHMETER) size $(SPEC) --out $(OUT) --tables $(TABLES)
 
 views: size
 	$(HATCHMETER) emit $(OUT) --views spice,gds,lef

@@ -14,9 +14,10 @@ VIEWS = ("spice", "gds", "lef")
 
 def _size(args) -> int:
     from .sizing import size
+    from .tables import TableSet
 
     spec = OdometerSpec.load(args.spec)
-    design = size(spec)
+    design = size(spec, TableSet(Path(args.tables), report=lambda line: print(line, flush=True)))
     for line in design.reasoning:
         print(line)
     path = design.write(args.out)
@@ -79,6 +80,7 @@ def main(argv: list[str] | None = None) -> int:
     size_parser = commands.add_parser("size", help="size every block and write DIR/design.json")
     size_parser.add_argument("spec")
     size_parser.add_argument("--out", required=True)
+    size_parser.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables, built where missing")
     size_parser.set_defaults(run=_size)
 
     emit_parser = commands.add_parser("emit", help="write the views of a sized design")

@@ -399,3 +399,19 @@ class Table:
             else:
                 high = middle
         return (low + high) / 2
+
+
+class TableSet:
+    """Tables of one folder, opened once each and built where missing or stale"""
+
+    def __init__(self, folder: Path = Path("build/tables"), build_missing: bool = True, report=print):
+        self.folder = Path(folder)
+        self.build_missing = build_missing
+        self.report = report
+        self._open = {}
+
+    def get(self, name: str, corner: str, temp: float) -> Table:
+        key = (name, corner, float(temp))
+        if key not in self._open:
+            self._open[key] = Table.open(name, corner, temp, self.folder, self.build_missing, self.report)
+        return self._open[key]

@@ -6,12 +6,26 @@ from pathlib import Path
 import pytest
 
 from hatchmeter import OdometerSpec, size
+from hatchmeter.tables import TableSet
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "odometer_3v3.toml"
+TABLES = ROOT / "build" / "tables"
 
 
 @pytest.fixture(scope="session")
-def design_dict():
+def tables():
+    """The gm/ID tables of the build, made where missing"""
+    return TableSet(TABLES)
+
+
+@pytest.fixture(scope="session")
+def sized(tables):
+    """The default design"""
+    return size(OdometerSpec.load(SPEC), tables)
+
+
+@pytest.fixture(scope="session")
+def design_dict(sized):
     """The default design as design.json holds it"""
-    return json.loads(json.dumps(size(OdometerSpec.load(SPEC)).to_dict()))
+    return json.loads(json.dumps(sized.to_dict()))

@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases"
 def test_size_writes_design(tmp_path, capsys):
     assert main(["size", str(SPEC), "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert "pass_pair: W = I L" in printed
+    assert "so W = 6.25 mA / ID/W" in printed
     data = json.loads((tmp_path / "design.json").read_text())
     assert data["pass_pair"]["cell"] == "pass_pair"
     assert data["spec"]["kit"] == "ihp-sg13g2"

@@ -14,8 +14,8 @@ SPEC = ROOT / "specs" / "odometer_3v3.toml"
 
 
 @pytest.fixture(scope="module")
-def design():
-    return size(OdometerSpec.load(SPEC))
+def design(sized):
+    return sized
 
 
 def test_width_by_hand():
@@ -47,16 +47,16 @@ def test_units_cover_width(design):
     assert pair.finger_width_um * pair.sense_unit_fingers == pytest.approx(pair.sense_unit_width_um)
 
 
-def test_sense_segment_as_wide_as_the_device_is_refused():
+def test_sense_segment_as_wide_as_the_device_is_refused(tables):
     spec = OdometerSpec.load(SPEC)
     geometry = dataclasses.replace(spec.pass_pair, sense_units=32, sense_unit_fingers=8)
     with pytest.raises(ValueError, match="as wide as the whole pass device"):
-        size(dataclasses.replace(spec, pass_pair=geometry))
+        size(dataclasses.replace(spec, pass_pair=geometry), tables)
 
 
 def test_reasoning_for_every_device(design):
     text = "\n".join(design.reasoning)
-    for word in ("dropout", "W = I L", "main part", "sense segment"):
+    for word in ("dropout", "table sg13_hv_pmos ss -40 C", "cross-check W = I L", "main part", "sense segment", "zero-temperature"):
         assert word in text
 
 
@@ -105,3 +105,34 @@ def test_width_against_ngspice(design, tmp_path):
     current_ma = abs(figures["id_src_ma"])
     print(f"ngspice: {current_ma:.3f} mA at W = {pair.width_required_um:.0f} um against {target * 1e3:.3f} mA")
     assert current_ma == pytest.approx(target * 1e3, rel=0.15)
+
+
+def test_table_width_agrees_with_the_equation(design):
+    pair = design.pass_pair
+    print(f"table {pair.width_required_um:.1f} um, equation {pair.width_equation_um:.1f} um")
+    assert pair.width_equation_um == pytest.approx(pair.width_required_um, rel=0.05)
+
+
+def test_zero_tc_point_against_ngspice(design, tmp_path):
+    """Diode-connected at the point that size() prints, the device carries the same current at -40 C and 125 C"""
+    pair = design.pass_pair
+    currents = {}
+    for temp in (-40, 125):
+        deck = "\n".join([
+            f"* diode-connected {pair.sense_unit_width_um:g} um unit at {temp} C",
+            ngspice.corner_lib("tt"),
+            f".temp {temp}",
+            f"vs s 0 {pair.ztc_vsg_v}",
+            f"xm 0 0 s s sg13_hv_pmos w={pair.sense_unit_width_um}u l={pair.length_um}u ng={pair.sense_unit_fingers}",
+            ".control",
+            "op",
+            "let id_ua = -i(vs)*1e6",
+            "echo id_ua = $&id_ua",
+            ".endc",
+            ".end",
+            "",
+        ])
+        currents[temp] = ngspice.run(deck, tmp_path / f"ztc_{temp}")["id_ua"]
+    print(f"at Vsg {pair.ztc_vsg_v} V: {currents[-40]:.2f} uA at -40 C, {currents[125]:.2f} uA at 125 C")
+    assert currents[-40] == pytest.approx(currents[125], rel=0.01)
+    assert currents[-40] / pair.sense_unit_width_um == pytest.approx(pair.ztc_density_ua_per_um, rel=0.05)

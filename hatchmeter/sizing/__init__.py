@@ -2,12 +2,16 @@
 
 from __future__ import annotations
 
+from pathlib import Path
+
 from ..design import Design
 from ..spec import OdometerSpec
+from ..tables import TableSet
 from . import pass_pair
 
 
-def size(spec: OdometerSpec) -> Design:
+def size(spec: OdometerSpec, tables: TableSet | None = None) -> Design:
+    tables = tables or TableSet(Path("build/tables"))
     design = Design(spec=spec)
-    design.pass_pair = pass_pair.size(spec, design.reasoning)
+    design.pass_pair = pass_pair.size(spec, design.reasoning, tables)
     return design

@@ -26,6 +26,9 @@ class PassPair:
     unit_fingers: int
     finger_width_um: float
     width_required_um: float
+    width_equation_um: float
+    dropout_gm_id: float
+    dropout_density_ua_per_um: float
     sense_units: int
     sense_unit_fingers: int
     sense_unit_width_um: float
@@ -34,6 +37,8 @@ class PassPair:
     units_per_row: int
     sense_current_ua: float
     sense_density_ua_per_um: float
+    ztc_vsg_v: float
+    ztc_density_ua_per_um: float
     ports: tuple = field(default=PORTS)
 
     @property
@@ -68,7 +73,30 @@ def dropout_width_um(current_a: float, vsg: float, vsd: float, length_um: float,
     return current_a * length_um / (kp_ua_v2 * 1e-6 * drive)
 
 
-def size(spec: OdometerSpec, reasoning: list) -> PassPair:
+def zero_tc_point(tables, length_um: float) -> tuple[float, float]:
+    """Vsg and current density of a diode-connected device whose current is equal at -40 C and 125 C, at tt"""
+    cold = tables.get(kit.HV_PMOS, "tt", -40.0)
+    hot = tables.get(kit.HV_PMOS, "tt", 125.0)
+
+    def excess(vsg):
+        return cold.lookup("ID_W", l=length_um, vgs=vsg, vds=vsg) - hot.lookup("ID_W", l=length_um, vgs=vsg, vds=vsg)
+
+    # Below the point the hot device carries more, above it the cold one.
+    low, high = 0.9, 2.5
+    if excess(low) >= 0 or excess(high) <= 0:
+        raise ValueError(f"no zero-temperature-coefficient point of {kit.HV_PMOS} between Vsg {low} and {high} V")
+    for _ in range(50):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    vsg = (low + high) / 2
+    density = tables.get(kit.HV_PMOS, "tt", 27.0).lookup("ID_W", l=length_um, vgs=vsg, vds=vsg)
+    return vsg, density * 1e6
+
+
+def size(spec: OdometerSpec, reasoning: list, tables) -> PassPair:
     geometry = spec.pass_pair
     regulator = spec.regulator
 
@@ -78,14 +106,25 @@ def size(spec: OdometerSpec, reasoning: list) -> PassPair:
     vsg = vdd_dropout - GATE_LOW_V
     vsd = regulator.dropout_v
     current = spec.output_load.iload_max_ma * 1e-3 * geometry.dropout_margin
-    width = dropout_width_um(current, vsg, vsd, geometry.length_um)
     reasoning.append(
         f"pass_pair: dropout at ss, -40 C: VDD = {vout_low:.3f} + {vsd:.2f} = {vdd_dropout:.3f} V, "
-        f"gate at {GATE_LOW_V:.2f} V, so Vsg = {vsg:.3f} V and Vsd = {vsd:.2f} V")
+        f"gate at {GATE_LOW_V:.2f} V, so Vsg = {vsg:.3f} V and Vsd = {vsd:.2f} V, "
+        f"I = {spec.output_load.iload_max_ma} mA x {geometry.dropout_margin} margin = {current * 1e3:.2f} mA")
+
+    # width from the gm/ID table at ss, -40 C
+    table = tables.get(kit.HV_PMOS, "ss", -40.0)
+    density = table.lookup("ID_W", l=geometry.length_um, vgs=vsg, vds=vsd)
+    gm_id = table.lookup("GM_ID", l=geometry.length_um, vgs=vsg, vds=vsd)
+    width = current / density
     reasoning.append(
-        f"pass_pair: W = I L / (k' ((Vsg - |Vth|) Vsd - Vsd^2/2)) with k' = {kit.HV_PMOS_SS_COLD_KP_UA_V2} uA/V2, "
-        f"|Vth| = {kit.HV_PMOS_SS_COLD_VTH_V} V, I = {spec.output_load.iload_max_ma} mA x {geometry.dropout_margin} margin "
-        f"= {current * 1e3:.2f} mA, L = {geometry.length_um} um: W = {width:.0f} um")
+        f"pass_pair: table {kit.HV_PMOS} ss -40 C, L = {geometry.length_um} um, Vsg = {vsg:.3f} V, Vsd = {vsd:.2f} V: "
+        f"ID/W = {density * 1e6:.3f} uA/um, gm/ID = {gm_id:.2f} /V, so W = {current * 1e3:.2f} mA / ID/W = {width:.0f} um")
+
+    # square-law triode equation as a cross-check
+    equation = dropout_width_um(current, vsg, vsd, geometry.length_um)
+    reasoning.append(
+        f"pass_pair: cross-check W = I L / (k' ((Vsg - |Vth|) Vsd - Vsd^2/2)) with k' = {kit.HV_PMOS_SS_COLD_KP_UA_V2} uA/V2, "
+        f"|Vth| = {kit.HV_PMOS_SS_COLD_VTH_V} V: W = {equation:.0f} um, {100 * (equation - width) / width:+.1f} % against the table")
 
     # sense segment of separate units, each a few fingers of the main unit
     finger_width = geometry.unit_width_um / geometry.unit_fingers
@@ -112,10 +151,14 @@ def size(spec: OdometerSpec, reasoning: list) -> PassPair:
         f"{geometry.sense_unit_fingers}, at L = {geometry.length_um} um; the reference device is drawn the same and mirrored")
 
     # sense current against the zero-temperature-coefficient density
-    density = spec.sense.current_ua / sense_width
+    ztc_vsg, ztc_density = zero_tc_point(tables, geometry.length_um)
+    sense_density = spec.sense.current_ua / sense_width
+    reasoning.append(
+        f"pass_pair: zero-temperature-coefficient point at tt, diode-connected, from the tables at -40 and 125 C: "
+        f"Vsg = {ztc_vsg:.3f} V, {ztc_density:.1f} uA/um at 27 C")
     reasoning.append(
         f"pass_pair: sense segment {sense_width:g} um at I_m = {spec.sense.current_ua:g} uA, "
-        f"{density:.1f} uA/um against the zero-temperature-coefficient density of about 17 to 20 uA/um")
+        f"{sense_density:.1f} uA/um, {100 * (sense_density - ztc_density) / ztc_density:+.0f} % against that point")
 
     return PassPair(
         cell="pass_pair",
@@ -125,6 +168,9 @@ def size(spec: OdometerSpec, reasoning: list) -> PassPair:
         unit_fingers=geometry.unit_fingers,
         finger_width_um=finger_width,
         width_required_um=round(width, 3),
+        width_equation_um=round(equation, 3),
+        dropout_gm_id=round(gm_id, 4),
+        dropout_density_ua_per_um=round(density * 1e6, 4),
         sense_units=sense,
         sense_unit_fingers=geometry.sense_unit_fingers,
         sense_unit_width_um=sense_unit_width,
@@ -132,5 +178,7 @@ def size(spec: OdometerSpec, reasoning: list) -> PassPair:
         rows=rows,
         units_per_row=per_row,
         sense_current_ua=spec.sense.current_ua,
-        sense_density_ua_per_um=round(density, 3),
+        sense_density_ua_per_um=round(sense_density, 3),
+        ztc_vsg_v=round(ztc_vsg, 4),
+        ztc_density_ua_per_um=round(ztc_density, 3),
     )
