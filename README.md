@@ -36,6 +36,7 @@ Both create a Python environment in `build/venv` on first use and install the pa
 
 | Command | What it does |
 |---|---|
+| `hatchmeter tables --devices sg13_hv_nmos,sg13_hv_pmos` | Sweeps each device in ngspice into gm/ID tables under `build/tables`, at every corner and temperature, and keeps current tables |
 | `hatchmeter size SPEC --out DIR` | Sizes the blocks, prints the reasoning for every device and writes `DIR/design.json` |
 | `hatchmeter emit DIR --views spice,gds,lef` | Writes the schematic netlist, the layout and the LEF abstract from `DIR/design.json` |
 | `hatchmeter check-ring GDS --cell NAME` | Proves that the guard ring of cell NAME is one closed loop of p+ tap, contacts and Metal1 around its MOS gates, and exits 1 if not |
@@ -60,13 +61,41 @@ From Python you write `spec = OdometerSpec.load(path)`, `design = size(spec)` an
 
 The limits that the block is signed off against are the locked `signoff/odometer.limits.toml`, an exact copy of the lock.
 
+## gm/ID tables
+
+Every device that `size()` sizes is taken from gm/ID tables of the kit's thick-oxide devices, in the manner of the gm/ID starter kit. `hatchmeter tables --devices sg13_hv_nmos,sg13_hv_pmos` sweeps each device in ngspice at tt, ss and ff (the sections of `cornerMOShv.lib`) and at -40, 27 and 125 C. One ngspice process loads the models once for each device, corner and temperature and sweeps, at W = 5 um with one finger:
+
+| Axis | Grid |
+|---|---|
+| VGS | 0 V to 3.6 V in 25 mV |
+| VDS | 50 mV to 3.6 V in 50 mV |
+| VSB | 0, 0.4, 0.8 and 1.2 V |
+| L | sg13_hv_nmos 0.45 um to 5 um, sg13_hv_pmos 0.4 um to 5 um, 10 and 11 lengths |
+
+The voltages are magnitudes for both polarities. Each point holds ID, gm, gds, gmb, Vth, Cgg, Cgs and Cgd, and fT follows from gm and Cgg. The runs go in parallel, one process each, up to `--jobs` (the number of cores by default), each in its own folder under `build/tables/runs` with one ngspice thread. A table is a file `build/tables/DEVICE_CORNER_TEMP.npz` whose header names the kit's version, the model file and a hash of the model files and of the PSP model, so that a stale table is found and rebuilt. `make tables` builds every missing or stale one, and `hatchmeter size` builds those it needs.
+
+From Python you look up a quantity or a ratio at a bias and length, and the bias for a gm/ID:
+
+```
+from hatchmeter.tables import TableSet
+table = TableSet().get("sg13_hv_pmos", "ss", -40)
+table.lookup("ID_W", l=0.45, vgs=1.114, vds=0.3)
+table.lookup("GM_GDS", l=1.0, vds=1.0, gm_id=12)
+```
+
+The names are ID, GM, GDS, GMB, VTH, CGG, CGS, CGD and the ratios GM_ID, ID_W (A/um), GM_GDS, GM_CGG, FT, GDS_ID, GMB_GM and CGG_W. Every axis is interpolated, the positive quantities in log. A point outside the grid fails with a message that names the axis and its range, and nothing is extrapolated. doc/benchmarks.rst compares the sweep with one ngspice process for each length and for each point.
+
 ## Pass-pair sizing
 
-The pass device is sized for dropout at ss and -40 C. At 5 mA the output may fall to 1.164 V with 0.3 V across the device, so VDD is 1.464 V, and the error amplifier pulls the gate down to about 0.35 V. The device must carry the load current times `dropout_margin` in triode there:
+The pass device is sized for dropout at ss and -40 C. At 5 mA the output may fall to 1.164 V with 0.3 V across the device, so VDD is 1.464 V, and the error amplifier pulls the gate down to about 0.35 V. The device must carry the load current times `dropout_margin` in triode there, and its width is that current over ID/W from the ss, -40 C table of sg13_hv_pmos at L = 0.45 um. For the default design the table gives 5.539 uA/um and a gm/ID of 4.71 /V, so W = 1,128 um (`hatchmeter size` at commit 68ea4e6).
+
+The square-law triode equation stays as a cross-check, and `size()` prints its difference from the table:
 
 W = I L / (k' ((Vsg - |Vth|) Vsd - Vsd^2 / 2))
 
-k' and |Vth| of sg13_hv_pmos at ss and -40 C were fitted to two ngspice operating points. The test `tests/test_sizing.py::test_width_against_ngspice` simulates the sized width at the dropout point and holds its current within 15 % of the design current. The gm/ID tables replace the equation later.
+k' and |Vth| of sg13_hv_pmos at ss and -40 C were fitted to two ngspice operating points, and the equation agrees with the table within 0.1 %. The test `tests/test_sizing.py::test_width_against_ngspice` simulates the sized width at the dropout point and holds its current within 15 % of the design current.
+
+`size()` also finds the zero-temperature-coefficient point of a diode-connected sense unit at tt, where its current is the same at -40 C and 125 C. The tables put it at a Vsg of 1.322 V and 18.6 uA/um at 27 C, and the sense current of 1.44 mA over 80 um is 18.0 uA/um. `tests/test_sizing.py::test_zero_tc_point_against_ngspice` holds the two currents at that bias within 1 % of each other in a direct simulation.
 
 ## Pass-pair layout
 
