@@ -31,6 +31,9 @@ RATIOS = {
     "CGG_W": ("cgg", None),
 }
 
+# axes interpolated by a cubic through four nodes
+CUBIC_AXES = ("l", "vsb")
+
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
 SWEEP_WIDTH_UM = 5.0
@@ -336,37 +339,43 @@ class Table:
             build_all([name], [corner], [temp], folder, jobs=1, report=report)
         return cls(path)
 
-    def _weights(self, axis: str, value: float) -> tuple[int, float]:
+    def _stencil(self, axis: str, value: float) -> tuple[np.ndarray, np.ndarray]:
+        """Grid indices and interpolation weights of value along one axis"""
         values = self.axes[axis]
         low, high = values[0], values[-1]
         if not (low - 1e-9 <= value <= high + 1e-9) or math.isnan(value):
             raise TableError(f"{axis} = {value:g} is outside the table's grid, {axis} from {low:g} to {high:g} "
                              f"({self.header['device']}, {self.header['corner']}, {self.header['temp']:g} C)")
+        value = min(max(value, low), high)
         index = int(np.searchsorted(values, value, side="right")) - 1
         index = min(max(index, 0), len(values) - 2)
-        # Interpolate L in log L, because ID, gm, gds and cgg follow powers of L.
-        # A fraction linear in L was off by up to 2.6 % (ID) and 7.4 % (gds) between lengths.
-        if axis == "l":
-            fraction = math.log(value / values[index]) / math.log(values[index + 1] / values[index])
-        else:
+
+        # VGS and VDS have fine grids and are linear between nodes.
+        if axis not in CUBIC_AXES:
             fraction = (value - values[index]) / (values[index + 1] - values[index])
-        return index, min(max(fraction, 0.0), 1.0)
+            return np.array([index, index + 1]), np.array([1.0 - fraction, fraction])
+
+        # L (in log L) and VSB have coarse grids, so they take a cubic through four nodes, fewer at the ends.
+        indices = np.arange(max(index - 1, 0), min(index + 3, len(values)))
+        coordinates = np.log(values[indices]) if axis == "l" else values[indices]
+        target = math.log(value) if axis == "l" else value
+        weights = np.ones(len(indices))
+        for this in range(len(indices)):
+            for other in range(len(indices)):
+                if other != this:
+                    weights[this] *= (target - coordinates[other]) / (coordinates[this] - coordinates[other])
+        return indices, weights
 
     def quantity(self, quantity: str, l: float, vgs: float, vds: float, vsb: float = 0.0) -> float:
         """A stored quantity, interpolated along every axis"""
         if quantity not in QUANTITIES:
             raise TableError(f"unknown quantity '{quantity}'; allowed: {', '.join(QUANTITIES)}")
-        corner = [self._weights(axis, value) for axis, value in (("l", l), ("vsb", vsb), ("vds", vds), ("vgs", vgs))]
+        stencils = [self._stencil(axis, value) for axis, value in (("l", l), ("vsb", vsb), ("vds", vds), ("vgs", vgs))]
         values = self._log[quantity] if quantity in LOG_QUANTITIES else self.data[quantity]
-        total = 0.0
-        for bits in range(16):
-            weight, index = 1.0, []
-            for axis, (base, fraction) in enumerate(corner):
-                upper = (bits >> axis) & 1
-                weight *= fraction if upper else 1.0 - fraction
-                index.append(base + upper)
-            if weight:
-                total += weight * values[tuple(index)]
+        block = values[np.ix_(*(indices for indices, _ in stencils))]
+        for _, weights in stencils:
+            block = np.tensordot(weights, block, axes=(0, 0))
+        total = float(block)
         return math.exp(total) if quantity in LOG_QUANTITIES else total
 
     def lookup(self, name: str, *, l: float, vds: float, vsb: float = 0.0, vgs: float | None = None,

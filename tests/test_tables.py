@@ -24,24 +24,6 @@ BETWEEN = {"l": 0.7, "vsb": 0.2, "vds": 1.125, "vgs": 1.2125}
 # on grid nodes on every axis
 NODE = {"l": 0.45, "vsb": 0.0, "vds": 1.1, "vgs": 1.2}
 
-# The reasons give the figures that the test prints. A strict xfail fails
-# as soon as the lookup comes within 1 %, so that the entry is removed then.
-MISSES = {
-    ("sg13_hv_pmos", "ID"): "table 2.6565e-05 A against ngspice 2.6927e-05 A (-1.34 %), mostly from the "
-                            "0.4 V VSB step (-1.55 % at VSB 0.2 V with the other axes on nodes)",
-    ("sg13_hv_pmos", "GM"): "table 0.00010541 S against ngspice 0.00010649 S (-1.02 %), mostly from the "
-                            "0.4 V VSB step (-1.14 % at VSB 0.2 V with the other axes on nodes)",
-    ("sg13_hv_pmos", "GDS"): "table 5.3755e-07 S against ngspice 5.2057e-07 S (+3.26 %), from L "
-                             "(+1.34 % at L 0.7 um alone) and VSB (+1.82 % at VSB 0.2 V alone)",
-}
-
-
-def _case(name, quantity):
-    reason = MISSES.get((name, quantity))
-    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-    return pytest.param(name, quantity, marks=marks, id=f"{name}-{quantity}")
-
-
 def operating_point(name, folder, *, l, vgs, vds, vsb, width_um=5.0, fingers=1):
     """ID, gm and gds magnitudes of one kit device from its own ngspice run"""
     sign = tables.device(name).polarity
@@ -99,7 +81,7 @@ def raw_file(tmp_path_factory):
 
 # lookups against ngspice
 
-@pytest.mark.parametrize("name, quantity", [_case(name, quantity) for name in NAMES for quantity in ("ID", "GM", "GDS", "GM_ID")])
+@pytest.mark.parametrize("name, quantity", [(name, quantity) for name in NAMES for quantity in ("ID", "GM", "GDS", "GM_ID")])
 def test_lookup_between_nodes_matches_ngspice(table, direct, name, quantity):
     looked_up = table[name].lookup(quantity, **BETWEEN)
     figures = direct[name]
