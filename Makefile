@@ -6,7 +6,7 @@ VENV ?= build/venv
 PYTHON = $(VENV)/bin/python
 HATCHMETER = $(PYTHON) -m hatchmeter
 
-.PHONY: odometer views size guard-ring test signoff lock refresh-views clean
+.PHONY: odometer views size guard-ring test bench-tables signoff lock refresh-views clean
 
 odometer: views
 
@@ -33,6 +33,10 @@ refresh-views: views
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
+
+# time the table sweep against a process per length and per point, into doc/benchmarks.rst
+bench-tables: $(VENV)/.installed
+	$(PYTHON) -m hatchmeter.benchmark
 
 signoff: odometer
 	signoff run signoff/odometer.toml

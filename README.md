@@ -40,6 +40,7 @@ Both create a Python environment in `build/venv` on first use and install the pa
 | `hatchmeter emit DIR --views spice,gds,lef` | Writes the schematic netlist, the layout and the LEF abstract from `DIR/design.json` |
 | `hatchmeter check-ring GDS --cell NAME` | Proves that the guard ring of cell NAME is one closed loop of p+ tap, contacts and Metal1 around its MOS gates, and exits 1 if not |
 | `make guard-ring` | Runs `hatchmeter check-ring` on the built `build/odometer/pass_pair.gds` |
+| `make bench-tables` | Times the gm/ID table sweep against one ngspice process for each length and for each sweep point, and writes `doc/benchmarks.rst` |
 | `make signoff` | Builds the views and runs `signoff run signoff/odometer.toml` |
 | `make lock` | Copies the locked limits from `../shared/lock` after they change; CI never runs it |
 
