@@ -367,9 +367,9 @@ def render(result: dict, run: dict) -> str:
         "point. A failed check stops the command with a message and exit status 1, and the page is not written. "
         "When a goal is missed, the page is written and the command exits with status 2.")
     lines += paragraph(
-        "You can time another device, corner or temperature with, for example, "
-        "``build/venv/bin/python -m hatchmeter.benchmark --device sg13_hv_nmos --corner ss --temp -40``, "
-        "and set the number of repeats with ``--repeats``.")
+        "You can time another device, corner or temperature and set the number of repeats, for example::")
+    lines += ["   build/venv/bin/python -m hatchmeter.benchmark --device sg13_hv_nmos --corner ss --temp -40 --repeats 3",
+              ""]
     lines += ["The run", "=======", ""]
     lines += list_table(None, [
         ["Command", f"``{run['command']}``"],
