@@ -130,45 +130,45 @@ def header(name: str, corner: str, temp: float) -> dict:
 
 # sweep deck
 
+def instance(name: str, l_index: int, b_index: int) -> str:
+    return f"n.xm{l_index}_{b_index}.n{name}"
+
+
 def sweep_deck(name: str, corner: str, temp: float, lengths=None, vsb=None, points=None) -> str:
     """One ngspice deck that loads the models once and sweeps every length and VSB.
 
-    points, a list of (vgs, vds), replaces the DC sweep by one operating point
-    each; the benchmark uses it.
+    Each length and VSB is a device of its own on the shared gate and drain,
+    so one DC sweep fills the whole table. points, a list of (vgs, vds),
+    replaces the DC sweep by one operating point each; the benchmark uses it.
     """
     kind = device(name)
     axes = grid(kind)
     lengths = axes["l"] if lengths is None else lengths
     vsb = axes["vsb"] if vsb is None else vsb
     sign = kind.polarity
-    instance = f"n.xm.n{name}"
-    saved = " ".join(f"@{instance}[{'ids' if q == 'id' else q}]" for q in QUANTITIES)
     lines = [
         f"* gm/ID sweep of {name} at {corner}, {temp:g} C",
         ngspice.corner_lib(corner),
         f".temp {temp:g}",
-        f".param length={lengths[0]}u",
-        f"xm d g 0 b {name} w={SWEEP_WIDTH_UM:g}u l={{length}} ng=1",
         "vd d 0 0",
         "vg g 0 0",
-        "vb b 0 0",
-        ".control",
-        "set filetype=binary",
     ]
-    # reset drops the save list, so it is given again for every length
-    for length in lengths:
-        lines += [f"alterparam length = {length}u", "reset", f"save {saved}"]
-        for index, source_bulk in enumerate(vsb):
-            lines.append(f"alter vb dc = {-sign * source_bulk:g}")
-            stem = f"sweep_l{lengths.index(length)}_b{index}"
-            if points is None:
-                vgs_stop = sign * axes["vgs"][-1]
-                vds_start, vds_stop = sign * axes["vds"][0], sign * axes["vds"][-1]
-                lines.append(f"dc vg 0 {vgs_stop:g} {sign * VGS_STEP:g} vd {vds_start:g} {vds_stop:g} {sign * VDS_STEP:g}")
-                lines.append(f"write {stem}.raw")
-            else:
-                for number, (vgs, vds) in enumerate(points):
-                    lines += [f"alter vg dc = {sign * vgs:g}", f"alter vd dc = {sign * vds:g}", "op", f"write {stem}_p{number}.raw"]
+    saved = []
+    for b_index, source_bulk in enumerate(vsb):
+        lines.append(f"vb{b_index} b{b_index} 0 {-sign * source_bulk:g}")
+    for l_index, length in enumerate(lengths):
+        for b_index in range(len(vsb)):
+            lines.append(f"xm{l_index}_{b_index} d g 0 b{b_index} {name} w={SWEEP_WIDTH_UM:g}u l={length}u ng=1")
+            saved += [f"@{instance(name, l_index, b_index)}[{'ids' if q == 'id' else q}]" for q in QUANTITIES]
+    lines += [".control", "set filetype=binary", "save " + " ".join(saved)]
+    if points is None:
+        vgs_stop = sign * axes["vgs"][-1]
+        vds_start, vds_stop = sign * axes["vds"][0], sign * axes["vds"][-1]
+        lines += [f"dc vg 0 {vgs_stop:g} {sign * VGS_STEP:g} vd {vds_start:g} {vds_stop:g} {sign * VDS_STEP:g}",
+                  "write sweep.raw"]
+    else:
+        for number, (vgs, vds) in enumerate(points):
+            lines += [f"alter vg dc = {sign * vgs:g}", f"alter vd dc = {sign * vds:g}", "op", f"write sweep_p{number}.raw"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -212,11 +212,22 @@ def read_raw(path: Path) -> dict:
     return vectors
 
 
-def _opvar(vectors: dict, name: str, quantity: str, path: Path) -> np.ndarray:
-    key = f"@n.xm.n{name}[{'ids' if quantity == 'id' else quantity}]"
-    if key not in vectors:
-        raise TableError(f"{path}: no vector {key}")
-    return vectors[key]
+def sweep_quantities(path: Path, name: str, lengths: int, vsb: int, points: int) -> dict:
+    """Every stored quantity of every device of a sweep deck's raw file, keyed by (length, VSB) index"""
+    vectors = read_raw(path)
+    found = {}
+    for l_index in range(lengths):
+        for b_index in range(vsb):
+            entry = {}
+            for quantity in QUANTITIES:
+                key = f"@{instance(name, l_index, b_index)}[{'ids' if quantity == 'id' else quantity}]"
+                if key not in vectors:
+                    raise TableError(f"{path}: no vector {key}")
+                if vectors[key].size != points:
+                    raise TableError(f"{path}: {vectors[key].size} points, expected {points}")
+                entry[quantity] = vectors[key]
+            found[l_index, b_index] = entry
+    return found
 
 
 def build(name: str, corner: str, temp: float, folder: Path, runs: Path | None = None) -> Path:
@@ -238,16 +249,11 @@ def build(name: str, corner: str, temp: float, folder: Path, runs: Path | None =
 
     shape = (len(axes["l"]), len(axes["vsb"]), len(axes["vds"]), len(axes["vgs"]))
     arrays = {quantity: np.empty(shape, dtype=np.float64) for quantity in QUANTITIES}
-    for l_index in range(shape[0]):
-        for b_index in range(shape[1]):
-            path = run_folder / f"sweep_l{l_index}_b{b_index}.raw"
-            vectors = read_raw(path)
-            for quantity in QUANTITIES:
-                values = _opvar(vectors, name, quantity, path)
-                if values.size != shape[2] * shape[3]:
-                    raise TableError(f"{path}: {values.size} points, expected {shape[2] * shape[3]}")
-                # ngspice steps the first source fastest: VGS inside VDS
-                arrays[quantity][l_index, b_index] = values.reshape(shape[2], shape[3])
+    swept = sweep_quantities(run_folder / "sweep.raw", name, shape[0], shape[1], shape[2] * shape[3])
+    for (l_index, b_index), entry in swept.items():
+        for quantity, values in entry.items():
+            # ngspice steps the first source fastest: VGS inside VDS
+            arrays[quantity][l_index, b_index] = values.reshape(shape[2], shape[3])
 
     # magnitudes for both polarities
     for quantity in ("id", "gm", "gds", "gmb", "vth"):

@@ -9,23 +9,25 @@ from hatchmeter import benchmark, tables
 from hatchmeter.benchmark import BenchmarkError, Timing
 
 PMOS = tables.DEVICES["sg13_hv_pmos"]
-KEY = "@n.xm.nsg13_hv_pmos[ids]"
+def key(l_index: int = 0, b_index: int = 0) -> str:
+    return f"@n.xm{l_index}_{b_index}.nsg13_hv_pmos[ids]"
 
 
-def write_raw(path: Path, currents, cut: int = 0) -> None:
-    """An ngspice binary raw file with a sweep vector and the drain current"""
+def write_raw(path: Path, currents, cut: int = 0, devices=((0, 0),)) -> None:
+    """An ngspice binary raw file with a sweep vector and the drain current of each device"""
     currents = np.asarray(currents, dtype="<f8")
-    head = (f"Title: test\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 2\n"
-            f"No. Points: {currents.size}\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\ti({KEY})\tcurrent\nBinary:\n")
-    body = np.column_stack([np.arange(currents.size, dtype="<f8"), currents]).astype("<f8").tobytes()
+    names = "".join(f"\t{number + 1}\ti({key(*device)})\tcurrent\n" for number, device in enumerate(devices))
+    head = (f"Title: test\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: {len(devices) + 1}\n"
+            f"No. Points: {currents.size}\nVariables:\n\t0\tv(v-sweep)\tvoltage\n{names}Binary:\n")
+    columns = [np.arange(currents.size, dtype="<f8")] + [currents] * len(devices)
+    body = np.column_stack(columns).astype("<f8").tobytes()
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_bytes(head.encode() + body[:len(body) - cut])
 
 
 def sweep_folder(folder: Path, lengths: int, vsb: int, points: int) -> Path:
-    for l_index in range(lengths):
-        for b_index in range(vsb):
-            write_raw(folder / f"sweep_l{l_index}_b{b_index}.raw", np.full(points, 1e-6))
+    devices = [(l_index, b_index) for l_index in range(lengths) for b_index in range(vsb)]
+    write_raw(folder / "sweep.raw", np.full(points, 1e-6), devices=devices)
     return folder
 
 
@@ -131,14 +133,20 @@ def test_complete_sweep_is_read(tmp_path):
 
 
 def test_missing_raw_file_fails(tmp_path):
-    (sweep_folder(tmp_path, 2, 3, 12) / "sweep_l1_b2.raw").unlink()
-    with pytest.raises(BenchmarkError, match="sweep_l1_b2.raw"):
+    (sweep_folder(tmp_path, 2, 3, 12) / "sweep.raw").unlink()
+    with pytest.raises(BenchmarkError, match="sweep.raw"):
         benchmark.sweep_currents(tmp_path, "sg13_hv_pmos", 2, 3, 12)
+
+
+def test_missing_device_fails(tmp_path):
+    sweep_folder(tmp_path, 2, 3, 12)
+    with pytest.raises(BenchmarkError, match=r"no vector @n.xm2_0.nsg13_hv_pmos\[ids\]"):
+        benchmark.sweep_currents(tmp_path, "sg13_hv_pmos", 3, 3, 12)
 
 
 def test_cut_off_raw_file_fails(tmp_path):
     sweep_folder(tmp_path, 1, 1, 12)
-    write_raw(tmp_path / "sweep_l0_b0.raw", np.full(12, 1e-6), cut=8)
+    write_raw(tmp_path / "sweep.raw", np.full(12, 1e-6), cut=8)
     with pytest.raises(BenchmarkError, match="cut off"):
         benchmark.sweep_currents(tmp_path, "sg13_hv_pmos", 1, 1, 12)
 
@@ -150,13 +158,13 @@ def test_short_sweep_fails(tmp_path):
 
 
 def test_garbled_raw_file_fails(tmp_path):
-    (tmp_path / "sweep_l0_b0_p0.raw").write_text("ngspice stopped\n")
+    (tmp_path / "sweep_p0.raw").write_text("ngspice stopped\n")
     with pytest.raises(BenchmarkError, match="not an ngspice binary raw file"):
         benchmark.point_current(tmp_path, "sg13_hv_pmos")
 
 
 def test_point_current_is_read(tmp_path):
-    write_raw(tmp_path / "sweep_l0_b0_p0.raw", [9.7e-5])
+    write_raw(tmp_path / "sweep_p0.raw", [9.7e-5])
     assert benchmark.point_current(tmp_path, "sg13_hv_pmos") == pytest.approx(9.7e-5)
 
 

@@ -76,7 +76,7 @@ def raw_file(tmp_path_factory):
     folder = tmp_path_factory.mktemp("raw")
     deck = tables.sweep_deck("sg13_hv_nmos", CORNER, TEMP, lengths=[0.45], vsb=[0.0])
     ngspice.execute(deck, folder)
-    return folder / "sweep_l0_b0.raw"
+    return folder / "sweep.raw"
 
 
 # lookups against ngspice
@@ -165,7 +165,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_whole_raw_file_is_read(raw_file):
     vectors = tables.read_raw(raw_file)
     for parameter in ("ids", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd"):
-        assert vectors[f"@n.xm.nsg13_hv_nmos[{parameter}]"].size == 72 * 145
+        assert vectors[f"@n.xm0_0.nsg13_hv_nmos[{parameter}]"].size == 72 * 145
 
 
 def test_cut_off_raw_file_fails(raw_file, tmp_path):
@@ -209,11 +209,11 @@ def test_garbled_raw_header_fails(raw_file, tmp_path):
 def test_build_fails_on_a_cut_off_sweep(raw_file, tmp_path, monkeypatch):
     def execute(deck, folder, timeout_s=120.0, name="deck.sp"):
         Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "sweep_l0_b0.raw").write_bytes(raw_file.read_bytes()[:-1000])
+        (Path(folder) / "sweep.raw").write_bytes(raw_file.read_bytes()[:-1000])
         return ""
 
     monkeypatch.setattr(ngspice, "execute", execute)
-    with pytest.raises(tables.TableError, match="sweep_l0_b0.raw: cut off"):
+    with pytest.raises(tables.TableError, match="sweep.raw: cut off"):
         tables.build("sg13_hv_nmos", CORNER, TEMP, tmp_path / "out")
     assert not tables.table_path(tmp_path / "out", "sg13_hv_nmos", CORNER, TEMP).exists()
 
@@ -224,12 +224,12 @@ def test_build_fails_on_an_ngspice_error_line(tmp_path, monkeypatch):
 
     def broken_deck(name, corner, temp):
         deck = sweep_deck(name, corner, temp, lengths=[tables.DEVICES[name].lengths_um[0]], vsb=[0.0])
-        return deck.replace("write sweep_l0_b0.raw", "let wrong = nosuchvector\nwrite sweep_l0_b0.raw")
+        return deck.replace("write sweep.raw", "let wrong = nosuchvector\nwrite sweep.raw")
 
     monkeypatch.setattr(tables, "sweep_deck", broken_deck)
     with pytest.raises(ngspice.NgspiceError, match="nosuchvector"):
         tables.build("sg13_hv_nmos", CORNER, TEMP, tmp_path / "out")
-    assert (tmp_path / "out" / "runs" / f"sg13_hv_nmos_{CORNER}_{TEMP}" / "sweep_l0_b0.raw").exists()
+    assert (tmp_path / "out" / "runs" / f"sg13_hv_nmos_{CORNER}_{TEMP}" / "sweep.raw").exists()
     assert not tables.table_path(tmp_path / "out", "sg13_hv_nmos", CORNER, TEMP).exists()
 
 
