@@ -279,6 +279,39 @@ def list_table(header: list | None, rows: list) -> list[str]:
     return lines + [""]
 
 
+def split(result: dict, load_s: float) -> tuple[float, float] | None:
+    """CPU time of one device evaluation and of the rest of one sweep point, from the sweep and per-length medians"""
+    grid = result["grid"]
+    points = grid["vds"] * grid["vgs"]
+    devices, per_length = grid["l"] * grid["vsb"], grid["vsb"]
+    whole = (result["medians"]["sweep"].cpu_s - load_s) / points
+    each = (result["medians"]["length"].cpu_s / grid["l"] - load_s) / points
+    device = (whole - each) / (devices - per_length)
+    rest = whole - devices * device
+    if device <= 0 or rest < 0:
+        return None
+    return device, rest
+
+
+def split_text(result: dict, load_s: float) -> str:
+    parts = split(result, load_s)
+    if parts is None:
+        return ("The two medians are too close to split the time of a sweep point into its device evaluations and "
+                "the rest, so no bound is given from this run.")
+    device, rest = parts
+    grid = result["grid"]
+    evaluations = grid["l"] * grid["vsb"] * grid["vds"] * grid["vgs"]
+    floor = load_s + evaluations * device
+    bound, goal = result["medians"]["length"].cpu_s / floor, GOALS["length"]
+    return (f"Both medians fit one model load, {device * 1e6:.1f} us of CPU for each device at each sweep point and "
+            f"{rest * 1e6:.1f} us for the rest of the point, which the table sweep shares among "
+            f"{grid['l'] * grid['vsb']} devices and a per-length process among {grid['vsb']}. The device evaluations "
+            f"alone take {evaluations * device:.2f} s in every strategy, so even a sweep with no other cost would be "
+            f"only {bound:.2f} times faster than the per-length strategy. "
+            + (f"The goal of {goal:g} times is out of reach on this grid for that reason." if bound < goal else
+               f"The goal of {goal:g} times lies within that bound."))
+
+
 def render(result: dict, run: dict) -> str:
     medians, verdict, grid = result["medians"], result["verdict"], result["grid"]
     total, count, repeats = result["total"], len(result["subset"].points), result["repeats"]
@@ -342,10 +375,8 @@ def render(result: dict, run: dict) -> str:
         f"{per_process * 1000:.0f} ms of CPU (median). The per-length strategy starts {result['lengths']} processes "
         f"in place of one. At that cost its {extra_loads} extra model loads come to about "
         f"{extra_loads * per_process:.2f} s of CPU, against a difference of "
-        f"{medians['length'].cpu_s - medians['sweep'].cpu_s:.2f} s between the two strategies. Both strategies "
-        "evaluate every device at every point once, so a process for each length can cost at most those loads "
-        f"more, and the table sweep can be at most about "
-        f"{(medians['sweep'].cpu_s + extra_loads * per_process) / medians['sweep'].cpu_s:.2f} times faster than it.")
+        f"{medians['length'].cpu_s - medians['sweep'].cpu_s:.2f} s between the two strategies.")
+    lines += paragraph(split_text(result, per_process))
     lines += paragraph(
         f"Every repeat is listed below. The per-point columns hold the time of the {count} points that were run, "
         "before scaling.")

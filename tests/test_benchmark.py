@@ -197,3 +197,34 @@ def test_page_names_its_generator_and_run():
     assert "abc1234, with uncommitted changes" in page
     assert "- 1.12\n     - 1.12\n     - no" in page
     assert "- 112.50\n     - 112.50\n     - yes" in page
+
+
+# split of a sweep point
+
+def test_split_by_hand():
+    # sweep 0.056 + 10440 (o + 44 e) = 5.98 s, per length 11 (0.056 + 10440 (o + 4 e)) = 7.03 s
+    # so 40 e = (5.924 - 0.583) / 10440 s, e = 12.79 us and o = 4.69 us
+    result = {"grid": {"l": 11, "vsb": 4, "vds": 72, "vgs": 145},
+              "medians": {"sweep": Timing(5.98, 5.99), "length": Timing(7.03, 7.05)}}
+    device, rest = benchmark.split(result, 0.056)
+    print(f"split: {device * 1e6:.2f} us a device, {rest * 1e6:.2f} us the rest")
+    assert device == pytest.approx(12.79e-6, rel=1e-3)
+    assert rest == pytest.approx(4.69e-6, rel=1e-2)
+    text = benchmark.split_text(result, 0.056)
+    assert "only 1.19 times faster" in text and "out of reach" in text
+
+
+def test_split_within_the_goal_is_said_so():
+    # a sweep with a large cost besides the devices leaves room for a faster one
+    result = {"grid": {"l": 11, "vsb": 4, "vds": 72, "vgs": 145},
+              "medians": {"sweep": Timing(6.0, 6.0), "length": Timing(30.0, 30.0)}}
+    text = benchmark.split_text(result, 0.056)
+    assert "lies within that bound" in text and "out of reach" not in text
+
+
+@pytest.mark.parametrize("sweep, length", [(7.03, 5.98), (6.0, 6.0 * 11 / 11)])
+def test_split_of_noisy_medians_gives_no_bound(sweep, length):
+    result = {"grid": {"l": 11, "vsb": 4, "vds": 72, "vgs": 145},
+              "medians": {"sweep": Timing(sweep, sweep), "length": Timing(length, length)}}
+    assert benchmark.split(result, 0.056) is None
+    assert "too close to split" in benchmark.split_text(result, 0.056)
