@@ -200,7 +200,9 @@ Findings R1 to R15
      - Partly covered. The runner in hatchmeter/ngspice.py appends
        ``set num_threads=1`` to the .spiceinit of every run folder, and
        ``tests/test_ngspice.py::test_run_sets_one_thread`` reads the thread
-       count back from ngspice. Open for the gm/ID table, verify and yield
+       count back from ngspice. The gm/ID table sweeps run through the same
+       runner, and ``tests/test_tables.py::test_table_runs_use_one_thread``
+       reads the setting in their run folders. Open for the verify and yield
        runners, which must use this runner and carry the same test.
    * - R15
      - low

@@ -26,7 +26,11 @@ def execute(deck: str, folder: Path, timeout_s: float = 120.0, name: str = "deck
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # one thread for every run, because two threads made parallel runs far slower
-    (folder / ".spiceinit").write_text(kit.spiceinit().read_text() + "\nset num_threads=1\n")
+    try:
+        kit_init = kit.spiceinit().read_text()
+    except OSError as error:
+        raise NgspiceError(f"cannot read the kit's .spiceinit at {kit.spiceinit()} ({error.strerror}); set PDK_ROOT") from error
+    (folder / ".spiceinit").write_text(kit_init + "\nset num_threads=1\n")
     (folder / name).write_text(deck)
 
     # the kit named for .spiceinit

@@ -52,3 +52,9 @@ def test_run_sets_one_thread(tmp_path):
     figures = ngspice.run(deck, tmp_path / "run")
     assert figures["threads"] == 1
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_missing_kit_spiceinit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ngspice.NgspiceError, match="cannot read the kit's .spiceinit"):
+        ngspice.run("* t\n.end\n", tmp_path / "run")

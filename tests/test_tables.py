@@ -270,6 +270,14 @@ def test_unknown_corner_fails(tmp_path):
 
 # stale, missing and garbled tables
 
+def test_table_runs_use_one_thread(folder):
+    for name in NAMES:
+        run = folder / "runs" / f"{name}_{CORNER}_{TEMP}"
+        print(f"{run}: .spiceinit and the deck's log")
+        assert "set num_threads=1" in (run / ".spiceinit").read_text()
+        assert (run / "ngspice.out").exists() and (run / "deck.sp").exists()
+
+
 def test_stale_table_is_rebuilt(folder, tmp_path):
     current = tables.table_path(folder, "sg13_hv_pmos", CORNER, TEMP)
     original = tables.table_path(folder, "sg13_hv_nmos", CORNER, TEMP)

@@ -96,7 +96,7 @@ W = I L / (k' ((Vsg - |Vth|) Vsd - Vsd^2 / 2))
 
 k' and |Vth| of sg13_hv_pmos at ss and -40 C were fitted to two ngspice operating points, and the equation agrees with the table within 0.1 %. The test `tests/test_sizing.py::test_width_against_ngspice` simulates the sized width at the dropout point and holds its current within 15 % of the design current.
 
-`size()` also finds the zero-temperature-coefficient point of a diode-connected sense unit at tt, where its current is the same at -40 C and 125 C. The tables put it at a Vsg of 1.322 V and 18.6 uA/um at 27 C, and the sense current of 1.44 mA over 80 um is 18.0 uA/um. `tests/test_sizing.py::test_zero_tc_point_against_ngspice` holds the two currents at that bias within 1 % of each other in a direct simulation.
+`size()` also finds the zero-temperature-coefficient point of a diode-connected sense unit at tt, where its current is the same at -40 C and 125 C. The tables put it at a Vsg of 1.322 V and 18.6 uA/um at 27 C (`hatchmeter size` at commit 68ea4e6), and the sense current of 1.44 mA over 80 um is 18.0 uA/um. `tests/test_sizing.py::test_zero_tc_point_against_ngspice` holds the two currents at that bias within 1 % of each other in a direct simulation.
 
 ## Pass-pair layout
 
