@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
@@ -36,11 +37,21 @@ def klayout_path(name: str = PDK_NAME) -> Path:
 MOS_HV_LIB = "cornerMOShv.lib"
 MOS_HV_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
-# signed-off corners (process, VDD, temperature)
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+# signed-off corners, as in signoff/odometer.limits.toml
 CORNERS = {
-    "tt": ("tt", 3.3, 27.0),
-    "ss_cold": ("ss", 3.0, -40.0),
-    "ff_hot": ("ff", 3.6, 125.0),
+    "tt": Corner("tt", 3.3, 27.0),
+    "ss_cold": Corner("ss", 3.0, -40.0, res="wcs", cap="wcs"),
+    "ff_hot": Corner("ff", 3.6, 125.0, res="bcs", cap="bcs"),
 }
 
 # thick-oxide PMOS limits from the PCell

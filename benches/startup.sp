@@ -1,0 +1,39 @@
+* odometer start-up
+
+.param iload=0 ibias_delay_us=0
+
+* supply ramp of 10 us from 0 V
+* IBIAS starts with the ramp at a delay of 0, else that many us after the ramp ends
+.param ramp=10u
+.param bias_on={ibias_delay_us > 0 ? ramp + ibias_delay_us * 1u : 0}
+vvdd vdd 0 pwl(0 0 {ramp} {vdd})
+vref vref 0 0.9
+ibias 0 ibias pwl(0 0 {bias_on + 1n} 0 {bias_on + 101n} 2u)
+
+* regulator, sensor path idle
+xdut vdd 0 vout sense vref ibias 0 count3 count2 count1 count0 odometer
+rcount3 count3 0 1meg
+rcount2 count2 0 1meg
+rcount1 count1 0 1meg
+rcount0 count0 0 1meg
+
+* The load is a resistor that draws {iload} at 1.2 V, so that it cannot pull
+* VOUT below ground while the supply is still low.
+vsense vout sense 0
+rload vout 0 {1.2 / max(iload, 1e-12)}
+
+.control
+tran 50n 45u uic
+let deviation = abs(v(vout) - 1.2)
+let outside = deviation gt 0.036
+let left_at = time * outside
+meas tran vend find v(vout) at=45u
+meas tran vpeak max v(vout)
+meas tran last_outside max left_at
+let settle = last_outside * 1e6
+echo vout_end = $&vend
+echo vout_peak_v = $&vpeak
+echo settle_us = $&settle
+.endc
+
+.end

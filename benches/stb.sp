@@ -1,0 +1,52 @@
+* odometer loop gain by double injection
+
+.param iload=0
+
+* supplies and reference
+vvdd vdd 0 {vdd}
+vref vref 0 0.9
+ibias 0 ibias 2u
+
+* regulator, sensor path idle
+xdut vdd 0 vout sense vref ibias 0 count3 count2 count1 count0 odometer
+rcount3 count3 0 1meg
+rcount2 count2 0 1meg
+rcount1 count1 0 1meg
+rcount0 count0 0 1meg
+
+* probe where the bench joins VOUT to SENSE, closed at DC
+vprobe vout sense dc 0 ac 1
+iprobe 0 sense dc 0 ac 0
+iload vout 0 {iload}
+
+* start the solution near regulation to avoid a singular first iteration in the divider
+.nodeset v(vout)=1.2 v(sense)=1.2
+
+* Middlebrook's double injection, taken in two AC runs.
+* Voltage run: vprobe drives v(vout) - v(sense), and Tv = -v(vout) / v(sense).
+* Current run: iprobe pushes 1 A into SENSE. i(vprobe) is the current i_ab from
+* VOUT through the probe to SENSE, the divider takes i_b = i_ab + 1, and
+* Ti = -i_ab / i_b.
+* T = (Tv Ti - 1) / (Tv + Ti + 2) is positive at low frequency for negative
+* feedback, so the phase margin is 180 degrees plus the phase of T at |T| = 1.
+.control
+op
+ac dec 40 10 100meg
+let tv = -v(vout) / v(sense)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 100meg
+let ti = -i(vprobe) / (i(vprobe) + 1)
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase find loop_deg when loop_db=0 fall=1
+meas ac gain find loop_db at=10
+let pm = 180 + phase
+echo pm_deg = $&pm
+echo ugf_hz = $&ugf
+echo gain_db = $&gain
+.endc
+
+.end

@@ -1,0 +1,80 @@
+"""Bench decks at a corner"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import kit, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = (ROOT / "build" / "odometer" / "pass_pair.spice", ROOT / "build" / "odometer" / "odometer.spice")
+RUNS = ROOT / "build" / "benches"
+
+# deck lines that belong to the corner, not to the bench
+CORNER_LINES = re.compile(r"^\s*\.(lib|temp|option\s+seed)\b", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner(name: str) -> kit.Corner:
+    if name not in kit.CORNERS:
+        raise BenchError(f"unknown corner '{name}'; allowed: {', '.join(kit.CORNERS)}")
+    return kit.CORNERS[name]
+
+
+def model_lines(name: str) -> list[str]:
+    chosen = corner(name)
+    models = kit.ngspice_models()
+    return [
+        f".lib {models / kit.MOS_HV_LIB} {kit.MOS_HV_SECTIONS[chosen.process]}",
+        f".lib {models / 'cornerRES.lib'} res_{chosen.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{chosen.cap}",
+    ]
+
+
+def runnable(deck: Path, corner_name: str = "tt", at: dict | None = None, netlists=SCHEMATIC) -> str:
+    """The deck with the corner's models, temperature and parameters, and the cells' netlists"""
+    deck = Path(deck)
+    chosen = corner(corner_name)
+    try:
+        lines = deck.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the deck {deck} ({error.strerror})") from error
+    if not lines or lines[0].lstrip().startswith("."):
+        raise BenchError(f"{deck} has no title line")
+    for line in lines[1:]:
+        if CORNER_LINES.match(line):
+            raise BenchError(f"{deck}: '{line.strip()}' belongs to the corner, not to the deck")
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise BenchError(f"no netlist {netlist}; run 'make odometer'")
+
+    # the last .param wins, so the corner's values follow the deck's defaults
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    parameters = {"vdd": chosen.vdd, **(at or {})}
+    return "\n".join([
+        lines[0],
+        *model_lines(corner_name),
+        f".temp {chosen.temp:g}",
+        *(f".include {Path(netlist).resolve()}" for netlist in netlists),
+        *body,
+        *(f".param {name}={value:g}" for name, value in parameters.items()),
+        ".end",
+        "",
+    ])
+
+
+def folder_for(deck: Path, corner_name: str, at: dict | None = None) -> Path:
+    point = "_".join([Path(deck).stem, corner_name, *(f"{name}={value:g}" for name, value in (at or {}).items())])
+    return RUNS / point
+
+
+def run(deck: Path, corner_name: str = "tt", at: dict | None = None, netlists=SCHEMATIC,
+        folder: Path | None = None, timeout_s: float = 300.0) -> dict:
+    """Run a bench deck at a corner in a folder of its own; return its 'name = number' figures"""
+    text = runnable(deck, corner_name, at, netlists)
+    folder = Path(folder) if folder else folder_for(deck, corner_name, at)
+    return ngspice.run(text, folder, timeout_s, name=Path(deck).name)

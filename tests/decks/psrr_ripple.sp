@@ -1,0 +1,46 @@
+* odometer supply rejection from a 10 kHz ripple
+
+.param iload=0 ripple=10m
+
+* supplies and reference, ripple on VDD from the operating point on
+vvdd vdd 0 dc {vdd} sin({vdd} {ripple} 10k)
+vref vref 0 0.9
+ibias 0 ibias 2u
+
+* regulator, sensor path idle
+xdut vdd 0 vout sense vref ibias 0 count3 count2 count1 count0 odometer
+rcount3 count3 0 1meg
+rcount2 count2 0 1meg
+rcount1 count1 0 1meg
+rcount0 count0 0 1meg
+
+* load, sensed at the load
+vsense vout sense 0
+iload vout 0 {iload}
+
+* start the solution near regulation to avoid a singular first iteration in the divider
+.nodeset v(vout)=1.2 v(sense)=1.2
+
+* compare the ripple on VOUT with the one on VDD over four whole periods after two
+.control
+tran 0.5u 600u 0 0.5u
+meas tran vdd_mean avg v(vdd) from=200u to=600u
+meas tran vout_mean avg v(vout) from=200u to=600u
+let wt = 2 * pi * 10k * time
+let vdd_sin = (v(vdd) - vdd_mean) * sin(wt)
+let vdd_cos = (v(vdd) - vdd_mean) * cos(wt)
+let vout_sin = (v(vout) - vout_mean) * sin(wt)
+let vout_cos = (v(vout) - vout_mean) * cos(wt)
+meas tran vdd_s integ vdd_sin from=200u to=600u
+meas tran vdd_c integ vdd_cos from=200u to=600u
+meas tran vout_s integ vout_sin from=200u to=600u
+meas tran vout_c integ vout_cos from=200u to=600u
+let vdd_amplitude = sqrt(vdd_s^2 + vdd_c^2) * 2 / 400u
+let vout_amplitude = sqrt(vout_s^2 + vout_c^2) * 2 / 400u
+let psrr = 20 * log10(vdd_amplitude / vout_amplitude)
+let ripple_in = vdd_amplitude * 1000
+echo ripple_in_mv = $&ripple_in
+echo psrr_10k_db = $&psrr
+.endc
+
+.end

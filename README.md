@@ -127,6 +127,25 @@ You can run the bench alone with `signoff sim signoff/odometer.toml sense`.
 
 signoff extracts pass_pair with wire resistance (`parasitics = "rc"`), because the 5 mA buses and the sense straps must show their drop.
 
+## Regulator benches
+
+The regulator is judged by six plain ngspice decks in `benches/`. Each one instantiates `odometer` with VREF at 0.9 V, 2 uA pushed into IBIAS from ground, EN on VSS and a 1 Meg resistor from each COUNT pin to VSS. VOUT and SENSE are joined in the bench, at the load.
+
+| Bench | Prints | Method |
+|---|---|---|
+| dc | vout, iq_ua | Operating point at {vdd} and {iload}. iq_ua is the supply current less the load current |
+| dropout | dropout_v | The regulated output is taken at {vdd} with 5 mA, then VDD is swept down in 5 mV steps. dropout_v is VDD - VOUT where VOUT has fallen to 97 % of that value |
+| ac | psrr_10k_db | Unit AC on VDD, VOUT read at 10 kHz |
+| stb | pm_deg, ugf_hz, gain_db | Middlebrook's double injection by a voltage and a current probe where VOUT meets SENSE, in two AC runs. gain_db is the loop gain at 10 Hz |
+| startup | vout_end, vout_peak_v, settle_us | VDD ramps from 0 V in 10 us, IBIAS comes on at once or {ibias_delay_us} us after the ramp, and the run lasts 45 us. The load is a resistor that draws {iload} at 1.2 V. settle_us is the last time VOUT was outside 1.2 V plus or minus 3 % |
+| steps | load_undershoot_mv, line_deviation_mv | Two copies of the regulator in one 12 us transient. One takes a 0 to 5 mA load step at {vdd}, the other a 3.0 V to 3.6 V supply step at {iload}, each in 1 us |
+
+Every figure is taken by `meas` or `let` in the run, so a measure that finds nothing voids the run. You run a bench on the schematic with `signoff sim signoff/odometer.toml stb --schematic`, and you add `--corner tt` or `--at iload=0.005` while you design.
+
+From Python, `hatchmeter.benches.run(deck, corner, at)` prepares a deck the way signoff does and runs it in a folder of its own under `build/benches`. It adds the corner's models from `cornerMOShv.lib`, `cornerRES.lib` and `cornerCAP.lib`, the temperature, the schematic netlists from `build/odometer` and `.param` lines for vdd and the point, and it returns the figures. A missing deck or netlist, an unknown corner, a deck that prints no figure, a failed measure and any ngspice error raise an exception.
+
+`tests/test_ldo_benches.py` checks two benches against a second method at tt, 3.3 V and no load. The phase margin of the probe must agree within 3 degrees, and its unity-gain frequency within 10 %, with a loop broken at DC by a 1 GH inductor from VOUT to SENSE and driven through a 1 F capacitor into SENSE. psrr_10k_db must agree within 1 dB with a transient that puts a 10 mV, 10 kHz ripple on VDD and compares the 10 kHz parts of VDD and VOUT over four whole periods after two. The tests print both figures of each comparison.
+
 ## Continuous integration
 
 `.ci/run` installs what it needs, runs `make test`, builds every view from source and checks its guard ring, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
