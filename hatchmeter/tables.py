@@ -53,8 +53,8 @@ class Device:
 
 # Lmin of the thick-oxide devices are Gat.a3 (NMOS) and Gat.a4 (PMOS) of the kit's rule table.
 DEVICES = {
-    "sg13_hv_nmos": Device("sg13_hv_nmos", 1, (0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0)),
-    "sg13_hv_pmos": Device("sg13_hv_pmos", -1, (0.4, 0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0)),
+    "sg13_hv_nmos": Device("sg13_hv_nmos", 1, (0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", -1, (0.4, 0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)),
 }
 
 VGS_STEP = 0.025

@@ -39,7 +39,7 @@ def test_subset_is_fixed_and_on_the_grid():
     subset = benchmark.point_subset(PMOS)
     assert subset == benchmark.point_subset(PMOS)
     assert len(subset.points) == 40 == len(set(subset.points))
-    assert axes["l"][subset.l_index] == 1.0 and axes["vsb"][subset.vsb_index] == 0.0
+    assert axes["l"][subset.l_index] == 2.0 and axes["vsb"][subset.vsb_index] == 0.0
     for vgs, vds in subset.points:
         assert 0 <= vgs < len(axes["vgs"]) and 0 <= vds < len(axes["vds"])
     assert {axes["vgs"][vgs] for vgs, _ in subset.points} >= {0.0, 3.6}
@@ -54,11 +54,11 @@ def test_spread_refuses_more_points_than_the_axis():
 # scaling
 
 def test_scaling_by_point_count():
-    print("scaling: 11 x 4 x 72 x 145 = 459360 points, 40 run")
-    assert benchmark.grid_points(PMOS) == 459360
-    timing = benchmark.scaled(Timing(2.0, 3.0), 459360, 40)
-    assert timing.cpu_s == pytest.approx(22968.0)
-    assert timing.wall_s == pytest.approx(34452.0)
+    print("scaling: 14 x 4 x 72 x 145 = 584640 points, 40 run")
+    assert benchmark.grid_points(PMOS) == 584640
+    timing = benchmark.scaled(Timing(2.0, 3.0), 584640, 40)
+    assert timing.cpu_s == pytest.approx(29232.0)
+    assert timing.wall_s == pytest.approx(43848.0)
 
 
 @pytest.mark.parametrize("count", [0, 459361])

@@ -71,7 +71,7 @@ Every device that `size()` sizes is taken from gm/ID tables of the kit's thick-o
 | VGS | 0 V to 3.6 V in 25 mV |
 | VDS | 50 mV to 3.6 V in 50 mV |
 | VSB | 0, 0.4, 0.8 and 1.2 V |
-| L | sg13_hv_nmos 0.45 um to 5 um, sg13_hv_pmos 0.4 um to 5 um, 10 and 11 lengths |
+| L | sg13_hv_nmos 0.45 um to 10 um, sg13_hv_pmos 0.4 um to 10 um, 13 and 14 lengths |
 
 The voltages are magnitudes for both polarities. Each point holds ID, gm, gds, gmb, Vth, Cgg, Cgs and Cgd, and fT follows from gm and Cgg. The runs go in parallel, one process each, up to `--jobs` (the number of cores by default), each in its own folder under `build/tables/runs` with one ngspice thread. A table is a file `build/tables/DEVICE_CORNER_TEMP.npz` whose header names the kit's version, the model file and a hash of the model files and of the PSP model, so that a stale table is found and rebuilt. `make tables` builds every missing or stale one, and `hatchmeter size` builds those it needs.
 
