@@ -34,7 +34,7 @@ guard-ring: $(VENV)/.installed
 # copy the built small views into views/ after a change of spec or generator
 refresh-views: views
 	mkdir -p views
-	cp $(OUT)/design.json $(OUT)/pass_pair.spice $(OUT)/pass_pair.lef views/
+	cp $(OUT)/design.json $(OUT)/pass_pair.spice $(OUT)/odometer.spice $(OUT)/pass_pair.lef views/
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

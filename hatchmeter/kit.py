@@ -59,3 +59,25 @@ HV_PMOS_SS_COLD_VTH_V = 0.7825
 # layout pitches of one pmosHV finger at L = 0.45 um, for the floorplan aspect
 HV_PMOS_FINGER_PITCH_UM = 0.83
 ROW_OVERHEAD_UM = 4.0
+
+# thick-oxide NMOS
+HV_NMOS = "sg13_hv_nmos"
+HV_NMOS_MIN_L_UM = 0.45
+
+# Mismatch of one device instance, from sg13g2_moshv_mismatch.lib: threshold
+# in mV um and current factor in % um, over sqrt(W L), and drawn W and L in nm.
+MISMATCH_VTH_MV_UM = {HV_NMOS: 7.0, HV_PMOS: 4.5}
+MISMATCH_BETA_PCT_UM = {HV_NMOS: 0.5, HV_PMOS: 0.4}
+MISMATCH_DL_NM = 3.0
+
+# rppd, from resistors_mod.lib and cornerRES.lib: sheet resistance at typ,
+# head resistance of each end times width, and mismatch of rsh in % um
+RPPD = "rppd"
+RPPD_SHEET_OHM = 260.0
+RPPD_END_OHM_UM = 35.0
+RPPD_MISMATCH_PCT_UM = 1.5
+
+# cap_cmim: area capacitance at typ, and rule MIM.g, the largest area of one device
+CMIM = "cap_cmim"
+CMIM_FF_UM2 = 1.5
+CMIM_MAX_AREA_UM2 = 5625.0

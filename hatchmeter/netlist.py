@@ -4,6 +4,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from . import kit
+
 
 def _um(value: float) -> str:
     return f"{value:g}u"
@@ -43,7 +45,49 @@ def pass_pair(design: dict) -> str:
     return "\n".join(lines)
 
 
+# pass_pair ports in normal operation: the stressed sense segment joined to the
+# main part as the closed measurement switches will join it, the reference held off
+PASS_PAIR_NODES = {
+    "VDD": "VDD", "VDDS": "VDD", "VSS": "VSS", "VOUT": "VOUT", "GATE": "GATE", "SGATE": "GATE",
+    "SDRAIN": "VOUT", "RGATE": "VDD", "RDRAIN": "VDD", "RSGATE": "VDD", "RSDRAIN": "VDD",
+}
+
+
+def _device(device: dict) -> str:
+    nodes = " ".join(device["nodes"])
+    if device["model"] in (kit.HV_NMOS, kit.HV_PMOS):
+        return f"{device['name']} {nodes} {device['model']} w={_um(device['w'])} l={_um(device['l'])} ng={device['ng']}"
+    return f"{device['name']} {nodes} {device['model']} w={_um(device['w'])} l={_um(device['l'])}"
+
+
+def odometer(design: dict) -> str:
+    ldo = design["ldo"]
+    pair = design["pass_pair"]
+    missing = [port for port in pair["ports"] if port not in PASS_PAIR_NODES]
+    if missing:
+        raise ValueError(f"design.json: pass_pair port {', '.join(missing)} has no connection in odometer")
+    lines = [
+        "* odometer, written by 'hatchmeter emit' from design.json; edit the spec, not this file",
+        f".subckt {ldo['cell']} {' '.join(ldo['ports'])}",
+        "",
+        "* pass pair, the sense segments in normal operation",
+        f"XPASS {' '.join(PASS_PAIR_NODES[port] for port in pair['ports'])} {pair['cell']}",
+    ]
+    role = None
+    for device in ldo["devices"]:
+        if device["role"] != role:
+            role = device["role"]
+            lines += ["", f"* {role}"]
+        lines.append(_device(device))
+    lines += ["", "* the sensor path (EN, COUNT) is not built yet", ".ends", ""]
+    return "\n".join(lines)
+
+
 def write(design: dict, out: Path) -> list[Path]:
-    path = Path(out) / f"{design['pass_pair']['cell']}.spice"
-    path.write_text(pass_pair(design))
-    return [path]
+    out = Path(out)
+    written = []
+    for cell, text in ((design["pass_pair"]["cell"], pass_pair(design)), (design["ldo"]["cell"], odometer(design))):
+        path = out / f"{cell}.spice"
+        path.write_text(text)
+        written.append(path)
+    return written

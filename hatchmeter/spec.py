@@ -50,6 +50,19 @@ class PassPairGeometry:
 
 
 @dataclass(frozen=True)
+class Ldo:
+    tail_ratio: int
+    pair_gm_id: float
+    pair_length_um: float
+    mirror_gm_id: float
+    mirror_length_um: float
+    ugf_mhz: float
+    cout_pf: float
+    min_load_ua_per_pf: float
+    divider_current_ua: float
+
+
+@dataclass(frozen=True)
 class Floorplan:
     chain_height_um: float
 
@@ -72,6 +85,15 @@ RANGES = {
     "pass_pair.sense_unit_fingers": (1, 8),
     "pass_pair.dropout_margin": (1.0, 3.0),
     "floorplan.chain_height_um": (0.0, 200.0),
+    "ldo.tail_ratio": (1, 10),
+    "ldo.pair_gm_id": (5.0, 25.0),
+    "ldo.pair_length_um": (0.45, 10.0),
+    "ldo.mirror_gm_id": (2.0, 20.0),
+    "ldo.mirror_length_um": (0.4, 10.0),
+    "ldo.ugf_mhz": (0.1, 10.0),
+    "ldo.cout_pf": (0.0, 500.0),
+    "ldo.min_load_ua_per_pf": (0.0, 10.0),
+    "ldo.divider_current_ua": (0.5, 100.0),
 }
 
 SECTIONS = {
@@ -80,6 +102,7 @@ SECTIONS = {
     "regulator": Regulator,
     "sense": Sense,
     "pass_pair": PassPairGeometry,
+    "ldo": Ldo,
     "floorplan": Floorplan,
 }
 
@@ -92,6 +115,7 @@ class OdometerSpec:
     regulator: Regulator
     sense: Sense
     pass_pair: PassPairGeometry
+    ldo: Ldo
     floorplan: Floorplan
     source: str = ""
 
