@@ -40,7 +40,29 @@ XR2B R2A R2B VSS rppd w=1u l=230.5u
 XR2C R2B VSS VSS rppd w=1u l=230.5u
 
 * minimum load
-XRL VOUT VSS VSS rppd w=2u l=202.05u
+XML1 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML2 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML3 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML4 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML5 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML6 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML7 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML8 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML9 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML10 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML11 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML12 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML13 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML14 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML15 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML16 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML17 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML18 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML19 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML20 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML21 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML22 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
+XML23 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
 
 * Miller
 XCC GATE VOUT cap_cmim w=54.6u l=54.6u

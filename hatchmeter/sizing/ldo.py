@@ -19,9 +19,8 @@ PULLUP_SENSE_W_UM, PULLUP_SENSE_L_UM = 0.3, 50.0
 INVERTER_W_UM, INVERTER_L_UM = 1.0, 0.45
 PULLUP_W_UM, PULLUP_L_UM = 1.0, 1.0
 
-# rppd widths of the divider units and of the minimum load
+# rppd width of the divider units
 DIVIDER_W_UM = 1.0
-LOAD_W_UM = 2.0
 
 # operating points for the lookups
 PAIR_VDS = 1.5
@@ -163,16 +162,18 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
         f"one above FB and three below, R1/R2 = 1/3, {ldo.divider_current_ua:g} uA at VOUT = {regulator.vout:g} V")
 
     # minimum load, with the divider, of about min_load_ua_per_pf for each pF
+    # It is a sink of bias units, so that it does not grow at the low resistor corner.
     floor = ldo.min_load_ua_per_pf * cout_pf * 1e-6
     load_current = floor - divider_current
     if load_current <= 0:
         raise ValueError(f"the divider's {ldo.divider_current_ua:g} uA already exceeds the minimum load of {floor * 1e6:.1f} uA")
-    load_ohm = regulator.vout / load_current
-    load_l = _rppd_length_um(load_ohm, LOAD_W_UM)
-    devices.append(_res("XRL", "VOUT", "VSS", LOAD_W_UM, load_l, "minimum load"))
+    sinks = max(1, round(load_current / ibias))
+    floor = divider_current + sinks * ibias
+    devices += [_mos(f"XML{index + 1}", "VOUT", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="minimum load")
+                for index in range(sinks)]
     reasoning.append(
-        f"ldo: minimum load {ldo.min_load_ua_per_pf:g} uA/pF x {cout_pf:.1f} pF = {floor * 1e6:.1f} uA with the divider, "
-        f"so rppd of {load_ohm / 1e3:.1f} kohm (W/L = {LOAD_W_UM:g}/{load_l:g} um) for {load_current * 1e6:.1f} uA")
+        f"ldo: minimum load {ldo.min_load_ua_per_pf:g} uA/pF x {cout_pf:.1f} pF with the divider, so {sinks} bias units "
+        f"sink {sinks * ibias * 1e6:g} uA from VOUT and the pass device carries at least {floor * 1e6:.1f} uA")
 
     # Miller capacitor for the unity-gain target at tt, no load, with the poles of the loop
     pass_vsd = spec.supply.vdd_min - regulator.vout
