@@ -2,15 +2,15 @@
 
 .param iload=0 ibias_delay_us=0
 
-* supply ramp of 10 us from 0 V
-* IBIAS starts with the ramp at a delay of 0, else that many us after the ramp ends
+* Ramp VDD from 0 V in 10 us. IBIAS comes on with the ramp at a delay of 0, and
+* that many us after the ramp ends otherwise.
 .param ramp=10u
 .param bias_on={ibias_delay_us > 0 ? ramp + ibias_delay_us * 1u : 0}
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vref vref 0 0.9
 ibias 0 ibias pwl(0 0 {bias_on + 1n} 0 {bias_on + 101n} 2u)
 
-* regulator, sensor path idle
+* idle the sensor path
 xdut vdd 0 vout sense vref ibias 0 count3 count2 count1 count0 odometer
 rcount3 count3 0 1meg
 rcount2 count2 0 1meg

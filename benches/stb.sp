@@ -2,24 +2,25 @@
 
 .param iload=0
 
-* supplies and reference
+* feed the regulator
 vvdd vdd 0 {vdd}
 vref vref 0 0.9
 ibias 0 ibias 2u
 
-* regulator, sensor path idle
+* idle the sensor path
 xdut vdd 0 vout sense vref ibias 0 count3 count2 count1 count0 odometer
 rcount3 count3 0 1meg
 rcount2 count2 0 1meg
 rcount1 count1 0 1meg
 rcount0 count0 0 1meg
 
-* probe where the bench joins VOUT to SENSE, closed at DC
+* probe the loop where VOUT meets SENSE, closed at DC
 vprobe vout sense dc 0 ac 1
 iprobe 0 sense dc 0 ac 0
 iload vout 0 {iload}
 
-* start the solution near regulation to avoid a singular first iteration in the divider
+* Start the solution near regulation, because the first iteration of the divider
+* is singular from all nodes at 0 V.
 .nodeset v(vout)=1.2 v(sense)=1.2
 
 * Middlebrook's double injection, taken in two AC runs.

@@ -6,10 +6,10 @@
 * load step at {vdd}, the second a 3.0 V to 3.6 V supply step at {iload}. Both
 * steps start at 2 us and rise in 1 us.
 
-* shared reference
+* share the reference
 vref vref 0 0.9
 
-* load step
+* step the load
 vvdd vdd 0 {vdd}
 ibias 0 ibias 2u
 xload vdd 0 vout sense vref ibias 0 count3 count2 count1 count0 odometer
@@ -20,7 +20,7 @@ rcount0 count0 0 1meg
 vsense vout sense 0
 istep vout 0 pwl(0 0 2u 0 3u 5m)
 
-* line step
+* step the supply
 vline line 0 pwl(0 3.0 2u 3.0 3u 3.6)
 ibias_line 0 ibias_line 2u
 xline line 0 vout_line sense_line vref ibias_line 0 lcount3 lcount2 lcount1 lcount0 odometer
@@ -31,7 +31,8 @@ rlcount0 lcount0 0 1meg
 vsense_line vout_line sense_line 0
 iload_line vout_line 0 {iload}
 
-* start the solution near regulation to avoid a singular first iteration in the divider
+* Start the solution near regulation, because the first iteration of the divider
+* is singular from all nodes at 0 V.
 .nodeset v(vout)=1.2 v(sense)=1.2 v(vout_line)=1.2 v(sense_line)=1.2
 
 .control

@@ -2,23 +2,24 @@
 
 .param iload=0 ripple=10m
 
-* supplies and reference, ripple on VDD from the operating point on
+* feed the regulator, with the ripple from the operating point on
 vvdd vdd 0 dc {vdd} sin({vdd} {ripple} 10k)
 vref vref 0 0.9
 ibias 0 ibias 2u
 
-* regulator, sensor path idle
+* idle the sensor path
 xdut vdd 0 vout sense vref ibias 0 count3 count2 count1 count0 odometer
 rcount3 count3 0 1meg
 rcount2 count2 0 1meg
 rcount1 count1 0 1meg
 rcount0 count0 0 1meg
 
-* load, sensed at the load
+* join SENSE to VOUT at the load
 vsense vout sense 0
 iload vout 0 {iload}
 
-* start the solution near regulation to avoid a singular first iteration in the divider
+* Start the solution near regulation, because the first iteration of the divider
+* is singular from all nodes at 0 V.
 .nodeset v(vout)=1.2 v(sense)=1.2
 
 * compare the ripple on VOUT with the one on VDD over four whole periods after two

@@ -144,7 +144,7 @@ Every figure is taken by `meas` or `let` in the run, so a measure that finds not
 
 From Python, `hatchmeter.benches.run(deck, corner, at)` prepares a deck the way signoff does and runs it in a folder of its own under `build/benches`. It adds the corner's models from `cornerMOShv.lib`, `cornerRES.lib` and `cornerCAP.lib`, the temperature, the schematic netlists from `build/odometer` and `.param` lines for vdd and the point, and it returns the figures. A missing deck or netlist, an unknown corner, a deck that prints no figure, a failed measure and any ngspice error raise an exception.
 
-`tests/test_ldo_benches.py` checks two benches against a second method at tt, 3.3 V and no load. The phase margin of the probe must agree within 3 degrees, and its unity-gain frequency within 10 %, with a loop broken at DC by a 1 GH inductor from VOUT to SENSE and driven through a 1 F capacitor into SENSE. psrr_10k_db must agree within 1 dB with a transient that puts a 10 mV, 10 kHz ripple on VDD and compares the 10 kHz parts of VDD and VOUT over four whole periods after two. The tests print both figures of each comparison.
+`tests/test_ldo_benches.py` checks two benches against a second method at tt, 3.3 V and no load. The phase margin of the probe must agree within 3 degrees, and its unity-gain frequency within 10 %, with a loop broken at DC by a 1 GH inductor from VOUT to SENSE and driven through a 1 F capacitor into SENSE. Near the crossover the current injection changes the probe's result by well under a degree, so the phase margin alone would not show Ti taken with the wrong sign. The test therefore also holds gain_db within 1 dB of the LC break's gain scaled by the divider's loading, zb / (zout + zb), where the divider's input impedance zb and the output impedance zout at VOUT come from the same deck. psrr_10k_db must agree within 1 dB with a transient that puts a 10 mV, 10 kHz ripple on VDD and compares the 10 kHz parts of VDD and VOUT over four whole periods after two. The tests print both figures of each comparison.
 
 ## Continuous integration
 
