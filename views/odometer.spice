@@ -19,10 +19,10 @@ XM1 N1 FB TAIL VSS sg13_hv_nmos w=22.44u l=2u ng=2
 XM2 GATE VREF TAIL VSS sg13_hv_nmos w=22.44u l=2u ng=2
 
 * mirror diode
-XM3 N1 N1 VDD VDD sg13_hv_pmos w=11.93u l=8u ng=1
+XM3 N1 N1 VDD VDD sg13_hv_pmos w=16.99u l=4u ng=1
 
 * mirror output
-XM4 GATE N1 VDD VDD sg13_hv_pmos w=11.93u l=8u ng=1
+XM4 GATE N1 VDD VDD sg13_hv_pmos w=16.99u l=4u ng=1
 
 * output
 XCO1 VOUT VSS cap_cmim w=75u l=75u
@@ -65,7 +65,7 @@ XML22 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
 XML23 VOUT IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1
 
 * Miller
-XCC GATE VOUT cap_cmim w=54.6u l=54.6u
+XCC GATE VOUT cap_cmim w=52.1u l=52.1u
 
 * bias sense
 XMNX NB IBIAS VSS VSS sg13_hv_nmos w=6.42u l=4u ng=1

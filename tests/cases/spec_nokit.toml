@@ -29,9 +29,9 @@ dropout_margin = 1.25
 tail_ratio = 3
 pair_gm_id = 18.0
 pair_length_um = 2.0
-mirror_gm_id = 5.0
-mirror_length_um = 8.0
-ugf_mhz = 1.3
+mirror_gm_id = 8.0
+mirror_length_um = 4.0
+ugf_mhz = 1.45
 cout_pf = 42.0
 min_load_ua_per_pf = 1.2
 divider_current_ua = 5.0
