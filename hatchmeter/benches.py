@@ -25,17 +25,20 @@ def corner(name: str) -> kit.Corner:
     return kit.CORNERS[name]
 
 
-def model_lines(name: str) -> list[str]:
+def model_lines(name: str, seed: int | None = None) -> list[str]:
+    """Model sections of a corner; with a seed, their mismatch variants and the seed"""
     chosen = corner(name)
     models = kit.ngspice_models()
-    return [
-        f".lib {models / kit.MOS_HV_LIB} {kit.MOS_HV_SECTIONS[chosen.process]}",
-        f".lib {models / 'cornerRES.lib'} res_{chosen.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{chosen.cap}",
+    suffix = "" if seed is None else "_mismatch"
+    lines = [
+        f".lib {models / kit.MOS_HV_LIB} {kit.MOS_HV_SECTIONS[chosen.process]}{suffix}",
+        f".lib {models / 'cornerRES.lib'} res_{chosen.res}{suffix}",
+        f".lib {models / 'cornerCAP.lib'} cap_{chosen.cap}{suffix}",
     ]
+    return lines if seed is None else lines + [f".option seed={seed}"]
 
 
-def runnable(deck: Path, corner_name: str = "tt", at: dict | None = None, netlists=SCHEMATIC) -> str:
+def runnable(deck: Path, corner_name: str = "tt", at: dict | None = None, netlists=SCHEMATIC, seed: int | None = None) -> str:
     """The deck with the corner's models, temperature and parameters, and the cells' netlists"""
     deck = Path(deck)
     chosen = corner(corner_name)
@@ -57,7 +60,7 @@ def runnable(deck: Path, corner_name: str = "tt", at: dict | None = None, netlis
     parameters = {"vdd": chosen.vdd, **(at or {})}
     return "\n".join([
         lines[0],
-        *model_lines(corner_name),
+        *model_lines(corner_name, seed),
         f".temp {chosen.temp:g}",
         *(f".include {Path(netlist).resolve()}" for netlist in netlists),
         *body,
@@ -67,14 +70,14 @@ def runnable(deck: Path, corner_name: str = "tt", at: dict | None = None, netlis
     ])
 
 
-def folder_for(deck: Path, corner_name: str, at: dict | None = None) -> Path:
+def folder_for(deck: Path, corner_name: str, at: dict | None = None, seed: int | None = None) -> Path:
     point = "_".join([Path(deck).stem, corner_name, *(f"{name}={value:g}" for name, value in (at or {}).items())])
-    return RUNS / point
+    return RUNS / (point if seed is None else f"{point}_seed{seed}")
 
 
 def run(deck: Path, corner_name: str = "tt", at: dict | None = None, netlists=SCHEMATIC,
-        folder: Path | None = None, timeout_s: float = 300.0) -> dict:
+        folder: Path | None = None, timeout_s: float = 300.0, seed: int | None = None) -> dict:
     """Run a bench deck at a corner in a folder of its own; return its 'name = number' figures"""
-    text = runnable(deck, corner_name, at, netlists)
-    folder = Path(folder) if folder else folder_for(deck, corner_name, at)
+    text = runnable(deck, corner_name, at, netlists, seed)
+    folder = Path(folder) if folder else folder_for(deck, corner_name, at, seed)
     return ngspice.run(text, folder, timeout_s, name=Path(deck).name)

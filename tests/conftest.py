@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hatchmeter import OdometerSpec, size
+from hatchmeter import OdometerSpec, netlist, size
 from hatchmeter.tables import TableSet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,3 +29,9 @@ def sized(tables):
 def design_dict(sized):
     """The default design as design.json holds it"""
     return json.loads(json.dumps(sized.to_dict()))
+
+
+@pytest.fixture(scope="session")
+def schematic(design_dict, tmp_path_factory):
+    """Netlists of the default design, pass_pair first"""
+    return tuple(netlist.write(design_dict, tmp_path_factory.mktemp("schematic")))

@@ -103,3 +103,12 @@ def test_deck_with_its_own_models_fails(tmp_path, cell):
     deck = _deck(tmp_path, DECK.replace(".param iload=0", ".lib cornerMOShv.lib mos_tt\n.param iload=0"))
     with pytest.raises(benches.BenchError, match="belongs to the corner"):
         benches.run(deck, "tt", None, cell, tmp_path / "run")
+
+
+def test_seed_takes_the_mismatch_sections(tmp_path, cell):
+    text = benches.runnable(_deck(tmp_path, DECK), "tt", None, cell, seed=7)
+    for section in ("cornerMOShv.lib mos_tt_mismatch", "cornerRES.lib res_typ_mismatch", "cornerCAP.lib cap_typ_mismatch"):
+        assert section in text
+    assert "\n.option seed=7\n" in text
+    plain = benches.runnable(_deck(tmp_path, DECK), "tt", None, cell)
+    assert "_mismatch" not in plain and "seed" not in plain

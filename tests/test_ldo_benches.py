@@ -1,5 +1,6 @@
 """LDO bench cross-checks on the schematic"""
 
+import statistics
 from pathlib import Path
 
 import pytest
@@ -17,9 +18,9 @@ def _report(capsys, line):
         print(f"\n  {line}", end="")
 
 
-def test_probe_agrees_with_an_lc_break(tmp_path, capsys):
-    probe = benches.run(BENCHES / "stb.sp", "tt", POINT, folder=tmp_path / "probe")
-    lc_break = benches.run(DECKS / "stb_lc.sp", "tt", POINT, folder=tmp_path / "lc_break")
+def test_probe_agrees_with_an_lc_break(schematic, tmp_path, capsys):
+    probe = benches.run(BENCHES / "stb.sp", "tt", POINT, schematic, folder=tmp_path / "probe")
+    lc_break = benches.run(DECKS / "stb_lc.sp", "tt", POINT, schematic, folder=tmp_path / "lc_break")
     _report(capsys, f"phase margin at tt, 0 mA, 3.3 V: probe {probe['pm_deg']:.2f} deg, LC break {lc_break['pm_deg']:.2f} deg")
     _report(capsys, f"unity-gain frequency: probe {probe['ugf_hz'] / 1e6:.3f} MHz, LC break {lc_break['ugf_hz'] / 1e6:.3f} MHz")
     _report(capsys, f"loop gain at 10 Hz: probe {probe['gain_db']:.2f} dB, LC break with the divider's loading "
@@ -32,9 +33,29 @@ def test_probe_agrees_with_an_lc_break(tmp_path, capsys):
     assert probe["gain_db"] == pytest.approx(lc_break["loaded_gain_db"], abs=1.0)
 
 
-def test_psrr_agrees_with_a_ripple_transient(tmp_path, capsys):
-    small_signal = benches.run(BENCHES / "ac.sp", "tt", POINT, folder=tmp_path / "ac")
-    ripple = benches.run(DECKS / "psrr_ripple.sp", "tt", POINT, folder=tmp_path / "ripple")
+def test_psrr_agrees_with_a_ripple_transient(schematic, tmp_path, capsys):
+    small_signal = benches.run(BENCHES / "ac.sp", "tt", POINT, schematic, folder=tmp_path / "ac")
+    ripple = benches.run(DECKS / "psrr_ripple.sp", "tt", POINT, schematic, folder=tmp_path / "ripple")
     _report(capsys, f"PSRR at 10 kHz, tt, 0 mA, 3.3 V: ac {small_signal['psrr_10k_db']:.2f} dB, "
                     f"{ripple['ripple_in_mv']:g} mV ripple {ripple['psrr_10k_db']:.2f} dB")
     assert small_signal["psrr_10k_db"] == pytest.approx(ripple["psrr_10k_db"], abs=1.0)
+
+
+def test_predicted_loop_against_the_stb_bench(sized, schematic, tmp_path, capsys):
+    bench = benches.run(BENCHES / "stb.sp", "tt", POINT, schematic, folder=tmp_path / "stb")
+    core = sized.ldo
+    _report(capsys, f"tt, 0 mA, 3.3 V: size() predicts {core['ugf_predicted_hz'] / 1e6:.3f} MHz and "
+                    f"{core['pm_predicted_deg']:.2f} deg, the stb bench gives {bench['ugf_hz'] / 1e6:.3f} MHz and "
+                    f"{bench['pm_deg']:.2f} deg")
+    assert core["ugf_predicted_hz"] == pytest.approx(bench["ugf_hz"], rel=0.15)
+    assert core["pm_predicted_deg"] == pytest.approx(bench["pm_deg"], abs=5.0)
+
+
+def test_predicted_offset_sigma_against_30_samples(sized, schematic, tmp_path, capsys):
+    outputs = [benches.run(BENCHES / "dc.sp", "tt", POINT, schematic, folder=tmp_path / f"seed{seed}", seed=seed)["vout"]
+               for seed in range(1, 31)]
+    measured = statistics.stdev(outputs) * 1e3
+    predicted = sized.ldo["offset_sigma_predicted_mv"]
+    _report(capsys, f"output offset sigma at tt, 0 mA, 3.3 V: size() predicts {predicted:.2f} mV, "
+                    f"30 samples give {measured:.2f} mV (mean {statistics.mean(outputs):.4f} V)")
+    assert predicted == pytest.approx(measured, rel=0.35)
