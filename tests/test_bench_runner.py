@@ -111,4 +111,4 @@ def test_seed_takes_the_mismatch_sections(tmp_path, cell):
         assert section in text
     assert "\n.option seed=7\n" in text
     plain = benches.runnable(_deck(tmp_path, DECK), "tt", None, cell)
-    assert "_mismatch" not in plain and "seed" not in plain
+    assert "mos_tt_mismatch" not in plain and ".option seed" not in plain
