@@ -2,7 +2,7 @@
 
 hatchmeter sizes the odometer, a 3.3 V to 1.2 V LDO on IHP SG13G2 thick-oxide devices that also tells a fresh die from a used one, and writes its SPICE, GDS and LEF views from a typed specification. The regulating pass device has an identical idle twin. When EN is asserted, a sense segment of each is biased alone at the same current, and the aged one settles lower. The two drains supply two delay chains, and a counter reads out the difference in their arrival as a 4-bit count.
 
-Today the tool builds the pass pair, the cell `pass_pair` with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains. The LDO loop, the sensor path and the top cell `odometer` are not built yet. `signoff/pending` lists each of them.
+Today the tool builds the pass pair, the cell `pass_pair` with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer` with the regulation loop around it. The layout of `odometer` and the sensor path (measurement switches, sinks, chains, counter) are not built yet. `signoff/pending` lists each of them.
 
 ## On a fresh machine
 
@@ -126,6 +126,25 @@ The count of a fresh die depends on how well the two sense segments match. `benc
 You can run the bench alone with `signoff sim signoff/odometer.toml sense`.
 
 signoff extracts pass_pair with wire resistance (`parasitics = "rc"`), because the 5 mA buses and the sense straps must show their drop.
+
+## LDO core
+
+The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/sizing/ldo.py` sizes every device from the gm/ID tables and the `[ldo]` table of the specification, and prints its reasoning.
+
+| Block | Devices | How it is sized |
+|---|---|---|
+| Bias | diode XMB0 at IBIAS, tail XMT1 to XMT3 | One unit at gm/ID 10 /V and L = 4 um, the tail `tail_ratio` equal units (6 uA) |
+| Input pair | XM1 (FB, on the mirror's diode side), XM2 (VREF) | `pair_gm_id` at half the tail, L = `pair_length_um`, two fingers |
+| Mirror load | XM3, XM4 | `mirror_gm_id` at half the tail, L = `mirror_length_um` |
+| Miller capacitor | XCC, one cap_cmim from GATE to VOUT | The value that puts the loop's unity-gain frequency at `ugf_mhz` at tt with no load |
+| Output capacitor | XCO1 to XCO5, cap_cmim of 75 um x 75 um | As many of the largest devices that rule MIM.g allows (5,625 um2) as make up `cout_pf` |
+| Divider | XR1 above FB, XR2A to XR2C below | Four equal rppd units, R1/R2 = 1/3, `divider_current_ua` at 1.2 V |
+| Minimum load | XML1 to XML23 | Bias units that sink, with the divider, `min_load_ua_per_pf` for each pF of output capacitance (design review R15) |
+| Gate pull-up | XMPU, with XMNX, XMPW, XMPI and XMNI | Holds the pass gate at VDD until a bias unit sees IBIAS (design review R8) |
+
+The stressed sense segment of `pass_pair` is wired to the main part as the closed measurement switches will join it, and the reference device and its sense segment are held with gate, source and drain on VDD. EN and COUNT[3:0] are ports with nothing behind them yet.
+
+`size()` predicts the loop at no load, where the pass device carries only the minimum load and the phase margin is lowest. The loop gain is taken as an integrator of beta gm1 / (2 pi Cc), the second pole gm2 Cc / (Cg Co + Cc (Cg + Co)), the right-half-plane zero gm2 / (2 pi Cc) and the pole-zero pair of the mirror, with gm1, gm2, the gate capacitance and the mirror from the tables. It also predicts the sigma of the output offset from the kit's mismatch coefficients (threshold and current factor over the square root of the area, 3 nm of drawn length and width, and 1.5 % um of rppd sheet resistance). `tests/test_ldo_benches.py` holds the predicted unity-gain frequency within 15 % and the phase margin within 5 degrees of the stb bench at tt, 3.3 V and no load, and the predicted offset sigma within 35 % of the sigma of 30 mismatch samples of the dc bench.
 
 ## Regulator benches
 
