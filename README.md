@@ -58,6 +58,7 @@ From Python you write `spec = OdometerSpec.load(path)`, `design = size(spec)` an
 | `[regulator]` | `vout`, `vref`, `dropout_v` (V), `ibias_ua` |
 | `[sense]` | `current_ua`, the sense current I_m of one segment |
 | `[pass_pair]` | `unit_width_um`, `unit_fingers`, `length_um`, `sense_units`, `sense_unit_fingers` (fingers of one sense unit, of the main unit's finger width), `dropout_margin` |
+| `[ldo]` | `tail_ratio`, `pair_gm_id`, `pair_length_um`, `mirror_gm_id`, `mirror_length_um`, `ugf_mhz`, `cout_pf`, `min_load_ua_per_pf`, `divider_current_ua` |
 | `[floorplan]` | `chain_height_um`, the room kept inside the guard ring for the delay chains |
 
 The limits that the block is signed off against are the locked `signoff/odometer.limits.toml`, an exact copy of the lock.
