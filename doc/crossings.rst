@@ -318,19 +318,41 @@ wcs capacitors the UGF at no load falls to 1.32 MHz at ss, 1.20 MHz at tt
 and 0.995 MHz at ff. The phase margin moves by about 1 degree between the
 two passive corners.
 
-Note that a PSRR of 40 dB at 10 kHz needs a UGF of about 1.2 MHz. At
-ff_hot_wcs the UGF is about 1.0 MHz, and at ff_hot and tt_wcs on 3.0 V it is
-1.196 MHz. The ac bench was not run here, so this study says nothing about
-whether the psrr row holds at those crossings. It is the bench to run next at
-ff_hot_wcs.
+A PSRR of 40 dB at 10 kHz needs a UGF of about 1.2 MHz, so the ac bench
+was run afterwards at the four new crossings, with the same scratch copy at
+commit 823c50a (``signoff sim signoff/odometer.toml ac --schematic
+--samples 0 --corner ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs -j 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - psrr_10k_db, lowest of the four points
+     - Margin to 40 dB
+   * - ss -40 C bcs
+     - 44.74 dB
+     - 4.74 dB
+   * - ff 125 C wcs
+     - 40.79 dB
+     - 0.79 dB
+   * - tt 27 C wcs
+     - 42.31 dB
+     - 2.31 dB
+   * - tt 27 C bcs
+     - 43.97 dB
+     - 3.97 dB
+
+The psrr row holds at every crossing, but ff 125 C with wcs capacitors leaves
+only 0.79 dB. It is the thinnest margin of the LDO core, and the extracted
+layout must be checked there first.
 
 Not run
 =======
 
 The following were not run at the crossings:
 
-* the benches ac (psrr), dropout, startup, steps and sense, and the count
-  bench, which is not built yet
+* the benches dropout, startup, steps and sense, and the count bench, which
+  is not built yet (ac was run afterwards, as above)
 * mismatch samples (``--samples 0``), so the vout_mismatch row is not covered
 * the extracted netlist, because the odometer cell has no layout
 * the sf and fs process corners, the hbt corner other than typ, and the
