@@ -125,8 +125,14 @@ Findings R1 to R15
      - A weak pull-up holds the pass gate at VDD until the amplifier's tail
        current flows.
      - Row startup_vout with IBIAS 20 us late, with startup_peak printed.
-     - Open. Will be covered by the startup bench, with the pull-up and error
-       amplifier.
+     - Covered on the schematic. The gate pull-up XMPU holds the pass gate
+       at VDD until a bias unit sees IBIAS. With IBIAS 20 us after the ramp,
+       vout_end is 1.1996 V to 1.2021 V at every corner and load (item
+       startup_vout/schematic of ``signoff run --only spec`` at d4c4a26).
+       With IBIAS on at once, VOUT follows VDD while VDD is below about
+       1.5 V, because the amplifier's mirror cannot work there, and peaks at
+       1.405 V (tt) to 1.449 V (ff_hot). The row startup_peak prints it. The
+       extracted layout is still to come.
    * - R9
      - medium
      - The charge dump of R4 seen from the mode change. At 3.0 V VOUT
@@ -212,8 +218,12 @@ Findings R1 to R15
        1 uA per pF of output capacitance at 125 C. The output capacitor is
        about 50 pF of MIM devices of at most 5,625 um2 each.
      - Row iq at ff_hot, and row phase_margin at 0 mA.
-     - Open. Will be covered by the dc and stb benches, with the minimum load
-       and output capacitor.
+     - Covered on the schematic. The minimum load is 23 bias units that
+       sink 46 uA, with the divider's 5 uA about 1.2 uA for each of the
+       42.2 pF of output capacitance (five MIM devices of 75 um x 75 um). The
+       row iq is at most 58.69 uA (ff_hot, 3.6 V) and phase_margin at least
+       58.45 degrees (ff_hot, 0 mA, 3.6 V), both on the schematic (``signoff
+       run --only spec`` at d4c4a26). The extracted layout is still to come.
 
 Planted faults
 ==============
