@@ -146,8 +146,13 @@ Findings R1 to R15
        band.
      - The two [[fault]] entries, each tried with ``signoff sim`` before it
        lands.
-     - Open. Will be covered by the two [[fault]] entries, with the error
-       amplifier.
+     - Open as a listed miss (``odometer:faults:pair_halved``). On the
+       schematic the halved pair lowers the unity-gain frequency to between
+       1.00 MHz and 1.13 MHz (clean 1.20 MHz to 1.42 MHz) and raises the
+       phase margin to between 64.0 deg and 83.4 deg (clean 58.4 deg to
+       80.8 deg). vout stays between 1.1931 V and 1.2089 V. The one-sided
+       entry is caught by vout at every corner, with 1.2716 V at ff_hot
+       (see Planted faults).
    * - R11
      - high
      - The count bench was budgeted at 20 s a run, but a stand-in without RC,
@@ -255,14 +260,69 @@ runs the named check, which must fail.
      - Not built. Needs the count bench (``build:fault:half_width``).
    * - Error-amplifier input pair halved
      - ``pair_halved``
-     - phase_margin or vout
-     - Not built. Needs the amplifier (``build:fault:pair_halved``). See
-       R10.
+     - phase_margin, on the schematic
+     - Missed, and listed as ``odometer:faults:pair_halved``. The faults
+       check prints that no item of ``spec:phase_margin/schematic`` went
+       from pass to fail (``signoff run --only faults`` at commit adfcdbe).
+       The figures are in the table below. See R10.
    * - One input device at half width
      - ``pair_one_side_half``
-     - vout at ff_hot
-     - Not built. Needs the amplifier and the dc bench
-       (``build:fault:pair_one_side_half``).
+     - vout, on the schematic
+     - Caught. vout reads 1.251 V to 1.2716 V on all 12 points, with
+       1.27165 V at ff_hot, 0 mA and 3.6 V against a limit of 1.236 V
+       (same run).
+
+The odometer cell has no layout yet, so both error-amplifier entries name
+the schematic item of their row. The table gives the clean design and each
+patched copy side by side, from ``signoff sim dc``, ``signoff sim dc
+--samples 30`` and ``signoff sim stb``, all with ``--schematic``, on copies
+of commit 823c50a. Each corner covers VDD 3.0 V and 3.6 V at 0 mA and 5 mA.
+The mismatch range is over 30 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - Clean
+     - ``pair_halved``
+     - ``pair_one_side_half``
+   * - vout at tt (V)
+     - 1.1997 to 1.2016
+     - 1.1996 to 1.2018
+     - 1.2574 to 1.2594
+   * - vout at ss_cold (V)
+     - 1.1996 to 1.2013
+     - 1.1996 to 1.2014
+     - 1.2510 to 1.2528
+   * - vout at ff_hot (V)
+     - 1.1996 to 1.2021
+     - 1.1996 to 1.2024
+     - 1.2691 to 1.2716
+   * - vout over mismatch (V)
+     - 1.1949 to 1.2067
+     - 1.1931 to 1.2089
+     - 1.2515 to 1.2659
+   * - Phase margin at 0 mA (deg)
+     - 58.4 to 61.6
+     - 64.0 to 68.0
+     - 61.1 to 65.3
+   * - Phase margin at 5 mA (deg)
+     - 80.7 to 80.8
+     - 83.1 to 83.4
+     - 82.2 to 82.7
+   * - Unity-gain frequency at 0 mA (MHz)
+     - 1.20 to 1.33
+     - 1.00 to 1.07
+     - 1.09 to 1.19
+   * - Unity-gain frequency at 5 mA (MHz)
+     - 1.31 to 1.42
+     - 1.07 to 1.13
+     - 1.18 to 1.27
+
+The one-sided offset is larger than the 42 mV that R10 estimated at ff_hot.
+vout rises by about 58 mV at tt, 52 mV at ss_cold and 70 mV at ff_hot, so the
+row fails at every corner.
 
 Cases from the second review
 ============================
