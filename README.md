@@ -166,6 +166,43 @@ From Python, `hatchmeter.benches.run(deck, corner, at)` prepares a deck the way 
 
 `tests/test_ldo_benches.py` checks two benches against a second method at tt, 3.3 V and no load. The phase margin of the probe must agree within 3 degrees, and its unity-gain frequency within 10 %, with a loop broken at DC by a 1 GH inductor from VOUT to SENSE and driven through a 1 F capacitor into SENSE. Near the crossover the current injection changes the probe's result by well under a degree, so the phase margin alone would not show Ti taken with the wrong sign. The test therefore also holds gain_db within 1 dB of the LC break's gain scaled by the divider's loading, zb / (zout + zb), where the divider's input impedance zb and the output impedance zout at VOUT come from the same deck. psrr_10k_db must agree within 1 dB with a transient that puts a 10 mV, 10 kHz ripple on VDD and compares the 10 kHz parts of VDD and VOUT over four whole periods after two. The tests print both figures of each comparison.
 
+## Count model
+
+`hatchmeter/count_model.py` predicts what COUNT[3:0] reads from the two chain arrivals, and judges a count design at every corner. The pulse is the stressed arrival less the reference arrival, so a reference that arrives first or together gives no pulse. The shrinker takes t_thr off the pulse, and a pulse of t_thr or less never enables the ring. The ring's first counted edge comes t_first after enable and the next ones every T_RO (every T_RO / 2 when both edges are counted). Every edge up to the end of the shrunk pulse is counted, including one that falls exactly at its end, and the counter saturates at 15. A pulse of exactly t_thr + t_first therefore reads 1. On the chip an edge that close to the end of the enable gives a runt, so the bench and the model may differ by one count there.
+
+```
+from hatchmeter import count_model
+count_model.count(t_stressed_ns, t_reference_ns, t_thr_ns, t_first_ns, t_ro_ns, edges=1)
+result = count_model.margins(corners, required=count_model.REQUIRED, edges=1)
+count_model.check(result)
+```
+
+`margins()` takes a mapping from a corner, either a name or a (name, VDD) pair such as `("ff_hot", 3.6)`, to six figures in ps that you take from simulation with the counter as the load:
+
+| Figure | Meaning |
+|---|---|
+| `s_ps_per_mv` | S, the arrival difference per mV of threshold shift, including the sink loss |
+| `sigma_ps` | sigma, the standard deviation of the arrival difference of a fresh die |
+| `t_thr_ps` | t_thr, the shrinker delay |
+| `t_first_ps` | t_first, from ring enable to the first counted edge |
+| `t_ro_ps` | T_RO, the ring period |
+| `systematic_ps` | the systematic difference between the two paths (wiring, strap drop), of either sign |
+
+For every corner it returns three margins and the count at 80 mV, and for each of the four it names the worst corner, which is the one with the least value.
+
+| Result | Value | Meets when |
+|---|---|---|
+| `fresh_ps` | t_thr - 3 sigma | at least 0, so a fresh die reads 0 |
+| `aged_ps` | 40 S - 1.645 sigma - (t_thr + t_first) | at least 0, so 95 % of dies with a 40 mV shift read at least 1 |
+| `systematic_ps` | 0.2 t_thr - \|systematic\| | at least 0 |
+| `count_80` | the count of a pulse of 80 S without mismatch | 2 or more for the stretch row, not refused |
+
+`check()` refuses a design with a ValueError that names every corner and margin below zero. By default `margins()` requires tt, ss_cold and ff_hot at VDD 3.0 V, 3.3 V and 3.6 V, because the count rows run at 3.0 V and the design must also hold at the higher supplies. You can pass `required` to judge fewer corners while you design.
+
+For the example of S = 53 ps/mV, sigma = 300 ps, t_thr = 900 ps, t_first = 500 ps, T_RO = 950 ps and 100 ps of systematic difference, the fresh margin is exactly 0 ps, the aged margin 226.5 ps and the systematic margin 80 ps. The count at 80 mV is 3, or 6 with both edges, where the continuous estimate (80 S - t_thr - t_first) / T_RO + 1 gives 3.99.
+
+Each figure may be a number or a string from a bench's output. A missing or unknown figure, a missing corner, a string that is not a number, NaN or infinity, S, sigma, t_thr or T_RO at or below zero and t_first below zero each fail with a message that names the corner and the figure. Times are taken at their shortest decimal form, so a boundary that you write in decimal (2.35 ns) is met exactly.
+
 ## Continuous integration
 
 `.ci/run` installs what it needs, runs `make test`, builds every view from source and checks its guard ring, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
