@@ -128,6 +128,32 @@ You can run the bench alone with `signoff sim signoff/odometer.toml sense`.
 
 signoff extracts pass_pair with wire resistance (`parasitics = "rc"`), because the 5 mA buses and the sense straps must show their drop.
 
+## Aging source
+
+Aging is a stated model that lives in the benches, never in the block. `hatchmeter/aging.py` copies a netlist that holds `pass_pair` and puts a DC source in series with the gate of every finger of the stressed pass device. The source raises the gate inside the device above its net by the shift, so the source-gate voltage of the PMOS falls by the same amount, as a threshold shift would make it. You can age the schematic `pass_pair.spice`, that file followed by `odometer.spice`, or the flat netlist that `signoff extract signoff/odometer.toml pass_pair` writes to `build/extracted/pass_pair.spice`. The extracted netlist is made in the run and never committed.
+
+You make an aged copy with
+
+```
+python -m hatchmeter.aging build/extracted/pass_pair.spice build/odometer/design.json 0.04 --out build/aged/pass_pair.spice
+```
+
+which prints how many devices and fingers it moved. You then pass the copy to `hatchmeter.benches.run` as its netlists. The fingers are looked for inside the `pass_pair` subcircuit by model, by the finger width and length of `design.json` and by their nets, or the extracted pieces of those nets (such as `GATE__label4xt0`).
+
+| Part | Drain | Gate | Source |
+|---|---|---|---|
+| Main part | VOUT | GATE | VDD |
+| Sense segment | SDRAIN | SGATE | VDDS |
+
+Drain and source may be written either way around, as Magic writes them. The schematic gets one source for each device line (4 rows and 16 sense units), and the extracted netlist, where every finger is a device of its own, one for each of its 232 fingers. The command exits 1 with a message, and writes nothing, in these cases:
+
+- no finger of the stressed device is found
+- a device on a stressed net is also on a reference net (RGATE, RDRAIN, RSGATE, RSDRAIN), or its other terminals or its finger size do not fit the stressed device
+- the fingers of the main part or of the sense segment differ in number from `design.json` (rows x units_per_row x unit_fingers, and sense_units x sense_unit_fingers)
+- `design.json` is missing or garbled, or the netlist is aged already
+
+`tests/test_aging.py` runs the sense bench at tt with and without a 40 mV shift, on the schematic and on the extracted netlist. The stressed sense drain must fall by 36 mV to 44 mV and the reference drain must stay within 0.5 mV, so a source of the wrong sign would show. Both netlists give 39.5 mV and no change on the reference side. The drain falls slightly less than the shift because the lower drain also gives the diode-connected segment a larger source-drain voltage.
+
 ## LDO core
 
 The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/sizing/ldo.py` sizes every device from the gm/ID tables and the `[ldo]` table of the specification, and prints its reasoning.
