@@ -21,6 +21,7 @@ iload vout 0 {iload}
 * Start the solution near regulation, because the first iteration of the divider
 * is singular from all nodes at 0 V.
 .nodeset v(vout)=1.2 v(sense)=1.2
+.include $ROOT/build/odometer/odometer.xdut.nodeset
 
 .control
 op

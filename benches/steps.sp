@@ -34,6 +34,8 @@ iload_line vout_line 0 {iload}
 * Start the solution near regulation, because the first iteration of the divider
 * is singular from all nodes at 0 V.
 .nodeset v(vout)=1.2 v(sense)=1.2 v(vout_line)=1.2 v(sense_line)=1.2
+.include $ROOT/build/odometer/odometer.xload.nodeset
+.include $ROOT/build/odometer/odometer.xline.nodeset
 
 .control
 tran 10n 12u

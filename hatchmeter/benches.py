@@ -56,11 +56,15 @@ def runnable(deck: Path, corner_name: str = "tt", at: dict | None = None, netlis
             raise BenchError(f"no netlist {netlist}; run 'make odometer'")
 
     # the last .param wins, so the corner's values follow the deck's defaults
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    # $ROOT/build/odometer names the netlists' folder, as signoff reads it from the project's root
+    folder = str(Path(netlists[-1]).resolve().parent)
+    body = [line.replace("$ROOT/build/odometer", folder) for line in lines[1:] if line.strip().lower() != ".end"]
     parameters = {"vdd": chosen.vdd, **(at or {})}
     return "\n".join([
         lines[0],
         *model_lines(corner_name, seed),
+        # every node shunted as in signoff/odometer.toml, for the floating chains
+        ".option rshunt=1e12",
         f".temp {chosen.temp:g}",
         *(f".include {Path(netlist).resolve()}" for netlist in netlists),
         *body,

@@ -45,11 +45,11 @@ def pass_pair(design: dict) -> str:
     return "\n".join(lines)
 
 
-# pass_pair ports in normal operation: the stressed sense segment joined to the
-# main part as the closed measurement switches will join it, the reference held off
+# pass_pair ports: the sense segments go to the measurement switches, the
+# reference main part is held off with every terminal on VDD
 PASS_PAIR_NODES = {
-    "VDD": "VDD", "VDDS": "VDD", "VSS": "VSS", "VOUT": "VOUT", "GATE": "GATE", "SGATE": "GATE",
-    "SDRAIN": "VOUT", "RGATE": "VDD", "RDRAIN": "VDD", "RSGATE": "VDD", "RSDRAIN": "VDD",
+    "VDD": "VDD", "VDDS": "VDD", "VSS": "VSS", "VOUT": "VOUT", "GATE": "GATE", "SGATE": "SGATE",
+    "SDRAIN": "SDRAIN", "RGATE": "VDD", "RDRAIN": "VDD", "RSGATE": "RSGATE", "RSDRAIN": "RSDRAIN",
 }
 
 
@@ -70,22 +70,48 @@ def odometer(design: dict) -> str:
         "* odometer, written by 'hatchmeter emit' from design.json; edit the spec, not this file",
         f".subckt {ldo['cell']} {' '.join(ldo['ports'])}",
         "",
-        "* pass pair, the sense segments in normal operation",
+        "* pass pair",
         f"XPASS {' '.join(PASS_PAIR_NODES[port] for port in pair['ports'])} {pair['cell']}",
     ]
     role = None
-    for device in ldo["devices"]:
+    for device in ldo["devices"] + design["front"]["devices"]:
         if device["role"] != role:
             role = device["role"]
             lines += ["", f"* {role}"]
         lines.append(_device(device))
-    lines += ["", "* the sensor path (EN, COUNT) is not built yet", ".ends", ""]
+    lines += ["", "* the ring oscillator and counter (COUNT) are not built yet", ".ends", ""]
     return "\n".join(lines)
+
+
+def nodeset(design: dict, instance: str = "xdut") -> str:
+    """Operating-point guesses for odometer in normal operation, for benches that name it xdut
+
+    Many chain stages float at zero supply while EN is low, and ngspice finds the
+    operating point only by slow source stepping unless the logic levels are given.
+    """
+    high = "{vdd}"
+    nodes = {
+        "ENB": high, "SREFP": high, "RSGATE": high, "RSDRAIN": high, "PUG": high, "PULSEB": high,
+        "LSB": high, "LRB": high, "LDB": high, "OSB": high, "ORB": high,
+        "SREFN": "0", "SREFX": "0", "SREFC": "0", "NB": "0", "START": "0", "CSS": "0", "CSR": "0",
+        "LS": "0", "LR": "0", "LD": "0", "OS": "0", "OR": "0", "XOR": "0", "PULSE": "0",
+        "GATE": "{vdd-0.6}", "SGATE": "{vdd-0.6}", "N1": "{vdd-1.0}", "SDRAIN": "1.2", "FB": "0.9", "TAIL": "0.2",
+    }
+    for index in range(1, design["spec"]["front"]["start_stages"]):
+        nodes[f"ST{index}"] = high if index % 2 else "0"
+    lines = [f"* operating-point guesses of odometer as {instance}, written by 'hatchmeter emit' from design.json"]
+    lines += [f".nodeset v({instance}.{name.lower()})={value}" for name, value in nodes.items()]
+    return "\n".join(lines) + "\n"
 
 
 def write(design: dict, out: Path) -> list[Path]:
     out = Path(out)
     written = []
+    # the instance names that the benches give odometer
+    for instance in ("xdut", "xload", "xline"):
+        path = out / f"{design['ldo']['cell']}.{instance}.nodeset"
+        path.write_text(nodeset(design, instance))
+        written.append(path)
     for cell, text in ((design["pass_pair"]["cell"], pass_pair(design)), (design["ldo"]["cell"], odometer(design))):
         path = out / f"{cell}.spice"
         path.write_text(text)

@@ -63,6 +63,23 @@ class Ldo:
 
 
 @dataclass(frozen=True)
+class Front:
+    chain_stages: int
+    chain_wn_um: float
+    chain_wp_um: float
+    chain_length_um: float
+    chain_load_ff: float
+    decap_pf: float
+    sink_gm_id: float
+    sink_length_um: float
+    shrinker_length_um: float
+    shrinker_load_ff: float
+    start_stages: int
+    start_load_ff: float
+    t_first_ps: float
+
+
+@dataclass(frozen=True)
 class Floorplan:
     chain_height_um: float
 
@@ -94,6 +111,19 @@ RANGES = {
     "ldo.cout_pf": (0.0, 500.0),
     "ldo.min_load_ua_per_pf": (0.0, 10.0),
     "ldo.divider_current_ua": (0.5, 100.0),
+    "front.chain_stages": (2, 400),
+    "front.chain_wn_um": (0.3, 50.0),
+    "front.chain_wp_um": (0.3, 50.0),
+    "front.chain_length_um": (0.45, 10.0),
+    "front.chain_load_ff": (0.0, 5000.0),
+    "front.decap_pf": (0.1, 100.0),
+    "front.sink_gm_id": (1.0, 25.0),
+    "front.sink_length_um": (0.45, 10.0),
+    "front.shrinker_length_um": (0.45, 10.0),
+    "front.shrinker_load_ff": (0.0, 5000.0),
+    "front.start_stages": (2, 40),
+    "front.start_load_ff": (0.0, 50000.0),
+    "front.t_first_ps": (0.0, 10000.0),
 }
 
 SECTIONS = {
@@ -103,6 +133,7 @@ SECTIONS = {
     "sense": Sense,
     "pass_pair": PassPairGeometry,
     "ldo": Ldo,
+    "front": Front,
     "floorplan": Floorplan,
 }
 
@@ -116,6 +147,7 @@ class OdometerSpec:
     sense: Sense
     pass_pair: PassPairGeometry
     ldo: Ldo
+    front: Front
     floorplan: Floorplan
     source: str = ""
 

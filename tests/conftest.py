@@ -34,4 +34,5 @@ def design_dict(sized):
 @pytest.fixture(scope="session")
 def schematic(design_dict, tmp_path_factory):
     """Netlists of the default design, pass_pair first"""
-    return tuple(netlist.write(design_dict, tmp_path_factory.mktemp("schematic")))
+    written = netlist.write(design_dict, tmp_path_factory.mktemp("schematic"))
+    return tuple(path for path in written if path.suffix == ".spice")

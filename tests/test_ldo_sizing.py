@@ -75,7 +75,7 @@ def test_divider_above_the_minimum_load_fails(tables):
 def test_odometer_netlist(design_dict):
     text = netlist.odometer(design_dict)
     assert ".subckt odometer VDD VSS VOUT SENSE VREF IBIAS EN COUNT[3] COUNT[2] COUNT[1] COUNT[0]" in text
-    assert "XPASS VDD VDD VSS VOUT GATE GATE VOUT VDD VDD VDD VDD pass_pair" in text
+    assert "XPASS VDD VDD VSS VOUT GATE SGATE SDRAIN VDD VDD RSGATE RSDRAIN pass_pair" in text
     for line in text.splitlines():
         assert " m=" not in line
         if line.startswith("X") and not line.startswith("XPASS"):

@@ -7,12 +7,14 @@ from pathlib import Path
 from ..design import Design
 from ..spec import OdometerSpec
 from ..tables import TableSet
-from . import ldo, pass_pair
+from . import front, ldo, pass_pair
 
 
-def size(spec: OdometerSpec, tables: TableSet | None = None) -> Design:
+def size(spec: OdometerSpec, tables: TableSet | None = None, runs: Path | None = None) -> Design:
     tables = tables or TableSet(Path("build/tables"))
     design = Design(spec=spec)
     design.pass_pair = pass_pair.size(spec, design.reasoning, tables)
     design.ldo = ldo.size(spec, design.reasoning, tables, design.pass_pair)
+    design.front = front.size(spec, design.reasoning, tables, design.pass_pair, design.ldo["bias_w_um"],
+                              design.ldo["bias_l_um"], runs or Path("build/characterise"))
     return design

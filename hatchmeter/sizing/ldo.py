@@ -10,8 +10,10 @@ from ..spec import OdometerSpec
 TYPICAL = ("tt", 27.0)
 HOT = ("ff", 125.0)
 
-# bias unit and tail, in the operating region of a current mirror
-BIAS_LENGTH_UM = 4.0
+# bias unit, of which the tail, the minimum load and the sink reference are copies
+# It is short, because the 2 uA of IBIAS must recharge every gate on that node quickly
+# when a measurement switches the sink reference on.
+BIAS_LENGTH_UM = 1.0
 BIAS_GM_ID = 10.0
 
 # pull-up of the pass gate until the tail current flows
@@ -123,13 +125,18 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     # input pair, FB on the diode side so that the output follows FB
     half = tail / 2
     pair_w, pair_vgs = _width_for_gm_id(nmos, half, ldo.pair_gm_id, ldo.pair_length_um, PAIR_VDS, PAIR_VSB, fingers=2)
-    gm1 = ldo.pair_gm_id * half
+
+    # The tail sits at VREF less the pair's Vgs, far below the diode's Vds, so it carries less.
+    tail_vds = regulator.vref - pair_vgs
+    tail_actual = ldo.tail_ratio * nmos.lookup("ID_W", l=BIAS_LENGTH_UM, vgs=bias_vgs, vds=tail_vds) * bias_w
+    gm1 = ldo.pair_gm_id * tail_actual / 2
     devices.append(_mos("XM1", "N1", "FB", "TAIL", "VSS", kit.HV_NMOS, pair_w, ldo.pair_length_um, 2, "input, feedback"))
     devices.append(_mos("XM2", "GATE", "VREF", "TAIL", "VSS", kit.HV_NMOS, pair_w, ldo.pair_length_um, 2, "input, reference"))
     reasoning.append(
         f"ldo: input pair W/L = {pair_w:g}/{ldo.pair_length_um:g} um (2 fingers) at {half * 1e6:g} uA, gm/ID = {ldo.pair_gm_id:g} /V, "
         f"ID/W = {half / pair_w * 1e6:.3f} uA/um, Vgs = {pair_vgs:.3f} V from the {kit.HV_NMOS} table at tt 27 C, "
-        f"Vds {PAIR_VDS} V, Vsb {PAIR_VSB} V: gm1 = {gm1 * 1e6:.1f} uS")
+        f"Vds {PAIR_VDS} V, Vsb {PAIR_VSB} V; the tail at Vds {tail_vds:.3f} V carries {tail_actual * 1e6:.2f} uA, "
+        f"so gm1 = {gm1 * 1e6:.1f} uS")
 
     # PMOS mirror load
     mirror_w, mirror_vsg = _width_for_gm_id(pmos, half, ldo.mirror_gm_id, ldo.mirror_length_um, MIRROR_VDS)
@@ -254,6 +261,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
         "cell": "odometer",
         "ports": ["VDD", "VSS", "VOUT", "SENSE", "VREF", "IBIAS", "EN", "COUNT[3]", "COUNT[2]", "COUNT[1]", "COUNT[0]"],
         "devices": devices,
+        "bias_w_um": bias_w,
+        "bias_l_um": BIAS_LENGTH_UM,
         "tail_ua": round(tail * 1e6, 4),
         "gm1_us": round(gm1 * 1e6, 4),
         "cc_pf": round(cc_pf, 4),

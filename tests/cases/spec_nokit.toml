@@ -36,5 +36,20 @@ cout_pf = 42.0
 min_load_ua_per_pf = 1.2
 divider_current_ua = 5.0
 
+[front]
+chain_stages = 72
+chain_wn_um = 3.0
+chain_wp_um = 6.0
+chain_length_um = 1.0
+chain_load_ff = 96.0
+decap_pf = 5.0
+sink_gm_id = 4.0
+sink_length_um = 2.0
+shrinker_length_um = 1.0
+shrinker_load_ff = 10.0
+start_stages = 6
+start_load_ff = 2400.0
+t_first_ps = 450.0
+
 [floorplan]
 chain_height_um = 40.0

@@ -25,6 +25,7 @@ iload vout 0 {iload}
 * Start the solution near regulation, because the first iteration of the divider
 * is singular from all nodes at 0 V.
 .nodeset v(vout)=1.2 v(sense)=1.2
+.include $ROOT/build/odometer/odometer.xdut.nodeset
 
 * The first run gives the gain from SENSE to VOUT with VOUT unloaded, and the
 * divider's input impedance. The second gives the output impedance at VOUT with
