@@ -75,8 +75,10 @@ def main() -> int:
     vdd = float(os.environ["SIGNOFF_VDD"])
     shift = float(os.environ.get("SIGNOFF_VTH_SHIFT", "0"))
     iload = float(os.environ.get("SIGNOFF_ILOAD", "0"))
-    design = load_design(ROOT / "build" / "odometer")
-    guesses = (ROOT / "build" / "odometer" / "odometer.xdut.nodeset").read_text()
+    # the built design, or another folder that holds design.json and the operating-point guesses
+    views = Path(os.environ.get("HATCHMETER_DESIGN", ROOT / "build" / "odometer"))
+    design = load_design(views)
+    guesses = (views / "odometer.xdut.nodeset").read_text()
     front = design["front"]
     key = f"{corner}_{vdd:g}"
     if key not in front["corners"]:

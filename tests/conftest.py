@@ -34,5 +34,7 @@ def design_dict(sized):
 @pytest.fixture(scope="session")
 def schematic(design_dict, tmp_path_factory):
     """Netlists of the default design, pass_pair first"""
-    written = netlist.write(design_dict, tmp_path_factory.mktemp("schematic"))
+    folder = tmp_path_factory.mktemp("schematic")
+    (folder / "design.json").write_text(json.dumps(design_dict))
+    written = netlist.write(design_dict, folder)
     return tuple(path for path in written if path.suffix == ".spice")

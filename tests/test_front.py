@@ -1,0 +1,78 @@
+"""Sensor front-end sizing tests"""
+
+import dataclasses
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hatchmeter import OdometerSpec, benches, count_model, size
+from hatchmeter.sizing import front
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "odometer_3v3.toml"
+
+
+def _spec(**changes):
+    spec = OdometerSpec.load(SPEC)
+    return dataclasses.replace(spec, front=dataclasses.replace(spec.front, **changes))
+
+
+def test_odd_chain_is_refused(tables, tmp_path):
+    with pytest.raises(ValueError, match="chain_stages must be even"):
+        size(_spec(chain_stages=71), tables, tmp_path)
+
+
+def test_sense_current_off_the_sink_unit_is_refused(tables, tmp_path):
+    spec = OdometerSpec.load(SPEC)
+    spec = dataclasses.replace(spec, sense=dataclasses.replace(spec.sense, current_ua=1450.0))
+    with pytest.raises(ValueError, match="no whole number of 40 uA sink units"):
+        size(spec, tables, tmp_path)
+
+
+def test_late_first_edge_is_refused(tables, tmp_path):
+    with pytest.raises(count_model.CountMarginError, match="aged margin"):
+        size(_spec(t_first_ps=2000.0), tables, tmp_path)
+
+
+def test_unknown_characterisation_case_fails():
+    with pytest.raises(ValueError, match="unknown characterisation case 'hot'"):
+        front.characterise_deck(OdometerSpec.load(SPEC), benches.corner("tt"), 3.0, 1.7, "hot")
+
+
+def test_every_corner_and_supply_is_sized(sized):
+    corners = sized.front["corners"]
+    assert sorted(corners) == sorted(f"{corner}_{vdd:g}" for corner in ("tt", "ss_cold", "ff_hot") for vdd in (3.0, 3.3, 3.6))
+    for name, figures in corners.items():
+        assert figures["t_thr_ps"] >= 3 * figures["sigma_ps"], name
+        assert figures["s_ps_per_mv"] > 0 and figures["chain_ns"] > 0, name
+
+
+def test_reasoning_names_every_block(sized):
+    text = "\n".join(line for line in sized.reasoning if line.startswith("front:"))
+    for words in ("sink reference", "chain-supply difference", "tt at 3 V", "ff_hot at 3.6 V", "t_first", "worst margins"):
+        assert words in text, words
+
+
+def test_front_bench_against_size_at_tt(sized, schematic, tmp_path, capsys):
+    """The count model's arrival difference at 40 mV, 40 S from size(), against the front bench"""
+    corner = benches.corner("tt")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* tt", *benches.model_lines("tt"), f".temp {corner.temp:g}", ".param vdd=3.0", ""]))
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(Path(path).read_text() for path in schematic))
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path / "run"),
+               SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.0", SIGNOFF_VTH_SHIFT="0.04", SIGNOFF_ILOAD="0",
+               HATCHMETER_DESIGN=str(Path(schematic[0]).parent))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "front.py")], env=env, capture_output=True, text=True,
+                            cwd=ROOT)
+    assert result.returncode == 0, result.stderr[-2000:]
+    figures = {name.strip(): float(value) for name, value in
+               (line.split("=") for line in result.stdout.splitlines() if "=" in line)}
+    predicted_ns = 40 * sized.front["corners"]["tt_3"]["s_ps_per_mv"] / 1000
+    with capsys.disabled():
+        print(f"\n  tt, 3.0 V, 40 mV: the front bench gives {figures['dt_ns']:.3f} ns, size() and the count model "
+              f"{predicted_ns:.3f} ns; t_thr {figures['t_thr_ns']:.3f} ns against {sized.front['corners']['tt_3']['t_thr_ps'] / 1000:.3f} ns")
+    assert predicted_ns == pytest.approx(figures["dt_ns"], rel=0.10)
