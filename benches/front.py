@@ -21,7 +21,7 @@ STOP_NS = 1000.0
 
 
 def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_pulse: bool) -> str:
-    """One transient from EN, stopped once both chains have arrived and the XOR has fallen"""
+    """One transient from EN, stopped once both chains have arrived and the XOR and the pulse have fallen"""
     half = vdd / 2
     lines = [
         header.rstrip(),
@@ -34,7 +34,7 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
         "xdut vdd 0 vout vout vref ibias en count3 count2 count1 count0 odometer",
         *(f"rcount{bit} count{bit} 0 1meg" for bit in range(4)),
         f"iload vout 0 {iload:g}",
-        f"bdone done 0 v=min(min(v(xdut.os), v(xdut.or)), {vdd:g} - v(xdut.xor))",
+        f"bdone done 0 v=min(min(v(xdut.os), v(xdut.or)), {vdd:g} - max(v(xdut.xor), v(xdut.pulse)))",
         ".nodeset v(vout)=1.2",
         guesses.rstrip(),
         # A large shunt on every node keeps the unpowered chains from a singular first operating point.
@@ -45,6 +45,10 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
         f"meas tran t_start when v(xdut.start)={half:g} rise=1",
         f"meas tran t_stressed when v(xdut.os)={half:g} rise=1",
         f"meas tran t_reference when v(xdut.or)={half:g} rise=1",
+        "meas tran css_start find v(xdut.css) at=t_start",
+        "meas tran csr_start find v(xdut.csr) at=t_start",
+        "let supply_mv = (css_start - csr_start) * 1e3",
+        "echo supply_mv = $&supply_mv",
         "let dt_ps = (t_stressed - t_reference) * 1e12",
         "let chain_ns = (t_reference - t_start) * 1e9",
         "echo dt_ps = $&dt_ps",
@@ -96,6 +100,7 @@ def main() -> int:
     # figures of the fresh run
     fresh = runs["fresh"]
     print(f"chain_ns = {fresh['chain_ns']:.6g}")
+    print(f"supply_mv = {fresh['supply_mv']:.6g}")
     if shift == 0:
         print(f"dt_ns = {fresh['dt_ps'] / 1000:.6g}")
         print(f"dt_share = {fresh['dt_ps'] / model['t_thr_ps']:.6g}")

@@ -94,7 +94,7 @@ def nodeset(design: dict, instance: str = "xdut") -> str:
         "ENB": high, "SREFP": high, "RSGATE": high, "RSDRAIN": high, "PUG": high, "PULSEB": high,
         "LSB": high, "LRB": high, "LDB": high, "OSB": high, "ORB": high,
         "SREFN": "0", "SREFX": "0", "SREFC": "0", "NB": "0", "START": "0", "CSS": "0", "CSR": "0",
-        "LS": "0", "LR": "0", "LD": "0", "OS": "0", "OR": "0", "XOR": "0", "PULSE": "0",
+        "LS": "0", "LR": "0", "LD": "0", "STARTB": high, "OS": "0", "OR": "0", "XOR": "0", "PULSE": "0",
         "GATE": "{vdd-0.6}", "SGATE": "{vdd-0.6}", "N1": "{vdd-1.0}", "SDRAIN": "1.2", "FB": "0.9", "TAIL": "0.2",
     }
     for index in range(1, design["spec"]["front"]["start_stages"]):

@@ -62,7 +62,6 @@ XML19 VOUT IBIAS VSS VSS sg13_hv_nmos w=1.29u l=1u ng=1
 XML20 VOUT IBIAS VSS VSS sg13_hv_nmos w=1.29u l=1u ng=1
 XML21 VOUT IBIAS VSS VSS sg13_hv_nmos w=1.29u l=1u ng=1
 XML22 VOUT IBIAS VSS VSS sg13_hv_nmos w=1.29u l=1u ng=1
-XML23 VOUT IBIAS VSS VSS sg13_hv_nmos w=1.29u l=1u ng=1
 
 * Miller
 XCC GATE VOUT cap_cmim w=48.3u l=48.3u
@@ -231,222 +230,260 @@ XNST6 START ST5 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XCST6 START VSS cap_cmim w=40u l=40u
 
 * delay chains
+XPSTB STARTB START VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XNSTB STARTB START VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPCS1 CS1 START CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS1 CS1 START VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS1 CS1 VSS cap_cmim w=8u l=8u
 XPCS2 CS2 CS1 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS2 CS2 CS1 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS2 CS2 VSS cap_cmim w=8u l=8u
+XCRS2 CS2 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS3 CS3 CS2 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS3 CS3 CS2 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS3 CS3 VSS cap_cmim w=8u l=8u
 XPCS4 CS4 CS3 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS4 CS4 CS3 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS4 CS4 VSS cap_cmim w=8u l=8u
+XCRS4 CS4 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS5 CS5 CS4 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS5 CS5 CS4 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS5 CS5 VSS cap_cmim w=8u l=8u
 XPCS6 CS6 CS5 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS6 CS6 CS5 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS6 CS6 VSS cap_cmim w=8u l=8u
+XCRS6 CS6 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS7 CS7 CS6 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS7 CS7 CS6 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS7 CS7 VSS cap_cmim w=8u l=8u
 XPCS8 CS8 CS7 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS8 CS8 CS7 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS8 CS8 VSS cap_cmim w=8u l=8u
+XCRS8 CS8 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS9 CS9 CS8 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS9 CS9 CS8 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS9 CS9 VSS cap_cmim w=8u l=8u
 XPCS10 CS10 CS9 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS10 CS10 CS9 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS10 CS10 VSS cap_cmim w=8u l=8u
+XCRS10 CS10 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS11 CS11 CS10 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS11 CS11 CS10 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS11 CS11 VSS cap_cmim w=8u l=8u
 XPCS12 CS12 CS11 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS12 CS12 CS11 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS12 CS12 VSS cap_cmim w=8u l=8u
+XCRS12 CS12 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS13 CS13 CS12 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS13 CS13 CS12 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS13 CS13 VSS cap_cmim w=8u l=8u
 XPCS14 CS14 CS13 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS14 CS14 CS13 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS14 CS14 VSS cap_cmim w=8u l=8u
+XCRS14 CS14 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS15 CS15 CS14 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS15 CS15 CS14 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS15 CS15 VSS cap_cmim w=8u l=8u
 XPCS16 CS16 CS15 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS16 CS16 CS15 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS16 CS16 VSS cap_cmim w=8u l=8u
+XCRS16 CS16 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS17 CS17 CS16 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS17 CS17 CS16 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS17 CS17 VSS cap_cmim w=8u l=8u
 XPCS18 CS18 CS17 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS18 CS18 CS17 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS18 CS18 VSS cap_cmim w=8u l=8u
+XCRS18 CS18 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS19 CS19 CS18 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS19 CS19 CS18 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS19 CS19 VSS cap_cmim w=8u l=8u
 XPCS20 CS20 CS19 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS20 CS20 CS19 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS20 CS20 VSS cap_cmim w=8u l=8u
+XCRS20 CS20 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS21 CS21 CS20 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS21 CS21 CS20 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS21 CS21 VSS cap_cmim w=8u l=8u
 XPCS22 CS22 CS21 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS22 CS22 CS21 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS22 CS22 VSS cap_cmim w=8u l=8u
+XCRS22 CS22 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS23 CS23 CS22 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS23 CS23 CS22 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS23 CS23 VSS cap_cmim w=8u l=8u
 XPCS24 CS24 CS23 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS24 CS24 CS23 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS24 CS24 VSS cap_cmim w=8u l=8u
+XCRS24 CS24 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS25 CS25 CS24 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS25 CS25 CS24 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS25 CS25 VSS cap_cmim w=8u l=8u
 XPCS26 CS26 CS25 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS26 CS26 CS25 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS26 CS26 VSS cap_cmim w=8u l=8u
+XCRS26 CS26 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS27 CS27 CS26 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS27 CS27 CS26 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS27 CS27 VSS cap_cmim w=8u l=8u
 XPCS28 CS28 CS27 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS28 CS28 CS27 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS28 CS28 VSS cap_cmim w=8u l=8u
+XCRS28 CS28 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS29 CS29 CS28 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS29 CS29 CS28 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS29 CS29 VSS cap_cmim w=8u l=8u
 XPCS30 CS30 CS29 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS30 CS30 CS29 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS30 CS30 VSS cap_cmim w=8u l=8u
+XCRS30 CS30 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS31 CS31 CS30 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS31 CS31 CS30 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS31 CS31 VSS cap_cmim w=8u l=8u
 XPCS32 CS32 CS31 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS32 CS32 CS31 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS32 CS32 VSS cap_cmim w=8u l=8u
+XCRS32 CS32 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS33 CS33 CS32 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS33 CS33 CS32 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS33 CS33 VSS cap_cmim w=8u l=8u
 XPCS34 CS34 CS33 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS34 CS34 CS33 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS34 CS34 VSS cap_cmim w=8u l=8u
+XCRS34 CS34 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS35 CS35 CS34 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS35 CS35 CS34 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS35 CS35 VSS cap_cmim w=8u l=8u
 XPCS36 CS36 CS35 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS36 CS36 CS35 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS36 CS36 VSS cap_cmim w=8u l=8u
+XCRS36 CS36 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS37 CS37 CS36 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS37 CS37 CS36 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS37 CS37 VSS cap_cmim w=8u l=8u
 XPCS38 CS38 CS37 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS38 CS38 CS37 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS38 CS38 VSS cap_cmim w=8u l=8u
+XCRS38 CS38 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS39 CS39 CS38 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS39 CS39 CS38 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS39 CS39 VSS cap_cmim w=8u l=8u
 XPCS40 CS40 CS39 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS40 CS40 CS39 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS40 CS40 VSS cap_cmim w=8u l=8u
+XCRS40 CS40 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS41 CS41 CS40 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS41 CS41 CS40 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS41 CS41 VSS cap_cmim w=8u l=8u
 XPCS42 CS42 CS41 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS42 CS42 CS41 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS42 CS42 VSS cap_cmim w=8u l=8u
+XCRS42 CS42 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS43 CS43 CS42 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS43 CS43 CS42 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS43 CS43 VSS cap_cmim w=8u l=8u
 XPCS44 CS44 CS43 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS44 CS44 CS43 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS44 CS44 VSS cap_cmim w=8u l=8u
+XCRS44 CS44 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS45 CS45 CS44 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS45 CS45 CS44 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS45 CS45 VSS cap_cmim w=8u l=8u
 XPCS46 CS46 CS45 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS46 CS46 CS45 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS46 CS46 VSS cap_cmim w=8u l=8u
+XCRS46 CS46 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS47 CS47 CS46 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS47 CS47 CS46 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS47 CS47 VSS cap_cmim w=8u l=8u
 XPCS48 CS48 CS47 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS48 CS48 CS47 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS48 CS48 VSS cap_cmim w=8u l=8u
+XCRS48 CS48 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS49 CS49 CS48 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS49 CS49 CS48 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS49 CS49 VSS cap_cmim w=8u l=8u
 XPCS50 CS50 CS49 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS50 CS50 CS49 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS50 CS50 VSS cap_cmim w=8u l=8u
+XCRS50 CS50 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS51 CS51 CS50 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS51 CS51 CS50 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS51 CS51 VSS cap_cmim w=8u l=8u
 XPCS52 CS52 CS51 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS52 CS52 CS51 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS52 CS52 VSS cap_cmim w=8u l=8u
+XCRS52 CS52 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS53 CS53 CS52 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS53 CS53 CS52 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS53 CS53 VSS cap_cmim w=8u l=8u
 XPCS54 CS54 CS53 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS54 CS54 CS53 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS54 CS54 VSS cap_cmim w=8u l=8u
+XCRS54 CS54 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS55 CS55 CS54 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS55 CS55 CS54 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS55 CS55 VSS cap_cmim w=8u l=8u
 XPCS56 CS56 CS55 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS56 CS56 CS55 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS56 CS56 VSS cap_cmim w=8u l=8u
+XCRS56 CS56 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS57 CS57 CS56 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS57 CS57 CS56 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS57 CS57 VSS cap_cmim w=8u l=8u
 XPCS58 CS58 CS57 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS58 CS58 CS57 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS58 CS58 VSS cap_cmim w=8u l=8u
+XCRS58 CS58 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS59 CS59 CS58 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS59 CS59 CS58 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS59 CS59 VSS cap_cmim w=8u l=8u
 XPCS60 CS60 CS59 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS60 CS60 CS59 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS60 CS60 VSS cap_cmim w=8u l=8u
+XCRS60 CS60 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS61 CS61 CS60 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS61 CS61 CS60 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS61 CS61 VSS cap_cmim w=8u l=8u
 XPCS62 CS62 CS61 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS62 CS62 CS61 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS62 CS62 VSS cap_cmim w=8u l=8u
+XCRS62 CS62 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS63 CS63 CS62 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS63 CS63 CS62 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS63 CS63 VSS cap_cmim w=8u l=8u
 XPCS64 CS64 CS63 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS64 CS64 CS63 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS64 CS64 VSS cap_cmim w=8u l=8u
+XCRS64 CS64 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS65 CS65 CS64 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS65 CS65 CS64 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS65 CS65 VSS cap_cmim w=8u l=8u
 XPCS66 CS66 CS65 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS66 CS66 CS65 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS66 CS66 VSS cap_cmim w=8u l=8u
+XCRS66 CS66 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS67 CS67 CS66 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS67 CS67 CS66 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS67 CS67 VSS cap_cmim w=8u l=8u
 XPCS68 CS68 CS67 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS68 CS68 CS67 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS68 CS68 VSS cap_cmim w=8u l=8u
+XCRS68 CS68 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS69 CS69 CS68 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS69 CS69 CS68 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS69 CS69 VSS cap_cmim w=8u l=8u
 XPCS70 CS70 CS69 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS70 CS70 CS69 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS70 CS70 VSS cap_cmim w=8u l=8u
+XCRS70 CS70 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCS71 CS71 CS70 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS71 CS71 CS70 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS71 CS71 VSS cap_cmim w=8u l=8u
 XPCS72 CS72 CS71 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCS72 CS72 CS71 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLS72 CS72 VSS cap_cmim w=8u l=8u
+XCRS72 CS72 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCSX CSX CS72 CSS CSS sg13_hv_pmos w=6u l=1u ng=1
 XNCSX CSX CS72 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 
@@ -468,216 +505,252 @@ XCLR1 CR1 VSS cap_cmim w=8u l=8u
 XPCR2 CR2 CR1 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR2 CR2 CR1 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR2 CR2 VSS cap_cmim w=8u l=8u
+XCRR2 CR2 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR3 CR3 CR2 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR3 CR3 CR2 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR3 CR3 VSS cap_cmim w=8u l=8u
 XPCR4 CR4 CR3 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR4 CR4 CR3 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR4 CR4 VSS cap_cmim w=8u l=8u
+XCRR4 CR4 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR5 CR5 CR4 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR5 CR5 CR4 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR5 CR5 VSS cap_cmim w=8u l=8u
 XPCR6 CR6 CR5 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR6 CR6 CR5 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR6 CR6 VSS cap_cmim w=8u l=8u
+XCRR6 CR6 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR7 CR7 CR6 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR7 CR7 CR6 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR7 CR7 VSS cap_cmim w=8u l=8u
 XPCR8 CR8 CR7 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR8 CR8 CR7 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR8 CR8 VSS cap_cmim w=8u l=8u
+XCRR8 CR8 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR9 CR9 CR8 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR9 CR9 CR8 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR9 CR9 VSS cap_cmim w=8u l=8u
 XPCR10 CR10 CR9 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR10 CR10 CR9 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR10 CR10 VSS cap_cmim w=8u l=8u
+XCRR10 CR10 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR11 CR11 CR10 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR11 CR11 CR10 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR11 CR11 VSS cap_cmim w=8u l=8u
 XPCR12 CR12 CR11 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR12 CR12 CR11 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR12 CR12 VSS cap_cmim w=8u l=8u
+XCRR12 CR12 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR13 CR13 CR12 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR13 CR13 CR12 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR13 CR13 VSS cap_cmim w=8u l=8u
 XPCR14 CR14 CR13 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR14 CR14 CR13 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR14 CR14 VSS cap_cmim w=8u l=8u
+XCRR14 CR14 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR15 CR15 CR14 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR15 CR15 CR14 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR15 CR15 VSS cap_cmim w=8u l=8u
 XPCR16 CR16 CR15 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR16 CR16 CR15 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR16 CR16 VSS cap_cmim w=8u l=8u
+XCRR16 CR16 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR17 CR17 CR16 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR17 CR17 CR16 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR17 CR17 VSS cap_cmim w=8u l=8u
 XPCR18 CR18 CR17 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR18 CR18 CR17 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR18 CR18 VSS cap_cmim w=8u l=8u
+XCRR18 CR18 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR19 CR19 CR18 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR19 CR19 CR18 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR19 CR19 VSS cap_cmim w=8u l=8u
 XPCR20 CR20 CR19 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR20 CR20 CR19 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR20 CR20 VSS cap_cmim w=8u l=8u
+XCRR20 CR20 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR21 CR21 CR20 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR21 CR21 CR20 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR21 CR21 VSS cap_cmim w=8u l=8u
 XPCR22 CR22 CR21 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR22 CR22 CR21 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR22 CR22 VSS cap_cmim w=8u l=8u
+XCRR22 CR22 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR23 CR23 CR22 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR23 CR23 CR22 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR23 CR23 VSS cap_cmim w=8u l=8u
 XPCR24 CR24 CR23 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR24 CR24 CR23 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR24 CR24 VSS cap_cmim w=8u l=8u
+XCRR24 CR24 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR25 CR25 CR24 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR25 CR25 CR24 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR25 CR25 VSS cap_cmim w=8u l=8u
 XPCR26 CR26 CR25 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR26 CR26 CR25 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR26 CR26 VSS cap_cmim w=8u l=8u
+XCRR26 CR26 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR27 CR27 CR26 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR27 CR27 CR26 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR27 CR27 VSS cap_cmim w=8u l=8u
 XPCR28 CR28 CR27 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR28 CR28 CR27 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR28 CR28 VSS cap_cmim w=8u l=8u
+XCRR28 CR28 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR29 CR29 CR28 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR29 CR29 CR28 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR29 CR29 VSS cap_cmim w=8u l=8u
 XPCR30 CR30 CR29 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR30 CR30 CR29 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR30 CR30 VSS cap_cmim w=8u l=8u
+XCRR30 CR30 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR31 CR31 CR30 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR31 CR31 CR30 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR31 CR31 VSS cap_cmim w=8u l=8u
 XPCR32 CR32 CR31 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR32 CR32 CR31 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR32 CR32 VSS cap_cmim w=8u l=8u
+XCRR32 CR32 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR33 CR33 CR32 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR33 CR33 CR32 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR33 CR33 VSS cap_cmim w=8u l=8u
 XPCR34 CR34 CR33 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR34 CR34 CR33 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR34 CR34 VSS cap_cmim w=8u l=8u
+XCRR34 CR34 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR35 CR35 CR34 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR35 CR35 CR34 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR35 CR35 VSS cap_cmim w=8u l=8u
 XPCR36 CR36 CR35 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR36 CR36 CR35 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR36 CR36 VSS cap_cmim w=8u l=8u
+XCRR36 CR36 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR37 CR37 CR36 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR37 CR37 CR36 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR37 CR37 VSS cap_cmim w=8u l=8u
 XPCR38 CR38 CR37 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR38 CR38 CR37 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR38 CR38 VSS cap_cmim w=8u l=8u
+XCRR38 CR38 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR39 CR39 CR38 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR39 CR39 CR38 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR39 CR39 VSS cap_cmim w=8u l=8u
 XPCR40 CR40 CR39 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR40 CR40 CR39 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR40 CR40 VSS cap_cmim w=8u l=8u
+XCRR40 CR40 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR41 CR41 CR40 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR41 CR41 CR40 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR41 CR41 VSS cap_cmim w=8u l=8u
 XPCR42 CR42 CR41 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR42 CR42 CR41 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR42 CR42 VSS cap_cmim w=8u l=8u
+XCRR42 CR42 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR43 CR43 CR42 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR43 CR43 CR42 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR43 CR43 VSS cap_cmim w=8u l=8u
 XPCR44 CR44 CR43 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR44 CR44 CR43 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR44 CR44 VSS cap_cmim w=8u l=8u
+XCRR44 CR44 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR45 CR45 CR44 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR45 CR45 CR44 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR45 CR45 VSS cap_cmim w=8u l=8u
 XPCR46 CR46 CR45 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR46 CR46 CR45 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR46 CR46 VSS cap_cmim w=8u l=8u
+XCRR46 CR46 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR47 CR47 CR46 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR47 CR47 CR46 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR47 CR47 VSS cap_cmim w=8u l=8u
 XPCR48 CR48 CR47 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR48 CR48 CR47 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR48 CR48 VSS cap_cmim w=8u l=8u
+XCRR48 CR48 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR49 CR49 CR48 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR49 CR49 CR48 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR49 CR49 VSS cap_cmim w=8u l=8u
 XPCR50 CR50 CR49 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR50 CR50 CR49 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR50 CR50 VSS cap_cmim w=8u l=8u
+XCRR50 CR50 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR51 CR51 CR50 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR51 CR51 CR50 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR51 CR51 VSS cap_cmim w=8u l=8u
 XPCR52 CR52 CR51 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR52 CR52 CR51 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR52 CR52 VSS cap_cmim w=8u l=8u
+XCRR52 CR52 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR53 CR53 CR52 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR53 CR53 CR52 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR53 CR53 VSS cap_cmim w=8u l=8u
 XPCR54 CR54 CR53 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR54 CR54 CR53 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR54 CR54 VSS cap_cmim w=8u l=8u
+XCRR54 CR54 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR55 CR55 CR54 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR55 CR55 CR54 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR55 CR55 VSS cap_cmim w=8u l=8u
 XPCR56 CR56 CR55 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR56 CR56 CR55 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR56 CR56 VSS cap_cmim w=8u l=8u
+XCRR56 CR56 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR57 CR57 CR56 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR57 CR57 CR56 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR57 CR57 VSS cap_cmim w=8u l=8u
 XPCR58 CR58 CR57 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR58 CR58 CR57 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR58 CR58 VSS cap_cmim w=8u l=8u
+XCRR58 CR58 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR59 CR59 CR58 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR59 CR59 CR58 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR59 CR59 VSS cap_cmim w=8u l=8u
 XPCR60 CR60 CR59 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR60 CR60 CR59 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR60 CR60 VSS cap_cmim w=8u l=8u
+XCRR60 CR60 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR61 CR61 CR60 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR61 CR61 CR60 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR61 CR61 VSS cap_cmim w=8u l=8u
 XPCR62 CR62 CR61 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR62 CR62 CR61 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR62 CR62 VSS cap_cmim w=8u l=8u
+XCRR62 CR62 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR63 CR63 CR62 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR63 CR63 CR62 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR63 CR63 VSS cap_cmim w=8u l=8u
 XPCR64 CR64 CR63 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR64 CR64 CR63 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR64 CR64 VSS cap_cmim w=8u l=8u
+XCRR64 CR64 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR65 CR65 CR64 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR65 CR65 CR64 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR65 CR65 VSS cap_cmim w=8u l=8u
 XPCR66 CR66 CR65 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR66 CR66 CR65 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR66 CR66 VSS cap_cmim w=8u l=8u
+XCRR66 CR66 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR67 CR67 CR66 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR67 CR67 CR66 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR67 CR67 VSS cap_cmim w=8u l=8u
 XPCR68 CR68 CR67 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR68 CR68 CR67 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR68 CR68 VSS cap_cmim w=8u l=8u
+XCRR68 CR68 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR69 CR69 CR68 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR69 CR69 CR68 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR69 CR69 VSS cap_cmim w=8u l=8u
 XPCR70 CR70 CR69 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR70 CR70 CR69 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR70 CR70 VSS cap_cmim w=8u l=8u
+XCRR70 CR70 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCR71 CR71 CR70 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR71 CR71 CR70 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR71 CR71 VSS cap_cmim w=8u l=8u
 XPCR72 CR72 CR71 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCR72 CR72 CR71 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 XCLR72 CR72 VSS cap_cmim w=8u l=8u
+XCRR72 CR72 STARTB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XPCRX CRX CR72 CSR CSR sg13_hv_pmos w=6u l=1u ng=1
 XNCRX CRX CR72 VSS VSS sg13_hv_nmos w=3u l=1u ng=1
 

@@ -17,6 +17,7 @@ SWITCH_L_UM = 0.45
 LOGIC_WN_UM, LOGIC_WP_UM = 1.0, 2.0
 SHIFTER_WN_UM, SHIFTER_WP_UM = 2.0, 1.0
 XOR_W_UM = 2.0
+RESET_W_UM = 2.0
 
 # sink reference: bias units into a PMOS diode, mirrored into the sinks' NMOS diode
 REFERENCE_UNITS = 20
@@ -132,6 +133,9 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
         previous = output
 
     # two identical chains, each shifted back to VDD
+    # Until START, every even stage is held low, so that a chain whose supply has just come
+    # up starts from its resting pattern rather than rippling for a whole chain delay.
+    found += _inverter("STB", "STARTB", "START", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "delay chains")
     for side_name in ("S", "R"):
         supply = f"CS{side_name}"
         previous = "START"
@@ -139,6 +143,8 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
             output = f"C{side_name}{index + 1}"
             found += _inverter(f"C{side_name}{index + 1}", output, previous, supply, *chain, "delay chains")
             found.append(_cap(f"XCL{side_name}{index + 1}", output, side, "delay chains"))
+            if index % 2:
+                found.append(_nmos(f"XCR{side_name}{index + 1}", output, "STARTB", "VSS", RESET_W_UM, SWITCH_L_UM, "delay chains"))
             previous = output
         found += _inverter(f"C{side_name}X", f"C{side_name}X", previous, supply, *chain, "delay chains")
         found += _shifter(side_name, previous, f"C{side_name}X", f"L{side_name}", "level shifters")
@@ -207,6 +213,8 @@ def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply
     side = _mim_side(front.chain_load_ff)
     for index in range(1, CHARACTERISE_STAGES + 1):
         output = f"c{index}"
+        if index % 2 == 0:
+            lines.append(f"xr{index} c{index} 0 0 0 {kit.HV_NMOS} w={RESET_W_UM:g}u l={SWITCH_L_UM:g}u ng=1")
         lines += [f"vgp{index} gp{index} {previous} {pmos_gate:g}", f"vgn{index} gn{index} {previous} {nmos_gate:g}",
                   f"xp{index} {output} gp{index} cs cs {kit.HV_PMOS} w={front.chain_wp_um:g}u l={front.chain_length_um:g}u ng=1",
                   f"xn{index} {output} gn{index} 0 0 {kit.HV_NMOS} w={front.chain_wn_um:g}u l={front.chain_length_um:g}u ng=1",

@@ -174,13 +174,16 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     load_current = floor - divider_current
     if load_current <= 0:
         raise ValueError(f"the divider's {ldo.divider_current_ua:g} uA already exceeds the minimum load of {floor * 1e6:.1f} uA")
-    sinks = max(1, round(load_current / ibias))
-    floor = divider_current + sinks * ibias
+    # A unit at VOUT carries more than the diode, whose Vds is only its Vgs.
+    unit_current = nmos.lookup("ID_W", l=BIAS_LENGTH_UM, vgs=bias_vgs, vds=regulator.vout) * bias_w
+    sinks = max(1, round(load_current / unit_current))
+    floor = divider_current + sinks * unit_current
     devices += [_mos(f"XML{index + 1}", "VOUT", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="minimum load")
                 for index in range(sinks)]
     reasoning.append(
         f"ldo: minimum load {ldo.min_load_ua_per_pf:g} uA/pF x {cout_pf:.1f} pF with the divider, so {sinks} bias units "
-        f"sink {sinks * ibias * 1e6:g} uA from VOUT and the pass device carries at least {floor * 1e6:.1f} uA")
+        f"of {unit_current * 1e6:.2f} uA each at Vds {regulator.vout:g} V sink {sinks * unit_current * 1e6:.1f} uA from VOUT, "
+        f"and the pass device carries at least {floor * 1e6:.1f} uA")
 
     # Miller capacitor for the unity-gain target at tt, no load, with the poles of the loop
     pass_vsd = spec.supply.vdd_min - regulator.vout
