@@ -22,6 +22,9 @@ rcount0 count0 0 1meg
 vsense vout sense 0
 rload vout 0 {1.2 / max(iload, 1e-12)}
 
+* Gear integration, because the trapezoidal rule stalls at IBIAS while VDD is near 0.6 V on the ramp
+.option method=gear
+
 .control
 tran 50n 45u uic
 let deviation = abs(v(vout) - 1.2)

@@ -192,6 +192,28 @@ From Python, `hatchmeter.benches.run(deck, corner, at)` prepares a deck the way 
 
 `tests/test_ldo_benches.py` checks two benches against a second method at tt, 3.3 V and no load. The phase margin of the probe must agree within 3 degrees, and its unity-gain frequency within 10 %, with a loop broken at DC by a 1 GH inductor from VOUT to SENSE and driven through a 1 F capacitor into SENSE. Near the crossover the current injection changes the probe's result by well under a degree, so the phase margin alone would not show Ti taken with the wrong sign. The test therefore also holds gain_db within 1 dB of the LC break's gain scaled by the divider's loading, zb / (zout + zb), where the divider's input impedance zb and the output impedance zout at VOUT come from the same deck. psrr_10k_db must agree within 1 dB with a transient that puts a 10 mV, 10 kHz ripple on VDD and compares the 10 kHz parts of VDD and VOUT over four whole periods after two. The tests print both figures of each comparison.
 
+## Sensor front end
+
+When EN is asserted, the front end turns the threshold shift of the stressed sense segment into the arrival difference of two delay chains. `hatchmeter/sizing/front.py` sizes it from the `[front]` table of the specification.
+
+| Block | Devices | Function |
+|---|---|---|
+| Enable | XPENB, XNENB | ENB, the complement of EN |
+| Measurement switches | XSWD, XSWGN, XSWGP, XSWDS | Join the stressed sense segment to VOUT and GATE while EN is low, and diode-connect it while EN is high |
+| | XSWRG, XSWRD, XSWRS | Hold the reference sense segment with gate and drain on VDD while EN is low, and diode-connect it while EN is high |
+| Sink reference | XMSR1 to XMSR20, XMSRC, XMSRE, XMSPD, XMSPM1 to XMSPM4, XMSND1 to XMSND4 | 20 bias units (40 uA) into a PMOS diode, mirrored four times into the sinks' diode, on only while EN is high. A cascode on VOUT keeps the units' drains low, so that switching the branch on barely disturbs IBIAS |
+| Sinks | XMKS1 to XMKS36, XMKR1 to XMKR36 | Two equal sinks of 36 units of 40 uA, one on each sense drain |
+| Chain supplies | XCSS, XCSR, XCDS, XCDR | Each chain supply is joined to its sense drain while EN is high and held at VSS while it is low, with a 5 pF MIM decoupling capacitor. The switches' wells sit on the sense drains |
+| Start delay | XPST1 to XNST6, XCST1 to XCST6 | Six loaded inverters from EN to START, about 80 ns, long enough for the chain supplies to settle. The settling delay of the next release replaces it |
+| Delay chains | XPCS1 to XNCS72, XPCR1 to XNCR72 | Two identical chains of `chain_stages` inverters on their chain supplies, each stage loaded by a MIM of `chain_load_ff`. Every even stage is held low until START, so a chain starts from its resting pattern |
+| Level shifters | XLNS, XLPS, XLNR, XLPR and the output inverters | Restore both chain outputs (OS, OR) to VDD, cleared while EN is low |
+| XOR | XXPA to XXND | A symmetric XOR of OS and OR, in which each input drives the top of one stack and the bottom of the other |
+| Pulse shrinker | XPSH1 to XNSHX, XLND, XLPD, XAN, XPUL | The XOR delayed by two chain-like stages on the reference supply (LD) and ANDed with itself, so that PULSE is the XOR less t_thr |
+
+`size()` characterises a short chain and the shrinker in ngspice at tt, ss_cold and ff_hot and at VDD 3.0 V, 3.3 V and 3.6 V, with the chain supply at the sense drain that the tables give for I_m. It perturbs the supply and the threshold of each device by 10 mV to find S (the arrival difference for each mV of threshold, with the loss of the sink's output resistance), and takes the sigma of the arrival difference from the kit's mismatch coefficients for the chains and for the chain supplies. It then checks the margins of the count model at all nine points, with t_first an estimate until the ring oscillator exists (`t_first_ps`), and refuses a design that fails one. The runs go in `build/characterise`.
+
+The command bench `benches/front.py` runs the odometer schematic from EN for the rows front_sigma, front_systematic and front_margin and the stretch rows front_s, front_t_thr, front_dt and front_pulse. It ages the stressed device with the aging source, stops as soon as both chains have arrived and the XOR and the pulse have fallen, and prints its CPU time. `tests/test_front.py` holds the count model's arrival difference at 40 mV at tt (40 S of size()) within 10 % of the bench. The ring oscillator and the counter follow in the next release, so COUNT[3:0] has nothing behind it yet.
+
 ## Count model
 
 `hatchmeter/count_model.py` predicts what COUNT[3:0] reads from the two chain arrivals, and judges a count design at every corner. The pulse is the stressed arrival less the reference arrival, so a reference that arrives first or together gives no pulse. The shrinker takes t_thr off the pulse, and a pulse of t_thr or less never enables the ring. The ring's first counted edge comes t_first after enable and the next ones every T_RO (every T_RO / 2 when both edges are counted). Every edge up to the end of the shrunk pulse is counted, including one that falls exactly at its end, and the counter saturates at 15. A pulse of exactly t_thr + t_first therefore reads 1. On the chip an edge that close to the end of the enable gives a runt, so the bench and the model may differ by one count there.
