@@ -63,8 +63,14 @@ Findings R1 to R15
        1.59 V to 1.74 V and S is computed there.
      - size() prints the drain shift per mV of threshold and S, and both are
        compared with the count bench.
-     - Open. Will be covered by size() and the count bench, with the sense
-       sinks.
+     - Partly covered on the schematic. The sinks are two groups of 36
+       units of 40 uA mirrored from IBIAS, with an output resistance of
+       34.5 kohm at tt (size()). The stressed drain falls by 39.1 mV to
+       39.3 mV for a 40 mV shift at the three corners (scratch runs of the
+       front end at 3.0 V). size() prints S with the sink loss at every
+       corner, and ``tests/test_front.py`` holds 40 S of size() within 10 %
+       of the front bench at tt (6.18 ns against 6.34 ns in the test run at
+       b43e497). The count bench is still to come.
    * - R4
      - medium
      - When EN falls, the decoupling capacitor of the stressed chain rejoins
@@ -170,7 +176,11 @@ Findings R1 to R15
        logs its time.
      - CI logs the time of each stage and each count run. The first
        extracted count run at ss_cold is timed before the count rows land.
-     - Open. Will be covered by the count bench and the CI timing log.
+     - Open. The front bench stops once both chains have arrived and logs
+       the CPU time of its ngspice runs. One run takes about 12 s at tt and
+       20 s at ss_cold on the schematic, and a run with a shift twice that
+       (``signoff sim front`` at b43e497). The count bench and its timing on
+       the extracted netlist are still to come.
    * - R12
      - high
      - The fresh sigma is 266 ps to 354 ps rather than 200 ps. The kit's
@@ -187,9 +197,13 @@ Findings R1 to R15
        samples at tt on the extracted pass_pair to at most 2 mV. With 16
        one-finger units of 5 um a side at 1.44 mA it is 1.553 mV
        (``signoff sim signoff/odometer.toml sense`` at commit 192ea02). The
-       four attempts are in doc/sense_pair.rst. Still open are the sinks,
-       whose mismatch adds to this, the yield study and the size() test that
-       holds the count sigma against a Monte Carlo.
+       four attempts are in doc/sense_pair.rst. With the sinks of the front
+       end the supply difference reaches a sigma of about 2.0 mV (12 samples
+       of the front bench at tt, b43e497). The row ``front_sigma`` holds the
+       fresh arrival difference of 30 samples at tt to at most a third of
+       t_thr, and it is met at 0.321 (``signoff run`` at b43e497), while
+       size() predicts 0.22. Still open are the yield study and a size()
+       model of the sigma that agrees with the Monte Carlo.
    * - R13
      - medium
      - S is 53 ps/mV of threshold rather than 68 after the sink loss. At
