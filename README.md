@@ -253,4 +253,4 @@ Each figure may be a number or a string from a bench's output. A missing or unkn
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, runs `make test`, builds every view from source and checks its guard ring, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
+`.ci/run` installs what it needs, builds the gm/ID tables, runs `make test`, builds every view from source and checks its guard ring, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
