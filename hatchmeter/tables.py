@@ -410,6 +410,24 @@ class Table:
         raise TableError(f"unknown lookup '{name}'; allowed: VGS, FT, {', '.join(RATIOS)}, "
                          f"{', '.join(q.upper() for q in QUANTITIES)}")
 
+    def vgs_for_density(self, density: float, *, l: float, vds: float | None = None, vsb: float = 0.0,
+                        high: float = 2.5) -> float:
+        """VGS at which ID/W equals density (A/um); with no vds, diode-connected (vds = vgs)"""
+        low = self.axes["vds"][0] if vds is None else 0.0
+
+        def current(vgs):
+            return self.lookup("ID_W", l=l, vgs=vgs, vds=vgs if vds is None else vds, vsb=vsb)
+
+        if not current(low) <= density <= current(high):
+            raise TableError(f"ID/W = {density:g} A/um lies outside VGS {low:g} V to {high:g} V at l = {l:g}")
+        for _ in range(50):
+            middle = (low + high) / 2
+            if current(middle) < density:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
     def vgs_for_gm_id(self, gm_id: float, *, l: float, vds: float, vsb: float = 0.0) -> float:
         """VGS at which gm/ID equals gm_id, on the falling side of the gm/ID curve"""
         vgs_axis = self.axes["vgs"]

@@ -376,3 +376,18 @@ def test_cli_unknown_corner_fails(tmp_path, capsys):
     print(error)
     assert "unknown corner 'xx'; allowed: tt, ss, ff" in error
     assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_vgs_for_density_gives_the_density_back(table, name):
+    for vds in (None, 1.0):
+        vgs = table[name].vgs_for_density(2e-6, l=1.0, vds=vds)
+        looked_up = table[name].lookup("ID_W", l=1.0, vgs=vgs, vds=vgs if vds is None else vds)
+        print(f"{name}: 2 uA/um at vgs {vgs:.4f} V ({'diode' if vds is None else 'vds 1 V'})")
+        assert looked_up == pytest.approx(2e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("density", [1e-15, 1.0])
+def test_density_outside_the_vgs_range_fails(table, density):
+    with pytest.raises(tables.TableError, match="lies outside VGS"):
+        table["sg13_hv_pmos"].vgs_for_density(density, l=1.0)

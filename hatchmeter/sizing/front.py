@@ -257,14 +257,7 @@ def chain_supply(tables, corner: kit.Corner, vdd: float, pass_pair) -> tuple[flo
     """Sense drain and gm/ID of a diode-connected sense segment at I_m, from the tables"""
     table = tables.get(kit.HV_PMOS, corner.process, corner.temp)
     density = pass_pair.sense_current_ua * 1e-6 / pass_pair.sense_width_um
-    low, high = 0.5, 2.5
-    for _ in range(50):
-        middle = (low + high) / 2
-        if table.lookup("ID_W", l=pass_pair.length_um, vgs=middle, vds=middle) < density:
-            low = middle
-        else:
-            high = middle
-    vsg = (low + high) / 2
+    vsg = table.vgs_for_density(density, l=pass_pair.length_um)
     return vdd - vsg, table.lookup("GM_ID", l=pass_pair.length_um, vgs=vsg, vds=vsg)
 
 
@@ -294,14 +287,7 @@ def _sense_sigma_mv(tables, pass_pair, sink_w_um, sink_units, sink_l_um, sink_gm
     unit_current = pass_pair.sense_current_ua * 1e-6 / pass_pair.sense_units
     width, length = pass_pair.sense_unit_width_um, pass_pair.length_um
     density = unit_current / width
-    low, high = 0.5, 2.5
-    for _ in range(50):
-        middle = (low + high) / 2
-        if table.lookup("ID_W", l=length, vgs=middle, vds=middle) < density:
-            low = middle
-        else:
-            high = middle
-    vsg = (low + high) / 2
+    vsg = table.vgs_for_density(density, l=length)
     gm_id = table.lookup("GM_ID", l=length, vgs=vsg, vds=vsg)
 
     # drawn length moves the current of one unit; take its slope from the table

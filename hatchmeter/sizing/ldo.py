@@ -90,15 +90,7 @@ def _pass_at_floor(tables, corner, pass_pair, current_a, vsd):
     """Vsg, gm and gate capacitance of the whole pass device at a current"""
     table = tables.get(kit.HV_PMOS, *corner)
     width = pass_pair.main_width_um + pass_pair.sense_width_um
-    density = current_a / width
-    low, high = 0.0, 2.0
-    for _ in range(50):
-        middle = (low + high) / 2
-        if table.lookup("ID_W", l=pass_pair.length_um, vgs=middle, vds=vsd) < density:
-            low = middle
-        else:
-            high = middle
-    vsg = (low + high) / 2
+    vsg = table.vgs_for_density(current_a / width, l=pass_pair.length_um, vds=vsd)
     gm = table.lookup("GM_ID", l=pass_pair.length_um, vgs=vsg, vds=vsd) * current_a
     return vsg, gm, table.lookup("CGG_W", l=pass_pair.length_um, vgs=vsg, vds=vsd) * width
 
