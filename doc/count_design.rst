@@ -1,0 +1,522 @@
+=============================
+Count design of the front end
+=============================
+
+The front end turns a threshold shift of the stressed sense segment into an
+arrival difference of two delay chains. Each chain of 72 thick-oxide
+inverters sits on its own chain supply, which is joined to its sense drain
+in measurement. A die with a 40 mV shift reads at least 1 when
+40 S - 1.645 sigma exceeds t_thr + t_first, and a fresh die reads 0 when its
+arrival difference stays below t_thr, which is designed for 3 sigma.
+
+size() (``hatchmeter/sizing/front.py``) predicts S, sigma and t_thr from an
+eight-stage replica on an ideal chain supply at every corner and at VDD 3.0,
+3.3 and 3.6 V. The front bench (``benches/front.py``) launches both chains
+from EN on the odometer schematic, and its figures are held by the
+``front_*`` rows of ``signoff/odometer.toml``. Where the two disagree, the
+bench is the one you sign off against.
+
+Runs
+====
+
+Every run below was made once on 2026-12-23 at commit b43e497, outside CI,
+on the schematic. The signoff runs start the front bench with fixed seeds,
+so sample N of one run draws the same mismatch as sample N of another run
+whenever the netlist keeps the same devices in the same order. You can
+repeat R1 to R3 from the repository at that commit after ``make odometer``.
+R4 to R8 are scratch decks and scripts, which are not kept in the
+repository. Each of them runs ngspice on one thread in its own folder with
+the kit's mismatch libraries and ``.option seed=N``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 15 15
+
+   * - Run
+     - Command or deck
+     - Samples
+     - CPU
+   * - R1
+     - ``signoff sim signoff/odometer.toml front --schematic --corner C
+       --samples 30 --at vdd=3.0 --at vth_shift=0 --at iload=0 -j 4`` for
+       C = tt, ss_cold and ff_hot
+     - 30 at each corner
+     - 1,313 s
+   * - R2
+     - As R1 with ``--at vdd=3.3,3.6``
+     - 30 at each corner and supply
+     - 2,700 s
+   * - R3
+     - ``signoff sim signoff/odometer.toml front --schematic --samples 0
+       --at vdd=3.0,3.3,3.6 --at vth_shift=0.04 --at iload=0 -j 4``
+     - none
+     - 189 s
+   * - R4
+     - A copy of the front bench that also times stages 2, 36 and 72 of
+       each chain (at half its own supply) and the level-shifter outputs,
+       run by ``signoff sim`` as in R1 at tt from a scratch copy of
+       ``signoff/odometer.toml``
+     - 12
+     - 369 s
+   * - R5
+     - Operating point of the odometer deck of R1 with EN high and the
+       chains removed, with mismatch on every device or on one group only
+       (``mm_ok=0`` on the others)
+     - 200 seeds for each group
+     - 2,311 s
+   * - R6
+     - Both chains alone on ideal 1.6905 V supplies at tt and VDD 3.0 V,
+       each ending in its level shifter and output inverters, with every
+       mismatch term or with one term only
+     - 30 seeds for all terms, 20 for each term
+     - 1,744 s
+   * - R7
+     - The deck of R6 without mismatch, with the threshold of one device
+       of chain S raised by 10 mV, or with the MIM loads of its falling or
+       its rising stages 1 % larger
+     - none
+     - 108 s
+   * - R8
+     - The three attempts below, each sized by size() into its own folder
+       and run as in R1 at tt and as in R3 at VDD 3.0 and 3.6 V, from a
+       scratch copy of ``signoff/odometer.toml`` that takes the schematic
+       from that folder and sets ``HATCHMETER_DESIGN`` to it
+     - 30 at tt, 3.0 V
+     - 3,447 s
+
+The study took 12,428 s of CPU in all (207 core-minutes), including
+waveform checks of about 160 s and a first trial of R3 at tt of 87 s. Build
+and characterisation by ``make odometer`` are not counted.
+
+Figures at every corner and supply
+==================================
+
+S and t_thr of the bench come from R3 (no mismatch, a 40 mV shift against
+the fresh run). The bench sigma is the standard deviation of the fresh
+arrival difference over the 30 samples of R1 and R2. The figures of size()
+are those of ``build/odometer/design.json`` (key ``front.corners``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - S, bench
+     - S, size()
+     - sigma, bench
+     - sigma, size()
+     - t_thr, bench
+     - t_thr, size()
+   * - tt
+     - 3.0 V
+     - 158.5 ps/mV
+     - 154.5 ps/mV
+     - 418 ps
+     - 291 ps
+     - 1,524 ps
+     - 1,301 ps
+   * - tt
+     - 3.3 V
+     - 84.1 ps/mV
+     - 80.7 ps/mV
+     - 238 ps
+     - 159 ps
+     - 1,109 ps
+     - 970 ps
+   * - tt
+     - 3.6 V
+     - 50.5 ps/mV
+     - 48.4 ps/mV
+     - 164 ps
+     - 101 ps
+     - 950 ps
+     - 794 ps
+   * - ss_cold
+     - 3.0 V
+     - 243.7 ps/mV
+     - 247.0 ps/mV
+     - 579 ps
+     - 452 ps
+     - 1,608 ps
+     - 1,431 ps
+   * - ss_cold
+     - 3.3 V
+     - 113.5 ps/mV
+     - 110.7 ps/mV
+     - 293 ps
+     - 211 ps
+     - 1,084 ps
+     - 974 ps
+   * - ss_cold
+     - 3.6 V
+     - 62.7 ps/mV
+     - 60.2 ps/mV
+     - 158 ps
+     - 121 ps
+     - 920 ps
+     - 767 ps
+   * - ff_hot
+     - 3.0 V
+     - 107.6 ps/mV
+     - 103.4 ps/mV
+     - 334 ps
+     - 205 ps
+     - 1,552 ps
+     - 1,302 ps
+   * - ff_hot
+     - 3.3 V
+     - 66.3 ps/mV
+     - 62.0 ps/mV
+     - 209 ps
+     - 129 ps
+     - 1,269 ps
+     - 1,043 ps
+   * - ff_hot
+     - 3.6 V
+     - 42.3 ps/mV
+     - 40.7 ps/mV
+     - 135 ps
+     - 90 ps
+     - 1,082 ps
+     - 886 ps
+
+The aged margin is 40 S - 1.645 sigma - t_thr - t_first and the fresh
+margin t_thr - 3 sigma, both with t_first = 450 ps, the estimate of size().
+The bench columns take S, sigma and t_thr all from the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Aged, bench
+     - Aged, size()
+     - Fresh, bench
+     - Fresh, size()
+   * - tt
+     - 3.0 V
+     - 3,679 ps
+     - 3,949 ps
+     - 271 ps
+     - 427 ps
+   * - tt
+     - 3.3 V
+     - 1,413 ps
+     - 1,547 ps
+     - 395 ps
+     - 492 ps
+   * - tt
+     - 3.6 V
+     - 350 ps
+     - 523 ps
+     - 458 ps
+     - 491 ps
+   * - ss_cold
+     - 3.0 V
+     - 6,737 ps
+     - 7,256 ps
+     - -130 ps
+     - 76 ps
+   * - ss_cold
+     - 3.3 V
+     - 2,524 ps
+     - 2,657 ps
+     - 204 ps
+     - 342 ps
+   * - ss_cold
+     - 3.6 V
+     - 880 ps
+     - 993 ps
+     - 445 ps
+     - 404 ps
+   * - ff_hot
+     - 3.0 V
+     - 1,750 ps
+     - 2,046 ps
+     - 550 ps
+     - 688 ps
+   * - ff_hot
+     - 3.3 V
+     - 589 ps
+     - 772 ps
+     - 642 ps
+     - 655 ps
+   * - ff_hot
+     - 3.6 V
+     - -60 ps
+     - 144 ps
+     - 677 ps
+     - 615 ps
+
+Two margins are negative on the bench figures. At ff_hot and 3.6 V the aged
+margin is -60 ps, because the bench t_thr is 196 ps longer than size()
+predicts and the bench sigma 45 ps larger. At ss_cold and 3.0 V, 3 sigma is
+1,737 ps against a t_thr of 1,608 ps. Note that the bench sigma comes from
+30 fixed seeds that draw a large chain-supply difference (see below), so it
+is pessimistic by about a fifth at tt and 3.0 V. The row ``front_margin``
+takes sigma from size(), and R3 gives it 12 ps at ff_hot and 3.6 V.
+
+The bench S is 2 % to 7 % above size() at every point but ss_cold and
+3.0 V. During the propagation both chain supplies sag by about 30 mV,
+because each sense segment alone feeds its chain's switching current, and
+the chains run slower than on the ideal supply of size(). The bench t_thr is
+11 % to 22 % longer than size() predicts. size() drives its shrinker replica
+from an ideal step at VDD, while in the bench the XOR drives the shrinker on
+the sagging reference supply.
+
+Where the fresh sigma comes from
+================================
+
+At tt and 3.0 V the 30 samples of R1 give a sigma of 418 ps (``dt_share``
+0.3210 against the limit of 0.3333). A least-squares fit of each sample's
+arrival difference against its chain-supply difference at START gives
+-155.9 ps/mV, close to S of size(), and splits the sigma as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Run
+     - Bench
+     - size()
+   * - Chain-supply difference
+     - R1, 30 samples
+     - 2.43 mV, 376 ps at 154.5 ps/mV
+     - 1.72 mV, 266 ps
+   * - Everything else, as the residual of the fit
+     - R1, 30 samples
+     - 174 ps
+     - 119 ps (chains)
+   * - Both chains alone on ideal supplies
+     - R6, 30 seeds
+     - 145 ps
+     - 119 ps
+   * - Level shifters and output inverters
+     - R6, 30 seeds
+     - 30 ps
+     - not modelled
+   * - Arrival difference
+     - R1, 30 samples
+     - 418 ps
+     - 291 ps
+
+The supply difference carries most of the sigma, and the chains and what
+follows them carry about 175 ps. R4 shows the same on seeds 1 to 12, where
+the difference at stage 72 has a sigma of 403 ps, of which 384 ps follow the
+supply difference, and the level shifters and output inverters add 47 ps.
+
+The settled supply difference of R5 agrees with the difference at START of
+R1 sample by sample (a sigma of 0.32 mV between them). Its parts are shown
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - Sigma over 200 seeds
+     - size()
+   * - Every device
+     - 1.87 mV
+     - 1.72 mV
+   * - Sense segments only
+     - 1.59 mV
+     - 1.58 mV
+   * - Sinks only
+     - 0.67 mV
+     - 0.68 mV
+   * - Sink reference, switches or the rest only
+     - below 0.01 mV
+     - not modelled
+
+The model of the supply difference therefore holds. Over 200 seeds the
+difference is 9 % above the prediction, about 1.6 standard errors of a
+200-seed sigma. The 30 seeds of the row, however, draw 2.40 mV (seeds 31
+to 60 draw 1.61 mV). Because the seeds are fixed, every change of the
+``[front]`` table that keeps the segments and sinks keeps this draw. At the
+present S and t_thr the supply difference alone then gives a ``dt_share``
+of 376 / 1,301 = 0.289.
+
+What size() leaves out
+======================
+
+The chain term of size() is low by about a quarter, and two smaller terms
+are missing. If you correct all three, the prediction at tt and 3.0 V is 305 ps with the
+predicted supply difference of 1.72 mV and 404 ps with the 2.43 mV of the
+row's seeds, against 418 ps from R1.
+
+**Sensitivity of one device.** size() takes the change of the falling stage
+in its ``nmos`` case (fall_n, 2,225 ps/V at tt and 3.0 V) and of the rising
+stage in its ``pmos`` case (rise_p, 2,910 ps/V). A device that slows its own
+edge also slows the next stage through the slower input slope, so one
+device moves the arrival by more. R7 gives 2,760 ps/V for the NMOS of a
+falling stage and 3,860 ps/V for the PMOS of a rising stage, while the
+inactive devices of each stage move it by -40 ps/V and -170 ps/V only. The
+same characterisation runs already print the missing parts, the rising
+stage in the ``nmos`` case (rise_n, 478 ps/V) and the falling stage in the
+``pmos`` case (fall_p, 754 ps/V). size() can therefore use fall_n + rise_n
+(2,703 ps/V) and rise_p + fall_p (3,664 ps/V) for the threshold terms, and
+scale the current-factor, length and width terms of the NMOS by
+(fall_n + rise_n) / fall_n = 1.21 and those of the PMOS by
+(rise_p + fall_p) / rise_p = 1.26.
+
+**MIM load.** The kit draws the area factor of every cap_cmim with a sigma
+of 1 % over the side in um (``cap_carea_mm`` in
+``capacitors_mod_mismatch.lib``), which is 0.125 % for the 8 x 8 um load of
+a stage. R7 finds that 1 % more load on every falling stage moves the
+arrival by 8.6 ps a stage, and on every rising stage by 14.1 ps a stage.
+Both chains together then give 18 ps. size() would need a load case for the
+falling and one for the rising stages.
+
+**Level shifters.** The shifter's 2 um NMOS pulls against a PMOS at full VDD
+with only the chain supply on its gate, so the shifter takes about 1.1 ns
+and its mismatch shows (30 ps in R6). This term does not follow from a kit
+coefficient alone. It needs a perturbation case of the shifter devices at
+the slope of the chain's last stage.
+
+The terms of the chain compare as follows at tt and 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - size()
+     - Corrected
+     - R6, 20 seeds
+   * - Threshold
+     - 89 ps
+     - 109 ps
+     - 122 ps
+   * - Current factor
+     - 46 ps
+     - 56 ps
+     - 41 ps
+   * - Drawn length
+     - 62 ps
+     - 77 ps
+     - 67 ps
+   * - Drawn width
+     - 15 ps
+     - 19 ps
+     - 12 ps
+   * - MIM load
+     - none
+     - 18 ps
+     - 20 ps
+   * - All terms
+     - 119 ps
+     - 147 ps
+     - 145 ps (30 seeds)
+
+A sigma from 20 seeds has a relative standard error of about 16 %, so the
+corrected terms agree with R6 within two standard errors. The supply sag
+during the propagation and the longer bench t_thr (see above) also move S
+and t_thr, but they are not mismatch terms.
+
+Attempts on front_sigma
+=======================
+
+Each attempt changed the ``[front]`` table of a scratch copy of
+``specs/odometer_3v3.toml`` and nothing else (R8). The row figure is the
+sigma of ``dt_share`` over the 30 samples at tt and 3.0 V, with t_thr taken
+from the attempt's own size(). S and t_thr are given at tt and 3.0 V as
+size() / bench. The worst margins are those that size() prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 11 11 12 24
+
+   * - No.
+     - Change of ``[front]``
+     - Row figure
+     - S (ps/mV)
+     - t_thr (ps)
+     - Supply difference
+     - Worst margins of size()
+   * - 0
+     - none (commit b43e497, R1)
+     - 0.3210, met
+     - 154.5 / 158.5
+     - 1,301 / 1,524
+     - 2.43 mV
+     - fresh 76 ps at ss_cold, 3.0 V, aged 144 ps at ff_hot, 3.6 V
+   * - 1
+     - ``chain_wn_um`` 6, ``chain_wp_um`` 12, ``chain_load_ff`` 192,
+       ``shrinker_load_ff`` 20
+     - 0.3235, met
+     - 156.3 / 165.0
+     - 1,290 / 1,569
+     - 2.42 mV
+     - fresh 62 ps at ss_cold, 3.0 V, aged 176 ps at ff_hot, 3.6 V
+   * - 2
+     - ``chain_length_um`` 1.5, ``chain_wn_um`` 4.5, ``chain_wp_um`` 9,
+       ``chain_load_ff`` 60, ``shrinker_load_ff`` 15
+     - 0.3448, missed
+     - 168.7 / 170.9
+     - 1,292 / 1,439
+     - 2.41 mV
+     - fresh 51 ps at ss_cold, 3.0 V, aged 454 ps at ff_hot, 3.6 V
+   * - 3
+     - ``sink_length_um`` 4
+     - 0.3017, not valid
+     - 155.0 / 154.4
+     - 1,301 / 1,520
+     - 2.12 mV
+     - fresh 148 ps at ss_cold, 3.0 V, aged 156 ps at ff_hot, 3.6 V
+   * - 3b
+     - ``sink_length_um`` 4, ``start_load_ff`` 6000
+     - 0.3116, met
+     - 155.0 / 158.4
+     - 1,301 / 1,518
+     - 2.21 mV
+     - as attempt 3
+
+Attempt 1 doubles the chain devices and loads at the same stage delay, and
+the shrinker load with them to hold t_thr. The residual of the fit falls
+from 177 ps to 142 ps, but the doubled switching current deepens the supply
+sag, the bench S rises to 165 ps/mV, and the row figure does not move.
+
+Attempt 2 lengthens the chain devices at the same W/L and cuts the MIM load
+to hold the stage delay. The cut did not make up for the larger gates, so
+the stage is 11 % to 15 % slower and S rises by 9 %. The residual falls to
+143 ps, but the larger supply part misses the row. Note that S at ff_hot
+and 3.6 V rises more than at tt and 3.0 V, so size() prints an aged margin
+of 454 ps there, against 144 ps for the present design.
+
+Attempt 3 makes the sinks twice as long at the same gm/ID, which halves
+their mismatch and doubles their output resistance (67.0 kohm). The sink
+gate node (SREFN) now carries four times the gate area and settles slowly,
+so at START (88 ns at tt) the chain supplies are still about 100 mV above
+their final level and falling. The
+figure of attempt 3 is therefore not a valid measurement. Attempt 3b keeps
+the sinks of attempt 3 and lengthens the start delay, which moves START to
+211 ns at tt and 241 ns at ss_cold (3.0 V). By then the chain supplies are
+within about 1 mV of their final level and within 0.01 mV of each other.
+It costs 14,400 um2 more MIM in the start delay and about 2,950 um2 more
+gate area in the sinks and their mirror diodes. R8 at ff_hot and 3.6 V
+gives the row ``front_margin`` 156 ps for attempt 3b, against 12 ps for the
+present design in R3.
+
+Attempt 3b meets the row with the most margin, 0.3116 against 0.3333. That
+margin is 6.5 %, while a sigma from 30 samples has a relative standard
+error of about 13 %, so it meets the row without confidence. The present
+design meets it by 3.7 % on the same seeds. A larger gain needs a smaller
+chain-supply difference, which lives mostly in the sense segments of
+``[pass_pair]``, or a smaller S / t_thr at tt and 3.0 V. Attempt 2 shows
+that a gate-loaded chain gains aged margin at ff_hot and 3.6 V that a
+longer t_thr could use, but that combination was not run.
+
+Not run
+=======
+
+The following were not run in this study:
+
+* the odometer layout and extracted netlist, which do not exist yet, so
+  every figure is on the schematic
+* the ring oscillator and counter, so t_first is the 450 ps estimate of
+  size() and T_RO is not known
+* a load of 5 mA, an 80 mV shift, and temperatures other than each
+  corner's own
+* the split of sigma at ss_cold and ff_hot, and at 3.3 V and 3.6 V
+* the attempts at any point but tt with mismatch, or at 3.3 V without it
+* a second set of seeds (``--seed``) for the 30-sample rows, and the
+  300-sample count run of the yield study
