@@ -198,8 +198,8 @@ Findings R1 to R15
        one-finger units of 5 um a side at 1.44 mA it is 1.553 mV
        (``signoff sim signoff/odometer.toml sense`` at commit 192ea02). The
        four attempts are in doc/sense_pair.rst. With the sinks of the front
-       end the supply difference reaches a sigma of about 2.0 mV (12 samples
-       of the front bench at tt, b43e497). The row ``front_sigma`` holds the
+       end the supply difference has a sigma of 1.87 mV over 200 seeds and
+       2.43 mV over the 30 seeds of the row (doc/count_design.rst, b43e497). The row ``front_sigma`` holds the
        fresh arrival difference of 30 samples at tt to at most a third of
        t_thr, and it is met at 0.321 (``signoff run`` at b43e497), while
        size() predicts 0.22. Still open are the yield study and a size()
