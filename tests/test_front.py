@@ -32,9 +32,10 @@ def test_sense_current_off_the_sink_unit_is_refused(tables, tmp_path):
         size(spec, tables, tmp_path)
 
 
-def test_late_first_edge_is_refused(tables, tmp_path):
+def test_late_first_edge_is_refused(tables):
+    # t_first is no part of the characterisation decks, so the default design's runs are read back
     with pytest.raises(count_model.CountMarginError, match="aged margin"):
-        size(_spec(t_first_ps=2000.0), tables, tmp_path)
+        size(_spec(t_first_ps=2000.0), tables)
 
 
 def test_unknown_characterisation_case_fails():
@@ -76,3 +77,49 @@ def test_front_bench_against_size_at_tt(sized, schematic, tmp_path, capsys):
         print(f"\n  tt, 3.0 V, 40 mV: the front bench gives {figures['dt_ns']:.3f} ns, size() and the count model "
               f"{predicted_ns:.3f} ns; t_thr {figures['t_thr_ns']:.3f} ns against {sized.front['corners']['tt_3']['t_thr_ps'] / 1000:.3f} ns")
     assert predicted_ns == pytest.approx(figures["dt_ns"], rel=0.10)
+    assert sized.front["corners"]["tt_3"]["t_thr_ps"] / 1000 == pytest.approx(figures["t_thr_ns"], rel=0.10)
+
+
+def test_characterisation_needs_the_pass_pair():
+    with pytest.raises(ValueError, match="needs the pass pair"):
+        front.characterise_deck(OdometerSpec.load(SPEC), benches.corner("tt"), 3.0, 1.7, "nominal")
+
+
+def _replica_with_mismatch(deck: str, supply: float, seed: int) -> str:
+    """The characterisation deck at tt with the kit's mismatch, its timed chain on an ideal supply"""
+    kept = []
+    for line in deck.splitlines():
+        if line.startswith((".lib", ".temp", "vcsh", "xcseg", "icsink", "xcsw", "xcdc", ".nodeset")):
+            continue
+        kept.append(line)
+    corner = benches.corner("tt")
+    return "\n".join([kept[0], *benches.model_lines("tt", seed), f".temp {corner.temp:g}", f"vcs cs 0 {supply:.6f}",
+                      *kept[1:], ""])
+
+
+def test_chain_sigma_against_monte_carlo(sized, tmp_path, capsys):
+    """size()'s chain and shifter terms against 20 mismatch seeds of its own eight-stage replica"""
+    from concurrent.futures import ThreadPoolExecutor
+    from hatchmeter import ngspice
+    spec = OdometerSpec.load(SPEC)
+    figures = sized.front["corners"]["tt_3"]
+    supply = figures["supply_v"]
+    deck = front.characterise_deck(spec, benches.corner("tt"), 3.0, supply, "nominal", sized.pass_pair)
+    deck = deck.replace("let shifter_ps", "let arrival_ps = (tout - 1.025n) * 1e12\necho arrival_ps = $&arrival_ps\nlet shifter_ps")
+
+    def one(seed):
+        return ngspice.run(_replica_with_mismatch(deck, supply, seed), tmp_path / f"seed{seed}")["arrival_ps"]
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        arrivals = list(pool.map(one, range(1, 21)))
+    mean = sum(arrivals) / len(arrivals)
+    measured = (sum((value - mean) ** 2 for value in arrivals) / (len(arrivals) - 1)) ** 0.5
+
+    # the replica runs 4 of the chain's pairs and one shifter, on one side only
+    pairs = spec.front.chain_stages // 2
+    chain = sum(figures[f"sigma_{term}_ps"] ** 2 for term in ("threshold", "current", "load")) / (2 * pairs)
+    predicted = (4 * chain + figures["sigma_shifter_ps"] ** 2 / 2) ** 0.5
+    with capsys.disabled():
+        print(f"\n  tt, 3.0 V, eight-stage replica and shifter: sigma {measured:.1f} ps over 20 seeds, size() {predicted:.1f} ps")
+    # a 20-seed sigma has a relative standard error of about 16 %
+    assert predicted == pytest.approx(measured, rel=0.35)

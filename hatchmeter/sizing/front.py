@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import count_model, kit, ngspice
+from .. import tables as tables_module
 from ..spec import OdometerSpec
 
 # the count rows run at 3.0 V; the design must also hold at 3.3 V and 3.6 V
@@ -18,6 +19,7 @@ LOGIC_WN_UM, LOGIC_WP_UM = 1.0, 2.0
 SHIFTER_WN_UM, SHIFTER_WP_UM = 2.0, 1.0
 XOR_W_UM = 2.0
 RESET_W_UM = 2.0
+SUPPLY_SWITCH_W_UM = 40.0
 
 # sink reference: bias units into a PMOS diode, mirrored into the sinks' NMOS diode
 REFERENCE_UNITS = 20
@@ -118,7 +120,7 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     for side_name, drain in (("S", "SDRAIN"), ("R", "RSDRAIN")):
         supply = f"CS{side_name}"
         found += [
-            _pmos(f"XCS{side_name}", supply, "ENB", drain, 40.0, SWITCH_L_UM, "chain supplies", bulk=drain),
+            _pmos(f"XCS{side_name}", supply, "ENB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
             _nmos(f"XCS{side_name}G", supply, "ENB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
             _cap(f"XCD{side_name}", supply, decap, "chain supplies"),
         ]
@@ -194,61 +196,153 @@ def _corner_lines(corner: kit.Corner) -> list[str]:
             f".temp {corner.temp:g}"]
 
 
-def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply: float, case: str) -> str:
-    """A short chain and a shrinker on an ideal chain supply; case perturbs the supply or one device's threshold"""
+# Cases of the characterisation: the nominal run, the aging shift of the chain's sense
+# segment, the threshold of every chain NMOS or PMOS, the MIM loads of the falling or the
+# rising stages, and the threshold of one device of the level shifter and its output.
+SHIFTER_CASES = {
+    "shifter_na": ("nmos", "LNA"), "shifter_nb": ("nmos", "LNB"),
+    "shifter_pa": ("pmos", "LPA"), "shifter_pb": ("pmos", "LPB"),
+    "shifter_cx": ("nmos", "CXN"), "output_n": ("nmos", "OBN"), "output_p": ("pmos", "OP"),
+}
+CASES = ("nominal", "supply", "nmos", "pmos", "load_fall", "load_rise", *SHIFTER_CASES)
+LOAD_STEP = 0.01
+
+
+def _supply_network(prefix: str, pass_pair, current_a: float, decap_side: float, shift: float) -> list[str]:
+    """A diode-connected sense segment into an ideal sink, the closed chain-supply switch and its decap"""
+    return [f"v{prefix}sh {prefix}g {prefix}d {shift:.6f}",
+            f"x{prefix}seg {prefix}d {prefix}g vdd vdd {kit.HV_PMOS} w={pass_pair.sense_width_um:g}u "
+            f"l={pass_pair.length_um:g}u ng={pass_pair.sense_units}",
+            f"i{prefix}sink {prefix}d 0 {current_a:.6g}",
+            f"x{prefix}sw {prefix}s 0 {prefix}d {prefix}d {kit.HV_PMOS} w={SUPPLY_SWITCH_W_UM:g}u l={SWITCH_L_UM:g}u ng=1",
+            f"x{prefix}dc {prefix}s 0 {kit.CMIM} w={decap_side:g}u l={decap_side:g}u"]
+
+
+def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply: float, case: str,
+                      pass_pair=None) -> str:
+    """An eight-stage chain, its level shifter and output, the XOR and the shrinker, each chain
+    supply fed by a sense segment as in measurement; case perturbs one group of devices"""
     front = spec.front
-    if case not in ("nominal", "supply", "nmos", "pmos"):
+    if case not in CASES:
         raise ValueError(f"unknown characterisation case '{case}'")
-    shift = {"supply": -PERTURB_V}.get(case, 0.0)
+    if pass_pair is None:
+        raise ValueError("characterise_deck needs the pass pair, whose sense segment feeds the chain supply")
+    current = pass_pair.sense_current_ua * 1e-6
+    decap = _mim_side(front.decap_pf * 1000)
     lines = [f"* front-end stage at {corner.process} {corner.temp:g} C, VDD {vdd:g} V, chain supply {supply:.4f} V, {case}",
              *_corner_lines(corner),
              f"vvdd vdd 0 {vdd:g}",
-             f"vcs cs 0 {supply + shift:.6f}",
-             f"vin in 0 pwl(0 0 1n 0 1.05n {vdd:g})"]
+             f"vin in 0 pwl(0 0 1n 0 1.05n {vdd:g})",
+             # chain supply CS of the timed chain, and CR of the shrinker
+             *_supply_network("c", pass_pair, current, decap, PERTURB_V if case == "supply" else 0.0),
+             *_supply_network("r", pass_pair, current, decap, 0.0),
+             f".nodeset v(cd)={supply:.4f} v(cs)={supply:.4f} v(rd)={supply:.4f} v(rs)={supply:.4f}"]
 
-    # gates of one kind moved by the perturbation, which raises its threshold
-    nmos_gate = -PERTURB_V if case == "nmos" else 0.0
-    pmos_gate = PERTURB_V if case == "pmos" else 0.0
-    previous = "in"
+    def gate(kind, device):
+        """the gate offset of one device, which raises its threshold in its own case"""
+        if case in ("nmos", "pmos"):
+            hit = device.startswith("chain") and kind == case
+        else:
+            hit = SHIFTER_CASES.get(case) == (kind, device)
+        return (PERTURB_V if kind == "pmos" else -PERTURB_V) if hit else 0.0
+
+    def inverter(name, output, input_, supply_node, wn, wp, length, device="chain"):
+        return [f"vgp{name} gp{name} {input_} {gate('pmos', device + 'P' if device != 'chain' else device):g}",
+                f"vgn{name} gn{name} {input_} {gate('nmos', device + 'N' if device != 'chain' else device):g}",
+                f"xp{name} {output} gp{name} {supply_node} {supply_node} {kit.HV_PMOS} w={wp:g}u l={length:g}u ng=1",
+                f"xn{name} {output} gn{name} 0 0 {kit.HV_NMOS} w={wn:g}u l={length:g}u ng=1"]
+
+    # the chain, on CS; the input rises, so that odd stages fall and even stages rise
     side = _mim_side(front.chain_load_ff)
+    larger = round(side * math.sqrt(1 + LOAD_STEP), 4)
+    chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
+    previous = "in"
     for index in range(1, CHARACTERISE_STAGES + 1):
         output = f"c{index}"
-        if index % 2 == 0:
+        falling = index % 2 == 1
+        if not falling:
             lines.append(f"xr{index} c{index} 0 0 0 {kit.HV_NMOS} w={RESET_W_UM:g}u l={SWITCH_L_UM:g}u ng=1")
-        lines += [f"vgp{index} gp{index} {previous} {pmos_gate:g}", f"vgn{index} gn{index} {previous} {nmos_gate:g}",
-                  f"xp{index} {output} gp{index} cs cs {kit.HV_PMOS} w={front.chain_wp_um:g}u l={front.chain_length_um:g}u ng=1",
-                  f"xn{index} {output} gn{index} 0 0 {kit.HV_NMOS} w={front.chain_wn_um:g}u l={front.chain_length_um:g}u ng=1",
-                  f"xc{index} {output} 0 {kit.CMIM} w={side:g}u l={side:g}u"]
+        lines += inverter(index, output, previous, "cs", *chain)
+        load = larger if case == ("load_fall" if falling else "load_rise") else side
+        if front.chain_load_ff > 0:
+            lines.append(f"xc{index} {output} 0 {kit.CMIM} w={load:g}u l={load:g}u")
         previous = output
 
-    # shrinker replica from a VDD step to its level shifter
-    previous = "in"
+    # the chain's level shifter back to VDD, cleared by ENB (low here), and its output inverters
+    lines += [f"vgcx gcx {previous} {gate('nmos', 'CXN'):g}",
+              f"xcxp cx {previous} cs cs {kit.HV_PMOS} w={front.chain_wp_um:g}u l={front.chain_length_um:g}u ng=1",
+              f"xcxn cx gcx 0 0 {kit.HV_NMOS} w={front.chain_wn_um:g}u l={front.chain_length_um:g}u ng=1",
+              f"vglna glna {previous} {gate('nmos', 'LNA'):g}",
+              f"vglnb glnb cx {gate('nmos', 'LNB'):g}",
+              f"xlr l 0 0 0 {kit.HV_NMOS} w=1u l={SWITCH_L_UM:g}u ng=1",
+              f"xlna lb glna 0 0 {kit.HV_NMOS} w={SHIFTER_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xlnb l glnb 0 0 {kit.HV_NMOS} w={SHIFTER_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"vglpa glpa l {gate('pmos', 'LPA'):g}",
+              f"vglpb glpb lb {gate('pmos', 'LPB'):g}",
+              f"xlpa lb glpa vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xlpb l glpb vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
+              *inverter("ob", "ob", "l", "vdd", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, device="OB"),
+              *inverter("o", "o", "ob", "vdd", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, device="O"),
+              # the other chain has not arrived: its outputs rest low and high
+              "vor or 0 0", f"vorb orb 0 {vdd:g}"]
+
+    # the symmetric XOR of the design, which drives the shrinker and the AND
+    width = XOR_W_UM
+    lines += [f"xxpa xp1 ob vdd vdd {kit.HV_PMOS} w={2 * width:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xxpb xor or xp1 vdd {kit.HV_PMOS} w={2 * width:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xxpc xp2 orb vdd vdd {kit.HV_PMOS} w={2 * width:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xxpd xor o xp2 vdd {kit.HV_PMOS} w={2 * width:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xxna xor o xn1 0 {kit.HV_NMOS} w={width:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xxnb xn1 or 0 0 {kit.HV_NMOS} w={width:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xxnc xor orb xn2 0 {kit.HV_NMOS} w={width:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xxnd xn2 ob 0 0 {kit.HV_NMOS} w={width:g}u l={SWITCH_L_UM:g}u ng=1"]
+
+    # the shrinker on CR, its level shifter and the AND
+    shrinker = (front.chain_wn_um, front.chain_wp_um, front.shrinker_length_um)
+    previous = "xor"
     for index in range(1, SHRINKER_STAGES + 1):
         output = f"sh{index}"
-        lines += [f"xsp{index} {output} {previous} cs cs {kit.HV_PMOS} w={front.chain_wp_um:g}u l={front.shrinker_length_um:g}u ng=1",
-                  f"xsn{index} {output} {previous} 0 0 {kit.HV_NMOS} w={front.chain_wn_um:g}u l={front.shrinker_length_um:g}u ng=1"]
+        lines += [f"xsp{index} {output} {previous} rs rs {kit.HV_PMOS} w={shrinker[1]:g}u l={shrinker[2]:g}u ng=1",
+                  f"xsn{index} {output} {previous} 0 0 {kit.HV_NMOS} w={shrinker[0]:g}u l={shrinker[2]:g}u ng=1"]
         if front.shrinker_load_ff > 0:
             side_shrinker = _mim_side(front.shrinker_load_ff)
             lines.append(f"xsc{index} {output} 0 {kit.CMIM} w={side_shrinker:g}u l={side_shrinker:g}u")
         previous = output
-    lines += [f"xsxp shx {previous} cs cs {kit.HV_PMOS} w={front.chain_wp_um:g}u l={front.shrinker_length_um:g}u ng=1",
-              f"xsxn shx {previous} 0 0 {kit.HV_NMOS} w={front.chain_wn_um:g}u l={front.shrinker_length_um:g}u ng=1",
+    lines += [f"xsxp shx {previous} rs rs {kit.HV_PMOS} w={shrinker[1]:g}u l={shrinker[2]:g}u ng=1",
+              f"xsxn shx {previous} 0 0 {kit.HV_NMOS} w={shrinker[0]:g}u l={shrinker[2]:g}u ng=1",
+              f"xldr ld 0 0 0 {kit.HV_NMOS} w=1u l={SWITCH_L_UM:g}u ng=1",
               f"xla ldb {previous} 0 0 {kit.HV_NMOS} w={SHIFTER_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1",
               f"xlb ld shx 0 0 {kit.HV_NMOS} w={SHIFTER_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1",
               f"xlc ldb ld vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xld ld ldb vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1"]
+              f"xld ld ldb vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xanpa pulseb xor vdd vdd {kit.HV_PMOS} w=2u l={SWITCH_L_UM:g}u ng=1",
+              f"xanpb pulseb ld vdd vdd {kit.HV_PMOS} w=2u l={SWITCH_L_UM:g}u ng=1",
+              f"xanna pulseb xor xan1 0 {kit.HV_NMOS} w=2u l={SWITCH_L_UM:g}u ng=1",
+              f"xannb xan1 ld 0 0 {kit.HV_NMOS} w=2u l={SWITCH_L_UM:g}u ng=1",
+              f"xpulp pulse pulseb vdd vdd {kit.HV_PMOS} w={LOGIC_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
+              f"xpuln pulse pulseb 0 0 {kit.HV_NMOS} w={LOGIC_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1"]
 
-    # time the middle stages, rising at c4 and c6 and falling at c5
-    half = (supply + shift) / 2
+    # time the middle stages (c4 and c6 rising, c5 falling) at half the chain supply, the
+    # way from the last stage to the VDD output, and the shrinker from the XOR to its shifter
+    half = supply / 2
     # A large shunt on every node keeps the first operating point of the chain from going singular.
-    lines += [".option rshunt=1e12", ".control", "tran 10p 60n",
+    lines += [".option rshunt=1e12", ".control",
+              f"stop when v(pulse) > {0.9 * vdd:g}",
+              "tran 10p 100n",
               f"meas tran t4 when v(c4)={half:.6f} rise=1",
               f"meas tran t5 when v(c5)={half:.6f} fall=1",
               f"meas tran t6 when v(c6)={half:.6f} rise=1",
-              f"meas tran tin when v(in)={vdd / 2:g} rise=1",
+              f"meas tran t8 when v(c{CHARACTERISE_STAGES})={half:.6f} rise=1",
+              f"meas tran tout when v(o)={vdd / 2:g} rise=1",
+              f"meas tran txor when v(xor)={vdd / 2:g} rise=1",
               f"meas tran tld when v(ld)={vdd / 2:g} rise=1",
-              "let fall_ps = (t5 - t4) * 1e12", "let rise_ps = (t6 - t5) * 1e12", "let shrink_ps = (tld - tin) * 1e12",
-              "echo fall_ps = $&fall_ps", "echo rise_ps = $&rise_ps", "echo shrink_ps = $&shrink_ps",
+              "meas tran cs_rest find v(cs) at=0.9n",
+              "meas tran cs_min min v(cs) from=1n to=t8",
+              "let fall_ps = (t5 - t4) * 1e12", "let rise_ps = (t6 - t5) * 1e12",
+              "let shifter_ps = (tout - t8) * 1e12", "let shrink_ps = (tld - txor) * 1e12",
+              "let sag_mv = (cs_rest - cs_min) * 1e3", "let supply_v = cs_rest",
+              "echo fall_ps = $&fall_ps", "echo rise_ps = $&rise_ps", "echo shifter_ps = $&shifter_ps",
+              "echo shrink_ps = $&shrink_ps", "echo sag_mv = $&sag_mv", "echo supply_v = $&supply_v",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -262,23 +356,37 @@ def chain_supply(tables, corner: kit.Corner, vdd: float, pass_pair) -> tuple[flo
 
 
 def characterise(spec: OdometerSpec, tables, pass_pair, runs: Path, jobs: int | None = None) -> dict:
-    """Stage delays, their sensitivities and the shrinker delay at every corner and supply"""
+    """Stage delays, their sensitivities, the shifter and the shrinker at every corner and supply"""
     points = {}
     for name, corner in kit.CORNERS.items():
         for vdd in SUPPLIES:
             supply, gm_id = chain_supply(tables, corner, vdd, pass_pair)
             points[name, vdd] = {"chain_supply": supply, "gm_id": gm_id}
-    cases = [(key, case) for key in points for case in ("nominal", "supply", "nmos", "pmos")]
+    cases = [(key, case) for key in points for case in CASES]
+
+    # A run whose deck is unchanged, models included, is read back rather than run again.
+    models = f"* models {tables_module.model_hash()}"
 
     def one(item):
         (name, vdd), case = item
-        deck = characterise_deck(spec, kit.CORNERS[name], vdd, points[name, vdd]["chain_supply"], case)
-        return item, ngspice.run(deck, Path(runs) / f"{name}_{vdd:g}_{case}")
+        deck = models + "\n" + characterise_deck(spec, kit.CORNERS[name], vdd, points[name, vdd]["chain_supply"], case, pass_pair)
+        folder = Path(runs) / f"{name}_{vdd:g}_{case}"
+        try:
+            if (folder / "deck.sp").read_text() == deck:
+                return item, ngspice.parse((folder / "ngspice.out").read_text(), 0, folder)
+        except (OSError, ngspice.NgspiceError):
+            pass
+        return item, ngspice.run(deck, folder)
 
     with ThreadPoolExecutor(max_workers=jobs or len(__import__("os").sched_getaffinity(0))) as pool:
         for (key, case), figures in pool.map(one, cases):
             points[key][case] = figures
     return points
+
+
+def _vth_sigma(model: str, width_um: float, length_um: float) -> float:
+    """Threshold sigma of one device from the kit's mismatch coefficient, in V"""
+    return kit.MISMATCH_VTH_MV_UM[model] * 1e-3 / math.sqrt(width_um * length_um)
 
 
 def _sense_sigma_mv(tables, pass_pair, sink_w_um, sink_units, sink_l_um, sink_gm_id) -> tuple[float, float]:
@@ -340,10 +448,24 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
     pairs = front.chain_stages // 2
     vth_n = kit.MISMATCH_VTH_MV_UM[kit.HV_NMOS] * 1e-3 / math.sqrt(front.chain_wn_um * front.chain_length_um)
     vth_p = kit.MISMATCH_VTH_MV_UM[kit.HV_PMOS] * 1e-3 / math.sqrt(front.chain_wp_um * front.chain_length_um)
+    # the kit draws the area factor of each MIM with a sigma of 1 % times one over the side in um
+    load_pct = 1.0 / _mim_side(front.chain_load_ff) if front.chain_load_ff > 0 else 0.0
+    shifter_vth = {
+        "shifter_na": _vth_sigma(kit.HV_NMOS, SHIFTER_WN_UM, SWITCH_L_UM),
+        "shifter_nb": _vth_sigma(kit.HV_NMOS, SHIFTER_WN_UM, SWITCH_L_UM),
+        "shifter_pa": _vth_sigma(kit.HV_PMOS, SHIFTER_WP_UM, SWITCH_L_UM),
+        "shifter_pb": _vth_sigma(kit.HV_PMOS, SHIFTER_WP_UM, SWITCH_L_UM),
+        "shifter_cx": vth_n,
+        "output_n": _vth_sigma(kit.HV_NMOS, LOGIC_WN_UM, SWITCH_L_UM),
+        "output_p": _vth_sigma(kit.HV_PMOS, LOGIC_WP_UM, SWITCH_L_UM),
+    }
 
     def relative(model, width):
         return math.sqrt((kit.MISMATCH_BETA_PCT_UM[model] / 100 / math.sqrt(width * front.chain_length_um)) ** 2
                          + (kit.MISMATCH_DL_NM * 1e-3 / front.chain_length_um) ** 2 + (kit.MISMATCH_DL_NM * 1e-3 / width) ** 2)
+
+    def pair_change(point, case):
+        return point[case]["fall_ps"] + point[case]["rise_ps"] - point["nominal"]["fall_ps"] - point["nominal"]["rise_ps"]
 
     corners, figures = {}, {}
     for (name, vdd), point in points.items():
@@ -351,30 +473,52 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
         fall, rise = nominal["fall_ps"], nominal["rise_ps"]
         chain_ps = pairs * (fall + rise)
 
-        # supply sensitivity, with the loss from segment to sink
-        slope = pairs * (point["supply"]["fall_ps"] + point["supply"]["rise_ps"] - fall - rise) / (PERTURB_V * 1000)
+        # S: the aging shift of the chain's sense segment, through the chain and its shifter,
+        # with the loss from segment to sink
+        shifted = pairs * pair_change(point, "supply") + point["supply"]["shifter_ps"] - nominal["shifter_ps"]
         gm_segment = point["gm_id"] * sense
         transfer = 1 / (1 + 1 / (gm_segment * sink_ro))
-        s_ps_per_mv = slope * transfer
+        s_ps_per_mv = shifted / (PERTURB_V * 1000) * transfer
 
-        # mismatch of one chain over its falling and rising stages, then the pair and the supplies
-        fall_n = (point["nmos"]["fall_ps"] - fall) / PERTURB_V
-        rise_p = (point["pmos"]["rise_ps"] - rise) / PERTURB_V
-        one_chain = math.sqrt(pairs * ((fall_n * vth_n) ** 2 + (fall * relative(kit.HV_NMOS, front.chain_wn_um)) ** 2
-                                       + (rise_p * vth_p) ** 2 + (rise * relative(kit.HV_PMOS, front.chain_wp_um)) ** 2))
-        sigma = math.hypot(math.sqrt(2) * one_chain, s_ps_per_mv * sigma_dv_mv)
+        # One device that slows its own edge also slows the next stage through the slower
+        # slope, so the threshold case of each kind takes the change of the pair, and the
+        # current-factor, length and width terms are scaled in the same proportion.
+        own_n = (point["nmos"]["fall_ps"] - fall) / PERTURB_V
+        own_p = (point["pmos"]["rise_ps"] - rise) / PERTURB_V
+        per_n = pair_change(point, "nmos") / PERTURB_V
+        per_p = pair_change(point, "pmos") / PERTURB_V
+        terms = {
+            "threshold": pairs * ((per_n * vth_n) ** 2 + (per_p * vth_p) ** 2),
+            "current": pairs * ((fall * per_n / own_n * relative(kit.HV_NMOS, front.chain_wn_um)) ** 2
+                                + (rise * per_p / own_p * relative(kit.HV_PMOS, front.chain_wp_um)) ** 2),
+            "load": pairs * ((pair_change(point, "load_fall") / (LOAD_STEP * 100) * load_pct) ** 2
+                             + (pair_change(point, "load_rise") / (LOAD_STEP * 100) * load_pct) ** 2),
+        }
+        # the shifter's current-factor terms in the proportion of the chain's
+        proportion = (terms["threshold"] + terms["current"]) / terms["threshold"]
+        terms["shifter"] = proportion * sum(
+            ((point[case]["shifter_ps"] - nominal["shifter_ps"]) / PERTURB_V * sigma_vth) ** 2
+            for case, sigma_vth in shifter_vth.items())
+        one_chain = math.sqrt(sum(terms.values()))
+        supplies_ps = s_ps_per_mv * sigma_dv_mv
+        sigma = math.hypot(math.sqrt(2) * one_chain, supplies_ps)
         t_thr = nominal["shrink_ps"]
         corners[name, vdd] = {"s_ps_per_mv": s_ps_per_mv, "sigma_ps": sigma, "t_thr_ps": t_thr,
                               "t_first_ps": front.t_first_ps, "t_ro_ps": 2 * front.t_first_ps, "systematic_ps": 0.0}
         figures[f"{name}_{vdd:g}"] = {
-            "supply_v": round(point["chain_supply"], 4),
+            "supply_v": round(nominal["supply_v"], 4), "sag_mv": round(nominal["sag_mv"], 1),
             "chain_ns": round(chain_ps / 1000, 3), "s_ps_per_mv": round(s_ps_per_mv, 2),
             "sigma_ps": round(sigma, 1), "sigma_chain_ps": round(math.sqrt(2) * one_chain, 1),
+            **{f"sigma_{term}_ps": round(math.sqrt(2 * value), 1) for term, value in terms.items()},
+            "sigma_supplies_ps": round(supplies_ps, 1),
+            "shifter_ps": round(nominal["shifter_ps"], 1),
             "t_thr_ps": round(t_thr, 1), "dt40_ps": round(40 * s_ps_per_mv, 1)}
         reasoning.append(
-            f"front: {name} at {vdd:g} V: chain supply {point['chain_supply']:.3f} V, stage {fall:.0f} ps falling and {rise:.0f} ps "
-            f"rising, chain {chain_ps / 1000:.1f} ns; S = {s_ps_per_mv:.1f} ps/mV; sigma {sigma:.0f} ps "
-            f"(chains {math.sqrt(2) * one_chain:.0f} ps, supplies {s_ps_per_mv * sigma_dv_mv:.0f} ps); t_thr {t_thr:.0f} ps")
+            f"front: {name} at {vdd:g} V: chain supply {nominal['supply_v']:.3f} V with a sag of {nominal['sag_mv']:.0f} mV, "
+            f"stage {fall:.0f} ps falling and {rise:.0f} ps rising, chain {chain_ps / 1000:.1f} ns, shifter {nominal['shifter_ps']:.0f} ps; "
+            f"S = {s_ps_per_mv:.1f} ps/mV; sigma {sigma:.0f} ps (supplies {supplies_ps:.0f} ps, chains {math.sqrt(2) * one_chain:.0f} ps: "
+            + ", ".join(f"{term} {math.sqrt(2 * value):.0f}" for term, value in terms.items())
+            + f"); t_thr {t_thr:.0f} ps")
 
     # margins of the count design, with t_first an estimate until the ring oscillator exists
     result = count_model.margins(corners)
