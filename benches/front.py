@@ -69,6 +69,23 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
     return "\n".join(lines)
 
 
+def run(text: str, folder: Path, label: str) -> dict:
+    """One transient; a run whose step collapses is repeated once with Gear integration"""
+    try:
+        return ngspice.run(text, folder / label, timeout_s=3600.0, name=f"front_{label}.sp")
+    except ngspice.NgspiceError as error:
+        # With the trapezoidal rule the step once collapsed at the IBIAS node (tt, 3.3 V,
+        # sample 5 of the count-design study); such a run alone is repeated with Gear
+        # integration, and says so.
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"front bench: {label} run: {error}; running it again with Gear integration", file=sys.stderr, flush=True)
+        gear = text.replace(".option rshunt=1e12", ".option rshunt=1e12 method=gear")
+        if gear == text:
+            raise
+        return ngspice.run(gear, folder / f"{label}_gear", timeout_s=3600.0, name=f"front_{label}.sp")
+
+
 def main() -> int:
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic()
@@ -94,8 +111,7 @@ def main() -> int:
     for label, value in [("fresh", 0.0)] + ([("aged", shift)] if shift > 0 else []):
         aged = aging.age(cells, design, value).text
         print(f"front bench: {corner}, {vdd:g} V, {iload * 1e3:g} mA, shift {value * 1e3:g} mV", file=sys.stderr, flush=True)
-        runs[label] = ngspice.run(deck(header, aged, guesses, vdd, iload, timed_pulse=value > 0), folder / label,
-                                  timeout_s=3600.0, name=f"front_{label}.sp")
+        runs[label] = run(deck(header, aged, guesses, vdd, iload, timed_pulse=value > 0), folder, label)
 
     # figures of the fresh run
     fresh = runs["fresh"]

@@ -123,3 +123,48 @@ def test_chain_sigma_against_monte_carlo(sized, tmp_path, capsys):
         print(f"\n  tt, 3.0 V, eight-stage replica and shifter: sigma {measured:.1f} ps over 20 seeds, size() {predicted:.1f} ps")
     # a 20-seed sigma has a relative standard error of about 16 %
     assert predicted == pytest.approx(measured, rel=0.35)
+
+
+def _front_bench():
+    import importlib.util
+    loaded = importlib.util.spec_from_file_location("front_bench", ROOT / "benches" / "front.py")
+    module = importlib.util.module_from_spec(loaded)
+    loaded.loader.exec_module(module)
+    return module
+
+
+def test_front_bench_repeats_a_collapsed_step_with_gear(monkeypatch, tmp_path):
+    bench = _front_bench()
+    decks = []
+
+    def fake(text, folder, timeout_s, name):
+        decks.append(text)
+        if "method=gear" not in text:
+            raise bench.ngspice.NgspiceError("ngspice error in x: doAnalyses: TRAN:  Timestep too small; time = 2.9e-07")
+        return {"dt_ps": 1.0}
+
+    monkeypatch.setattr(bench.ngspice, "run", fake)
+    assert bench.run("* deck\n.option rshunt=1e12\n.end\n", tmp_path, "fresh") == {"dt_ps": 1.0}
+    assert len(decks) == 2 and "method=gear" in decks[1]
+
+
+def test_front_bench_passes_other_errors_on(monkeypatch, tmp_path):
+    bench = _front_bench()
+
+    def fake(text, folder, timeout_s, name):
+        raise bench.ngspice.NgspiceError("ngspice error in x: singular matrix")
+
+    monkeypatch.setattr(bench.ngspice, "run", fake)
+    with pytest.raises(bench.ngspice.NgspiceError, match="singular matrix"):
+        bench.run("* deck\n.option rshunt=1e12\n.end\n", tmp_path, "fresh")
+
+
+def test_front_bench_fails_when_gear_fails_too(monkeypatch, tmp_path):
+    bench = _front_bench()
+
+    def fake(text, folder, timeout_s, name):
+        raise bench.ngspice.NgspiceError("ngspice error in x: Timestep too small")
+
+    monkeypatch.setattr(bench.ngspice, "run", fake)
+    with pytest.raises(bench.ngspice.NgspiceError, match="Timestep too small"):
+        bench.run("* deck\n.option rshunt=1e12\n.end\n", tmp_path, "fresh")
