@@ -3,28 +3,590 @@ Count design of the front end
 =============================
 
 The front end turns a threshold shift of the stressed sense segment into an
-arrival difference of two delay chains. Each chain of 72 thick-oxide
+arrival difference of two delay chains. Each chain of 96 thick-oxide
 inverters sits on its own chain supply, which is joined to its sense drain
 in measurement. A die with a 40 mV shift reads at least 1 when
 40 S - 1.645 sigma exceeds t_thr + t_first, and a fresh die reads 0 when its
-arrival difference stays below t_thr, which is designed for 3 sigma.
+arrival difference stays below t_thr, which must be at least 3 sigma. Both
+must hold at tt, ss_cold and ff_hot and at VDD 3.0 V, 3.3 V and 3.6 V
+(second review, case 2).
 
 size() (``hatchmeter/sizing/front.py``) predicts S, sigma and t_thr from an
-eight-stage replica on an ideal chain supply at every corner and at VDD 3.0,
-3.3 and 3.6 V. The front bench (``benches/front.py``) launches both chains
-from EN on the odometer schematic, and its figures are held by the
-``front_*`` rows of ``signoff/odometer.toml``. Where the two disagree, the
-bench is the one you sign off against.
+eight-stage replica at every one of those nine points and refuses a design
+whose margins fail at one of them. The front bench (``benches/front.py``)
+launches both chains from EN on the odometer schematic, and the
+``front_*`` rows of ``signoff/odometer.toml`` hold its figures. Where the
+two disagree, the bench is the one you sign off against.
+
+The design of this document has these values in the ``[front]`` table of
+``specs/odometer_3v3.toml``: 96 stages (``chain_stages``) of W = 3 um and
+6 um and L = 1.5 um, each loaded by a 96 fF MIM, a shrinker of the same
+devices with a 60 fF MIM on each of its two stages, and the sinks, supplies
+and start delay of the earlier design. The earlier design, 72 stages of
+L = 1.0 um and a 10 fF shrinker, failed two of the nine points on its
+bench figures. Its study is kept below under `Earlier design at b43e497`_.
 
 Runs
 ====
 
-Every run below was made once on 2026-12-23 at commit b43e497, outside CI,
+Every run in the table was made once on 2026-12-23, outside CI, on the
+schematic. The signoff runs of R1 and R2 start the front bench with fixed
+seeds and took the design of commit 1f4c1fa from a copy of its
+``build/odometer`` in a scratch folder (``HATCHMETER_DESIGN`` and a scratch
+copy of ``signoff/odometer.toml`` that takes the schematic from there).
+One run failed: sample 5 at tt and 3.3 V stopped at 297 ns with
+``Timestep too small`` at the IBIAS node. The bench of commit c648a6f
+repeats such a run once with Gear integration, and the tt, 3.3 V point of
+R1 was run again whole with it, as was R2. Sample 5 is the only run that
+needed the repetition. That change acts on a failed run only, so every
+other run gives the same figures with either bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 15 15
+
+   * - Run
+     - Command or script
+     - Samples
+     - CPU
+   * - R1
+     - ``signoff sim signoff/odometer.toml front --schematic --corner C
+       --samples 30 --at vdd=V --at vth_shift=0 --at iload=0 -j 6`` for
+       C = tt, ss_cold and ff_hot and V = 3.0, 3.3 and 3.6
+     - 30 at each of the nine points
+     - 7,880 s, and about 940 s of the first tt, 3.3 V run
+   * - R2
+     - ``signoff sim signoff/odometer.toml front --schematic --samples 0
+       --at vdd=3.0,3.3,3.6 --at vth_shift=0.04 --at iload=0 -j 6``
+     - none
+     - 502 s
+   * - R3
+     - size() of 20 variants of the ``[front]`` table, each into a scratch
+       folder of its own, with the refusal turned off in the scratch script
+       so that every margin is printed. The variants are listed under
+       `Choice of the design`_
+     - none
+     - about 20 s to 50 s of wall time each on 8 cores
+   * - R4
+     - The front bench as in R2 at tt and 3.0 V, for the earlier design,
+       for 120 stages with a 90 fF shrinker, for the chosen design and for
+       96 stages of L = 2.0 um with a 62 fF shrinker, and for the chosen
+       design with a time step of at most 1 ns and at most 0.1 ns in place
+       of 0.2 ns
+     - none
+     - 387 s
+
+You can repeat R1 and R2 from the repository at commit c648a6f after
+``make odometer``, with ``signoff/odometer.toml`` itself. R3 and R4 are
+scratch scripts, which are not kept.
+
+Figures at every corner and supply
+==================================
+
+S and t_thr of the bench come from R2 (no mismatch, a 40 mV shift against
+the fresh run), and so does the width of the shrunk pulse at 40 mV. The
+bench sigma is the standard deviation of the fresh arrival difference over
+the 30 samples of R1. The figures of size() are those of
+``build/odometer/design.json`` (key ``front.corners``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - S, bench
+     - S, size()
+     - sigma, bench
+     - sigma, size()
+     - t_thr, bench
+     - t_thr, size()
+     - Pulse at 40 mV, bench
+   * - tt
+     - 3.0 V
+     - 359.8 ps/mV
+     - 362.5 ps/mV
+     - 832 ps
+     - 667 ps
+     - 4,008 ps
+     - 4,121 ps
+     - 10.439 ns
+   * - tt
+     - 3.3 V
+     - 193.1 ps/mV
+     - 190.8 ps/mV
+     - 478 ps
+     - 360 ps
+     - 2,988 ps
+     - 3,006 ps
+     - 4.751 ns
+   * - tt
+     - 3.6 V
+     - 116.2 ps/mV
+     - 114.9 ps/mV
+     - 319 ps
+     - 223 ps
+     - 2,430 ps
+     - 2,416 ps
+     - 2.199 ns
+   * - ss_cold
+     - 3.0 V
+     - 551.7 ps/mV
+     - 578.1 ps/mV
+     - 1,132 ps
+     - 1,046 ps
+     - 4,526 ps
+     - 4,722 ps
+     - 17.594 ns
+   * - ss_cold
+     - 3.3 V
+     - 255.6 ps/mV
+     - 261.3 ps/mV
+     - 559 ps
+     - 483 ps
+     - 2,978 ps
+     - 3,131 ps
+     - 7.269 ns
+   * - ss_cold
+     - 3.6 V
+     - 142.0 ps/mV
+     - 143.2 ps/mV
+     - 344 ps
+     - 272 ps
+     - 2,403 ps
+     - 2,405 ps
+     - 3.267 ns
+   * - ff_hot
+     - 3.0 V
+     - 247.5 ps/mV
+     - 242.0 ps/mV
+     - 651 ps
+     - 458 ps
+     - 3,940 ps
+     - 3,939 ps
+     - 6.052 ns
+   * - ff_hot
+     - 3.3 V
+     - 149.1 ps/mV
+     - 146.0 ps/mV
+     - 400 ps
+     - 283 ps
+     - 3,129 ps
+     - 3,115 ps
+     - 2.936 ns
+   * - ff_hot
+     - 3.6 V
+     - 100.8 ps/mV
+     - 96.6 ps/mV
+     - 262 ps
+     - 193 ps
+     - 2,598 ps
+     - 2,620 ps
+     - 1.567 ns
+
+The bench S is within 5 % of size() at every point, and the bench t_thr
+within 5 %. The bench sigma is 8 % to 43 % above size(). Most of that
+comes from the 30 fixed seeds, which draw a larger chain-supply difference
+than its predicted sigma (see below).
+
+The aged margin is 40 S - 1.645 sigma - t_thr - t_first and the fresh
+margin t_thr - 3 sigma, both with t_first = 450 ps, the estimate of size().
+The bench columns take S, sigma and t_thr all from the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Aged, bench
+     - Aged, size()
+     - Fresh, bench
+     - Fresh, size()
+   * - tt
+     - 3.0 V
+     - 8,564 ps
+     - 8,831 ps
+     - 1,512 ps
+     - 2,120 ps
+   * - tt
+     - 3.3 V
+     - 3,500 ps
+     - 3,583 ps
+     - 1,554 ps
+     - 1,928 ps
+   * - tt
+     - 3.6 V
+     - 1,244 ps
+     - 1,364 ps
+     - 1,473 ps
+     - 1,748 ps
+   * - ss_cold
+     - 3.0 V
+     - 15,230 ps
+     - 16,233 ps
+     - 1,130 ps
+     - 1,583 ps
+   * - ss_cold
+     - 3.3 V
+     - 5,877 ps
+     - 6,077 ps
+     - 1,302 ps
+     - 1,682 ps
+   * - ss_cold
+     - 3.6 V
+     - 2,260 ps
+     - 2,424 ps
+     - 1,371 ps
+     - 1,591 ps
+   * - ff_hot
+     - 3.0 V
+     - 4,440 ps
+     - 4,540 ps
+     - 1,987 ps
+     - 2,566 ps
+   * - ff_hot
+     - 3.3 V
+     - 1,725 ps
+     - 1,811 ps
+     - 1,929 ps
+     - 2,265 ps
+   * - ff_hot
+     - 3.6 V
+     - 554 ps
+     - 475 ps
+     - 1,812 ps
+     - 2,042 ps
+
+Every margin is positive on the bench figures and on those of size(). The
+least is the aged margin at ff_hot and 3.6 V, 554 ps on the bench and
+475 ps in size(). The least fresh margin is at ss_cold and 3.0 V, 1,130 ps
+on the bench and 1,583 ps in size(). The row ``front_margin`` takes sigma
+from size() and holds the aged margin at 3.0 V only.
+
+Where the fresh sigma comes from
+================================
+
+For each point of R1, a least-squares fit of each sample's arrival
+difference against its chain-supply difference at START splits the bench
+sigma into a part that follows the supply difference and a residual. The
+residual is the chains' own part, which size() calls ``sigma_chain_ps``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - Supply difference, 30 seeds
+     - Slope of the fit
+     - Residual of the fit
+     - Chains, size()
+     - Supplies, size()
+   * - tt
+     - 3.0 V
+     - 2.42 mV
+     - 331.6 ps/mV
+     - 223 ps
+     - 237 ps
+     - 624 ps
+   * - tt
+     - 3.3 V
+     - 2.43 mV
+     - 184.9 ps/mV
+     - 161 ps
+     - 147 ps
+     - 328 ps
+   * - tt
+     - 3.6 V
+     - 2.45 mV
+     - 119.5 ps/mV
+     - 126 ps
+     - 102 ps
+     - 198 ps
+   * - ss_cold
+     - 3.0 V
+     - 2.22 mV
+     - 493.5 ps/mV
+     - 289 ps
+     - 324 ps
+     - 995 ps
+   * - ss_cold
+     - 3.3 V
+     - 2.24 mV
+     - 236.6 ps/mV
+     - 178 ps
+     - 176 ps
+     - 450 ps
+   * - ss_cold
+     - 3.6 V
+     - 2.25 mV
+     - 137.4 ps/mV
+     - 151 ps
+     - 114 ps
+     - 246 ps
+   * - ff_hot
+     - 3.0 V
+     - 2.71 mV
+     - 228.3 ps/mV
+     - 201 ps
+     - 190 ps
+     - 416 ps
+   * - ff_hot
+     - 3.3 V
+     - 2.73 mV
+     - 137.4 ps/mV
+     - 141 ps
+     - 130 ps
+     - 251 ps
+   * - ff_hot
+     - 3.6 V
+     - 2.74 mV
+     - 86.9 ps/mV
+     - 111 ps
+     - 98 ps
+     - 166 ps
+
+The residual agrees with the chain part of size() within 14 % at seven of
+the nine points. At 3.6 V it is 23 % above size() at tt and 32 % above it
+at ss_cold. The supply difference of the 30 seeds is 2.22 mV to 2.74 mV,
+against the 1.72 mV that size() predicts from the kit's mismatch
+coefficients. Over 200 seeds of the earlier design it was 1.87 mV (E5
+below), so the 30 fixed seeds draw high. size() keeps the prediction from
+the coefficients, and the bench holds the row figure.
+
+What size() now models
+======================
+
+The replica of size() is eight stages of the chain, their level shifter,
+output inverters and XOR, and the shrinker with its shifter and AND. Each
+chain supply in it is fed by a diode-connected sense segment, sunk by an
+ideal I_m, through the closed supply switch and with the 5 pF decoupling
+capacitor, so the supply sags while the chain switches (20 mV to 48 mV at
+the nine points). The XOR drives the shrinker, which sits on a second such
+supply, as it does on the bench.
+
+For sigma, each run perturbs one group by 10 mV or 1 %, and size() takes
+the change of a whole pair of stages for each group. A device that slows its
+own edge also slows the next stage through the slower slope, and the
+earlier model missed that part (E7 below). The groups are the threshold of
+every chain NMOS or every chain PMOS, the MIM loads of the falling or the
+rising stages (the kit draws each MIM's area factor with a sigma of 1 %
+over its side in um), and the threshold of each of the seven devices that switch on the timed edge
+between the chain's last stage and its VDD output: the complement
+inverter's NMOS, the four devices of the level shifter, and one device of
+each output inverter. The
+current-factor, length and width terms of the chain are scaled in the same
+proportion as the threshold terms, and those of the shifter devices follow
+the chain's ratio of all terms to threshold terms. That ratio is an
+assumption of the model, not a run.
+
+Three tests in ``tests/test_front.py`` compare the model with simulation:
+
+* 40 S of size() against the front bench at tt, 3.0 V and 40 mV, within
+  10 % (14.500 ns against 14.392 ns in the test run at 1f4c1fa)
+* t_thr of size() against the same bench run, within 10 % (4.121 ns
+  against 4.008 ns)
+* the chain and shifter sigma of size() against 20 mismatch seeds of its
+  own replica at tt and 3.0 V, its timed chain on an ideal supply, within
+  35 % (60.5 ps against 54.4 ps)
+
+Choice of the design
+====================
+
+The window for t_thr is widest where S is large against t_first and
+sigma. Both S and the supply part of sigma grow with the chain's delay,
+so a longer or slower chain leaves t_first a smaller share of 40 S. A
+longer device length raises S most at ff_hot and 3.6 V, where the aged
+margin is least. More shrinker load raises t_thr about 2.5 times as much at
+ss_cold and 3.0 V as at ff_hot and 3.6 V, which moves margin from the aged
+to the fresh side.
+
+Every variant of R3 below changes the ``[front]`` table only. Each row
+gives the stages, the device length in um of the chain and shrinker and
+the shrinker load in fF, and the chain delay at tt and 3.0 V. The worst
+margins are those of size(). The last two columns give the worst margins
+again, with the supply part of sigma scaled by 2.43 / 1.72. 2.43 mV is the
+supply difference that the 30 seeds of the row drew for the earlier design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 16 16 13 13
+
+   * - Stages, length, shrinker load
+     - Chain at tt, 3.0 V (ns)
+     - Fresh, size()
+     - Aged, size()
+     - Fresh, 30 seeds
+     - Aged, 30 seeds
+   * - 72, 1.0, 10 (design of b43e497)
+     - 128.7
+     - 175 ps at ss_cold, 3.0 V
+     - 9 ps at ff_hot, 3.6 V
+     - -332 ps
+     - -29 ps
+   * - 96, 1.0, 10
+     - 171.5
+     - -263 ps
+     - 521 ps
+     - -949 ps
+     - 467 ps
+   * - 96, 1.0, 40
+     - 171.5
+     - 480 ps
+     - 219 ps
+     - -206 ps
+     - 165 ps
+   * - 96, 1.0, 70
+     - 171.5
+     - 1,084 ps
+     - -70 ps
+     - 512 ps
+     - -124 ps
+   * - 120, 1.0, 70
+     - 214.4
+     - 760 ps
+     - 442 ps
+     - -105 ps
+     - 373 ps
+   * - 120, 1.0, 85
+     - 214.4
+     - 1,116 ps
+     - 300 ps
+     - 251 ps
+     - 230 ps
+   * - 120, 1.0, 100
+     - 214.4
+     - 1,302 ps
+     - 161 ps
+     - 599 ps
+     - 91 ps
+   * - 144, 1.0, 100
+     - 257.3
+     - 1,026 ps
+     - 673 ps
+     - -18 ps
+     - 588 ps
+   * - 144, 1.0, 140
+     - 257.3
+     - 1,625 ps
+     - 302 ps
+     - 918 ps
+     - 217 ps
+   * - 72, 2.0, 10
+     - 330.2
+     - 1,050 ps
+     - 525 ps
+     - -264 ps
+     - 409 ps
+   * - 72, 2.0, 25
+     - 330.2
+     - 1,783 ps
+     - 240 ps
+     - 469 ps
+     - 125 ps
+   * - 72, 2.0, 40
+     - 330.2
+     - 2,235 ps
+     - -39 ps
+     - 1,199 ps
+     - -154 ps
+   * - 72, 1.0, 40, stage load 192 fF
+     - 215.0
+     - -164 ps
+     - 660 ps
+     - -1,043 ps
+     - 597 ps
+   * - 72, 1.0, 70, stage load 192 fF
+     - 215.0
+     - 554 ps
+     - 371 ps
+     - -325 ps
+     - 308 ps
+   * - 96, 1.5, 30
+     - 294.4
+     - 502 ps
+     - 899 ps
+     - -684 ps
+     - 797 ps
+   * - 96, 1.5, 55
+     - 294.4
+     - 1,411 ps
+     - 543 ps
+     - 225 ps
+     - 442 ps
+   * - **96, 1.5, 60 (chosen)**
+     - 294.4
+     - 1,583 ps
+     - 475 ps
+     - 397 ps
+     - 374 ps
+   * - 96, 1.5, 65
+     - 294.4
+     - 1,671 ps
+     - 405 ps
+     - 576 ps
+     - 304 ps
+   * - 96, 2.0, 30
+     - 440.2
+     - 940 ps
+     - 1,500 ps
+     - -823 ps
+     - 1,343 ps
+   * - 96, 1.5, 20, shrinker length 2.0 um
+     - 294.4
+     - 1,870 ps
+     - -139 ps
+     - 684 ps
+     - -240 ps
+
+Where no point is named, the fresh margin is at ss_cold and 3.0 V and the
+aged margin at ff_hot and 3.6 V. The chosen design has the largest least
+margin in the two columns of the 30 seeds of all the variants, 374 ps, and
+its bench run costs about twice that of the earlier design. One front
+bench run with a 40 mV shift (a fresh run and an aged run) at tt and 3.0 V
+took 26.9 s of CPU for the earlier design, 53.1 s for 120 stages with a
+90 fF shrinker, 54.1 s for the chosen design and 78.4 s for 96 stages of
+L = 2.0 um with a 62 fF shrinker (R4). The variant of 96 stages at
+L = 2.0 um has more margin on both sides once its shrinker load is raised,
+but by the same scaling the row front_sigma alone would then take about
+1,600 s of CPU in CI.
+
+The time step of the bench is at most 0.2 ns. With at most 0.1 ns, S moves
+by 0.14 % and t_thr by 1.8 %, and the run takes 2.5 times as long. With at
+most 1 ns, S falls by 5.3 % (R4).
+
+Not run
+=======
+
+The following were not run in this study:
+
+* the odometer layout and extracted netlist, which do not exist yet, so
+  every figure is on the schematic
+* the ring oscillator and counter, so t_first is the 450 ps estimate of
+  size() and T_RO is not known. A count of 4 bits saturates at 15, and the
+  shrunk pulse of 17.6 ns at ss_cold and 3.0 V fills it at a T_RO below
+  about 1.2 ns
+* a load of 5 mA and an 80 mV shift in R1 and R2, and temperatures other
+  than each corner's own
+* a second set of seeds (``--seed``) for the 30-sample points, and the
+  300-sample count run of the yield study
+* the variants of R3 on the bench, except the chosen one
+
+Earlier design at b43e497
+=========================
+
+This section is the study of the design before this one, with its runs
+named E1 to E8. It found the two failing points and the parts that the
+earlier model of size() left out. Its figures of size() are those of that
+model.
+
+Its runs
+--------
+
+Every run of this section was made once on 2026-12-23 at commit b43e497, outside CI,
 on the schematic. The signoff runs start the front bench with fixed seeds,
 so sample N of one run draws the same mismatch as sample N of another run
 whenever the netlist keeps the same devices in the same order. You can
-repeat R1 to R3 from the repository at that commit after ``make odometer``.
-R4 to R8 are scratch decks and scripts, which are not kept in the
+repeat E1 to E3 from the repository at that commit after ``make odometer``.
+E4 to E8 are scratch decks and scripts, which are not kept in the
 repository. Each of them runs ngspice on one thread in its own folder with
 the kit's mismatch libraries and ``.option seed=N``.
 
@@ -36,64 +598,64 @@ the kit's mismatch libraries and ``.option seed=N``.
      - Command or deck
      - Samples
      - CPU
-   * - R1
+   * - E1
      - ``signoff sim signoff/odometer.toml front --schematic --corner C
        --samples 30 --at vdd=3.0 --at vth_shift=0 --at iload=0 -j 4`` for
        C = tt, ss_cold and ff_hot
      - 30 at each corner
      - 1,313 s
-   * - R2
-     - As R1 with ``--at vdd=3.3,3.6``
+   * - E2
+     - As E1 with ``--at vdd=3.3,3.6``
      - 30 at each corner and supply
      - 2,700 s
-   * - R3
+   * - E3
      - ``signoff sim signoff/odometer.toml front --schematic --samples 0
        --at vdd=3.0,3.3,3.6 --at vth_shift=0.04 --at iload=0 -j 4``
      - none
      - 189 s
-   * - R4
+   * - E4
      - A copy of the front bench that also times stages 2, 36 and 72 of
        each chain (at half its own supply) and the level-shifter outputs,
-       run by ``signoff sim`` as in R1 at tt from a scratch copy of
+       run by ``signoff sim`` as in E1 at tt from a scratch copy of
        ``signoff/odometer.toml``
      - 12
      - 369 s
-   * - R5
-     - Operating point of the odometer deck of R1 with EN high and the
+   * - E5
+     - Operating point of the odometer deck of E1 with EN high and the
        chains removed, with mismatch on every device or on one group only
        (``mm_ok=0`` on the others)
      - 200 seeds for each group
      - 2,311 s
-   * - R6
+   * - E6
      - Both chains alone on ideal 1.6905 V supplies at tt and VDD 3.0 V,
        each ending in its level shifter and output inverters, with every
        mismatch term or with one term only
      - 30 seeds for all terms, 20 for each term
      - 1,744 s
-   * - R7
-     - The deck of R6 without mismatch, with the threshold of one device
+   * - E7
+     - The deck of E6 without mismatch, with the threshold of one device
        of chain S raised by 10 mV, or with the MIM loads of its falling or
        its rising stages 1 % larger
      - none
      - 108 s
-   * - R8
+   * - E8
      - The three attempts below, each sized by size() into its own folder
-       and run as in R1 at tt and as in R3 at VDD 3.0 and 3.6 V, from a
+       and run as in E1 at tt and as in E3 at VDD 3.0 and 3.6 V, from a
        scratch copy of ``signoff/odometer.toml`` that takes the schematic
        from that folder and sets ``HATCHMETER_DESIGN`` to it
      - 30 at tt, 3.0 V
      - 3,447 s
 
 The study took 12,428 s of CPU in all (207 core-minutes), including
-waveform checks of about 160 s and a first trial of R3 at tt of 87 s. Build
+waveform checks of about 160 s and a first trial of E3 at tt of 87 s. Build
 and characterisation by ``make odometer`` are not counted.
 
-Figures at every corner and supply
-==================================
+Its figures at every corner and supply
+--------------------------------------
 
-S and t_thr of the bench come from R3 (no mismatch, a 40 mV shift against
+S and t_thr of the bench come from E3 (no mismatch, a 40 mV shift against
 the fresh run). The bench sigma is the standard deviation of the fresh
-arrival difference over the 30 samples of R1 and R2. The figures of size()
+arrival difference over the 30 samples of E1 and E2. The figures of size()
 are those of ``build/odometer/design.json`` (key ``front.corners``).
 
 .. list-table::
@@ -254,7 +816,7 @@ predicts and the bench sigma 45 ps larger. At ss_cold and 3.0 V, 3 sigma is
 1,737 ps against a t_thr of 1,608 ps. Note that the bench sigma comes from
 30 fixed seeds that draw a large chain-supply difference (see below), so it
 is pessimistic by about a fifth at tt and 3.0 V. The row ``front_margin``
-takes sigma from size(), and R3 gives it 12 ps at ff_hot and 3.6 V.
+takes sigma from size(), and E3 gives it 12 ps at ff_hot and 3.6 V.
 
 The bench S is 2 % to 7 % above size() at every point but ss_cold and
 3.0 V. During the propagation both chain supplies sag by about 30 mV,
@@ -264,10 +826,10 @@ the chains run slower than on the ideal supply of size(). The bench t_thr is
 from an ideal step at VDD, while in the bench the XOR drives the shrinker on
 the sagging reference supply.
 
-Where the fresh sigma comes from
-================================
+Where its fresh sigma came from
+-------------------------------
 
-At tt and 3.0 V the 30 samples of R1 give a sigma of 418 ps (``dt_share``
+At tt and 3.0 V the 30 samples of E1 give a sigma of 418 ps (``dt_share``
 0.3210 against the limit of 0.3333). A least-squares fit of each sample's
 arrival difference against its chain-supply difference at START gives
 -155.9 ps/mV, close to S of size(), and splits the sigma as follows.
@@ -280,33 +842,33 @@ arrival difference against its chain-supply difference at START gives
      - Bench
      - size()
    * - Chain-supply difference
-     - R1, 30 samples
+     - E1, 30 samples
      - 2.43 mV, 376 ps at 154.5 ps/mV
      - 1.72 mV, 266 ps
    * - Everything else, as the residual of the fit
-     - R1, 30 samples
+     - E1, 30 samples
      - 174 ps
      - 119 ps (chains)
    * - Both chains alone on ideal supplies
-     - R6, 30 seeds
+     - E6, 30 seeds
      - 145 ps
      - 119 ps
    * - Level shifters and output inverters
-     - R6, 30 seeds
+     - E6, 30 seeds
      - 30 ps
      - not modelled
    * - Arrival difference
-     - R1, 30 samples
+     - E1, 30 samples
      - 418 ps
      - 291 ps
 
 The supply difference carries most of the sigma, and the chains and what
-follows them carry about 175 ps. R4 shows the same on seeds 1 to 12, where
+follows them carry about 175 ps. E4 shows the same on seeds 1 to 12, where
 the difference at stage 72 has a sigma of 403 ps, of which 384 ps follow the
 supply difference, and the level shifters and output inverters add 47 ps.
 
-The settled supply difference of R5 agrees with the difference at START of
-R1 sample by sample (a sigma of 0.32 mV between them). Its parts are shown
+The settled supply difference of E5 agrees with the difference at START of
+E1 sample by sample (a sigma of 0.32 mV between them). Its parts are shown
 below.
 
 .. list-table::
@@ -336,19 +898,19 @@ to 60 draw 1.61 mV). Because the seeds are fixed, every change of the
 present S and t_thr the supply difference alone then gives a ``dt_share``
 of 376 / 1,301 = 0.289.
 
-What size() leaves out
-======================
+What the earlier model left out
+-------------------------------
 
 The chain term of size() is low by about a quarter, and two smaller terms
 are missing. If you correct all three, the prediction at tt and 3.0 V is 305 ps with the
 predicted supply difference of 1.72 mV and 404 ps with the 2.43 mV of the
-row's seeds, against 418 ps from R1.
+row's seeds, against 418 ps from E1.
 
 **Sensitivity of one device.** size() takes the change of the falling stage
 in its ``nmos`` case (fall_n, 2,225 ps/V at tt and 3.0 V) and of the rising
 stage in its ``pmos`` case (rise_p, 2,910 ps/V). A device that slows its own
 edge also slows the next stage through the slower input slope, so one
-device moves the arrival by more. R7 gives 2,760 ps/V for the NMOS of a
+device moves the arrival by more. E7 gives 2,760 ps/V for the NMOS of a
 falling stage and 3,860 ps/V for the PMOS of a rising stage, while the
 inactive devices of each stage move it by -40 ps/V and -170 ps/V only. The
 same characterisation runs already print the missing parts, the rising
@@ -362,14 +924,14 @@ scale the current-factor, length and width terms of the NMOS by
 **MIM load.** The kit draws the area factor of every cap_cmim with a sigma
 of 1 % over the side in um (``cap_carea_mm`` in
 ``capacitors_mod_mismatch.lib``), which is 0.125 % for the 8 x 8 um load of
-a stage. R7 finds that 1 % more load on every falling stage moves the
+a stage. E7 finds that 1 % more load on every falling stage moves the
 arrival by 8.6 ps a stage, and on every rising stage by 14.1 ps a stage.
 Both chains together then give 18 ps. size() would need a load case for the
 falling and one for the rising stages.
 
 **Level shifters.** The shifter's 2 um NMOS pulls against a PMOS at full VDD
 with only the chain supply on its gate, so the shifter takes about 1.1 ns
-and its mismatch shows (30 ps in R6). This term does not follow from a kit
+and its mismatch shows (30 ps in E6). This term does not follow from a kit
 coefficient alone. It needs a perturbation case of the shifter devices at
 the slope of the chain's last stage.
 
@@ -381,7 +943,7 @@ The terms of the chain compare as follows at tt and 3.0 V.
    * - Term
      - size()
      - Corrected
-     - R6, 20 seeds
+     - E6, 20 seeds
    * - Threshold
      - 89 ps
      - 109 ps
@@ -408,15 +970,15 @@ The terms of the chain compare as follows at tt and 3.0 V.
      - 145 ps (30 seeds)
 
 A sigma from 20 seeds has a relative standard error of about 16 %, so the
-corrected terms agree with R6 within two standard errors. The supply sag
+corrected terms agree with E6 within two standard errors. The supply sag
 during the propagation and the longer bench t_thr (see above) also move S
 and t_thr, but they are not mismatch terms.
 
 Attempts on front_sigma
-=======================
+-----------------------
 
 Each attempt changed the ``[front]`` table of a scratch copy of
-``specs/odometer_3v3.toml`` and nothing else (R8). The row figure is the
+``specs/odometer_3v3.toml`` and nothing else (E8). The row figure is the
 sigma of ``dt_share`` over the 30 samples at tt and 3.0 V, with t_thr taken
 from the attempt's own size(). S and t_thr are given at tt and 3.0 V as
 size() / bench. The worst margins are those that size() prints.
@@ -433,7 +995,7 @@ size() / bench. The worst margins are those that size() prints.
      - Supply difference
      - Worst margins of size()
    * - 0
-     - none (commit b43e497, R1)
+     - none (commit b43e497, E1)
      - 0.3210, met
      - 154.5 / 158.5
      - 1,301 / 1,524
@@ -492,9 +1054,9 @@ the sinks of attempt 3 and lengthens the start delay, which moves START to
 211 ns at tt and 241 ns at ss_cold (3.0 V). By then the chain supplies are
 within about 1 mV of their final level and within 0.01 mV of each other.
 It costs 14,400 um2 more MIM in the start delay and about 2,950 um2 more
-gate area in the sinks and their mirror diodes. R8 at ff_hot and 3.6 V
+gate area in the sinks and their mirror diodes. E8 at ff_hot and 3.6 V
 gives the row ``front_margin`` 156 ps for attempt 3b, against 12 ps for the
-present design in R3.
+present design in E3.
 
 Attempt 3b meets the row with the most margin, 0.3116 against 0.3333. That
 margin is 6.5 %, while a sigma from 30 samples has a relative standard
@@ -505,8 +1067,8 @@ chain-supply difference, which lives mostly in the sense segments of
 that a gate-loaded chain gains aged margin at ff_hot and 3.6 V that a
 longer t_thr could use, but that combination was not run.
 
-Not run
-=======
+Not run in the earlier study
+----------------------------
 
 The following were not run in this study:
 

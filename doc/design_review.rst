@@ -69,8 +69,11 @@ Findings R1 to R15
        39.3 mV for a 40 mV shift at the three corners (scratch runs of the
        front end at 3.0 V). size() prints S with the sink loss at every
        corner, and ``tests/test_front.py`` holds 40 S of size() within 10 %
-       of the front bench at tt (6.18 ns against 6.34 ns in the test run at
-       b43e497). The count bench is still to come.
+       of the front bench at tt and 3.0 V (14.50 ns against 14.39 ns in the
+       test run at 1f4c1fa, 96 stages). S is 100.8 ps/mV to 551.7 ps/mV on
+       the bench over the three corners at 3.0 V, 3.3 V and 3.6 V
+       (doc/count_design.rst, run R2 at c648a6f). The count bench is still
+       to come.
    * - R4
      - medium
      - When EN falls, the decoupling capacitor of the stressed chain rejoins
@@ -177,9 +180,10 @@ Findings R1 to R15
      - CI logs the time of each stage and each count run. The first
        extracted count run at ss_cold is timed before the count rows land.
      - Open. The front bench stops once both chains have arrived and logs
-       the CPU time of its ngspice runs. One run takes about 12 s at tt and
-       20 s at ss_cold on the schematic, and a run with a shift twice that
-       (``signoff sim front`` at b43e497). The count bench and its timing on
+       the CPU time of its ngspice runs. With 96 stages one fresh run with
+       mismatch takes about 40 s at tt and 35 s at ss_cold and 3.0 V on the
+       schematic, and a run with a shift two runs (R1 and R2 of
+       doc/count_design.rst at c648a6f). The count bench and its timing on
        the extracted netlist are still to come.
    * - R12
      - high
@@ -199,11 +203,17 @@ Findings R1 to R15
        (``signoff sim signoff/odometer.toml sense`` at commit 192ea02). The
        four attempts are in doc/sense_pair.rst. With the sinks of the front
        end the supply difference has a sigma of 1.87 mV over 200 seeds and
-       2.43 mV over the 30 seeds of the row (doc/count_design.rst, b43e497). The row ``front_sigma`` holds the
-       fresh arrival difference of 30 samples at tt to at most a third of
-       t_thr, and it is met at 0.321 (``signoff run`` at b43e497), while
-       size() predicts 0.22. Still open are the yield study and a size()
-       model of the sigma that agrees with the Monte Carlo.
+       2.43 mV over the 30 seeds of the row (doc/count_design.rst, b43e497).
+       The row ``front_sigma`` holds the fresh arrival difference of 30
+       samples at tt to at most a third of t_thr. With 96 stages it is met
+       at 0.2018 (R1 of doc/count_design.rst at c648a6f), and t_thr is at
+       least 3 sigma of the bench at all nine points of corner and supply.
+       size() now takes the chain's sigma from a replica fed by sense
+       segments, with the slope that one stage hands the next, the MIM
+       load and the level shifter. Its chain part agrees with the residual
+       of the bench within 14 % at seven of the nine points, and
+       ``tests/test_front.py`` holds it within 35 % of 20 mismatch seeds of
+       the replica (60.5 ps against 54.4 ps). Still open is the yield study.
    * - R13
      - medium
      - S is 53 ps/mV of threshold rather than 68 after the sink loss. At
@@ -212,8 +222,14 @@ Findings R1 to R15
      - S is defined per mV of threshold including the sink loss, and the
        margin check includes the first ring edge.
      - Row aged40_count_corners at ff_hot with the chosen t_thr.
-     - Open. Will be covered by the count bench, with the pulse shrinker and
-       count sizing.
+     - Partly covered on the schematic. size() checks the window at nine
+       points of corner and supply, with t_first the 450 ps estimate, and
+       refuses a design that misses it. With 96 stages of L = 1.5 um and a
+       60 fF shrinker the least aged margin is 554 ps on the front bench
+       (S 100.8 ps/mV, sigma 262 ps over 30 samples, t_thr 2,598 ps at
+       ff_hot and 3.6 V) and 475 ps in size() (doc/count_design.rst, R1
+       and R2 at c648a6f). The row aged40_count_corners waits for the ring
+       oscillator and the count bench.
    * - R14
      - medium
      - ngspice runs two threads by default. Eight parallel runs took 32 s of
@@ -404,8 +420,13 @@ it is built.
        process corner. The project's count runs must include the same
        points.
        The locked rows stay at 3.0 V.
-     - Not built yet. Carried by the count sizing in size() and the count
-       bench. Pending key ``build:case:count_vdd_range``.
+     - Partly built. size() checks the fresh and the aged margin at
+       3.0 V, 3.3 V and 3.6 V at every process corner and refuses a design
+       that misses one. On the front bench every margin of the nine points
+       is positive: the least fresh margin is 1,130 ps at ss_cold and
+       3.0 V, and the least aged margin 554 ps at ff_hot and 3.6 V
+       (doc/count_design.rst, R1 and R2 at c648a6f). The count bench is
+       still to come. Pending key ``build:case:count_vdd_range``.
      - Count bench without mismatch at 3.3 V and 3.6 V at each signed-off
        corner, fresh and with 40 mV, beside the locked 3.0 V runs, and the
        margins that size() prints at all three supplies. The 12 added runs
