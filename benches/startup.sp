@@ -22,8 +22,10 @@ rcount0 count0 0 1meg
 vsense vout sense 0
 rload vout 0 {1.2 / max(iload, 1e-12)}
 
-* Gear integration, because the trapezoidal rule stalls at IBIAS while VDD is near 0.6 V on the ramp
-.option method=gear
+* Gear integration, because the trapezoidal rule stalls at IBIAS while VDD is near 0.6 V on the
+* ramp. With the 96-stage front end, Gear at the default tolerance stalled there too (ss_cold,
+* IBIAS at once, 5 mA, VDD near 0.77 V), and a tenth of the default reltol runs through.
+.option method=gear reltol=1e-4
 
 .control
 tran 50n 45u uic
