@@ -551,7 +551,15 @@ but by the same scaling the row front_sigma alone would then take about
 
 The time step of the bench is at most 0.2 ns. With at most 0.1 ns, S moves
 by 0.14 % and t_thr by 1.8 %, and the run takes 2.5 times as long. With at
-most 1 ns, S falls by 5.3 % (R4).
+most 1 ns, S falls by 5.3 % (R4). These runs have no mismatch, so both
+chains take the same steps. With mismatch the two chains switch at
+different times, and the integration error no longer cancels in the
+difference. Sample 4 at tt and 3.3 V, run by hand from its R1 deck, gives
+an arrival difference of -493 ps with the trapezoidal rule, -562 ps with
+Gear integration and -462 ps with the trapezoidal rule and 1 pF on IBIAS.
+A single figure of the bench with mismatch is therefore uncertain by some
+tens of ps, against a least margin of 554 ps. How that error adds to the
+sigma of 30 samples was not run.
 
 Not run
 =======
