@@ -148,23 +148,13 @@ def test_front_bench_repeats_a_collapsed_step_with_gear(monkeypatch, tmp_path):
     assert len(decks) == 2 and "method=gear" in decks[1]
 
 
-def test_front_bench_passes_other_errors_on(monkeypatch, tmp_path):
+@pytest.mark.parametrize("message", ["singular matrix", "Timestep too small"])
+def test_front_bench_fails_on_other_errors_and_when_gear_fails_too(monkeypatch, tmp_path, message):
     bench = _front_bench()
 
     def fake(text, folder, timeout_s, name):
-        raise bench.ngspice.NgspiceError("ngspice error in x: singular matrix")
+        raise bench.ngspice.NgspiceError(f"ngspice error in x: {message}")
 
     monkeypatch.setattr(bench.ngspice, "run", fake)
-    with pytest.raises(bench.ngspice.NgspiceError, match="singular matrix"):
-        bench.run("* deck\n.option rshunt=1e12\n.end\n", tmp_path, "fresh")
-
-
-def test_front_bench_fails_when_gear_fails_too(monkeypatch, tmp_path):
-    bench = _front_bench()
-
-    def fake(text, folder, timeout_s, name):
-        raise bench.ngspice.NgspiceError("ngspice error in x: Timestep too small")
-
-    monkeypatch.setattr(bench.ngspice, "run", fake)
-    with pytest.raises(bench.ngspice.NgspiceError, match="Timestep too small"):
+    with pytest.raises(bench.ngspice.NgspiceError, match=message):
         bench.run("* deck\n.option rshunt=1e12\n.end\n", tmp_path, "fresh")
