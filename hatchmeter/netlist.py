@@ -53,7 +53,8 @@ PASS_PAIR_NODES = {
 }
 
 
-def _device(device: dict) -> str:
+def device_line(device: dict) -> str:
+    """One device of the design as a SPICE instance line"""
     nodes = " ".join(device["nodes"])
     if device["model"] in (kit.HV_NMOS, kit.HV_PMOS):
         return f"{device['name']} {nodes} {device['model']} w={_um(device['w'])} l={_um(device['l'])} ng={device['ng']}"
@@ -78,7 +79,7 @@ def odometer(design: dict) -> str:
         if device["role"] != role:
             role = device["role"]
             lines += ["", f"* {role}"]
-        lines.append(_device(device))
+        lines.append(device_line(device))
     lines += ["", "* the ring oscillator and counter (COUNT) are not built yet", ".ends", ""]
     return "\n".join(lines)
 

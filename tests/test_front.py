@@ -89,11 +89,11 @@ def _replica_with_mismatch(deck: str, supply: float, seed: int) -> str:
     """The characterisation deck at tt with the kit's mismatch, its timed chain on an ideal supply"""
     kept = []
     for line in deck.splitlines():
-        if line.startswith((".lib", ".temp", "vcsh", "xcseg", "icsink", "xcsw", "xcdc", ".nodeset")):
+        if line.startswith((".lib", ".temp", "vcss_sh", "xcss_seg", "icss_sink", "xcss_sw", "xcss_dc", ".nodeset")):
             continue
         kept.append(line)
     corner = benches.corner("tt")
-    return "\n".join([kept[0], *benches.model_lines("tt", seed), f".temp {corner.temp:g}", f"vcs cs 0 {supply:.6f}",
+    return "\n".join([kept[0], *benches.model_lines("tt", seed), f".temp {corner.temp:g}", f"vcss css 0 {supply:.6f}",
                       *kept[1:], ""])
 
 
@@ -158,3 +158,34 @@ def test_front_bench_fails_on_other_errors_and_when_gear_fails_too(monkeypatch, 
     monkeypatch.setattr(bench.ngspice, "run", fake)
     with pytest.raises(bench.ngspice.NgspiceError, match=message):
         bench.run("* deck\n.option rshunt=1e12\n.end\n", tmp_path, "fresh")
+
+
+def test_characterisation_reads_back_an_unchanged_run_and_runs_a_changed_or_garbled_one(sized, tables, tmp_path, monkeypatch):
+    import shutil
+    spec = OdometerSpec.load(SPEC)
+    runs = tmp_path / "characterise"
+    shutil.copytree(ROOT / "build" / "characterise", runs)
+    ran = []
+
+    kept = (runs / "tt_3_nominal" / "ngspice.out").read_text()
+
+    def fake(deck, folder, timeout_s=120.0, name="deck.sp"):
+        ran.append(Path(folder).name)
+        return front.ngspice.parse(kept)
+
+    monkeypatch.setattr(front.ngspice, "run", fake)
+    front.characterise(spec, tables, sized.pass_pair, runs, jobs=2)
+    assert ran == []
+
+    # a deck that differs from the one kept, an output cut off before its figures, and a missing output
+    (runs / "tt_3_nmos" / "deck.sp").write_text("* another deck\n")
+    (runs / "tt_3_nominal" / "ngspice.out").write_text(kept.split("fall_ps")[0])
+    (runs / "ff_hot_3.6_supply" / "ngspice.out").unlink()
+    front.characterise(spec, tables, sized.pass_pair, runs, jobs=2)
+    assert sorted(ran) == ["ff_hot_3.6_supply", "tt_3_nmos", "tt_3_nominal"]
+
+
+def test_characterisation_run_without_its_figures_fails(sized, tables, tmp_path, monkeypatch):
+    monkeypatch.setattr(front.ngspice, "run", lambda deck, folder, timeout_s=120.0, name="deck.sp": {"fall_ps": 1.0})
+    with pytest.raises(front.ngspice.NgspiceError, match="printed no rise_ps, shifter_ps, shrink_ps, sag_mv, supply_v"):
+        front.characterise(OdometerSpec.load(SPEC), tables, sized.pass_pair, tmp_path, jobs=2)

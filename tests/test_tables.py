@@ -391,3 +391,15 @@ def test_vgs_for_density_gives_the_density_back(table, name):
 def test_density_outside_the_vgs_range_fails(table, density):
     with pytest.raises(tables.TableError, match="lies outside VGS"):
         table["sg13_hv_pmos"].vgs_for_density(density, l=1.0)
+
+
+@pytest.mark.parametrize("vds", [None, 1.0])
+def test_vgs_for_density_at_and_just_past_each_end(table, vds):
+    """The densities at VGS 2.5 V and at the lowest VGS are found; a hair past either end fails"""
+    pmos = table["sg13_hv_pmos"]
+    low = pmos.axes["vds"][0] if vds is None else 0.0
+    for vgs, past in ((2.5, 1 + 1e-6), (low, 1 - 1e-6)):
+        density = pmos.lookup("ID_W", l=1.0, vgs=vgs, vds=vgs if vds is None else vds)
+        assert pmos.vgs_for_density(density, l=1.0, vds=vds) == pytest.approx(vgs, abs=1e-6)
+        with pytest.raises(tables.TableError, match="lies outside VGS"):
+            pmos.vgs_for_density(density * past, l=1.0, vds=vds)

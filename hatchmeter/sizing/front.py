@@ -6,7 +6,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import count_model, kit, ngspice
+from .. import count_model, kit, netlist, ngspice
 from .. import tables as tables_module
 from ..spec import OdometerSpec
 
@@ -69,11 +69,73 @@ def _shifter(name, true_, complement, output, role):
     ]
 
 
+def _chain(front, side_name: str, input_: str, stages: int) -> list:
+    """One delay chain on its chain supply, each stage loaded by a MIM, every even stage held low until START"""
+    chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
+    supply = f"CS{side_name}"
+    side = _mim_side(front.chain_load_ff)
+    found, previous = [], input_
+    for index in range(stages):
+        output = f"C{side_name}{index + 1}"
+        found += _inverter(f"C{side_name}{index + 1}", output, previous, supply, *chain, "delay chains")
+        found.append(_cap(f"XCL{side_name}{index + 1}", output, side, "delay chains"))
+        if index % 2:
+            found.append(_nmos(f"XCR{side_name}{index + 1}", output, "STARTB", "VSS", RESET_W_UM, SWITCH_L_UM, "delay chains"))
+        previous = output
+    return found
+
+
+def _chain_output(front, side_name: str, last: str) -> list:
+    """The chain's complement stage, its level shifter back to VDD and its two output inverters"""
+    chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
+    found = _inverter(f"C{side_name}X", f"C{side_name}X", last, f"CS{side_name}", *chain, "delay chains")
+    found += _shifter(side_name, last, f"C{side_name}X", f"L{side_name}", "level shifters")
+    found += _inverter(f"O{side_name}B", f"O{side_name}B", f"L{side_name}", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
+    found += _inverter(f"O{side_name}", f"O{side_name}", f"O{side_name}B", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
+    return found
+
+
+def _xor() -> list:
+    """Symmetric XOR of OS and OR: each input drives the top of one stack and the bottom of the other"""
+    width = XOR_W_UM
+    return [
+        _pmos("XXPA", "XP1", "OSB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
+        _pmos("XXPB", "XOR", "OR", "XP1", 2 * width, SWITCH_L_UM, "XOR"),
+        _pmos("XXPC", "XP2", "ORB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
+        _pmos("XXPD", "XOR", "OS", "XP2", 2 * width, SWITCH_L_UM, "XOR"),
+        _nmos("XXNA", "XOR", "OS", "XN1", width, SWITCH_L_UM, "XOR"),
+        _nmos("XXNB", "XN1", "OR", "VSS", width, SWITCH_L_UM, "XOR"),
+        _nmos("XXNC", "XOR", "ORB", "XN2", width, SWITCH_L_UM, "XOR"),
+        _nmos("XXND", "XN2", "OSB", "VSS", width, SWITCH_L_UM, "XOR"),
+    ]
+
+
+def _shrinker(front) -> list:
+    """Pulse shrinker: the XOR delayed on the reference supply (LD), ANDed with itself into PULSE"""
+    found = []
+    shrinker = (front.chain_wn_um, front.chain_wp_um, front.shrinker_length_um)
+    previous = "XOR"
+    for index in range(SHRINKER_STAGES):
+        output = f"SH{index + 1}"
+        found += _inverter(f"SH{index + 1}", output, previous, "CSR", *shrinker, "pulse shrinker")
+        if front.shrinker_load_ff > 0:
+            found.append(_cap(f"XCSH{index + 1}", output, _mim_side(front.shrinker_load_ff), "pulse shrinker"))
+        previous = output
+    found += _inverter("SHX", "SHX", previous, "CSR", *shrinker, "pulse shrinker")
+    found += _shifter("D", previous, "SHX", "LD", "pulse shrinker")
+    found += [
+        _pmos("XANPA", "PULSEB", "XOR", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        _pmos("XANPB", "PULSEB", "LD", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        _nmos("XANNA", "PULSEB", "XOR", "XAN1", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        _nmos("XANNB", "XAN1", "LD", "VSS", 2.0, SWITCH_L_UM, "pulse shrinker"),
+    ]
+    found += _inverter("PUL", "PULSE", "PULSEB", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "pulse shrinker")
+    return found
+
+
 def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: float, sink_units: int) -> list:
     """Every device of the front end, in the odometer cell"""
     front = spec.front
-    chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
-    side = _mim_side(front.chain_load_ff)
     found = []
 
     # control
@@ -139,51 +201,10 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     # up starts from its resting pattern rather than rippling for a whole chain delay.
     found += _inverter("STB", "STARTB", "START", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "delay chains")
     for side_name in ("S", "R"):
-        supply = f"CS{side_name}"
-        previous = "START"
-        for index in range(front.chain_stages):
-            output = f"C{side_name}{index + 1}"
-            found += _inverter(f"C{side_name}{index + 1}", output, previous, supply, *chain, "delay chains")
-            found.append(_cap(f"XCL{side_name}{index + 1}", output, side, "delay chains"))
-            if index % 2:
-                found.append(_nmos(f"XCR{side_name}{index + 1}", output, "STARTB", "VSS", RESET_W_UM, SWITCH_L_UM, "delay chains"))
-            previous = output
-        found += _inverter(f"C{side_name}X", f"C{side_name}X", previous, supply, *chain, "delay chains")
-        found += _shifter(side_name, previous, f"C{side_name}X", f"L{side_name}", "level shifters")
-        found += _inverter(f"O{side_name}B", f"O{side_name}B", f"L{side_name}", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
-        found += _inverter(f"O{side_name}", f"O{side_name}", f"O{side_name}B", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
-
-    # symmetric XOR: each input drives the top of one stack and the bottom of the other
-    width = XOR_W_UM
-    found += [
-        _pmos("XXPA", "XP1", "OSB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
-        _pmos("XXPB", "XOR", "OR", "XP1", 2 * width, SWITCH_L_UM, "XOR"),
-        _pmos("XXPC", "XP2", "ORB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
-        _pmos("XXPD", "XOR", "OS", "XP2", 2 * width, SWITCH_L_UM, "XOR"),
-        _nmos("XXNA", "XOR", "OS", "XN1", width, SWITCH_L_UM, "XOR"),
-        _nmos("XXNB", "XN1", "OR", "VSS", width, SWITCH_L_UM, "XOR"),
-        _nmos("XXNC", "XOR", "ORB", "XN2", width, SWITCH_L_UM, "XOR"),
-        _nmos("XXND", "XN2", "OSB", "VSS", width, SWITCH_L_UM, "XOR"),
-    ]
-
-    # pulse shrinker: the XOR delayed on the reference supply, ANDed with itself
-    shrinker = (front.chain_wn_um, front.chain_wp_um, front.shrinker_length_um)
-    previous = "XOR"
-    for index in range(SHRINKER_STAGES):
-        output = f"SH{index + 1}"
-        found += _inverter(f"SH{index + 1}", output, previous, "CSR", *shrinker, "pulse shrinker")
-        if front.shrinker_load_ff > 0:
-            found.append(_cap(f"XCSH{index + 1}", output, _mim_side(front.shrinker_load_ff), "pulse shrinker"))
-        previous = output
-    found += _inverter("SHX", "SHX", previous, "CSR", *shrinker, "pulse shrinker")
-    found += _shifter("D", previous, "SHX", "LD", "pulse shrinker")
-    found += [
-        _pmos("XANPA", "PULSEB", "XOR", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        _pmos("XANPB", "PULSEB", "LD", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        _nmos("XANNA", "PULSEB", "XOR", "XAN1", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        _nmos("XANNB", "XAN1", "LD", "VSS", 2.0, SWITCH_L_UM, "pulse shrinker"),
-    ]
-    found += _inverter("PUL", "PULSE", "PULSEB", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "pulse shrinker")
+        found += _chain(front, side_name, "START", front.chain_stages)
+        found += _chain_output(front, side_name, f"C{side_name}{front.chain_stages}")
+    found += _xor()
+    found += _shrinker(front)
     return found
 
 
@@ -198,146 +219,90 @@ def _corner_lines(corner: kit.Corner) -> list[str]:
 
 # Cases of the characterisation: the nominal run, the aging shift of the chain's sense
 # segment, the threshold of every chain NMOS or PMOS, the MIM loads of the falling or the
-# rising stages, and the threshold of one device of the level shifter and its output.
+# rising stages, and the threshold of each device that switches on the timed edge between
+# the chain's last stage and its VDD output.
 SHIFTER_CASES = {
-    "shifter_na": ("nmos", "LNA"), "shifter_nb": ("nmos", "LNB"),
-    "shifter_pa": ("pmos", "LPA"), "shifter_pb": ("pmos", "LPB"),
-    "shifter_cx": ("nmos", "CXN"), "output_n": ("nmos", "OBN"), "output_p": ("pmos", "OP"),
+    "shifter_na": "XLNSA", "shifter_nb": "XLNSB", "shifter_pa": "XLPSA", "shifter_pb": "XLPSB",
+    "shifter_cx": "XNCSX", "output_n": "XNOSB", "output_p": "XPOS",
 }
 CASES = ("nominal", "supply", "nmos", "pmos", "load_fall", "load_rise", *SHIFTER_CASES)
 LOAD_STEP = 0.01
 
 
-def _supply_network(prefix: str, pass_pair, current_a: float, decap_side: float, shift: float) -> list[str]:
+def _supply_network(supply: str, pass_pair, decap_side: float, shift: float) -> list[str]:
     """A diode-connected sense segment into an ideal sink, the closed chain-supply switch and its decap"""
-    return [f"v{prefix}sh {prefix}g {prefix}d {shift:.6f}",
-            f"x{prefix}seg {prefix}d {prefix}g vdd vdd {kit.HV_PMOS} w={pass_pair.sense_width_um:g}u "
+    drain, gate = f"{supply}_d", f"{supply}_g"
+    return [f"v{supply}_sh {gate} {drain} {shift:.6f}",
+            f"x{supply}_seg {drain} {gate} vdd vdd {kit.HV_PMOS} w={pass_pair.sense_width_um:g}u "
             f"l={pass_pair.length_um:g}u ng={pass_pair.sense_units}",
-            f"i{prefix}sink {prefix}d 0 {current_a:.6g}",
-            f"x{prefix}sw {prefix}s 0 {prefix}d {prefix}d {kit.HV_PMOS} w={SUPPLY_SWITCH_W_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-            f"x{prefix}dc {prefix}s 0 {kit.CMIM} w={decap_side:g}u l={decap_side:g}u"]
+            f"i{supply}_sink {drain} 0 {pass_pair.sense_current_ua * 1e-6:.6g}",
+            f"x{supply}_sw {supply} 0 {drain} {drain} {kit.HV_PMOS} w={SUPPLY_SWITCH_W_UM:g}u l={SWITCH_L_UM:g}u ng=1",
+            f"x{supply}_dc {supply} 0 {kit.CMIM} w={decap_side:g}u l={decap_side:g}u"]
 
 
 def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply: float, case: str,
                       pass_pair=None) -> str:
-    """An eight-stage chain, its level shifter and output, the XOR and the shrinker, each chain
-    supply fed by a sense segment as in measurement; case perturbs one group of devices"""
+    """Eight stages of chain S with its output, the XOR and the shrinker, drawn by the same code as
+    the odometer cell; each chain supply is fed by a sense segment as in measurement, and case
+    perturbs one group of devices"""
     front = spec.front
     if case not in CASES:
         raise ValueError(f"unknown characterisation case '{case}'")
     if pass_pair is None:
         raise ValueError("characterise_deck needs the pass pair, whose sense segment feeds the chain supply")
-    current = pass_pair.sense_current_ua * 1e-6
+    last = f"CS{CHARACTERISE_STAGES}"
+    stages = _chain(front, "S", "IN", CHARACTERISE_STAGES)
+    found = stages + _chain_output(front, "S", last) + _xor() + _shrinker(front)
+
+    # the devices whose gate moves by the perturbation, which raises their threshold
+    if case in ("nmos", "pmos"):
+        model = kit.HV_NMOS if case == "nmos" else kit.HV_PMOS
+        moved = {device["name"] for device in stages if device["model"] == model and device["name"][:2] in ("XN", "XP")}
+    else:
+        moved = {SHIFTER_CASES[case]} if case in SHIFTER_CASES else set()
+    # the MIM loads of the falling (odd) or the rising (even) stages, 1 % larger in area
+    parity = {"load_fall": 1, "load_rise": 0}.get(case)
+
     decap = _mim_side(front.decap_pf * 1000)
     lines = [f"* front-end stage at {corner.process} {corner.temp:g} C, VDD {vdd:g} V, chain supply {supply:.4f} V, {case}",
              *_corner_lines(corner),
              f"vvdd vdd 0 {vdd:g}",
+             "vvss vss 0 0",
              f"vin in 0 pwl(0 0 1n 0 1.05n {vdd:g})",
-             # chain supply CS of the timed chain, and CR of the shrinker
-             *_supply_network("c", pass_pair, current, decap, PERTURB_V if case == "supply" else 0.0),
-             *_supply_network("r", pass_pair, current, decap, 0.0),
-             f".nodeset v(cd)={supply:.4f} v(cs)={supply:.4f} v(rd)={supply:.4f} v(rs)={supply:.4f}"]
+             # after START and with EN high: the resets and the shifters' clears are off, and
+             # chain R has not arrived, so its outputs rest low and high
+             "vstartb startb 0 0", "venb enb 0 0", "vor or 0 0", f"vorb orb 0 {vdd:g}",
+             *_supply_network("css", pass_pair, decap, PERTURB_V if case == "supply" else 0.0),
+             *_supply_network("csr", pass_pair, decap, 0.0),
+             f".nodeset v(css_d)={supply:.4f} v(css)={supply:.4f} v(csr_d)={supply:.4f} v(csr)={supply:.4f}"]
+    for device in found:
+        device = dict(device, nodes=list(device["nodes"]))
+        if device["name"] in moved:
+            gate = f"g_{device['name'].lower()}"
+            offset = PERTURB_V if device["model"] == kit.HV_PMOS else -PERTURB_V
+            lines.append(f"v{gate} {gate} {device['nodes'][1]} {offset:g}")
+            device["nodes"][1] = gate
+        if parity is not None and device["name"].startswith("XCLS") and int(device["name"][4:]) % 2 == parity:
+            side = round(device["w"] * math.sqrt(1 + LOAD_STEP), 4)
+            device.update(w=side, l=side)
+        lines.append(netlist.device_line(device))
 
-    def gate(kind, device):
-        """the gate offset of one device, which raises its threshold in its own case"""
-        if case in ("nmos", "pmos"):
-            hit = device.startswith("chain") and kind == case
-        else:
-            hit = SHIFTER_CASES.get(case) == (kind, device)
-        return (PERTURB_V if kind == "pmos" else -PERTURB_V) if hit else 0.0
-
-    def inverter(name, output, input_, supply_node, wn, wp, length, device="chain"):
-        return [f"vgp{name} gp{name} {input_} {gate('pmos', device + 'P' if device != 'chain' else device):g}",
-                f"vgn{name} gn{name} {input_} {gate('nmos', device + 'N' if device != 'chain' else device):g}",
-                f"xp{name} {output} gp{name} {supply_node} {supply_node} {kit.HV_PMOS} w={wp:g}u l={length:g}u ng=1",
-                f"xn{name} {output} gn{name} 0 0 {kit.HV_NMOS} w={wn:g}u l={length:g}u ng=1"]
-
-    # the chain, on CS; the input rises, so that odd stages fall and even stages rise
-    side = _mim_side(front.chain_load_ff)
-    larger = round(side * math.sqrt(1 + LOAD_STEP), 4)
-    chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
-    previous = "in"
-    for index in range(1, CHARACTERISE_STAGES + 1):
-        output = f"c{index}"
-        falling = index % 2 == 1
-        if not falling:
-            lines.append(f"xr{index} c{index} 0 0 0 {kit.HV_NMOS} w={RESET_W_UM:g}u l={SWITCH_L_UM:g}u ng=1")
-        lines += inverter(index, output, previous, "cs", *chain)
-        load = larger if case == ("load_fall" if falling else "load_rise") else side
-        if front.chain_load_ff > 0:
-            lines.append(f"xc{index} {output} 0 {kit.CMIM} w={load:g}u l={load:g}u")
-        previous = output
-
-    # the chain's level shifter back to VDD, cleared by ENB (low here), and its output inverters
-    lines += [f"vgcx gcx {previous} {gate('nmos', 'CXN'):g}",
-              f"xcxp cx {previous} cs cs {kit.HV_PMOS} w={front.chain_wp_um:g}u l={front.chain_length_um:g}u ng=1",
-              f"xcxn cx gcx 0 0 {kit.HV_NMOS} w={front.chain_wn_um:g}u l={front.chain_length_um:g}u ng=1",
-              f"vglna glna {previous} {gate('nmos', 'LNA'):g}",
-              f"vglnb glnb cx {gate('nmos', 'LNB'):g}",
-              f"xlr l 0 0 0 {kit.HV_NMOS} w=1u l={SWITCH_L_UM:g}u ng=1",
-              f"xlna lb glna 0 0 {kit.HV_NMOS} w={SHIFTER_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xlnb l glnb 0 0 {kit.HV_NMOS} w={SHIFTER_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"vglpa glpa l {gate('pmos', 'LPA'):g}",
-              f"vglpb glpb lb {gate('pmos', 'LPB'):g}",
-              f"xlpa lb glpa vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xlpb l glpb vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              *inverter("ob", "ob", "l", "vdd", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, device="OB"),
-              *inverter("o", "o", "ob", "vdd", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, device="O"),
-              # the other chain has not arrived: its outputs rest low and high
-              "vor or 0 0", f"vorb orb 0 {vdd:g}"]
-
-    # the symmetric XOR of the design, which drives the shrinker and the AND
-    width = XOR_W_UM
-    lines += [f"xxpa xp1 ob vdd vdd {kit.HV_PMOS} w={2 * width:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xxpb xor or xp1 vdd {kit.HV_PMOS} w={2 * width:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xxpc xp2 orb vdd vdd {kit.HV_PMOS} w={2 * width:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xxpd xor o xp2 vdd {kit.HV_PMOS} w={2 * width:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xxna xor o xn1 0 {kit.HV_NMOS} w={width:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xxnb xn1 or 0 0 {kit.HV_NMOS} w={width:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xxnc xor orb xn2 0 {kit.HV_NMOS} w={width:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xxnd xn2 ob 0 0 {kit.HV_NMOS} w={width:g}u l={SWITCH_L_UM:g}u ng=1"]
-
-    # the shrinker on CR, its level shifter and the AND
-    shrinker = (front.chain_wn_um, front.chain_wp_um, front.shrinker_length_um)
-    previous = "xor"
-    for index in range(1, SHRINKER_STAGES + 1):
-        output = f"sh{index}"
-        lines += [f"xsp{index} {output} {previous} rs rs {kit.HV_PMOS} w={shrinker[1]:g}u l={shrinker[2]:g}u ng=1",
-                  f"xsn{index} {output} {previous} 0 0 {kit.HV_NMOS} w={shrinker[0]:g}u l={shrinker[2]:g}u ng=1"]
-        if front.shrinker_load_ff > 0:
-            side_shrinker = _mim_side(front.shrinker_load_ff)
-            lines.append(f"xsc{index} {output} 0 {kit.CMIM} w={side_shrinker:g}u l={side_shrinker:g}u")
-        previous = output
-    lines += [f"xsxp shx {previous} rs rs {kit.HV_PMOS} w={shrinker[1]:g}u l={shrinker[2]:g}u ng=1",
-              f"xsxn shx {previous} 0 0 {kit.HV_NMOS} w={shrinker[0]:g}u l={shrinker[2]:g}u ng=1",
-              f"xldr ld 0 0 0 {kit.HV_NMOS} w=1u l={SWITCH_L_UM:g}u ng=1",
-              f"xla ldb {previous} 0 0 {kit.HV_NMOS} w={SHIFTER_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xlb ld shx 0 0 {kit.HV_NMOS} w={SHIFTER_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xlc ldb ld vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xld ld ldb vdd vdd {kit.HV_PMOS} w={SHIFTER_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xanpa pulseb xor vdd vdd {kit.HV_PMOS} w=2u l={SWITCH_L_UM:g}u ng=1",
-              f"xanpb pulseb ld vdd vdd {kit.HV_PMOS} w=2u l={SWITCH_L_UM:g}u ng=1",
-              f"xanna pulseb xor xan1 0 {kit.HV_NMOS} w=2u l={SWITCH_L_UM:g}u ng=1",
-              f"xannb xan1 ld 0 0 {kit.HV_NMOS} w=2u l={SWITCH_L_UM:g}u ng=1",
-              f"xpulp pulse pulseb vdd vdd {kit.HV_PMOS} w={LOGIC_WP_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-              f"xpuln pulse pulseb 0 0 {kit.HV_NMOS} w={LOGIC_WN_UM:g}u l={SWITCH_L_UM:g}u ng=1"]
-
-    # time the middle stages (c4 and c6 rising, c5 falling) at half the chain supply, the
+    # time the middle stages (CS4 and CS6 rising, CS5 falling) at half the chain supply, the
     # way from the last stage to the VDD output, and the shrinker from the XOR to its shifter
     half = supply / 2
     # A large shunt on every node keeps the first operating point of the chain from going singular.
     lines += [".option rshunt=1e12", ".control",
               f"stop when v(pulse) > {0.9 * vdd:g}",
               "tran 10p 100n",
-              f"meas tran t4 when v(c4)={half:.6f} rise=1",
-              f"meas tran t5 when v(c5)={half:.6f} fall=1",
-              f"meas tran t6 when v(c6)={half:.6f} rise=1",
-              f"meas tran t8 when v(c{CHARACTERISE_STAGES})={half:.6f} rise=1",
-              f"meas tran tout when v(o)={vdd / 2:g} rise=1",
+              f"meas tran t4 when v(cs4)={half:.6f} rise=1",
+              f"meas tran t5 when v(cs5)={half:.6f} fall=1",
+              f"meas tran t6 when v(cs6)={half:.6f} rise=1",
+              f"meas tran t8 when v({last.lower()})={half:.6f} rise=1",
+              f"meas tran tout when v(os)={vdd / 2:g} rise=1",
               f"meas tran txor when v(xor)={vdd / 2:g} rise=1",
               f"meas tran tld when v(ld)={vdd / 2:g} rise=1",
-              "meas tran cs_rest find v(cs) at=0.9n",
-              "meas tran cs_min min v(cs) from=1n to=t8",
+              "meas tran cs_rest find v(css) at=0.9n",
+              "meas tran cs_min min v(css) from=1n to=t8",
               "let fall_ps = (t5 - t4) * 1e12", "let rise_ps = (t6 - t5) * 1e12",
               "let shifter_ps = (tout - t8) * 1e12", "let shrink_ps = (tld - txor) * 1e12",
               "let sag_mv = (cs_rest - cs_min) * 1e3", "let supply_v = cs_rest",
@@ -353,6 +318,17 @@ def chain_supply(tables, corner: kit.Corner, vdd: float, pass_pair) -> tuple[flo
     density = pass_pair.sense_current_ua * 1e-6 / pass_pair.sense_width_um
     vsg = table.vgs_for_density(density, l=pass_pair.length_um)
     return vdd - vsg, table.lookup("GM_ID", l=pass_pair.length_um, vgs=vsg, vds=vsg)
+
+
+FIGURES = ("fall_ps", "rise_ps", "shifter_ps", "shrink_ps", "sag_mv", "supply_v")
+
+
+def _figures(figures: dict, folder: Path) -> dict:
+    """The figures of one characterisation run, all of them or an error"""
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ngspice.NgspiceError(f"ngspice printed no {', '.join(missing)} in {folder}")
+    return figures
 
 
 def characterise(spec: OdometerSpec, tables, pass_pair, runs: Path, jobs: int | None = None) -> dict:
@@ -373,10 +349,10 @@ def characterise(spec: OdometerSpec, tables, pass_pair, runs: Path, jobs: int | 
         folder = Path(runs) / f"{name}_{vdd:g}_{case}"
         try:
             if (folder / "deck.sp").read_text() == deck:
-                return item, ngspice.parse((folder / "ngspice.out").read_text(), 0, folder)
+                return item, _figures(ngspice.parse((folder / "ngspice.out").read_text(), 0, folder), folder)
         except (OSError, ngspice.NgspiceError):
             pass
-        return item, ngspice.run(deck, folder)
+        return item, _figures(ngspice.run(deck, folder), folder)
 
     with ThreadPoolExecutor(max_workers=jobs or len(__import__("os").sched_getaffinity(0))) as pool:
         for (key, case), figures in pool.map(one, cases):
@@ -446,8 +422,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
     # stage delays and their sensitivities at every corner and supply
     points = characterise(spec, tables, pass_pair, runs)
     pairs = front.chain_stages // 2
-    vth_n = kit.MISMATCH_VTH_MV_UM[kit.HV_NMOS] * 1e-3 / math.sqrt(front.chain_wn_um * front.chain_length_um)
-    vth_p = kit.MISMATCH_VTH_MV_UM[kit.HV_PMOS] * 1e-3 / math.sqrt(front.chain_wp_um * front.chain_length_um)
+    vth_n = _vth_sigma(kit.HV_NMOS, front.chain_wn_um, front.chain_length_um)
+    vth_p = _vth_sigma(kit.HV_PMOS, front.chain_wp_um, front.chain_length_um)
     # the kit draws the area factor of each MIM with a sigma of 1 % times one over the side in um
     load_pct = 1.0 / _mim_side(front.chain_load_ff) if front.chain_load_ff > 0 else 0.0
     shifter_vth = {
