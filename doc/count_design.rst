@@ -87,7 +87,11 @@ S and t_thr of the bench come from R2 (no mismatch, a 40 mV shift against
 the fresh run), and so does the width of the shrunk pulse at 40 mV. The
 bench sigma is the standard deviation of the fresh arrival difference over
 the 30 samples of R1. The figures of size() are those of
-``build/odometer/design.json`` (key ``front.corners``).
+``build/odometer/design.json`` (key ``front.corners``) at commit 1f4c1fa.
+Since commit cfa8f4f the replica is drawn by the same code as the odometer
+cell. Its figures moved by at most 0.6 % (``sigma_chain_ps`` at ff_hot and
+3.3 V, 130.5 ps to 131.2 ps), every margin of size() by at most 13 ps and
+the least margins by at most 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +360,9 @@ What size() now models
 ======================
 
 The replica of size() is eight stages of the chain, their level shifter,
-output inverters and XOR, and the shrinker with its shifter and AND. Each
+output inverters and XOR, and the shrinker with its shifter and AND. Since
+commit cfa8f4f they are drawn by the functions that draw them in the
+odometer cell, so the replica follows any change of their devices. Each
 chain supply in it is fed by a diode-connected sense segment, sunk by an
 ideal I_m, through the closed supply switch and with the 5 pF decoupling
 capacitor, so the supply sags while the chain switches (20 mV to 48 mV at
@@ -369,11 +375,10 @@ own edge also slows the next stage through the slower slope, and the
 earlier model missed that part (E7 below). The groups are the threshold of
 every chain NMOS or every chain PMOS, the MIM loads of the falling or the
 rising stages (the kit draws each MIM's area factor with a sigma of 1 %
-over its side in um), and the threshold of each of the seven devices that switch on the timed edge
-between the chain's last stage and its VDD output: the complement
-inverter's NMOS, the four devices of the level shifter, and one device of
-each output inverter. The
-current-factor, length and width terms of the chain are scaled in the same
+over its side in um), and the threshold of each of the seven devices
+that switch on the timed edge between the chain's last stage and its VDD
+output: the complement inverter's NMOS, the four devices of the level
+shifter, and one device of each output inverter. The current-factor, length and width terms of the chain are scaled in the same
 proportion as the threshold terms, and those of the shifter devices follow
 the chain's ratio of all terms to threshold terms. That ratio is an
 assumption of the model, not a run.
@@ -386,7 +391,9 @@ Three tests in ``tests/test_front.py`` compare the model with simulation:
   against 4.008 ns)
 * the chain and shifter sigma of size() against 20 mismatch seeds of its
   own replica at tt and 3.0 V, its timed chain on an ideal supply, within
-  35 % (60.5 ps against 54.4 ps)
+  35 % (60.5 ps against 54.4 ps at 1f4c1fa, and 60.5 ps against 55.7 ps
+  in the test run at cfa8f4f, where the seeds fall on the devices in
+  another order)
 
 Choice of the design
 ====================
