@@ -387,7 +387,7 @@ def test_vgs_for_density_gives_the_density_back(table, name):
         assert looked_up == pytest.approx(2e-6, rel=1e-4)
 
 
-@pytest.mark.parametrize("density", [1e-15, 1.0])
+@pytest.mark.parametrize("density", [1e-15, 1.0, float("nan")])
 def test_density_outside_the_vgs_range_fails(table, density):
     with pytest.raises(tables.TableError, match="lies outside VGS"):
         table["sg13_hv_pmos"].vgs_for_density(density, l=1.0)
