@@ -254,12 +254,14 @@ Findings R1 to R15
        1 uA per pF of output capacitance at 125 C. The output capacitor is
        about 50 pF of MIM devices of at most 5,625 um2 each.
      - Row iq at ff_hot, and row phase_margin at 0 mA.
-     - Covered on the schematic. The minimum load is 23 bias units that
-       sink 46 uA, with the divider's 5 uA about 1.2 uA for each of the
-       42.2 pF of output capacitance (five MIM devices of 75 um x 75 um). The
-       row iq is at most 58.69 uA (ff_hot, 3.6 V) and phase_margin at least
-       58.45 degrees (ff_hot, 0 mA, 3.6 V), both on the schematic (``signoff
-       run --only spec`` at d4c4a26). The extracted layout is still to come.
+     - Covered on the schematic. The minimum load is 22 bias units that
+       sink 44.9 uA, with the divider's 5 uA about 1.2 uA for each of the
+       42.2 pF of output capacitance (five MIM devices of 75 um x 75 um).
+       Since commit b43e497 the number of units follows from the unit
+       current at VOUT. The row iq is at most 58.25 uA (ff_hot, 3.6 V) and
+       phase_margin at least 54.51 degrees (ff_hot, 0 mA, 3.6 V), both on
+       the schematic (``signoff run`` at c648a6f, and again in the CI run of
+       64716f2). The extracted layout is still to come.
 
 Planted faults
 ==============

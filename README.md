@@ -166,7 +166,7 @@ The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/si
 | Miller capacitor | XCC, one cap_cmim from GATE to VOUT | The value that puts the loop's unity-gain frequency at `ugf_mhz` at tt with no load |
 | Output capacitor | XCO1 to XCO5, cap_cmim of 75 um x 75 um | As many of the largest devices that rule MIM.g allows (5,625 um2) as make up `cout_pf` |
 | Divider | XR1 above FB, XR2A to XR2C below | Four equal rppd units, R1/R2 = 1/3, `divider_current_ua` at 1.2 V |
-| Minimum load | XML1 to XML23 | Bias units that sink, with the divider, `min_load_ua_per_pf` for each pF of output capacitance (design review R15) |
+| Minimum load | XML1 to XML22 | Bias units that sink, with the divider, `min_load_ua_per_pf` for each pF of output capacitance (design review R15) |
 | Gate pull-up | XMPU, with XMNX, XMPW, XMPI and XMNI | Holds the pass gate at VDD until a bias unit sees IBIAS (design review R8) |
 
 The stressed sense segment of `pass_pair` is wired to the main part as the closed measurement switches will join it, and the reference device and its sense segment are held with gate, source and drain on VDD. EN and COUNT[3:0] are ports with nothing behind them yet.
@@ -208,7 +208,7 @@ When EN is asserted, the front end turns the threshold shift of the stressed sen
 | Delay chains | XPCS1 to XNCS96, XPCR1 to XNCR96 | Two identical chains of `chain_stages` inverters on their chain supplies, each stage loaded by a MIM of `chain_load_ff`. Every even stage is held low until START, so a chain starts from its resting pattern |
 | Level shifters | XLNS, XLPS, XLNR, XLPR and the output inverters | Restore both chain outputs (OS, OR) to VDD, cleared while EN is low |
 | XOR | XXPA to XXND | A symmetric XOR of OS and OR, in which each input drives the top of one stack and the bottom of the other |
-| Pulse shrinker | XPSH1 to XNSHX, XLND, XLPD, XAN, XPUL | The XOR delayed by two chain-like stages on the reference supply (LD) and ANDed with itself, so that PULSE is the XOR less t_thr |
+| Pulse shrinker | XPSH1 to XNSHX, XLNDA to XLPDB, XANNA to XANPB, XPPUL, XNPUL | The XOR delayed by two chain-like stages on the reference supply (LD) and ANDed with itself, so that PULSE is the XOR less t_thr |
 
 `size()` characterises an eight-stage replica in ngspice at tt, ss_cold and ff_hot and at VDD 3.0 V, 3.3 V and 3.6 V. In each replica a diode-connected sense segment, sunk by an ideal I_m, feeds the chain supply through the closed supply switch and its decoupling capacitor, as in measurement, so that the supply sags while the chain switches. The replica's last stage drives the level shifter, the output inverters and the XOR, and the XOR drives the shrinker on a second such supply; all of them are drawn by the same functions as in the odometer cell. A run whose figures are not all printed fails. Each run perturbs one group by 10 mV or 1 %: the threshold of the chain's sense segment (S, with the loss of the sink's output resistance), the thresholds of all chain NMOS or all chain PMOS, the MIM loads of the falling or the rising stages, and the threshold of each device of the level shifter and its output. A device that slows its own edge also slows the next stage through the slower slope, so size() takes the change of a whole pair of stages for each. It adds the sigma of the chain supplies from the kit's mismatch coefficients, checks the margins of the count model at all nine points, with t_first an estimate until the ring oscillator exists (`t_first_ps`), and refuses a design that fails one. The runs go in `build/characterise`; a run whose deck, models included, has not changed is read back instead of run again.
 
