@@ -89,7 +89,7 @@ def _replica_with_mismatch(deck: str, supply: float, seed: int) -> str:
     """The characterisation deck at tt with the kit's mismatch, its timed chain on an ideal supply"""
     kept = []
     for line in deck.splitlines():
-        if line.startswith((".lib", ".temp", "vcss_sh", "xcss_seg", "icss_sink", "xcss_sw", "xcss_dc", ".nodeset")):
+        if line.startswith((".lib", ".temp", "VSHS ", "XSEGS ", "ISINKS ", "XCSS ", "XCSSG ", "XCDS ", ".nodeset")):
             continue
         kept.append(line)
     corner = benches.corner("tt")

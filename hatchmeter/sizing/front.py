@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -66,6 +67,20 @@ def _shifter(name, true_, complement, output, role):
         _nmos(f"XLN{name}B", output, complement, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
         _pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
         _pmos(f"XLP{name}B", output, f"{output}B", "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
+    ]
+
+
+# the sense drain that feeds each chain supply in measurement
+SENSE_DRAINS = {"S": "SDRAIN", "R": "RSDRAIN"}
+
+
+def _chain_supply(front, side_name: str, drain: str) -> list:
+    """The chain supply's switch to its sense drain, its switch to VSS and its decoupling capacitor"""
+    supply = f"CS{side_name}"
+    return [
+        _pmos(f"XCS{side_name}", supply, "ENB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
+        _nmos(f"XCS{side_name}G", supply, "ENB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
+        _cap(f"XCD{side_name}", supply, _mim_side(front.decap_pf * 1000), "chain supplies"),
     ]
 
 
@@ -178,14 +193,8 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
 
     # chain supplies, held at VSS in normal operation
     # The switches' wells sit on the sense drains, so that no body effect slows the chain supplies.
-    decap = _mim_side(front.decap_pf * 1000)
-    for side_name, drain in (("S", "SDRAIN"), ("R", "RSDRAIN")):
-        supply = f"CS{side_name}"
-        found += [
-            _pmos(f"XCS{side_name}", supply, "ENB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
-            _nmos(f"XCS{side_name}G", supply, "ENB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
-            _cap(f"XCD{side_name}", supply, decap, "chain supplies"),
-        ]
+    for side_name, drain in SENSE_DRAINS.items():
+        found += _chain_supply(front, side_name, drain)
 
     # start delay from EN
     previous = "EN"
@@ -229,15 +238,16 @@ CASES = ("nominal", "supply", "nmos", "pmos", "load_fall", "load_rise", *SHIFTER
 LOAD_STEP = 0.01
 
 
-def _supply_network(supply: str, pass_pair, decap_side: float, shift: float) -> list[str]:
-    """A diode-connected sense segment into an ideal sink, the closed chain-supply switch and its decap"""
-    drain, gate = f"{supply}_d", f"{supply}_g"
-    return [f"v{supply}_sh {gate} {drain} {shift:.6f}",
-            f"x{supply}_seg {drain} {gate} vdd vdd {kit.HV_PMOS} w={pass_pair.sense_width_um:g}u "
+def _supply_network(front, side_name: str, pass_pair, shift: float) -> list[str]:
+    """A diode-connected sense segment into an ideal sink, with the shift in series with its gate,
+    feeding the chain supply through the cell's own switches and decoupling capacitor"""
+    drain = SENSE_DRAINS[side_name]
+    gate = f"{drain}_G"
+    return [f"VSH{side_name} {gate} {drain} {shift:.6f}",
+            f"XSEG{side_name} {drain} {gate} vdd vdd {kit.HV_PMOS} w={pass_pair.sense_width_um:g}u "
             f"l={pass_pair.length_um:g}u ng={pass_pair.sense_units}",
-            f"i{supply}_sink {drain} 0 {pass_pair.sense_current_ua * 1e-6:.6g}",
-            f"x{supply}_sw {supply} 0 {drain} {drain} {kit.HV_PMOS} w={SUPPLY_SWITCH_W_UM:g}u l={SWITCH_L_UM:g}u ng=1",
-            f"x{supply}_dc {supply} 0 {kit.CMIM} w={decap_side:g}u l={decap_side:g}u"]
+            f"ISINK{side_name} {drain} 0 {pass_pair.sense_current_ua * 1e-6:.6g}",
+            *(netlist.device_line(device) for device in _chain_supply(front, side_name, drain))]
 
 
 def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply: float, case: str,
@@ -263,7 +273,6 @@ def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply
     # the MIM loads of the falling (odd) or the rising (even) stages, 1 % larger in area
     parity = {"load_fall": 1, "load_rise": 0}.get(case)
 
-    decap = _mim_side(front.decap_pf * 1000)
     lines = [f"* front-end stage at {corner.process} {corner.temp:g} C, VDD {vdd:g} V, chain supply {supply:.4f} V, {case}",
              *_corner_lines(corner),
              f"vvdd vdd 0 {vdd:g}",
@@ -272,9 +281,9 @@ def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply
              # after START and with EN high: the resets and the shifters' clears are off, and
              # chain R has not arrived, so its outputs rest low and high
              "vstartb startb 0 0", "venb enb 0 0", "vor or 0 0", f"vorb orb 0 {vdd:g}",
-             *_supply_network("css", pass_pair, decap, PERTURB_V if case == "supply" else 0.0),
-             *_supply_network("csr", pass_pair, decap, 0.0),
-             f".nodeset v(css_d)={supply:.4f} v(css)={supply:.4f} v(csr_d)={supply:.4f} v(csr)={supply:.4f}"]
+             *_supply_network(front, "S", pass_pair, PERTURB_V if case == "supply" else 0.0),
+             *_supply_network(front, "R", pass_pair, 0.0),
+             f".nodeset v(sdrain)={supply:.4f} v(css)={supply:.4f} v(rsdrain)={supply:.4f} v(csr)={supply:.4f}"]
     for device in found:
         device = dict(device, nodes=list(device["nodes"]))
         if device["name"] in moved:
@@ -354,7 +363,7 @@ def characterise(spec: OdometerSpec, tables, pass_pair, runs: Path, jobs: int | 
             pass
         return item, _figures(ngspice.run(deck, folder), folder)
 
-    with ThreadPoolExecutor(max_workers=jobs or len(__import__("os").sched_getaffinity(0))) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         for (key, case), figures in pool.map(one, cases):
             points[key][case] = figures
     return points
