@@ -91,7 +91,10 @@ the 30 samples of R1. The figures of size() are those of
 Since commit cfa8f4f the replica is drawn by the same code as the odometer
 cell. Its figures moved by at most 0.6 % (``sigma_chain_ps`` at ff_hot and
 3.3 V, 130.5 ps to 131.2 ps), every margin of size() by at most 13 ps and
-the least margins by at most 1 ps.
+the least margins by at most 1 ps. Since commit 34d96f1 its chain-supply
+switches and decoupling capacitors are drawn by the cell's code too, which
+adds the switch to VSS, off in measurement. The figures moved by at most
+0.05 % and the least margins by at most 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -364,9 +367,10 @@ output inverters and XOR, and the shrinker with its shifter and AND. Since
 commit cfa8f4f they are drawn by the functions that draw them in the
 odometer cell, so the replica follows any change of their devices. Each
 chain supply in it is fed by a diode-connected sense segment, sunk by an
-ideal I_m, through the closed supply switch and with the 5 pF decoupling
-capacitor, so the supply sags while the chain switches (20 mV to 48 mV at
-the nine points). The XOR drives the shrinker, which sits on a second such
+ideal I_m. The feed passes through the cell's closed supply switch and its
+5 pF decoupling capacitor (drawn by the cell's code since commit 34d96f1),
+so the supply sags while the chain switches (20 mV to 48 mV at the nine
+points). The XOR drives the shrinker, which sits on a second such
 supply, as it does on the bench.
 
 For sigma, each run perturbs one group by 10 mV or 1 %, and size() takes
@@ -391,9 +395,14 @@ Three tests in ``tests/test_front.py`` compare the model with simulation:
   against 4.008 ns)
 * the chain and shifter sigma of size() against 20 mismatch seeds of its
   own replica at tt and 3.0 V, its timed chain on an ideal supply, within
-  35 % (60.5 ps against 54.4 ps at 1f4c1fa, and 60.5 ps against 55.7 ps
-  in the test run at cfa8f4f, where the seeds fall on the devices in
-  another order)
+  35 %. The figures were 60.5 ps against 54.4 ps at 1f4c1fa, 60.5 ps
+  against 55.7 ps in the test run at cfa8f4f, and 60.5 ps against 64.0 ps
+  in the test run at 34d96f1. The seeds fall on the devices in another
+  order in each of these runs. At 34d96f1, one more device in the deck
+  (the chain supply's switch to VSS) moves every later draw. A run of
+  that commit with this one device left out of the deck gave 55.7 ps
+  again, so the change from 55.7 ps to 64.0 ps is the spread of a 20-seed
+  estimate and not a change of the circuit.
 
 Choice of the design
 ====================
