@@ -86,6 +86,14 @@ def run(text: str, folder: Path, label: str) -> dict:
         return ngspice.run(gear, folder / f"{label}_gear", timeout_s=3600.0, name=f"front_{label}.sp")
 
 
+def figures_of(run_figures: dict, names: tuple, label: str) -> dict:
+    """The figures of one run, all of those named or an error that names the missing ones"""
+    missing = [name for name in names if name not in run_figures]
+    if missing:
+        raise SystemExit(f"front bench: the {label} run printed no {', '.join(missing)}")
+    return run_figures
+
+
 def main() -> int:
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic()
@@ -114,7 +122,7 @@ def main() -> int:
         runs[label] = run(deck(header, aged, guesses, vdd, iload, timed_pulse=value > 0), folder, label)
 
     # figures of the fresh run
-    fresh = runs["fresh"]
+    fresh = figures_of(runs["fresh"], ("chain_ns", "supply_mv", "dt_ps"), "fresh")
     print(f"chain_ns = {fresh['chain_ns']:.6g}")
     print(f"supply_mv = {fresh['supply_mv']:.6g}")
     if shift == 0:
@@ -122,7 +130,7 @@ def main() -> int:
         print(f"dt_share = {fresh['dt_ps'] / model['t_thr_ps']:.6g}")
         print(f"systematic_share = {abs(fresh['dt_ps']) / model['t_thr_ps']:.6g}")
     else:
-        aged = runs["aged"]
+        aged = figures_of(runs["aged"], ("dt_ps", "thr_ps", "pulse_ps"), "aged")
         slope = (aged["dt_ps"] - fresh["dt_ps"]) / (shift * 1000)
         print(f"dt_ns = {aged['dt_ps'] / 1000:.6g}")
         print(f"dt0_ns = {fresh['dt_ps'] / 1000:.6g}")

@@ -189,3 +189,80 @@ def test_characterisation_run_without_its_figures_fails(sized, tables, tmp_path,
     monkeypatch.setattr(front.ngspice, "run", lambda deck, folder, timeout_s=120.0, name="deck.sp": {"fall_ps": 1.0})
     with pytest.raises(front.ngspice.NgspiceError, match="printed no rise_ps, shifter_ps, shrink_ps, sag_mv, supply_v"):
         front.characterise(OdometerSpec.load(SPEC), tables, sized.pass_pair, tmp_path, jobs=2)
+
+
+def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0.04", corners=None):
+    """The front bench with its design and its ngspice runs faked: runs maps 'fresh' and 'aged' to figures"""
+    import types
+    bench = _front_bench()
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    (tmp_path / "odometer.xdut.nodeset").write_text("* guesses\n")
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.sp", "SIGNOFF_NETLIST": tmp_path / "cells.sp",
+                        "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd,
+                        "SIGNOFF_VTH_SHIFT": shift, "SIGNOFF_ILOAD": "0", "HATCHMETER_DESIGN": tmp_path}.items():
+        monkeypatch.setenv(name, str(value))
+    design = {"front": {"corners": corners if corners is not None else
+                        {"tt_3": {"sigma_ps": 400.0, "t_thr_ps": 4000.0}}},
+              "spec": {"front": {"t_first_ps": 450.0}}}
+    monkeypatch.setattr(bench, "load_design", lambda views: design)
+    monkeypatch.setattr(bench.aging, "age", lambda cells, design, value: types.SimpleNamespace(text=f"* shift {value:g}\n"))
+    monkeypatch.setattr(bench, "run", lambda text, folder, label: dict(runs[label]))
+    return bench
+
+
+def _printed(capsys) -> dict:
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
+
+
+def test_front_bench_aged_figures_against_a_hand_calculation(monkeypatch, tmp_path, capsys):
+    # S = (10100 - 100) ps / 40 mV = 250 ps/mV; margin = 40 S - 1.645 sigma - t_thr - t_first
+    # = 10000 - 658 - 3000 - 450 = 5892 ps, with sigma from size() and t_thr from the aged run
+    runs = {"fresh": {"chain_ns": 290.0, "supply_mv": 0.5, "dt_ps": 100.0},
+            "aged": {"dt_ps": 10100.0, "thr_ps": 3000.0, "pulse_ps": 7100.0}}
+    assert _bench_with_runs(monkeypatch, tmp_path, runs).main() == 0
+    printed = _printed(capsys)
+    assert printed["s_ps_per_mv"] == pytest.approx(250.0)
+    assert printed["margin_ns"] == pytest.approx(5.892)
+    assert (printed["dt_ns"], printed["dt0_ns"], printed["t_thr_ns"], printed["pulse_ns"]) == (10.1, 0.1, 3.0, 7.1)
+
+
+def test_front_bench_aged_run_earlier_than_the_fresh_gives_a_negative_slope(monkeypatch, tmp_path, capsys):
+    runs = {"fresh": {"chain_ns": 290.0, "supply_mv": 0.5, "dt_ps": 10100.0},
+            "aged": {"dt_ps": 100.0, "thr_ps": 3000.0, "pulse_ps": 0.0}}
+    _bench_with_runs(monkeypatch, tmp_path, runs).main()
+    printed = _printed(capsys)
+    assert printed["s_ps_per_mv"] == pytest.approx(-250.0)
+    assert printed["margin_ns"] == pytest.approx((-10000 - 658 - 3000 - 450) / 1000)
+
+
+@pytest.mark.parametrize("dt_ps", [200.0, -200.0])
+def test_front_bench_systematic_share_takes_either_chain_first(monkeypatch, tmp_path, capsys, dt_ps):
+    runs = {"fresh": {"chain_ns": 290.0, "supply_mv": 0.5, "dt_ps": dt_ps}}
+    _bench_with_runs(monkeypatch, tmp_path, runs, shift="0").main()
+    printed = _printed(capsys)
+    assert printed["dt_share"] == pytest.approx(dt_ps / 4000.0)
+    assert printed["systematic_share"] == pytest.approx(0.05)
+    assert "margin_ns" not in printed
+
+
+def test_front_bench_without_figures_for_its_corner_fails(monkeypatch, tmp_path):
+    bench = _bench_with_runs(monkeypatch, tmp_path, {}, corner="ff_hot", corners={"tt_3": {"sigma_ps": 1.0, "t_thr_ps": 1.0}})
+    with pytest.raises(SystemExit, match="no count-design figures for ff_hot at 3 V"):
+        bench.main()
+
+
+@pytest.mark.parametrize("label, runs", [
+    ("fresh", {"fresh": {"chain_ns": 290.0, "supply_mv": 0.5}, "aged": {"dt_ps": 2.0, "thr_ps": 1.0, "pulse_ps": 1.0}}),
+    ("aged", {"fresh": {"chain_ns": 290.0, "supply_mv": 0.5, "dt_ps": 1.0}, "aged": {"dt_ps": 2.0, "pulse_ps": 1.0}}),
+])
+def test_front_bench_run_without_a_figure_fails(monkeypatch, tmp_path, label, runs):
+    bench = _bench_with_runs(monkeypatch, tmp_path, runs)
+    with pytest.raises(SystemExit, match=f"the {label} run printed no"):
+        bench.main()
+
+
+def test_front_bench_garbled_supply_fails(monkeypatch, tmp_path):
+    bench = _bench_with_runs(monkeypatch, tmp_path, {}, vdd="3.0V")
+    with pytest.raises(ValueError):
+        bench.main()

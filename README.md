@@ -212,7 +212,7 @@ When EN is asserted, the front end turns the threshold shift of the stressed sen
 
 `size()` characterises an eight-stage replica in ngspice at tt, ss_cold and ff_hot and at VDD 3.0 V, 3.3 V and 3.6 V. In each replica a diode-connected sense segment, sunk by an ideal I_m, feeds the chain supply through the cell's closed supply switch and its decoupling capacitor, as in measurement, so that the supply sags while the chain switches. The replica's last stage drives the level shifter, the output inverters and the XOR, and the XOR drives the shrinker on a second such supply; all of them are drawn by the same functions as in the odometer cell. A run whose figures are not all printed fails. Each run perturbs one group by 10 mV or 1 %: the threshold of the chain's sense segment (S, with the loss of the sink's output resistance), the thresholds of all chain NMOS or all chain PMOS, the MIM loads of the falling or the rising stages, and the threshold of each device of the level shifter and its output. A device that slows its own edge also slows the next stage through the slower slope, so size() takes the change of a whole pair of stages for each. It adds the sigma of the chain supplies from the kit's mismatch coefficients, checks the margins of the count model at all nine points, with t_first an estimate until the ring oscillator exists (`t_first_ps`), and refuses a design that fails one. The runs go in `build/characterise`; a run whose deck, models included, has not changed is read back instead of run again.
 
-The command bench `benches/front.py` runs the odometer schematic from EN for the rows front_sigma, front_systematic and front_margin and the stretch rows front_s, front_t_thr, front_dt and front_pulse. It ages the stressed device with the aging source, stops as soon as both chains have arrived and the XOR and the pulse have fallen, and prints its CPU time. `tests/test_front.py` holds the count model's arrival difference at 40 mV at tt (40 S of size()) and size()'s t_thr within 10 % of the bench, and size()'s chain and shifter sigma within 35 % of 20 mismatch seeds of its own replica. The ring oscillator and the counter follow in the next release, so COUNT[3:0] has nothing behind it yet.
+The command bench `benches/front.py` runs the odometer schematic from EN for the rows front_sigma, front_systematic and front_margin and the stretch rows front_s, front_t_thr, front_dt and front_pulse. It ages the stressed device with the aging source, stops as soon as both chains have arrived and the XOR and the pulse have fallen, and prints its CPU time. `tests/test_front.py` holds the count model's arrival difference at 40 mV at tt (40 S of size()) and size()'s t_thr within 10 % of the bench, and size()'s chain and shifter sigma within 35 % of 20 mismatch seeds of its own replica. It also runs the bench's own arithmetic on faked ngspice runs. It holds S and the margin against a hand calculation in both senses of the shift, and the systematic share with either chain first. A corner missing from design.json, a run without one of its figures and a garbled supply each fail. The ring oscillator and the counter follow in the next release, so COUNT[3:0] has nothing behind it yet.
 
 ## Count model
 
