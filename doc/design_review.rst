@@ -213,8 +213,9 @@ Findings R1 to R15
        load and the level shifter. Its chain part agrees with the residual
        of the bench within 14 % at seven of the nine points, and
        ``tests/test_front.py`` holds it within 35 % of 20 mismatch seeds of
-       the replica (60.5 ps against 55.7 ps in the test run at cfa8f4f).
-       Still open is the yield study.
+       the replica (60.5 ps against 55.7 ps in the test run at cfa8f4f,
+       and against 64.0 ps at 34d96f1, where one more device in the deck
+       moves the seeds' draws). Still open is the yield study.
    * - R13
      - medium
      - S is 53 ps/mV of threshold rather than 68 after the sink loss. At
