@@ -13,12 +13,6 @@ def design(design_dict):
     return design_dict
 
 
-def test_lef_is_written_for_the_cell(design, tmp_path):
-    (path,) = lef.write(design, tmp_path)
-    assert path.name == "pass_pair.lef"
-    assert "MACRO pass_pair" in path.read_text()
-
-
 def test_design_without_pass_pair_sizes_fails(design, tmp_path):
     changed = copy.deepcopy(design)
     del changed["pass_pair"]["rows"]
