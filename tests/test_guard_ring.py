@@ -1,6 +1,7 @@
 """Guard-ring check tests"""
 
 import json
+import math
 import re
 import subprocess
 
@@ -30,6 +31,11 @@ for step in json.loads(steps):
             kept = region.not_overlapping(box) if name == "Cont" else region - box
             shapes.clear()
             shapes.insert(kept)
+    elif step["op"] == "clip":
+        shapes = top.shapes(layout.layer(*layers["Cont"]))
+        kept = kdb.Region(shapes) - kdb.Region(kdb.Box(*step["box"]))
+        shapes.clear()
+        shapes.insert(kept)
     elif step["op"] == "add":
         top.shapes(layout.layer(*layers[step["layer"]])).insert(kdb.Box(*step["box"]))
     elif step["op"] == "move":
@@ -130,6 +136,57 @@ def test_contact_gap(plan, built_gds, tmp_path, capsys, gap, passes):
         assert f"stretch longer than {MAX_CONTACT_GAP / 1000:.2f} um without a contact" in printed
         place = re.search(r"near \(([\d.]+), ([\d.]+)\) um", printed)
         assert abs(float(place[1]) - (x1 + gap / 2) / 1000) < 0.01
+
+
+def edge_gap(a, b):
+    """Edge-to-edge distance of two boxes, in nm."""
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    return math.hypot(dx, dy)
+
+
+@pytest.mark.parametrize("just_inside", [False, True])
+def test_slivers_of_cut_contacts_are_not_counted(plan, built_gds, tmp_path, capsys, just_inside):
+    contacts = ring_contacts(plan, "bottom")
+    k = len(contacts) // 2
+    before, first, third, after = contacts[k - 1], contacts[k], contacts[k + 2], contacts[k + 3]
+    steps = [{"op": "clip", "box": [first[0] + fp.GRID, 0, third[2] - fp.GRID, fp.RING_M1 + fp.RING_PSD]}]
+    assert third[2] - first[0] - 2 * fp.GRID == 870
+    assert edge_gap(before, after) == 1280
+    if just_inside:
+        x0 = before[2] + MAX_CONTACT_GAP - fp.GRID
+        steps.append({"op": "add", "layer": "Cont", "box": [x0, first[1], x0 + fp.CONT, first[3]]})
+    status, printed = check(capsys, edited(built_gds, tmp_path, steps))
+    place = f"({(first[0] + fp.GRID / 2) / 1000:.2f}, {(first[1] + first[3]) / 2000:.2f}) um"
+    assert f"Cont piece of 0.005 x 0.160 um at {place} is not a whole 0.160 um contact" in printed
+    if just_inside:
+        assert status == 0 and "guard ring closed" in printed
+    else:
+        assert status == 1
+        assert f"stretch longer than {MAX_CONTACT_GAP / 1000:.2f} um without a contact" in printed
+        assert printed.count("is not a whole 0.160 um contact") == 2
+
+
+@pytest.mark.parametrize("case", ["three_dropped", "just_inside", "just_past"])
+def test_gap_across_a_corner_is_edge_to_edge(plan, built_gds, tmp_path, capsys, case):
+    bottom, left = ring_contacts(plan, "bottom"), ring_contacts(plan, "left")
+    dropped = 3 if case == "three_dropped" else 4
+    steps = [{"op": "cut", "layers": ["Cont"], "box": [0, 0, bottom[dropped - 1][2], fp.RING_M1]}]
+    nearest = bottom[dropped]
+    if case != "three_dropped":
+        rise = left[0][1] - bottom[0][3]
+        run = int(math.sqrt((MAX_CONTACT_GAP - fp.GRID) ** 2 - rise ** 2)) // fp.GRID * fp.GRID
+        run += 2 * fp.GRID if case == "just_past" else 0
+        nearest = (left[0][2] + run, bottom[0][1], left[0][2] + run + fp.CONT, bottom[0][3])
+        steps.append({"op": "add", "layer": "Cont", "box": list(nearest)})
+    gap = edge_gap(nearest, left[0])
+    print(f"{case}: corner gap {gap / 1000:.3f} um, largest of its parts {max(nearest[0] - left[0][2], left[0][1] - nearest[3]) / 1000:.3f} um")
+    status, printed = check(capsys, edited(built_gds, tmp_path, steps))
+    if case == "just_inside":
+        assert gap < MAX_CONTACT_GAP and status == 0 and "guard ring closed" in printed
+    else:
+        assert gap > MAX_CONTACT_GAP and status == 1
+        assert f"stretch longer than {MAX_CONTACT_GAP / 1000:.2f} um without a contact" in printed
 
 
 def test_side_at_minimum_contacted_width_passes(plan, built_gds, tmp_path, capsys):

@@ -8,7 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from ..layout.floorplan import LAYERS
+from ..layout.floorplan import CONT, LAYERS
 
 GUARD_RING_SCRIPT = Path(__file__).with_name("guard_ring.py")
 GUARD_RING_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
@@ -33,7 +33,7 @@ def check_ring(gds: str | Path, cell: str) -> tuple[int, list[str]]:
     env = {name: value for name, value in os.environ.items() if name != "KLAYOUT_PATH"}
     layers = json.dumps({name: LAYERS[name] for name in GUARD_RING_LAYERS})
     command = [klayout, "-b", "-r", str(GUARD_RING_SCRIPT), "-rd", f"gds={gds}", "-rd", f"cell={cell}",
-               "-rd", f"layers={layers}", "-rd", f"contact_gap={MAX_CONTACT_GAP}"]
+               "-rd", f"layers={layers}", "-rd", f"contact_gap={MAX_CONTACT_GAP}", "-rd", f"contact={CONT}"]
     result = subprocess.run(command, env=env, capture_output=True, text=True)
     lines = result.stdout.splitlines()
     if result.returncode not in (0, 1, 2) or (result.returncode and not lines):

@@ -1,13 +1,16 @@
 """Guard-ring check in KLayout"""
 
-# Run as: klayout -b -r guard_ring.py -rd gds=CELL.gds -rd cell=NAME -rd layers=JSON -rd contact_gap=NM
+# Run as: klayout -b -r guard_ring.py -rd gds=CELL.gds -rd cell=NAME -rd layers=JSON -rd contact_gap=NM -rd contact=NM
 # Exit 0 for a closed ring, 1 for a ring that fails, 2 for input that cannot be judged.
 
 import json
+import math
 import os
 import sys
 
 import klayout.db as kdb
+
+PEN_SIDES = 64
 
 
 def um(value, dbu):
@@ -56,7 +59,7 @@ def crossings(loop, covered):
     return [gap.bbox().center() for gap in gaps.each() if gap.holes() == 0]
 
 
-def judge(layout, cell, layers, contact_gap_nm):
+def judge(layout, cell, layers, contact_gap_nm, contact_nm):
     """Exit status and the lines to print."""
     dbu = layout.dbu
     limit = f"{contact_gap_nm / 1000:.2f} um"
@@ -103,26 +106,42 @@ def judge(layout, cell, layers, contact_gap_nm):
         return 1, failures
 
     # contacts joining tap and Metal1
-    # Each contact is grown by half the allowed gap, so neighbours close the loop only if no gap exceeds it.
-    joining = contact.inside(kdb.Region(metal_loop))
+    # Only cuts of the kit's contact size count, because the kit's deck files any other
+    # cut as a contact bar, and a sliver left by a cut would otherwise bridge the gap.
+    ring = kdb.Region(metal_loop)
+    size = int(round(contact_nm / (dbu * 1000)))
+    inside = {polygon.bbox() for polygon in contact.inside(ring).each()}
+    joining = kdb.Region()
+    notes = []
+    for polygon in contact.interacting(ring).each():
+        box = polygon.bbox()
+        if polygon.is_box() and box.width() == box.height() == size and box in inside:
+            joining.insert(polygon)
+        else:
+            notes.append(f"Cont piece of {box.width() * dbu:.3f} x {box.height() * dbu:.3f} um at {at(box.center(), dbu)} "
+                         f"is not a whole {size * dbu:.3f} um contact and is not counted")
     if joining.is_empty():
-        return 1, ["guard ring has no contact joining its p+ tap and Metal1"]
-    reach = int(round(contact_gap_nm / 2 / (dbu * 1000)))
-    grown = kdb.Region()
-    for polygon in joining.each():
-        grown.insert(polygon.bbox().enlarged(reach, reach))
-    covered = (grown.merged() & kdb.Region(metal_loop)).merged()
+        return 1, ["guard ring has no contact joining its p+ tap and Metal1"] + notes
+
+    # grow each contact by half the allowed gap
+    # A round pen measures the gap edge to edge, so two contacts across a corner join only
+    # if their nearest corners lie within the limit. The grown shapes are not clipped to the
+    # ring, because across a corner they meet inside it.
+    reach = contact_gap_nm / 2 / (dbu * 1000)
+    pen = kdb.Polygon([kdb.Point(int(round(reach * math.cos(2 * math.pi * k / PEN_SIDES))),
+                                 int(round(reach * math.sin(2 * math.pi * k / PEN_SIDES)))) for k in range(PEN_SIDES)])
+    covered = joining.minkowski_sum(pen).merged()
     if closed(covered, gates) is None:
         stretch = f"guard ring has a stretch longer than {limit} without a contact between tap and Metal1"
         places = crossings(metal_loop, covered)
-        return 1, [f"{stretch} near {at(place, dbu)}" for place in places] or [stretch]
+        return 1, ([f"{stretch} near {at(place, dbu)}" for place in places] or [stretch]) + notes
 
     box = tap_loop.bbox()
     return 0, [f"guard ring closed, p+ tap loop {um(box.width(), dbu)} x {um(box.height(), dbu)} um "
-               f"around {count} MOS gates, Metal1 loop on it, {joining.count()} contacts with no gap over {limit}"]
+               f"around {count} MOS gates, Metal1 loop on it, {joining.count()} contacts with no gap over {limit}"] + notes
 
 
-def main(gds_path, cell_name, layers_json, contact_gap_nm):
+def main(gds_path, cell_name, layers_json, contact_gap_nm, contact_nm):
     layers = json.loads(layers_json)
 
     # read the cell
@@ -142,10 +161,10 @@ def main(gds_path, cell_name, layers_json, contact_gap_nm):
         return 2
 
     # judge the ring
-    status, lines = judge(layout, cell, layers, contact_gap_nm)
+    status, lines = judge(layout, cell, layers, contact_gap_nm, contact_nm)
     for line in lines:
         print(f"{cell.name}: {line}")
     return status
 
 
-sys.exit(main(gds, cell, layers, float(contact_gap)))  # noqa: F821, all set by klayout -rd
+sys.exit(main(gds, cell, layers, float(contact_gap), float(contact)))  # noqa: F821, all set by klayout -rd

@@ -118,7 +118,7 @@ The stressed device is on the left and the reference device is its mirror image 
 | RSGATE, RSDRAIN | Metal4, right | Gate and drain of the reference sense segment |
 | VSS | Metal1, the whole ring | Guard ring |
 
-You check the guard ring with `make guard-ring` after `make odometer`, or with `hatchmeter check-ring GDS --cell NAME` on any GDS. The check is a KLayout script (`hatchmeter/checks/guard_ring.py`) that reads the cell flattened through its PCells and judges topology only, not widths or spacings, which signoff's DRC judges. It passes when the p+ tap (Activ and pSD outside NWell) forms a closed loop whose hole holds every MOS gate (GatPoly over Activ), when the Metal1 on that tap forms a closed loop too, and when contacts join the two all around the loop with no gap over 1 um between neighbours. The ring is contacted at the 360 nm minimum pitch, so the limit allows one or two missing contacts but not three in a row or a side without contacts. A ring that is cut on any layer fails with a message that names the layer, such as `guard ring is open on Metal1`. A missing or unreadable GDS, a missing cell and a cell without MOS gates fail with their own messages. CI runs the check after it builds the views, and the fault `ring_segment` in `signoff/odometer.toml` drops one side of the ring to show that the check catches it.
+You check the guard ring with `make guard-ring` after `make odometer`, or with `hatchmeter check-ring GDS --cell NAME` on any GDS. The check is a KLayout script (`hatchmeter/checks/guard_ring.py`) that reads the cell flattened through its PCells and judges topology only, not widths or spacings, which signoff's DRC judges. It passes when the p+ tap (Activ and pSD outside NWell) forms a closed loop whose hole holds every MOS gate (GatPoly over Activ), when the Metal1 on that tap forms a closed loop too, and when contacts join the two all around the loop with no gap over 1 um between neighbours. Only cuts of the kit's contact size (0.16 x 0.16 um) count as contacts. Any other Cont piece on the ring, such as a sliver left by a cut, is reported by its place and left out, because the kit's DRC deck files a non-square cut as a contact bar and would not flag it. The gap is measured edge to edge, so across a corner it is the distance between the nearest corners of the two contacts. The ring is contacted at the 360 nm minimum pitch, so the limit allows one or two missing contacts but not three in a row (1.28 um, or 1.06 um across a corner) or a side without contacts. A ring that is cut on any layer fails with a message that names the layer, such as `guard ring is open on Metal1`. A missing or unreadable GDS, a missing cell and a cell without MOS gates fail with their own messages. CI runs the check after it builds the views, and the fault `ring_segment` in `signoff/odometer.toml` drops one side of the ring to show that the check catches it.
 
 ## Sense pair
 
