@@ -189,6 +189,28 @@ def test_gap_across_a_corner_is_edge_to_edge(plan, built_gds, tmp_path, capsys, 
         assert f"stretch longer than {MAX_CONTACT_GAP / 1000:.2f} um without a contact" in printed
 
 
+# Cuts that clip a contact and leave its piece, which bridged the gap before only whole
+# contacts were counted: one across a side, 0.75 um between the pieces, and one at each of
+# two corners, where the widest gap between pieces is the corner's own 0.53 um.
+@pytest.mark.parametrize("place", ["side", "lower_left", "upper_right"])
+def test_clipped_contact_does_not_bridge_the_gap(plan, built_gds, tmp_path, capsys, place):
+    band = fp.RING_M1 + fp.RING_PSD
+    if place == "side":
+        contacts = ring_contacts(plan, "bottom")
+        first = contacts[len(contacts) // 2]
+        box = [first[2] - 95, 0, first[2] + 655, band]
+    elif place == "lower_left":
+        bottom = ring_contacts(plan, "bottom")
+        box = [bottom[0][0] + 80, 0, bottom[2][0] + 80, band]
+    else:
+        top = sorted(r.box for r in plan.rects if r.layer == "Cont" and r.net == "VSS" and r.box[1] >= plan.height - fp.RING_M1)
+        box = [top[-3][2] - 80, plan.height - band, top[-1][2] - 80, plan.height]
+    status, printed = check(capsys, edited(built_gds, tmp_path, [{"op": "clip", "box": box}]))
+    assert status == 1
+    assert f"stretch longer than {MAX_CONTACT_GAP / 1000:.2f} um without a contact" in printed
+    assert printed.count("is not a whole 0.160 um contact") == 2
+
+
 def test_side_at_minimum_contacted_width_passes(plan, built_gds, tmp_path, capsys):
     contacts = ring_contacts(plan, "left")
     left, right = contacts[0][0], contacts[0][2]
