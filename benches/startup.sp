@@ -25,10 +25,13 @@ rload vout 0 {1.2 / max(iload, 1e-12)}
 * Gear integration, because the trapezoidal rule stalls at IBIAS while VDD is near 0.6 V on the
 * ramp. With the 96-stage front end, Gear at the default tolerance stalled there too (ss_cold,
 * IBIAS at once, 5 mA, VDD near 0.77 V), and a tenth of the default reltol runs through.
+* The step is held to 25 ns, because with the gate pull-up left out (fault pull_up_removed) the
+* default, the 50 ns print step, stalled at IBIAS again (ss_cold, IBIAS 20 us late, no load, VDD
+* near 0.75 V).
 .option method=gear reltol=1e-4
 
 .control
-tran 50n 45u uic
+tran 50n 45u 0 25n uic
 let deviation = abs(v(vout) - 1.2)
 let outside = deviation gt 0.036
 let left_at = time * outside
@@ -36,9 +39,13 @@ meas tran vend find v(vout) at=45u
 meas tran vpeak max v(vout)
 meas tran last_outside max left_at
 let settle = last_outside * 1e6
+* take the peak once VDD has passed 2.7 V
+meas tran vdd_good when v(vdd)=2.7
+meas tran vpeak_good max v(vout) from=$&vdd_good to=45u
 echo vout_end = $&vend
 echo vout_peak_v = $&vpeak
 echo settle_us = $&settle
+echo vout_peak_good_v = $&vpeak_good
 .endc
 
 .end

@@ -133,15 +133,28 @@ Findings R1 to R15
        2.57 V at tt and 3.14 V at ff_hot on 3.6 V with no load.
      - A weak pull-up holds the pass gate at VDD until the amplifier's tail
        current flows.
-     - Row startup_vout with IBIAS 20 us late, with startup_peak printed.
+     - Rows startup_vout and startup_peak_good with IBIAS 20 us late, with
+       startup_peak printed, and the fault pull_up_removed.
      - Covered on the schematic. The gate pull-up XMPU holds the pass gate
-       at VDD until a bias unit sees IBIAS. With IBIAS 20 us after the ramp,
-       vout_end is 1.1996 V to 1.2021 V at every corner and load (item
-       startup_vout/schematic of ``signoff run --only spec`` at d4c4a26).
-       With IBIAS on at once, VOUT follows VDD while VDD is below about
-       1.5 V, because the amplifier's mirror cannot work there, and peaks at
-       1.405 V (tt) to 1.449 V (ff_hot). The row startup_peak prints it. The
-       extracted layout is still to come.
+       at VDD until a bias unit sees IBIAS. The row startup_peak_good holds
+       VOUT to at most 1.32 V once VDD has passed 2.7 V (the figure
+       vout_peak_good_v of the startup bench), with IBIAS on at once or
+       20 us after the ramp, at 0 mA and 5 mA. The clean design reaches at
+       most 1.2411 V there (ff_hot, IBIAS at once, 0 mA), and vout_end is
+       1.1996 V to 1.2021 V at every corner and point. The fault
+       pull_up_removed leaves XMPU out of the schematic. With IBIAS 20 us
+       late and no load, VOUT then peaks at 2.693 V (tt), 2.2231 V
+       (ss_cold) and 3.2494 V (ff_hot) after VDD has passed 2.7 V, while
+       vout_end stays at 1.1996 V to 1.2021 V. These figures come from
+       ``signoff sim signoff/odometer.toml startup --schematic`` on the
+       tree and on a patched copy, and the faults check of ``signoff run
+       --only faults`` reports the fault as caught by
+       startup_peak_good/schematic, all on the working tree at 634f977
+       before the row was committed. The table under Planted faults gives every point. With
+       IBIAS on at once, VOUT follows VDD while VDD is below about 1.5 V,
+       because the amplifier's mirror cannot work there, and peaks at
+       1.3979 V (tt) to 1.4378 V (ff_hot) in the same run. The row
+       startup_peak prints it. The extracted layout is still to come.
    * - R9
      - medium
      - The charge dump of R4 seen from the mode change. At 3.0 V VOUT
@@ -315,12 +328,19 @@ runs the named check, which must fail.
      - Caught. vout reads 1.251 V to 1.2716 V on all 12 points, with
        1.27165 V at ff_hot, 0 mA and 3.6 V against a limit of 1.236 V
        (same run).
+   * - Gate pull-up of the pass device left out
+     - ``pull_up_removed``
+     - startup_peak_good, on the schematic
+     - Caught. With IBIAS 20 us late, VOUT peaks at up to 3.2494 V
+       (ff_hot, no load) once VDD has passed 2.7 V, against at most 1.32 V
+       (``signoff run --only faults`` at 634f977). See R8 and the last table
+       below.
 
-The odometer cell has no layout yet, so both error-amplifier entries name
-the schematic item of their row. The table gives the clean design and each
-patched copy side by side, from ``signoff sim dc``, ``signoff sim dc
---samples 30`` and ``signoff sim stb``, all with ``--schematic``, on copies
-of commit 823c50a. Each corner covers VDD 3.0 V and 3.6 V at 0 mA and 5 mA.
+The odometer cell has no layout yet, so the error-amplifier entries and
+pull_up_removed name the schematic item of their row. The next table gives
+the clean design and each error-amplifier copy side by side, from ``signoff
+sim dc``, ``signoff sim dc --samples 30`` and ``signoff sim stb``, all with
+``--schematic``, on copies of commit 823c50a. Each corner covers VDD 3.0 V and 3.6 V at 0 mA and 5 mA.
 The mismatch range is over 30 samples at tt.
 
 .. list-table::
@@ -367,6 +387,96 @@ The mismatch range is over 30 samples at tt.
 The one-sided offset is larger than the 42 mV that R10 estimated at ff_hot.
 vout rises by about 58 mV at tt, 52 mV at ss_cold and 70 mV at ff_hot, so the
 row fails at every corner.
+
+The next table gives vout_peak_good_v, the highest VOUT once VDD has passed
+2.7 V, for the clean design and for a copy with ``pull_up_removed``, from
+``signoff sim signoff/odometer.toml startup --schematic`` at 634f977 on the
+tree and on a patched copy. Each corner runs at its own VDD (3.3 V at tt,
+3.0 V at ss_cold and 3.6 V at ff_hot). The row startup_peak_good allows at
+most 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 14 25 25
+
+   * - Corner
+     - IBIAS
+     - Load (mA)
+     - Clean (V)
+     - ``pull_up_removed`` (V)
+   * - tt
+     - at once
+     - 0
+     - 1.2356
+     - 1.2356
+   * - tt
+     - at once
+     - 5
+     - 1.2340
+     - 1.2340
+   * - tt
+     - 20 us late
+     - 0
+     - 1.2298
+     - 2.6930
+   * - tt
+     - 20 us late
+     - 5
+     - 1.1996
+     - 1.9184
+   * - ss_cold
+     - at once
+     - 0
+     - 1.2330
+     - 1.2330
+   * - ss_cold
+     - at once
+     - 5
+     - 1.2315
+     - 1.2315
+   * - ss_cold
+     - 20 us late
+     - 0
+     - 1.2288
+     - 2.2231
+   * - ss_cold
+     - 20 us late
+     - 5
+     - 1.1996
+     - 1.5907
+   * - ff_hot
+     - at once
+     - 0
+     - 1.2411
+     - 1.2411
+   * - ff_hot
+     - at once
+     - 5
+     - 1.2390
+     - 1.2390
+   * - ff_hot
+     - 20 us late
+     - 0
+     - 1.2325
+     - 3.2494
+   * - ff_hot
+     - 20 us late
+     - 5
+     - 1.1996
+     - 2.2533
+
+With IBIAS on at once the two agree, because the bias unit turns the pull-up
+off as soon as IBIAS flows. With IBIAS late and the pull-up missing, nothing
+holds the pass gate at VDD, and at tt with no load VOUT stays within 1 mV of
+its 2.693 V peak from 12 us until IBIAS arrives at 30 us (a scratch run of
+the patched deck at 634f977 with added measures). The peak is highest with no load, and the
+six points with IBIAS late fail the row.
+
+With the pull-up missing, the start-up bench stalled ngspice at IBIAS at the
+default step (ss_cold, IBIAS 20 us late, no load, VDD near 0.75 V), so the
+bench holds its step to 25 ns. Against the default step this moves the
+clean startup_peak by up to 1.4 mV and startup_time by up to 30 ns, and
+leaves vout_end unchanged.
 
 Cases from the second review
 ============================

@@ -185,8 +185,10 @@ The regulator is judged by six plain ngspice decks in `benches/`. Each one insta
 | dropout | dropout_v | The regulated output is taken at {vdd} with 5 mA, then VDD is swept down in 5 mV steps. dropout_v is VDD - VOUT where VOUT has fallen to 97 % of that value |
 | ac | psrr_10k_db | Unit AC on VDD, VOUT read at 10 kHz |
 | stb | pm_deg, ugf_hz, gain_db | Middlebrook's double injection by a voltage and a current probe where VOUT meets SENSE, in two AC runs. gain_db is the loop gain at 10 Hz |
-| startup | vout_end, vout_peak_v, settle_us | VDD ramps from 0 V in 10 us, IBIAS comes on at once or {ibias_delay_us} us after the ramp, and the run lasts 45 us. The load is a resistor that draws {iload} at 1.2 V. settle_us is the last time VOUT was outside 1.2 V plus or minus 3 % |
+| startup | vout_end, vout_peak_v, settle_us, vout_peak_good_v | VDD ramps from 0 V in 10 us, IBIAS comes on at once or {ibias_delay_us} us after the ramp, and the run lasts 45 us with a step of at most 25 ns. The load is a resistor that draws {iload} at 1.2 V. settle_us is the last time VOUT was outside 1.2 V plus or minus 3 %, and vout_peak_good_v the highest VOUT once VDD has passed 2.7 V |
 | steps | load_undershoot_mv, line_deviation_mv | Two copies of the regulator in one 12 us transient. One takes a 0 to 5 mA load step at {vdd}, the other a 3.0 V to 3.6 V supply step at {iload}, each in 1 us |
+
+The row startup_peak_good, one of our own, holds vout_peak_good_v to at most 1.32 V (10 % over the output) with IBIAS on at once or 20 us after the ramp. The fault pull_up_removed leaves the gate pull-up XMPU out and must fail it (design review R8).
 
 Every figure is taken by `meas` or `let` in the run, so a measure that finds nothing voids the run. You run a bench on the schematic with `signoff sim signoff/odometer.toml stb --schematic`, and you add `--corner tt` or `--at iload=0.005` while you design.
 
