@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import count_model, kit, netlist, ngspice
+from ..devices import inverter, mim, mim_side, nmos, pmos
 from .. import tables as tables_module
 from ..spec import OdometerSpec
 
@@ -33,40 +34,14 @@ PERTURB_V = 0.01
 SHRINKER_STAGES = 2
 
 
-def _mos(name, drain, gate, source, bulk, model, width_um, length_um, role):
-    return {"name": name, "nodes": [drain, gate, source, bulk], "model": model,
-            "w": round(width_um, 4), "l": length_um, "ng": 1, "role": role}
-
-
-def _nmos(name, drain, gate, source, width_um, length_um, role):
-    return _mos(name, drain, gate, source, "VSS", kit.HV_NMOS, width_um, length_um, role)
-
-
-def _pmos(name, drain, gate, source, width_um, length_um, role, bulk="VDD"):
-    return _mos(name, drain, gate, source, bulk, kit.HV_PMOS, width_um, length_um, role)
-
-
-def _inverter(name, output, input_, supply, wn, wp, length, role):
-    return [_pmos(f"XP{name}", output, input_, supply, wp, length, role, bulk=supply),
-            _nmos(f"XN{name}", output, input_, "VSS", wn, length, role)]
-
-
-def _cap(name, plus, side_um, role):
-    return {"name": name, "nodes": [plus, "VSS"], "model": kit.CMIM, "w": side_um, "l": side_um, "role": role}
-
-
-def _mim_side(load_ff: float) -> float:
-    return round(math.sqrt(load_ff / kit.CMIM_FF_UM2), 2)
-
-
 def _shifter(name, true_, complement, output, role):
     """Cross-coupled level shifter to VDD; output follows true_, and ENB clears it in normal operation"""
     return [
-        _nmos(f"XLR{name}", output, "ENB", "VSS", 1.0, SWITCH_L_UM, role),
-        _nmos(f"XLN{name}A", f"{output}B", true_, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
-        _nmos(f"XLN{name}B", output, complement, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
-        _pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
-        _pmos(f"XLP{name}B", output, f"{output}B", "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
+        nmos(f"XLR{name}", output, "ENB", "VSS", 1.0, SWITCH_L_UM, role),
+        nmos(f"XLN{name}A", f"{output}B", true_, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
+        nmos(f"XLN{name}B", output, complement, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
+        pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
+        pmos(f"XLP{name}B", output, f"{output}B", "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
     ]
 
 
@@ -78,9 +53,9 @@ def _chain_supply(front, side_name: str, drain: str) -> list:
     """The chain supply's switch to its sense drain, its switch to VSS and its decoupling capacitor"""
     supply = f"CS{side_name}"
     return [
-        _pmos(f"XCS{side_name}", supply, "ENB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
-        _nmos(f"XCS{side_name}G", supply, "ENB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
-        _cap(f"XCD{side_name}", supply, _mim_side(front.decap_pf * 1000), "chain supplies"),
+        pmos(f"XCS{side_name}", supply, "ENB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
+        nmos(f"XCS{side_name}G", supply, "ENB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
+        mim(f"XCD{side_name}", supply, "VSS", mim_side(front.decap_pf * 1000), "chain supplies"),
     ]
 
 
@@ -88,14 +63,14 @@ def _chain(front, side_name: str, input_: str, stages: int) -> list:
     """One delay chain on its chain supply, each stage loaded by a MIM, every even stage held low until START"""
     chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
     supply = f"CS{side_name}"
-    side = _mim_side(front.chain_load_ff)
+    side = mim_side(front.chain_load_ff)
     found, previous = [], input_
     for index in range(stages):
         output = f"C{side_name}{index + 1}"
-        found += _inverter(f"C{side_name}{index + 1}", output, previous, supply, *chain, "delay chains")
-        found.append(_cap(f"XCL{side_name}{index + 1}", output, side, "delay chains"))
+        found += inverter(f"C{side_name}{index + 1}", output, previous, supply, *chain, "delay chains")
+        found.append(mim(f"XCL{side_name}{index + 1}", output, "VSS", side, "delay chains"))
         if index % 2:
-            found.append(_nmos(f"XCR{side_name}{index + 1}", output, "STARTB", "VSS", RESET_W_UM, SWITCH_L_UM, "delay chains"))
+            found.append(nmos(f"XCR{side_name}{index + 1}", output, "STARTB", "VSS", RESET_W_UM, SWITCH_L_UM, "delay chains"))
         previous = output
     return found
 
@@ -103,10 +78,10 @@ def _chain(front, side_name: str, input_: str, stages: int) -> list:
 def _chain_output(front, side_name: str, last: str) -> list:
     """The chain's complement stage, its level shifter back to VDD and its two output inverters"""
     chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
-    found = _inverter(f"C{side_name}X", f"C{side_name}X", last, f"CS{side_name}", *chain, "delay chains")
+    found = inverter(f"C{side_name}X", f"C{side_name}X", last, f"CS{side_name}", *chain, "delay chains")
     found += _shifter(side_name, last, f"C{side_name}X", f"L{side_name}", "level shifters")
-    found += _inverter(f"O{side_name}B", f"O{side_name}B", f"L{side_name}", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
-    found += _inverter(f"O{side_name}", f"O{side_name}", f"O{side_name}B", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
+    found += inverter(f"O{side_name}B", f"O{side_name}B", f"L{side_name}", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
+    found += inverter(f"O{side_name}", f"O{side_name}", f"O{side_name}B", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
     return found
 
 
@@ -114,14 +89,14 @@ def _xor() -> list:
     """Symmetric XOR of OS and OR: each input drives the top of one stack and the bottom of the other"""
     width = XOR_W_UM
     return [
-        _pmos("XXPA", "XP1", "OSB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
-        _pmos("XXPB", "XOR", "OR", "XP1", 2 * width, SWITCH_L_UM, "XOR"),
-        _pmos("XXPC", "XP2", "ORB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
-        _pmos("XXPD", "XOR", "OS", "XP2", 2 * width, SWITCH_L_UM, "XOR"),
-        _nmos("XXNA", "XOR", "OS", "XN1", width, SWITCH_L_UM, "XOR"),
-        _nmos("XXNB", "XN1", "OR", "VSS", width, SWITCH_L_UM, "XOR"),
-        _nmos("XXNC", "XOR", "ORB", "XN2", width, SWITCH_L_UM, "XOR"),
-        _nmos("XXND", "XN2", "OSB", "VSS", width, SWITCH_L_UM, "XOR"),
+        pmos("XXPA", "XP1", "OSB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
+        pmos("XXPB", "XOR", "OR", "XP1", 2 * width, SWITCH_L_UM, "XOR"),
+        pmos("XXPC", "XP2", "ORB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
+        pmos("XXPD", "XOR", "OS", "XP2", 2 * width, SWITCH_L_UM, "XOR"),
+        nmos("XXNA", "XOR", "OS", "XN1", width, SWITCH_L_UM, "XOR"),
+        nmos("XXNB", "XN1", "OR", "VSS", width, SWITCH_L_UM, "XOR"),
+        nmos("XXNC", "XOR", "ORB", "XN2", width, SWITCH_L_UM, "XOR"),
+        nmos("XXND", "XN2", "OSB", "VSS", width, SWITCH_L_UM, "XOR"),
     ]
 
 
@@ -132,19 +107,19 @@ def _shrinker(front) -> list:
     previous = "XOR"
     for index in range(SHRINKER_STAGES):
         output = f"SH{index + 1}"
-        found += _inverter(f"SH{index + 1}", output, previous, "CSR", *shrinker, "pulse shrinker")
+        found += inverter(f"SH{index + 1}", output, previous, "CSR", *shrinker, "pulse shrinker")
         if front.shrinker_load_ff > 0:
-            found.append(_cap(f"XCSH{index + 1}", output, _mim_side(front.shrinker_load_ff), "pulse shrinker"))
+            found.append(mim(f"XCSH{index + 1}", output, "VSS", mim_side(front.shrinker_load_ff), "pulse shrinker"))
         previous = output
-    found += _inverter("SHX", "SHX", previous, "CSR", *shrinker, "pulse shrinker")
+    found += inverter("SHX", "SHX", previous, "CSR", *shrinker, "pulse shrinker")
     found += _shifter("D", previous, "SHX", "LD", "pulse shrinker")
     found += [
-        _pmos("XANPA", "PULSEB", "XOR", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        _pmos("XANPB", "PULSEB", "LD", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        _nmos("XANNA", "PULSEB", "XOR", "XAN1", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        _nmos("XANNB", "XAN1", "LD", "VSS", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        pmos("XANPA", "PULSEB", "XOR", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        pmos("XANPB", "PULSEB", "LD", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        nmos("XANNA", "PULSEB", "XOR", "XAN1", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        nmos("XANNB", "XAN1", "LD", "VSS", 2.0, SWITCH_L_UM, "pulse shrinker"),
     ]
-    found += _inverter("PUL", "PULSE", "PULSEB", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "pulse shrinker")
+    found += inverter("PUL", "PULSE", "PULSEB", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "pulse shrinker")
     return found
 
 
@@ -154,42 +129,42 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     found = []
 
     # control
-    found += _inverter("ENB", "ENB", "EN", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "enable inverter")
+    found += inverter("ENB", "ENB", "EN", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "enable inverter")
 
     # stressed segment: off VOUT and GATE, diode-connected in measurement
     found += [
-        _nmos("XSWD", "SDRAIN", "ENB", "VOUT", 20.0, SWITCH_L_UM, "measurement switches"),
-        _nmos("XSWGN", "SGATE", "ENB", "GATE", 4.0, SWITCH_L_UM, "measurement switches"),
-        _pmos("XSWGP", "SGATE", "EN", "GATE", 8.0, SWITCH_L_UM, "measurement switches"),
-        _pmos("XSWDS", "SGATE", "ENB", "SDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
+        nmos("XSWD", "SDRAIN", "ENB", "VOUT", 20.0, SWITCH_L_UM, "measurement switches"),
+        nmos("XSWGN", "SGATE", "ENB", "GATE", 4.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWGP", "SGATE", "EN", "GATE", 8.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWDS", "SGATE", "ENB", "SDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
     ]
 
     # reference segment: held at zero gate-source voltage, diode-connected in measurement
     found += [
-        _pmos("XSWRG", "RSGATE", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
-        _pmos("XSWRD", "RSDRAIN", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
-        _pmos("XSWRS", "RSGATE", "ENB", "RSDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWRG", "RSGATE", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWRD", "RSDRAIN", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWRS", "RSGATE", "ENB", "RSDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
     ]
 
     # sink reference, on only in measurement
-    found += [_nmos(f"XMSR{index + 1}", "SREFX", "IBIAS", "VSS", bias_w_um, bias_l_um, "sink reference")
+    found += [nmos(f"XMSR{index + 1}", "SREFX", "IBIAS", "VSS", bias_w_um, bias_l_um, "sink reference")
               for index in range(REFERENCE_UNITS)]
     # A cascode on VOUT keeps the units' drains within about 0.5 V, so that switching the
     # branch on barely kicks the IBIAS node through their gate-drain capacitance.
-    found.append(_nmos("XMSRC", "SREFC", "VOUT", "SREFX", 20.0, SWITCH_L_UM, "sink reference"))
-    found.append(_nmos("XMSRE", "SREFP", "EN", "SREFC", 20.0, SWITCH_L_UM, "sink reference"))
-    found.append(_pmos("XMSPD", "SREFP", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference"))
-    found.append(_pmos("XMSPOFF", "SREFP", "EN", "VDD", 1.0, SWITCH_L_UM, "sink reference"))
-    found += [_pmos(f"XMSPM{index + 1}", "SREFN", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference")
+    found.append(nmos("XMSRC", "SREFC", "VOUT", "SREFX", 20.0, SWITCH_L_UM, "sink reference"))
+    found.append(nmos("XMSRE", "SREFP", "EN", "SREFC", 20.0, SWITCH_L_UM, "sink reference"))
+    found.append(pmos("XMSPD", "SREFP", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference"))
+    found.append(pmos("XMSPOFF", "SREFP", "EN", "VDD", 1.0, SWITCH_L_UM, "sink reference"))
+    found += [pmos(f"XMSPM{index + 1}", "SREFN", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference")
               for index in range(REFERENCE_MIRROR)]
-    found += [_nmos(f"XMSND{index + 1}", "SREFN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sink reference")
+    found += [nmos(f"XMSND{index + 1}", "SREFN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sink reference")
               for index in range(REFERENCE_MIRROR)]
-    found.append(_nmos("XMSOFF", "SREFN", "ENB", "VSS", 1.0, SWITCH_L_UM, "sink reference"))
+    found.append(nmos("XMSOFF", "SREFN", "ENB", "VSS", 1.0, SWITCH_L_UM, "sink reference"))
 
     # two equal sinks, their units interleaved in the layout
     for index in range(sink_units):
-        found.append(_nmos(f"XMKS{index + 1}", "SDRAIN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sinks"))
-        found.append(_nmos(f"XMKR{index + 1}", "RSDRAIN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sinks"))
+        found.append(nmos(f"XMKS{index + 1}", "SDRAIN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sinks"))
+        found.append(nmos(f"XMKR{index + 1}", "RSDRAIN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sinks"))
 
     # chain supplies, held at VSS in normal operation
     # The switches' wells sit on the sense drains, so that no body effect slows the chain supplies.
@@ -198,17 +173,17 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
 
     # start delay from EN
     previous = "EN"
-    start_side = _mim_side(front.start_load_ff)
+    start_side = mim_side(front.start_load_ff)
     for index in range(front.start_stages):
         output = "START" if index == front.start_stages - 1 else f"ST{index + 1}"
-        found += _inverter(f"ST{index + 1}", output, previous, "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "start delay")
-        found.append(_cap(f"XCST{index + 1}", output, start_side, "start delay"))
+        found += inverter(f"ST{index + 1}", output, previous, "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "start delay")
+        found.append(mim(f"XCST{index + 1}", output, "VSS", start_side, "start delay"))
         previous = output
 
     # two identical chains, each shifted back to VDD
     # Until START, every even stage is held low, so that a chain whose supply has just come
     # up starts from its resting pattern rather than rippling for a whole chain delay.
-    found += _inverter("STB", "STARTB", "START", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "delay chains")
+    found += inverter("STB", "STARTB", "START", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "delay chains")
     for side_name in ("S", "R"):
         found += _chain(front, side_name, "START", front.chain_stages)
         found += _chain_output(front, side_name, f"C{side_name}{front.chain_stages}")
@@ -434,7 +409,7 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
     vth_n = _vth_sigma(kit.HV_NMOS, front.chain_wn_um, front.chain_length_um)
     vth_p = _vth_sigma(kit.HV_PMOS, front.chain_wp_um, front.chain_length_um)
     # the kit draws the area factor of each MIM with a sigma of 1 % times one over the side in um
-    load_pct = 1.0 / _mim_side(front.chain_load_ff) if front.chain_load_ff > 0 else 0.0
+    load_pct = 1.0 / mim_side(front.chain_load_ff) if front.chain_load_ff > 0 else 0.0
     shifter_vth = {
         "shifter_na": _vth_sigma(kit.HV_NMOS, SHIFTER_WN_UM, SWITCH_L_UM),
         "shifter_nb": _vth_sigma(kit.HV_NMOS, SHIFTER_WN_UM, SWITCH_L_UM),

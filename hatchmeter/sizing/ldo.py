@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 
 from .. import kit
+from ..devices import mim, mim_pf, mos, res
 from ..spec import OdometerSpec
 
 TYPICAL = ("tt", 27.0)
@@ -46,23 +47,6 @@ def _width_for_gm_id(table, current_a: float, gm_id: float, length_um: float, vd
 def _rppd_length_um(resistance_ohm: float, width_um: float) -> float:
     body = resistance_ohm - 2 * kit.RPPD_END_OHM_UM / width_um
     return _snap(body / kit.RPPD_SHEET_OHM * width_um)
-
-
-def _mos(name, drain, gate, source, bulk, model, width_um, length_um, fingers=1, role=""):
-    return {"name": name, "nodes": [drain, gate, source, bulk], "model": model,
-            "w": width_um, "l": length_um, "ng": fingers, "role": role}
-
-
-def _res(name, plus, minus, width_um, length_um, role=""):
-    return {"name": name, "nodes": [plus, minus, "VSS"], "model": kit.RPPD, "w": width_um, "l": length_um, "role": role}
-
-
-def _cap(name, plus, minus, side_um, role=""):
-    return {"name": name, "nodes": [plus, minus], "model": kit.CMIM, "w": side_um, "l": side_um, "role": role}
-
-
-def _mim_pf(side_um: float) -> float:
-    return kit.CMIM_FF_UM2 * side_um * side_um * 1e-3
 
 
 def loop_gain(frequency: float, ugf0: float, second: float, zero: float, mirror: float) -> complex:
@@ -107,8 +91,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     ibias = regulator.ibias_ua * 1e-6
     bias_w, bias_vgs = _width_for_gm_id(nmos, ibias, BIAS_GM_ID, BIAS_LENGTH_UM, vds=1.0)
     tail = ldo.tail_ratio * ibias
-    devices.append(_mos("XMB0", "IBIAS", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="bias diode"))
-    devices += [_mos(f"XMT{index + 1}", "TAIL", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="tail")
+    devices.append(mos("XMB0", "IBIAS", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="bias diode"))
+    devices += [mos(f"XMT{index + 1}", "TAIL", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="tail")
                 for index in range(ldo.tail_ratio)]
     reasoning.append(
         f"ldo: bias diode W/L = {bias_w:g}/{BIAS_LENGTH_UM:g} um at gm/ID {BIAS_GM_ID:g} /V for IBIAS = {regulator.ibias_ua:g} uA "
@@ -122,8 +106,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     tail_vds = regulator.vref - pair_vgs
     tail_actual = ldo.tail_ratio * nmos.lookup("ID_W", l=BIAS_LENGTH_UM, vgs=bias_vgs, vds=tail_vds) * bias_w
     gm1 = ldo.pair_gm_id * tail_actual / 2
-    devices.append(_mos("XM1", "N1", "FB", "TAIL", "VSS", kit.HV_NMOS, pair_w, ldo.pair_length_um, 2, "input, feedback"))
-    devices.append(_mos("XM2", "GATE", "VREF", "TAIL", "VSS", kit.HV_NMOS, pair_w, ldo.pair_length_um, 2, "input, reference"))
+    devices.append(mos("XM1", "N1", "FB", "TAIL", "VSS", kit.HV_NMOS, pair_w, ldo.pair_length_um, 2, "input, feedback"))
+    devices.append(mos("XM2", "GATE", "VREF", "TAIL", "VSS", kit.HV_NMOS, pair_w, ldo.pair_length_um, 2, "input, reference"))
     reasoning.append(
         f"ldo: input pair W/L = {pair_w:g}/{ldo.pair_length_um:g} um (2 fingers) at {half * 1e6:g} uA, gm/ID = {ldo.pair_gm_id:g} /V, "
         f"ID/W = {half / pair_w * 1e6:.3f} uA/um, Vgs = {pair_vgs:.3f} V from the {kit.HV_NMOS} table at tt 27 C, "
@@ -132,8 +116,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
 
     # PMOS mirror load
     mirror_w, mirror_vsg = _width_for_gm_id(pmos, half, ldo.mirror_gm_id, ldo.mirror_length_um, MIRROR_VDS)
-    devices.append(_mos("XM3", "N1", "N1", "VDD", "VDD", kit.HV_PMOS, mirror_w, ldo.mirror_length_um, role="mirror diode"))
-    devices.append(_mos("XM4", "GATE", "N1", "VDD", "VDD", kit.HV_PMOS, mirror_w, ldo.mirror_length_um, role="mirror output"))
+    devices.append(mos("XM3", "N1", "N1", "VDD", "VDD", kit.HV_PMOS, mirror_w, ldo.mirror_length_um, role="mirror diode"))
+    devices.append(mos("XM4", "GATE", "N1", "VDD", "VDD", kit.HV_PMOS, mirror_w, ldo.mirror_length_um, role="mirror output"))
     gm3 = ldo.mirror_gm_id * half
     reasoning.append(
         f"ldo: mirror load W/L = {mirror_w:g}/{ldo.mirror_length_um:g} um at gm/ID = {ldo.mirror_gm_id:g} /V, "
@@ -141,10 +125,10 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
 
     # output capacitor of MIM devices no larger than rule MIM.g allows
     max_side = math.floor(math.sqrt(kit.CMIM_MAX_AREA_UM2))
-    unit_pf = _mim_pf(max_side)
+    unit_pf = mim_pf(max_side)
     count = max(1, round(spec.ldo.cout_pf / unit_pf))
     cout_pf = count * unit_pf
-    devices += [_cap(f"XCO{index + 1}", "VOUT", "VSS", max_side, "output") for index in range(count)]
+    devices += [mim(f"XCO{index + 1}", "VOUT", "VSS", max_side, "output") for index in range(count)]
     reasoning.append(
         f"ldo: output capacitor {count} cap_cmim of {max_side} x {max_side} um ({unit_pf:.2f} pF each, rule MIM.g "
         f"{kit.CMIM_MAX_AREA_UM2:g} um2) = {cout_pf:.1f} pF for {spec.ldo.cout_pf:g} pF")
@@ -153,8 +137,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     divider_current = ldo.divider_current_ua * 1e-6
     unit_ohm = regulator.vout / divider_current / 4
     divider_l = _rppd_length_um(unit_ohm, DIVIDER_W_UM)
-    devices.append(_res("XR1", "SENSE", "FB", DIVIDER_W_UM, divider_l, "divider top"))
-    devices += [_res(f"XR2{letter}", top, bottom, DIVIDER_W_UM, divider_l, "divider bottom")
+    devices.append(res("XR1", "SENSE", "FB", DIVIDER_W_UM, divider_l, "divider top"))
+    devices += [res(f"XR2{letter}", top, bottom, DIVIDER_W_UM, divider_l, "divider bottom")
                 for letter, top, bottom in (("A", "FB", "R2A"), ("B", "R2A", "R2B"), ("C", "R2B", "VSS"))]
     reasoning.append(
         f"ldo: divider of 4 equal rppd units of {unit_ohm / 1e3:.1f} kohm (W/L = {DIVIDER_W_UM:g}/{divider_l:g} um), "
@@ -170,7 +154,7 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     unit_current = nmos.lookup("ID_W", l=BIAS_LENGTH_UM, vgs=bias_vgs, vds=regulator.vout) * bias_w
     sinks = max(1, round(load_current / unit_current))
     floor = divider_current + sinks * unit_current
-    devices += [_mos(f"XML{index + 1}", "VOUT", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="minimum load")
+    devices += [mos(f"XML{index + 1}", "VOUT", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="minimum load")
                 for index in range(sinks)]
     reasoning.append(
         f"ldo: minimum load {ldo.min_load_ua_per_pf:g} uA/pF x {cout_pf:.1f} pF with the divider, so {sinks} bias units "
@@ -202,8 +186,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     cc_side = _snap(math.sqrt(cc * 1e15 / kit.CMIM_FF_UM2), 0.1)
     if cc_side > max_side:
         raise ValueError(f"the Miller capacitor needs {cc * 1e12:.2f} pF, more than one MIM device of {kit.CMIM_MAX_AREA_UM2:g} um2")
-    cc_pf = _mim_pf(cc_side)
-    devices.append(_cap("XCC", "GATE", "VOUT", cc_side, "Miller"))
+    cc_pf = mim_pf(cc_side)
+    devices.append(mim("XCC", "GATE", "VOUT", cc_side, "Miller"))
     reasoning.append(
         f"ldo: Miller capacitor {cc * 1e12:.2f} pF for a unity-gain frequency of {ldo.ugf_mhz:g} MHz at tt, no load, "
         f"one cap_cmim of {cc_side:g} x {cc_side:g} um = {cc_pf:.2f} pF; mirror pole gm3 / (2 Cgg3) = {mirror / 1e6:.1f} MHz")
@@ -222,11 +206,11 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
 
     # pull-up of the pass gate while no bias flows
     devices += [
-        _mos("XMNX", "NB", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="bias sense"),
-        _mos("XMPW", "NB", "VSS", "VDD", "VDD", kit.HV_PMOS, PULLUP_SENSE_W_UM, PULLUP_SENSE_L_UM, role="bias sense load"),
-        _mos("XMPI", "PUG", "NB", "VDD", "VDD", kit.HV_PMOS, INVERTER_W_UM, INVERTER_L_UM, role="pull-up inverter"),
-        _mos("XMNI", "PUG", "NB", "VSS", "VSS", kit.HV_NMOS, INVERTER_W_UM, INVERTER_L_UM, role="pull-up inverter"),
-        _mos("XMPU", "GATE", "PUG", "VDD", "VDD", kit.HV_PMOS, PULLUP_W_UM, PULLUP_L_UM, role="gate pull-up"),
+        mos("XMNX", "NB", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="bias sense"),
+        mos("XMPW", "NB", "VSS", "VDD", "VDD", kit.HV_PMOS, PULLUP_SENSE_W_UM, PULLUP_SENSE_L_UM, role="bias sense load"),
+        mos("XMPI", "PUG", "NB", "VDD", "VDD", kit.HV_PMOS, INVERTER_W_UM, INVERTER_L_UM, role="pull-up inverter"),
+        mos("XMNI", "PUG", "NB", "VSS", "VSS", kit.HV_NMOS, INVERTER_W_UM, INVERTER_L_UM, role="pull-up inverter"),
+        mos("XMPU", "GATE", "PUG", "VDD", "VDD", kit.HV_PMOS, PULLUP_W_UM, PULLUP_L_UM, role="gate pull-up"),
     ]
     reasoning.append(
         f"ldo: gate pull-up {PULLUP_W_UM:g}/{PULLUP_L_UM:g} um, on while NB is high; a bias unit pulls NB down "
