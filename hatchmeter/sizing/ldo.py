@@ -5,7 +5,8 @@ from __future__ import annotations
 import math
 
 from .. import kit
-from ..devices import mim, mim_pf, mos, res
+from ..circuits.ldo import PULLUP_L_UM, PULLUP_SENSE_L_UM, PULLUP_SENSE_W_UM, PULLUP_W_UM, devices
+from ..devices import mim_pf
 from ..spec import OdometerSpec
 
 TYPICAL = ("tt", 27.0)
@@ -16,11 +17,6 @@ HOT = ("ff", 125.0)
 # when a measurement switches the sink reference on.
 BIAS_LENGTH_UM = 1.0
 BIAS_GM_ID = 10.0
-
-# pull-up of the pass gate until the tail current flows
-PULLUP_SENSE_W_UM, PULLUP_SENSE_L_UM = 0.3, 50.0
-INVERTER_W_UM, INVERTER_L_UM = 1.0, 0.45
-PULLUP_W_UM, PULLUP_L_UM = 1.0, 1.0
 
 # rppd width of the divider units
 DIVIDER_W_UM = 1.0
@@ -85,15 +81,11 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     nmos = tables.get(kit.HV_NMOS, *TYPICAL)
     pmos = tables.get(kit.HV_PMOS, *TYPICAL)
     beta = regulator.vref / regulator.vout
-    devices = []
 
     # bias diode and tail
     ibias = regulator.ibias_ua * 1e-6
     bias_w, bias_vgs = _width_for_gm_id(nmos, ibias, BIAS_GM_ID, BIAS_LENGTH_UM, vds=1.0)
     tail = ldo.tail_ratio * ibias
-    devices.append(mos("XMB0", "IBIAS", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="bias diode"))
-    devices += [mos(f"XMT{index + 1}", "TAIL", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="tail")
-                for index in range(ldo.tail_ratio)]
     reasoning.append(
         f"ldo: bias diode W/L = {bias_w:g}/{BIAS_LENGTH_UM:g} um at gm/ID {BIAS_GM_ID:g} /V for IBIAS = {regulator.ibias_ua:g} uA "
         f"(Vgs {bias_vgs:.3f} V, tt 27 C); tail of {ldo.tail_ratio} equal units, {tail * 1e6:g} uA")
@@ -106,8 +98,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     tail_vds = regulator.vref - pair_vgs
     tail_actual = ldo.tail_ratio * nmos.lookup("ID_W", l=BIAS_LENGTH_UM, vgs=bias_vgs, vds=tail_vds) * bias_w
     gm1 = ldo.pair_gm_id * tail_actual / 2
-    devices.append(mos("XM1", "N1", "FB", "TAIL", "VSS", kit.HV_NMOS, pair_w, ldo.pair_length_um, 2, "input, feedback"))
-    devices.append(mos("XM2", "GATE", "VREF", "TAIL", "VSS", kit.HV_NMOS, pair_w, ldo.pair_length_um, 2, "input, reference"))
     reasoning.append(
         f"ldo: input pair W/L = {pair_w:g}/{ldo.pair_length_um:g} um (2 fingers) at {half * 1e6:g} uA, gm/ID = {ldo.pair_gm_id:g} /V, "
         f"ID/W = {half / pair_w * 1e6:.3f} uA/um, Vgs = {pair_vgs:.3f} V from the {kit.HV_NMOS} table at tt 27 C, "
@@ -116,8 +106,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
 
     # PMOS mirror load
     mirror_w, mirror_vsg = _width_for_gm_id(pmos, half, ldo.mirror_gm_id, ldo.mirror_length_um, MIRROR_VDS)
-    devices.append(mos("XM3", "N1", "N1", "VDD", "VDD", kit.HV_PMOS, mirror_w, ldo.mirror_length_um, role="mirror diode"))
-    devices.append(mos("XM4", "GATE", "N1", "VDD", "VDD", kit.HV_PMOS, mirror_w, ldo.mirror_length_um, role="mirror output"))
     gm3 = ldo.mirror_gm_id * half
     reasoning.append(
         f"ldo: mirror load W/L = {mirror_w:g}/{ldo.mirror_length_um:g} um at gm/ID = {ldo.mirror_gm_id:g} /V, "
@@ -128,7 +116,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     unit_pf = mim_pf(max_side)
     count = max(1, round(spec.ldo.cout_pf / unit_pf))
     cout_pf = count * unit_pf
-    devices += [mim(f"XCO{index + 1}", "VOUT", "VSS", max_side, "output") for index in range(count)]
     reasoning.append(
         f"ldo: output capacitor {count} cap_cmim of {max_side} x {max_side} um ({unit_pf:.2f} pF each, rule MIM.g "
         f"{kit.CMIM_MAX_AREA_UM2:g} um2) = {cout_pf:.1f} pF for {spec.ldo.cout_pf:g} pF")
@@ -137,9 +124,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     divider_current = ldo.divider_current_ua * 1e-6
     unit_ohm = regulator.vout / divider_current / 4
     divider_l = _rppd_length_um(unit_ohm, DIVIDER_W_UM)
-    devices.append(res("XR1", "SENSE", "FB", DIVIDER_W_UM, divider_l, "divider top"))
-    devices += [res(f"XR2{letter}", top, bottom, DIVIDER_W_UM, divider_l, "divider bottom")
-                for letter, top, bottom in (("A", "FB", "R2A"), ("B", "R2A", "R2B"), ("C", "R2B", "VSS"))]
     reasoning.append(
         f"ldo: divider of 4 equal rppd units of {unit_ohm / 1e3:.1f} kohm (W/L = {DIVIDER_W_UM:g}/{divider_l:g} um), "
         f"one above FB and three below, R1/R2 = 1/3, {ldo.divider_current_ua:g} uA at VOUT = {regulator.vout:g} V")
@@ -154,8 +138,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     unit_current = nmos.lookup("ID_W", l=BIAS_LENGTH_UM, vgs=bias_vgs, vds=regulator.vout) * bias_w
     sinks = max(1, round(load_current / unit_current))
     floor = divider_current + sinks * unit_current
-    devices += [mos(f"XML{index + 1}", "VOUT", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="minimum load")
-                for index in range(sinks)]
     reasoning.append(
         f"ldo: minimum load {ldo.min_load_ua_per_pf:g} uA/pF x {cout_pf:.1f} pF with the divider, so {sinks} bias units "
         f"of {unit_current * 1e6:.2f} uA each at Vds {regulator.vout:g} V sink {sinks * unit_current * 1e6:.1f} uA from VOUT, "
@@ -187,7 +169,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     if cc_side > max_side:
         raise ValueError(f"the Miller capacitor needs {cc * 1e12:.2f} pF, more than one MIM device of {kit.CMIM_MAX_AREA_UM2:g} um2")
     cc_pf = mim_pf(cc_side)
-    devices.append(mim("XCC", "GATE", "VOUT", cc_side, "Miller"))
     reasoning.append(
         f"ldo: Miller capacitor {cc * 1e12:.2f} pF for a unity-gain frequency of {ldo.ugf_mhz:g} MHz at tt, no load, "
         f"one cap_cmim of {cc_side:g} x {cc_side:g} um = {cc_pf:.2f} pF; mirror pole gm3 / (2 Cgg3) = {mirror / 1e6:.1f} MHz")
@@ -205,13 +186,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     ugf, phase_margin = figures[TYPICAL]
 
     # pull-up of the pass gate while no bias flows
-    devices += [
-        mos("XMNX", "NB", "IBIAS", "VSS", "VSS", kit.HV_NMOS, bias_w, BIAS_LENGTH_UM, role="bias sense"),
-        mos("XMPW", "NB", "VSS", "VDD", "VDD", kit.HV_PMOS, PULLUP_SENSE_W_UM, PULLUP_SENSE_L_UM, role="bias sense load"),
-        mos("XMPI", "PUG", "NB", "VDD", "VDD", kit.HV_PMOS, INVERTER_W_UM, INVERTER_L_UM, role="pull-up inverter"),
-        mos("XMNI", "PUG", "NB", "VSS", "VSS", kit.HV_NMOS, INVERTER_W_UM, INVERTER_L_UM, role="pull-up inverter"),
-        mos("XMPU", "GATE", "PUG", "VDD", "VDD", kit.HV_PMOS, PULLUP_W_UM, PULLUP_L_UM, role="gate pull-up"),
-    ]
     reasoning.append(
         f"ldo: gate pull-up {PULLUP_W_UM:g}/{PULLUP_L_UM:g} um, on while NB is high; a bias unit pulls NB down "
         f"against a {PULLUP_SENSE_W_UM:g}/{PULLUP_SENSE_L_UM:g} um PMOS once IBIAS flows, and an inverter turns the pull-up off")
@@ -239,7 +213,9 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
     return {
         "cell": "odometer",
         "ports": ["VDD", "VSS", "VOUT", "SENSE", "VREF", "IBIAS", "EN", "COUNT[3]", "COUNT[2]", "COUNT[1]", "COUNT[0]"],
-        "devices": devices,
+        "devices": devices(spec, bias_w_um=bias_w, bias_l_um=BIAS_LENGTH_UM, pair_w_um=pair_w, mirror_w_um=mirror_w,
+                           output_caps=count, output_side_um=max_side, divider_w_um=DIVIDER_W_UM,
+                           divider_l_um=divider_l, load_units=sinks, miller_side_um=cc_side),
         "bias_w_um": bias_w,
         "bias_l_um": BIAS_LENGTH_UM,
         "tail_ua": round(tail * 1e6, 4),

@@ -1,0 +1,1 @@
+"""Device lists of the odometer blocks"""
