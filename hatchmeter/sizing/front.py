@@ -8,188 +8,19 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import count_model, kit, netlist, ngspice
-from ..devices import inverter, mim, mim_side, nmos, pmos
 from .. import tables as tables_module
+from ..circuits import front as circuit
+from ..circuits.front import (LOGIC_WN_UM, LOGIC_WP_UM, REFERENCE_MIRROR, REFERENCE_UNITS, SHIFTER_WN_UM,
+                              SHIFTER_WP_UM, SWITCH_L_UM, devices)
+from ..devices import mim_side
 from ..spec import OdometerSpec
 
 # the count rows run at 3.0 V; the design must also hold at 3.3 V and 3.6 V
 SUPPLIES = (3.0, 3.3, 3.6)
 
-# switches and logic, thick-oxide devices at their shortest length
-SWITCH_L_UM = 0.45
-LOGIC_WN_UM, LOGIC_WP_UM = 1.0, 2.0
-SHIFTER_WN_UM, SHIFTER_WP_UM = 2.0, 1.0
-XOR_W_UM = 2.0
-RESET_W_UM = 2.0
-SUPPLY_SWITCH_W_UM = 40.0
-
-# sink reference: bias units into a PMOS diode, mirrored into the sinks' NMOS diode
-REFERENCE_UNITS = 20
-REFERENCE_MIRROR = 4
-REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM = 8.0, 2.0
-
 # characterisation: a short chain whose middle stages are timed
 CHARACTERISE_STAGES = 8
 PERTURB_V = 0.01
-SHRINKER_STAGES = 2
-
-
-def _shifter(name, true_, complement, output, role):
-    """Cross-coupled level shifter to VDD; output follows true_, and ENB clears it in normal operation"""
-    return [
-        nmos(f"XLR{name}", output, "ENB", "VSS", 1.0, SWITCH_L_UM, role),
-        nmos(f"XLN{name}A", f"{output}B", true_, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
-        nmos(f"XLN{name}B", output, complement, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
-        pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
-        pmos(f"XLP{name}B", output, f"{output}B", "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
-    ]
-
-
-# the sense drain that feeds each chain supply in measurement
-SENSE_DRAINS = {"S": "SDRAIN", "R": "RSDRAIN"}
-
-
-def _chain_supply(front, side_name: str, drain: str) -> list:
-    """The chain supply's switch to its sense drain, its switch to VSS and its decoupling capacitor"""
-    supply = f"CS{side_name}"
-    return [
-        pmos(f"XCS{side_name}", supply, "ENB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
-        nmos(f"XCS{side_name}G", supply, "ENB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
-        mim(f"XCD{side_name}", supply, "VSS", mim_side(front.decap_pf * 1000), "chain supplies"),
-    ]
-
-
-def _chain(front, side_name: str, input_: str, stages: int) -> list:
-    """One delay chain on its chain supply, each stage loaded by a MIM, every even stage held low until START"""
-    chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
-    supply = f"CS{side_name}"
-    side = mim_side(front.chain_load_ff)
-    found, previous = [], input_
-    for index in range(stages):
-        output = f"C{side_name}{index + 1}"
-        found += inverter(f"C{side_name}{index + 1}", output, previous, supply, *chain, "delay chains")
-        found.append(mim(f"XCL{side_name}{index + 1}", output, "VSS", side, "delay chains"))
-        if index % 2:
-            found.append(nmos(f"XCR{side_name}{index + 1}", output, "STARTB", "VSS", RESET_W_UM, SWITCH_L_UM, "delay chains"))
-        previous = output
-    return found
-
-
-def _chain_output(front, side_name: str, last: str) -> list:
-    """The chain's complement stage, its level shifter back to VDD and its two output inverters"""
-    chain = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
-    found = inverter(f"C{side_name}X", f"C{side_name}X", last, f"CS{side_name}", *chain, "delay chains")
-    found += _shifter(side_name, last, f"C{side_name}X", f"L{side_name}", "level shifters")
-    found += inverter(f"O{side_name}B", f"O{side_name}B", f"L{side_name}", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
-    found += inverter(f"O{side_name}", f"O{side_name}", f"O{side_name}B", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
-    return found
-
-
-def _xor() -> list:
-    """Symmetric XOR of OS and OR: each input drives the top of one stack and the bottom of the other"""
-    width = XOR_W_UM
-    return [
-        pmos("XXPA", "XP1", "OSB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
-        pmos("XXPB", "XOR", "OR", "XP1", 2 * width, SWITCH_L_UM, "XOR"),
-        pmos("XXPC", "XP2", "ORB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
-        pmos("XXPD", "XOR", "OS", "XP2", 2 * width, SWITCH_L_UM, "XOR"),
-        nmos("XXNA", "XOR", "OS", "XN1", width, SWITCH_L_UM, "XOR"),
-        nmos("XXNB", "XN1", "OR", "VSS", width, SWITCH_L_UM, "XOR"),
-        nmos("XXNC", "XOR", "ORB", "XN2", width, SWITCH_L_UM, "XOR"),
-        nmos("XXND", "XN2", "OSB", "VSS", width, SWITCH_L_UM, "XOR"),
-    ]
-
-
-def _shrinker(front) -> list:
-    """Pulse shrinker: the XOR delayed on the reference supply (LD), ANDed with itself into PULSE"""
-    found = []
-    shrinker = (front.chain_wn_um, front.chain_wp_um, front.shrinker_length_um)
-    previous = "XOR"
-    for index in range(SHRINKER_STAGES):
-        output = f"SH{index + 1}"
-        found += inverter(f"SH{index + 1}", output, previous, "CSR", *shrinker, "pulse shrinker")
-        if front.shrinker_load_ff > 0:
-            found.append(mim(f"XCSH{index + 1}", output, "VSS", mim_side(front.shrinker_load_ff), "pulse shrinker"))
-        previous = output
-    found += inverter("SHX", "SHX", previous, "CSR", *shrinker, "pulse shrinker")
-    found += _shifter("D", previous, "SHX", "LD", "pulse shrinker")
-    found += [
-        pmos("XANPA", "PULSEB", "XOR", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        pmos("XANPB", "PULSEB", "LD", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        nmos("XANNA", "PULSEB", "XOR", "XAN1", 2.0, SWITCH_L_UM, "pulse shrinker"),
-        nmos("XANNB", "XAN1", "LD", "VSS", 2.0, SWITCH_L_UM, "pulse shrinker"),
-    ]
-    found += inverter("PUL", "PULSE", "PULSEB", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "pulse shrinker")
-    return found
-
-
-def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: float, sink_units: int) -> list:
-    """Every device of the front end, in the odometer cell"""
-    front = spec.front
-    found = []
-
-    # control
-    found += inverter("ENB", "ENB", "EN", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "enable inverter")
-
-    # stressed segment: off VOUT and GATE, diode-connected in measurement
-    found += [
-        nmos("XSWD", "SDRAIN", "ENB", "VOUT", 20.0, SWITCH_L_UM, "measurement switches"),
-        nmos("XSWGN", "SGATE", "ENB", "GATE", 4.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWGP", "SGATE", "EN", "GATE", 8.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWDS", "SGATE", "ENB", "SDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
-    ]
-
-    # reference segment: held at zero gate-source voltage, diode-connected in measurement
-    found += [
-        pmos("XSWRG", "RSGATE", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWRD", "RSDRAIN", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWRS", "RSGATE", "ENB", "RSDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
-    ]
-
-    # sink reference, on only in measurement
-    found += [nmos(f"XMSR{index + 1}", "SREFX", "IBIAS", "VSS", bias_w_um, bias_l_um, "sink reference")
-              for index in range(REFERENCE_UNITS)]
-    # A cascode on VOUT keeps the units' drains within about 0.5 V, so that switching the
-    # branch on barely kicks the IBIAS node through their gate-drain capacitance.
-    found.append(nmos("XMSRC", "SREFC", "VOUT", "SREFX", 20.0, SWITCH_L_UM, "sink reference"))
-    found.append(nmos("XMSRE", "SREFP", "EN", "SREFC", 20.0, SWITCH_L_UM, "sink reference"))
-    found.append(pmos("XMSPD", "SREFP", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference"))
-    found.append(pmos("XMSPOFF", "SREFP", "EN", "VDD", 1.0, SWITCH_L_UM, "sink reference"))
-    found += [pmos(f"XMSPM{index + 1}", "SREFN", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference")
-              for index in range(REFERENCE_MIRROR)]
-    found += [nmos(f"XMSND{index + 1}", "SREFN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sink reference")
-              for index in range(REFERENCE_MIRROR)]
-    found.append(nmos("XMSOFF", "SREFN", "ENB", "VSS", 1.0, SWITCH_L_UM, "sink reference"))
-
-    # two equal sinks, their units interleaved in the layout
-    for index in range(sink_units):
-        found.append(nmos(f"XMKS{index + 1}", "SDRAIN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sinks"))
-        found.append(nmos(f"XMKR{index + 1}", "RSDRAIN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sinks"))
-
-    # chain supplies, held at VSS in normal operation
-    # The switches' wells sit on the sense drains, so that no body effect slows the chain supplies.
-    for side_name, drain in SENSE_DRAINS.items():
-        found += _chain_supply(front, side_name, drain)
-
-    # start delay from EN
-    previous = "EN"
-    start_side = mim_side(front.start_load_ff)
-    for index in range(front.start_stages):
-        output = "START" if index == front.start_stages - 1 else f"ST{index + 1}"
-        found += inverter(f"ST{index + 1}", output, previous, "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "start delay")
-        found.append(mim(f"XCST{index + 1}", output, "VSS", start_side, "start delay"))
-        previous = output
-
-    # two identical chains, each shifted back to VDD
-    # Until START, every even stage is held low, so that a chain whose supply has just come
-    # up starts from its resting pattern rather than rippling for a whole chain delay.
-    found += inverter("STB", "STARTB", "START", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "delay chains")
-    for side_name in ("S", "R"):
-        found += _chain(front, side_name, "START", front.chain_stages)
-        found += _chain_output(front, side_name, f"C{side_name}{front.chain_stages}")
-    found += _xor()
-    found += _shrinker(front)
-    return found
 
 
 # characterisation of the chain stage and the shrinker
@@ -216,13 +47,13 @@ LOAD_STEP = 0.01
 def _supply_network(front, side_name: str, pass_pair, shift: float) -> list[str]:
     """A diode-connected sense segment into an ideal sink, with the shift in series with its gate,
     feeding the chain supply through the cell's own switches and decoupling capacitor"""
-    drain = SENSE_DRAINS[side_name]
+    drain = circuit.SENSE_DRAINS[side_name]
     gate = f"{drain}_G"
     return [f"VSH{side_name} {gate} {drain} {shift:.6f}",
             f"XSEG{side_name} {drain} {gate} vdd vdd {kit.HV_PMOS} w={pass_pair.sense_width_um:g}u "
             f"l={pass_pair.length_um:g}u ng={pass_pair.sense_units}",
             f"ISINK{side_name} {drain} 0 {pass_pair.sense_current_ua * 1e-6:.6g}",
-            *(netlist.device_line(device) for device in _chain_supply(front, side_name, drain))]
+            *(netlist.device_line(device) for device in circuit.chain_supply(front, side_name, drain))]
 
 
 def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply: float, case: str,
@@ -236,8 +67,8 @@ def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply
     if pass_pair is None:
         raise ValueError("characterise_deck needs the pass pair, whose sense segment feeds the chain supply")
     last = f"CS{CHARACTERISE_STAGES}"
-    stages = _chain(front, "S", "IN", CHARACTERISE_STAGES)
-    found = stages + _chain_output(front, "S", last) + _xor() + _shrinker(front)
+    stages = circuit.chain(front, "S", "IN", CHARACTERISE_STAGES)
+    found = stages + circuit.chain_output(front, "S", last) + circuit.xor() + circuit.shrinker(front)
 
     # the devices whose gate moves by the perturbation, which raises their threshold
     if case in ("nmos", "pmos"):

@@ -1,0 +1,180 @@
+"""Sensor front-end devices"""
+
+from __future__ import annotations
+
+from ..devices import inverter, mim, mim_side, nmos, pmos
+from ..spec import OdometerSpec
+
+# switches and logic, thick-oxide devices at their shortest length
+SWITCH_L_UM = 0.45
+LOGIC_WN_UM, LOGIC_WP_UM = 1.0, 2.0
+SHIFTER_WN_UM, SHIFTER_WP_UM = 2.0, 1.0
+XOR_W_UM = 2.0
+RESET_W_UM = 2.0
+SUPPLY_SWITCH_W_UM = 40.0
+
+# sink reference: bias units into a PMOS diode, mirrored into the sinks' NMOS diode
+REFERENCE_UNITS = 20
+REFERENCE_MIRROR = 4
+REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM = 8.0, 2.0
+
+# pulse shrinker stages on the reference supply
+SHRINKER_STAGES = 2
+
+
+def shifter(name, true_, complement, output, role):
+    """Cross-coupled level shifter to VDD; output follows true_, and ENB clears it in normal operation"""
+    return [
+        nmos(f"XLR{name}", output, "ENB", "VSS", 1.0, SWITCH_L_UM, role),
+        nmos(f"XLN{name}A", f"{output}B", true_, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
+        nmos(f"XLN{name}B", output, complement, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
+        pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
+        pmos(f"XLP{name}B", output, f"{output}B", "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
+    ]
+
+
+# the sense drain that feeds each chain supply in measurement
+SENSE_DRAINS = {"S": "SDRAIN", "R": "RSDRAIN"}
+
+
+def chain_supply(front, side_name: str, drain: str) -> list:
+    """The chain supply's switch to its sense drain, its switch to VSS and its decoupling capacitor"""
+    supply = f"CS{side_name}"
+    return [
+        pmos(f"XCS{side_name}", supply, "ENB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
+        nmos(f"XCS{side_name}G", supply, "ENB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
+        mim(f"XCD{side_name}", supply, "VSS", mim_side(front.decap_pf * 1000), "chain supplies"),
+    ]
+
+
+def chain(front, side_name: str, input_: str, stages: int) -> list:
+    """One delay chain on its chain supply, each stage loaded by a MIM, every even stage held low until START"""
+    sizes = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
+    supply = f"CS{side_name}"
+    side = mim_side(front.chain_load_ff)
+    found, previous = [], input_
+    for index in range(stages):
+        output = f"C{side_name}{index + 1}"
+        found += inverter(f"C{side_name}{index + 1}", output, previous, supply, *sizes, "delay chains")
+        found.append(mim(f"XCL{side_name}{index + 1}", output, "VSS", side, "delay chains"))
+        if index % 2:
+            found.append(nmos(f"XCR{side_name}{index + 1}", output, "STARTB", "VSS", RESET_W_UM, SWITCH_L_UM, "delay chains"))
+        previous = output
+    return found
+
+
+def chain_output(front, side_name: str, last: str) -> list:
+    """The chain's complement stage, its level shifter back to VDD and its two output inverters"""
+    sizes = (front.chain_wn_um, front.chain_wp_um, front.chain_length_um)
+    found = inverter(f"C{side_name}X", f"C{side_name}X", last, f"CS{side_name}", *sizes, "delay chains")
+    found += shifter(side_name, last, f"C{side_name}X", f"L{side_name}", "level shifters")
+    found += inverter(f"O{side_name}B", f"O{side_name}B", f"L{side_name}", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
+    found += inverter(f"O{side_name}", f"O{side_name}", f"O{side_name}B", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "level shifters")
+    return found
+
+
+def xor() -> list:
+    """Symmetric XOR of OS and OR: each input drives the top of one stack and the bottom of the other"""
+    width = XOR_W_UM
+    return [
+        pmos("XXPA", "XP1", "OSB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
+        pmos("XXPB", "XOR", "OR", "XP1", 2 * width, SWITCH_L_UM, "XOR"),
+        pmos("XXPC", "XP2", "ORB", "VDD", 2 * width, SWITCH_L_UM, "XOR"),
+        pmos("XXPD", "XOR", "OS", "XP2", 2 * width, SWITCH_L_UM, "XOR"),
+        nmos("XXNA", "XOR", "OS", "XN1", width, SWITCH_L_UM, "XOR"),
+        nmos("XXNB", "XN1", "OR", "VSS", width, SWITCH_L_UM, "XOR"),
+        nmos("XXNC", "XOR", "ORB", "XN2", width, SWITCH_L_UM, "XOR"),
+        nmos("XXND", "XN2", "OSB", "VSS", width, SWITCH_L_UM, "XOR"),
+    ]
+
+
+def shrinker(front) -> list:
+    """Pulse shrinker: the XOR delayed on the reference supply (LD), ANDed with itself into PULSE"""
+    found = []
+    sizes = (front.chain_wn_um, front.chain_wp_um, front.shrinker_length_um)
+    previous = "XOR"
+    for index in range(SHRINKER_STAGES):
+        output = f"SH{index + 1}"
+        found += inverter(f"SH{index + 1}", output, previous, "CSR", *sizes, "pulse shrinker")
+        if front.shrinker_load_ff > 0:
+            found.append(mim(f"XCSH{index + 1}", output, "VSS", mim_side(front.shrinker_load_ff), "pulse shrinker"))
+        previous = output
+    found += inverter("SHX", "SHX", previous, "CSR", *sizes, "pulse shrinker")
+    found += shifter("D", previous, "SHX", "LD", "pulse shrinker")
+    found += [
+        pmos("XANPA", "PULSEB", "XOR", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        pmos("XANPB", "PULSEB", "LD", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        nmos("XANNA", "PULSEB", "XOR", "XAN1", 2.0, SWITCH_L_UM, "pulse shrinker"),
+        nmos("XANNB", "XAN1", "LD", "VSS", 2.0, SWITCH_L_UM, "pulse shrinker"),
+    ]
+    found += inverter("PUL", "PULSE", "PULSEB", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "pulse shrinker")
+    return found
+
+
+def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: float, sink_units: int) -> list:
+    """Every device of the front end, in the odometer cell"""
+    front = spec.front
+    found = []
+
+    # control
+    found += inverter("ENB", "ENB", "EN", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "enable inverter")
+
+    # stressed segment: off VOUT and GATE, diode-connected in measurement
+    found += [
+        nmos("XSWD", "SDRAIN", "ENB", "VOUT", 20.0, SWITCH_L_UM, "measurement switches"),
+        nmos("XSWGN", "SGATE", "ENB", "GATE", 4.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWGP", "SGATE", "EN", "GATE", 8.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWDS", "SGATE", "ENB", "SDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
+    ]
+
+    # reference segment: held at zero gate-source voltage, diode-connected in measurement
+    found += [
+        pmos("XSWRG", "RSGATE", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWRD", "RSDRAIN", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWRS", "RSGATE", "ENB", "RSDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
+    ]
+
+    # sink reference, on only in measurement
+    found += [nmos(f"XMSR{index + 1}", "SREFX", "IBIAS", "VSS", bias_w_um, bias_l_um, "sink reference")
+              for index in range(REFERENCE_UNITS)]
+    # A cascode on VOUT keeps the units' drains within about 0.5 V, so that switching the
+    # branch on barely kicks the IBIAS node through their gate-drain capacitance.
+    found.append(nmos("XMSRC", "SREFC", "VOUT", "SREFX", 20.0, SWITCH_L_UM, "sink reference"))
+    found.append(nmos("XMSRE", "SREFP", "EN", "SREFC", 20.0, SWITCH_L_UM, "sink reference"))
+    found.append(pmos("XMSPD", "SREFP", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference"))
+    found.append(pmos("XMSPOFF", "SREFP", "EN", "VDD", 1.0, SWITCH_L_UM, "sink reference"))
+    found += [pmos(f"XMSPM{index + 1}", "SREFN", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference")
+              for index in range(REFERENCE_MIRROR)]
+    found += [nmos(f"XMSND{index + 1}", "SREFN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sink reference")
+              for index in range(REFERENCE_MIRROR)]
+    found.append(nmos("XMSOFF", "SREFN", "ENB", "VSS", 1.0, SWITCH_L_UM, "sink reference"))
+
+    # two equal sinks, their units interleaved in the layout
+    for index in range(sink_units):
+        found.append(nmos(f"XMKS{index + 1}", "SDRAIN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sinks"))
+        found.append(nmos(f"XMKR{index + 1}", "RSDRAIN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sinks"))
+
+    # chain supplies, held at VSS in normal operation
+    # The switches' wells sit on the sense drains, so that no body effect slows the chain supplies.
+    for side_name, drain in SENSE_DRAINS.items():
+        found += chain_supply(front, side_name, drain)
+
+    # start delay from EN
+    previous = "EN"
+    start_side = mim_side(front.start_load_ff)
+    for index in range(front.start_stages):
+        output = "START" if index == front.start_stages - 1 else f"ST{index + 1}"
+        found += inverter(f"ST{index + 1}", output, previous, "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "start delay")
+        found.append(mim(f"XCST{index + 1}", output, "VSS", start_side, "start delay"))
+        previous = output
+
+    # two identical chains, each shifted back to VDD
+    # Until START, every even stage is held low, so that a chain whose supply has just come
+    # up starts from its resting pattern rather than rippling for a whole chain delay.
+    found += inverter("STB", "STARTB", "START", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "delay chains")
+    for side_name in ("S", "R"):
+        found += chain(front, side_name, "START", front.chain_stages)
+        found += chain_output(front, side_name, f"C{side_name}{front.chain_stages}")
+    found += xor()
+    found += shrinker(front)
+    return found
