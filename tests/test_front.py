@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from hatchmeter import OdometerSpec, benches, count_model, size
-from hatchmeter.sizing import front
+from hatchmeter.sizing import characterisation
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "odometer_3v3.toml"
@@ -40,7 +40,7 @@ def test_late_first_edge_is_refused(tables):
 
 def test_unknown_characterisation_case_fails():
     with pytest.raises(ValueError, match="unknown characterisation case 'hot'"):
-        front.characterise_deck(OdometerSpec.load(SPEC), benches.corner("tt"), 3.0, 1.7, "hot")
+        characterisation.characterise_deck(OdometerSpec.load(SPEC), benches.corner("tt"), 3.0, 1.7, "hot")
 
 
 def test_every_corner_and_supply_is_sized(sized):
@@ -82,7 +82,7 @@ def test_front_bench_against_size_at_tt(sized, schematic, tmp_path, capsys):
 
 def test_characterisation_needs_the_pass_pair():
     with pytest.raises(ValueError, match="needs the pass pair"):
-        front.characterise_deck(OdometerSpec.load(SPEC), benches.corner("tt"), 3.0, 1.7, "nominal")
+        characterisation.characterise_deck(OdometerSpec.load(SPEC), benches.corner("tt"), 3.0, 1.7, "nominal")
 
 
 def _replica_with_mismatch(deck: str, supply: float, seed: int) -> str:
@@ -104,7 +104,7 @@ def test_chain_sigma_against_monte_carlo(sized, tmp_path, capsys):
     spec = OdometerSpec.load(SPEC)
     figures = sized.front["corners"]["tt_3"]
     supply = figures["supply_v"]
-    deck = front.characterise_deck(spec, benches.corner("tt"), 3.0, supply, "nominal", sized.pass_pair)
+    deck = characterisation.characterise_deck(spec, benches.corner("tt"), 3.0, supply, "nominal", sized.pass_pair)
     deck = deck.replace("let shifter_ps", "let arrival_ps = (tout - 1.025n) * 1e12\necho arrival_ps = $&arrival_ps\nlet shifter_ps")
 
     def one(seed):
@@ -171,24 +171,24 @@ def test_characterisation_reads_back_an_unchanged_run_and_runs_a_changed_or_garb
 
     def fake(deck, folder, timeout_s=120.0, name="deck.sp"):
         ran.append(Path(folder).name)
-        return front.ngspice.parse(kept)
+        return characterisation.ngspice.parse(kept)
 
-    monkeypatch.setattr(front.ngspice, "run", fake)
-    front.characterise(spec, tables, sized.pass_pair, runs, jobs=2)
+    monkeypatch.setattr(characterisation.ngspice, "run", fake)
+    characterisation.characterise(spec, tables, sized.pass_pair, runs, jobs=2)
     assert ran == []
 
     # a deck that differs from the one kept, an output cut off before its figures, and a missing output
     (runs / "tt_3_nmos" / "deck.sp").write_text("* another deck\n")
     (runs / "tt_3_nominal" / "ngspice.out").write_text(kept.split("fall_ps")[0])
     (runs / "ff_hot_3.6_supply" / "ngspice.out").unlink()
-    front.characterise(spec, tables, sized.pass_pair, runs, jobs=2)
+    characterisation.characterise(spec, tables, sized.pass_pair, runs, jobs=2)
     assert sorted(ran) == ["ff_hot_3.6_supply", "tt_3_nmos", "tt_3_nominal"]
 
 
 def test_characterisation_run_without_its_figures_fails(sized, tables, tmp_path, monkeypatch):
-    monkeypatch.setattr(front.ngspice, "run", lambda deck, folder, timeout_s=120.0, name="deck.sp": {"fall_ps": 1.0})
-    with pytest.raises(front.ngspice.NgspiceError, match="printed no rise_ps, shifter_ps, shrink_ps, sag_mv, supply_v"):
-        front.characterise(OdometerSpec.load(SPEC), tables, sized.pass_pair, tmp_path, jobs=2)
+    monkeypatch.setattr(characterisation.ngspice, "run", lambda deck, folder, timeout_s=120.0, name="deck.sp": {"fall_ps": 1.0})
+    with pytest.raises(characterisation.ngspice.NgspiceError, match="printed no rise_ps, shifter_ps, shrink_ps, sag_mv, supply_v"):
+        characterisation.characterise(OdometerSpec.load(SPEC), tables, sized.pass_pair, tmp_path, jobs=2)
 
 
 def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0.04", corners=None):
