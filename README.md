@@ -47,6 +47,16 @@ Both create a Python environment in `build/venv` on first use and install the pa
 
 From Python you write `spec = OdometerSpec.load(path)`, `design = size(spec)` and `design.write(out)`.
 
+## Source layout
+
+The device list of each block is kept apart from its sizing, so that the netlist and, later, the layout read the same lists.
+
+| Module | Contains |
+|---|---|
+| `hatchmeter/devices.py` | The device constructors that every block uses: MOS, rppd, MIM and inverter, and the conversion between the side of a MIM and its capacitance |
+| `hatchmeter/circuits/` | The device list of each block (`ldo.py`, `front.py`) as a function of its sizes, in the order of the netlist |
+| `hatchmeter/sizing/` | The sizing of each block and its reasoning. `characterisation.py` holds the front end's replica decks and their runner |
+
 ## Specification
 
 `specs/odometer_3v3.toml` holds the supply and load ranges, VOUT, VREF, IBIAS, the sense current, the pass-pair geometry and the kit. A missing or unknown key, a wrong type, a value out of range or an unknown kit stops the tool with a message that names the key and what is allowed.
@@ -158,7 +168,7 @@ Drain and source may be written either way around, as Magic writes them. The sch
 
 ## LDO core
 
-The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/sizing/ldo.py` sizes every device from the gm/ID tables and the `[ldo]` table of the specification, and prints its reasoning.
+The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/sizing/ldo.py` sizes every device from the gm/ID tables and the `[ldo]` table of the specification, and prints its reasoning. `hatchmeter/circuits/ldo.py` draws the devices from those sizes.
 
 | Block | Devices | How it is sized |
 |---|---|---|
@@ -198,7 +208,7 @@ From Python, `hatchmeter.benches.run(deck, corner, at)` prepares a deck the way 
 
 ## Sensor front end
 
-When EN is asserted, the front end turns the threshold shift of the stressed sense segment into the arrival difference of two delay chains. `hatchmeter/sizing/front.py` sizes it from the `[front]` table of the specification.
+When EN is asserted, the front end turns the threshold shift of the stressed sense segment into the arrival difference of two delay chains. `hatchmeter/sizing/front.py` sizes it from the `[front]` table of the specification. Its devices are drawn by `hatchmeter/circuits/front.py`.
 
 | Block | Devices | Function |
 |---|---|---|
@@ -214,7 +224,7 @@ When EN is asserted, the front end turns the threshold shift of the stressed sen
 | XOR | XXPA to XXND | A symmetric XOR of OS and OR, in which each input drives the top of one stack and the bottom of the other |
 | Pulse shrinker | XPSH1 to XNSHX, XLNDA to XLPDB, XANNA to XANPB, XPPUL, XNPUL | The XOR delayed by two chain-like stages on the reference supply (LD) and ANDed with itself, so that PULSE is the XOR less t_thr |
 
-`size()` characterises an eight-stage replica in ngspice at tt, ss_cold and ff_hot and at VDD 3.0 V, 3.3 V and 3.6 V. In each replica a diode-connected sense segment, sunk by an ideal I_m, feeds the chain supply through the cell's closed supply switch and its decoupling capacitor, as in measurement, so that the supply sags while the chain switches. The replica's last stage drives the level shifter, the output inverters and the XOR, and the XOR drives the shrinker on a second such supply; all of them are drawn by the same functions as in the odometer cell. A run whose figures are not all printed fails. Each run perturbs one group by 10 mV or 1 %: the threshold of the chain's sense segment (S, with the loss of the sink's output resistance), the thresholds of all chain NMOS or all chain PMOS, the MIM loads of the falling or the rising stages, and the threshold of each device of the level shifter and its output. A device that slows its own edge also slows the next stage through the slower slope, so size() takes the change of a whole pair of stages for each. It adds the sigma of the chain supplies from the kit's mismatch coefficients, checks the margins of the count model at all nine points, with t_first an estimate until the ring oscillator exists (`t_first_ps`), and refuses a design that fails one. The runs go in `build/characterise`; a run whose deck, models included, has not changed is read back instead of run again.
+`size()` characterises an eight-stage replica in ngspice at tt, ss_cold and ff_hot and at VDD 3.0 V, 3.3 V and 3.6 V. In each replica a diode-connected sense segment, sunk by an ideal I_m, feeds the chain supply through the cell's closed supply switch and its decoupling capacitor, as in measurement, so that the supply sags while the chain switches. The replica's last stage drives the level shifter, the output inverters and the XOR, and the XOR drives the shrinker on a second such supply; all of them are drawn by the same functions of `hatchmeter/circuits/front.py` as in the odometer cell, and `hatchmeter/sizing/characterisation.py` writes and runs the decks. A run whose figures are not all printed fails. Each run perturbs one group by 10 mV or 1 %: the threshold of the chain's sense segment (S, with the loss of the sink's output resistance), the thresholds of all chain NMOS or all chain PMOS, the MIM loads of the falling or the rising stages, and the threshold of each device of the level shifter and its output. A device that slows its own edge also slows the next stage through the slower slope, so size() takes the change of a whole pair of stages for each. It adds the sigma of the chain supplies from the kit's mismatch coefficients, checks the margins of the count model at all nine points, with t_first an estimate until the ring oscillator exists (`t_first_ps`), and refuses a design that fails one. The runs go in `build/characterise`; a run whose deck, models included, has not changed is read back instead of run again.
 
 The command bench `benches/front.py` runs the odometer schematic from EN for the rows front_sigma, front_systematic and front_margin and the stretch rows front_s, front_t_thr, front_dt and front_pulse. It ages the stressed device with the aging source, stops as soon as both chains have arrived and the XOR and the pulse have fallen, and prints its CPU time. `tests/test_front.py` holds the count model's arrival difference at 40 mV at tt (40 S of size()) and size()'s t_thr within 10 % of the bench, and size()'s chain and shifter sigma within 35 % of 20 mismatch seeds of its own replica. It also runs the bench's own arithmetic on faked ngspice runs. It holds S and the margin against a hand calculation in both senses of the shift, and the systematic share with either chain first. A corner missing from design.json, a run without one of its figures and a garbled supply each fail. The ring oscillator and the counter follow in the next release, so COUNT[3:0] has nothing behind it yet.
 
