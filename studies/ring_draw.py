@@ -19,7 +19,6 @@ from hatchmeter.layout import floorplan as fp
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYERS = ("Activ", "Metal1", "Cont")
-BANDS = {"Activ": (fp.RING_PSD, fp.RING_M1), "Metal1": (0, fp.RING_M1)}
 
 CLIP = """
 import json
@@ -73,14 +72,19 @@ def ring_order(plan, contacts):
     return sorted(contacts, key=lambda c: math.atan2((c[1] + c[3]) / 2 - centre[1], (c[0] + c[2]) / 2 - centre[0]))
 
 
-def truth(plan, layer, box, depth):
-    """Whether the cut opens the ring, and the widest gap between whole contacts in nm."""
+def truth(plan, layer, box):
+    """Whether a cut across the ring opens it, and the widest gap between whole contacts in nm."""
+    if layer not in LAYERS:
+        raise ValueError(f"unknown layer {layer!r}; the cuts are on {', '.join(LAYERS)}")
+    if len(box) != 4 or box[0] >= box[2] or box[1] >= box[3]:
+        raise ValueError(f"cut {box!r} is no box")
+
+    # Activ and Metal1 are cut across their whole band
+    if layer != "Cont":
+        return True, None
     contacts = ring_order(plan, [r.box for r in plan.rects if r.layer == "Cont" and r.net == "VSS"])
-    if layer in BANDS:
-        inner = BANDS[layer][1]
-        return depth >= inner, None
     whole = [c for c in contacts if not touches(c, box)]
-    widest = max(edge_gap(whole[i - 1], whole[i]) for i in range(len(whole)))
+    widest = max(edge_gap(whole[index - 1], whole[index]) for index in range(len(whole)))
     return widest > MAX_CONTACT_GAP, widest
 
 
@@ -103,7 +107,7 @@ def main(argv=None):
     counts = {"caught": 0, "survived": 0, "whole": 0, "false alarm": 0}
     for index in range(1, args.cuts + 1):
         layer, side, box, width, depth = draw(rng, plan)
-        opens, widest = truth(plan, layer, box, depth)
+        opens, widest = truth(plan, layer, box)
         target = folder / f"cut{index}.gds"
         subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"source={gds}", "-rd", f"target={target}",
                         "-rd", "cell=pass_pair", "-rd", f"layer={json.dumps(fp.LAYERS[layer])}",

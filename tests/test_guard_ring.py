@@ -189,6 +189,19 @@ def test_gap_across_a_corner_is_edge_to_edge(plan, built_gds, tmp_path, capsys, 
         assert f"stretch longer than {MAX_CONTACT_GAP / 1000:.2f} um without a contact" in printed
 
 
+@pytest.mark.parametrize("side, counted", [(fp.CONT, True), (fp.CONT + fp.GRID, False), (fp.CONT - fp.GRID, False)])
+def test_only_contacts_of_the_kit_size_count(plan, built_gds, tmp_path, capsys, side, counted):
+    contacts = ring_contacts(plan, "bottom")
+    x0, y0, x1, y1 = contacts[len(contacts) // 2]
+    steps = [{"op": "cut", "layers": ["Cont"], "box": [x0, y0, x1, y1]},
+             {"op": "add", "layer": "Cont", "box": [x0, y0, x0 + side, y0 + side]}]
+    status, printed = check(capsys, edited(built_gds, tmp_path, steps))
+    total = len([r for r in plan.rects if r.layer == "Cont" and r.net == "VSS"])
+    assert status == 0
+    assert f"{total if counted else total - 1} contacts with no gap" in printed
+    assert ("is not a whole 0.160 um contact" in printed) != counted
+
+
 # Cuts that clip a contact and leave its piece, which bridged the gap before only whole
 # contacts were counted: one across a side, 0.75 um between the pieces, and one at each of
 # two corners, where the widest gap between pieces is the corner's own 0.53 um.

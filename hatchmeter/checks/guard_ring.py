@@ -119,7 +119,7 @@ def judge(layout, cell, layers, contact_gap_nm, contact_nm):
             joining.insert(polygon)
         else:
             notes.append(f"Cont piece of {box.width() * dbu:.3f} x {box.height() * dbu:.3f} um at {at(box.center(), dbu)} "
-                         f"is not a whole {size * dbu:.3f} um contact and is not counted")
+                         f"is not a whole {size * dbu:.3f} um contact inside the Metal1 loop and is not counted")
     if joining.is_empty():
         return 1, ["guard ring has no contact joining its p+ tap and Metal1"] + notes
 

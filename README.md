@@ -130,7 +130,7 @@ The stressed device is on the left and the reference device is its mirror image 
 
 You check the guard ring with `make guard-ring` after `make odometer`, or with `hatchmeter check-ring GDS --cell NAME` on any GDS. The check is a KLayout script (`hatchmeter/checks/guard_ring.py`) that reads the cell flattened through its PCells and judges topology only, not widths or spacings, which signoff's DRC judges. It passes when the p+ tap (Activ and pSD outside NWell) forms a closed loop whose hole holds every MOS gate (GatPoly over Activ), when the Metal1 on that tap forms a closed loop too, and when contacts join the two all around the loop with no gap over 1 um between neighbours. Only cuts of the kit's contact size (0.16 x 0.16 um) count as contacts. Any other Cont piece on the ring, such as a sliver left by a cut, is reported by its place and left out, because the kit's DRC deck files a non-square cut as a contact bar and would not flag it. The gap is measured edge to edge, so across a corner it is the distance between the nearest corners of the two contacts. The ring is contacted at the 360 nm minimum pitch, so the limit allows one or two missing contacts but not three in a row (1.28 um, or 1.06 um across a corner) or a side without contacts. A ring that is cut on any layer fails with a message that names the layer, such as `guard ring is open on Metal1`. A missing or unreadable GDS, a missing cell and a cell without MOS gates fail with their own messages. CI runs the check after it builds the views, and the fault `ring_segment` in `signoff/odometer.toml` drops one side of the ring to show that the check catches it.
 
-`studies/ring_draw.py` scores the check outside CI. It cuts copies of the built `pass_pair.gds` across the ring at random places, on Activ, Metal1 or Cont, 5 nm to 2 um wide, judges each cut from the floorplan alone (a cut through Activ or Metal1 opens the ring, and a Cont cut opens it where the whole contacts left have a gap over 1 um), and compares that with `hatchmeter check-ring`. With seed 20261223 and 60 cuts (`build/venv/bin/python studies/ring_draw.py --cuts 60` at commit e6f2bbe) the check caught all 41 cuts that open the ring and passed the 19 that leave it whole. Only two of the 41 were Cont cuts, so the tests in `tests/test_guard_ring.py` carry the contact cases: a cut that leaves slivers or clipped pieces of contacts, on a side and at two corners, and gaps just inside and just past 1 um along a side and across a corner.
+`studies/ring_draw.py` scores the check outside CI. It cuts copies of the built `pass_pair.gds` across the ring at random places, on Activ, Metal1 or Cont, 5 nm to 2 um wide, judges each cut from the floorplan alone (a cut through Activ or Metal1 opens the ring, and a Cont cut opens it where the whole contacts left have a gap over 1 um), and compares that with `hatchmeter check-ring`. With seed 20261223 and 60 cuts (`build/venv/bin/python studies/ring_draw.py --cuts 60` at commit e6f2bbe) the check caught all 41 cuts that open the ring and passed the 19 that leave it whole. `tests/test_ring_draw.py` holds the study's own judgement to a Cont cut just inside and just past a third contact, to a gap where its loop order wraps, and to an unknown layer or a garbled box. Only two of the 41 were Cont cuts, so the tests in `tests/test_guard_ring.py` carry the contact cases, together with a square cut 5 nm smaller or larger than the kit's contact, which is not counted: a cut that leaves slivers or clipped pieces of contacts, on a side and at two corners, and gaps just inside and just past 1 um along a side and across a corner.
 
 ## Sense pair
 
