@@ -15,6 +15,7 @@ class Design:
     pass_pair: object = None
     ldo: dict = None
     front: dict = None
+    back: dict = None
     reasoning: list = field(default_factory=list)
 
     def to_dict(self) -> dict:
@@ -24,6 +25,7 @@ class Design:
             "pass_pair": self.pass_pair.to_dict(),
             "ldo": self.ldo,
             "front": self.front,
+            "back": self.back,
             "floorplan": {"chain_height_um": self.spec.floorplan.chain_height_um},
             "reasoning": list(self.reasoning),
         }
@@ -44,7 +46,7 @@ def load_design(folder: str | Path) -> dict:
         raise ValueError(f"{path}: cannot read the design ({error.strerror}); run 'hatchmeter size' first") from error
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not valid JSON ({error})") from error
-    for key in ("spec", "pass_pair", "ldo", "front", "floorplan"):
+    for key in ("spec", "pass_pair", "ldo", "front", "back", "floorplan"):
         if key not in data:
             raise ValueError(f"{path}: missing section '{key}'")
     return data

@@ -42,3 +42,35 @@ def mim_side(load_ff: float) -> float:
 def mim_pf(side_um: float) -> float:
     """Capacitance in pF of a square MIM"""
     return kit.CMIM_FF_UM2 * side_um * side_um * 1e-3
+
+
+def nand(name, output, inputs, supply, wn, wp, length, role):
+    """PMOS in parallel on supply, NMOS in series to VSS with the first input at the output"""
+    letters = "ABCDEF"
+    found = [pmos(f"XP{name}{letters[index]}", output, node, supply, wp, length, role, bulk=supply)
+             for index, node in enumerate(inputs)]
+    upper = output
+    for index, node in enumerate(inputs):
+        lower = "VSS" if index == len(inputs) - 1 else f"{name}N{index + 1}"
+        found.append(nmos(f"XN{name}{letters[index]}", upper, node, lower, wn, length, role))
+        upper = lower
+    return found
+
+
+def nor(name, output, inputs, supply, wn, wp, length, role):
+    """NMOS in parallel to VSS, PMOS in series from supply with the first input at the output"""
+    letters = "ABCDEF"
+    found = [nmos(f"XN{name}{letters[index]}", output, node, "VSS", wn, length, role)
+             for index, node in enumerate(inputs)]
+    lower = output
+    for index, node in enumerate(inputs):
+        upper = supply if index == len(inputs) - 1 else f"{name}P{index + 1}"
+        found.append(pmos(f"XP{name}{letters[index]}", lower, node, upper, wp, length, role, bulk=supply))
+        lower = upper
+    return found
+
+
+def transmission_gate(name, a, b, gate, gate_bar, wn, wp, length, role, supply="VDD"):
+    """NMOS on gate and PMOS on gate_bar between a and b"""
+    return [nmos(f"XN{name}", a, gate, b, wn, length, role),
+            pmos(f"XP{name}", a, gate_bar, b, wp, length, role, bulk=supply)]

@@ -75,12 +75,17 @@ def odometer(design: dict) -> str:
         f"XPASS {' '.join(PASS_PAIR_NODES[port] for port in pair['ports'])} {pair['cell']}",
     ]
     role = None
-    for device in ldo["devices"] + design["front"]["devices"]:
+    devices = ldo["devices"] + design["front"]["devices"] + design["back"]["devices"]
+    names = [device["name"] for device in devices]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"design.json: device name {', '.join(repeated)} is used more than once in odometer")
+    for device in devices:
         if device["role"] != role:
             role = device["role"]
             lines += ["", f"* {role}"]
         lines.append(device_line(device))
-    lines += ["", "* the ring oscillator and counter (COUNT) are not built yet", ".ends", ""]
+    lines += [".ends", ""]
     return "\n".join(lines)
 
 
@@ -92,12 +97,24 @@ def nodeset(design: dict, instance: str = "xdut") -> str:
     """
     high = "{vdd}"
     nodes = {
-        "ENB": high, "SREFP": high, "RSGATE": high, "RSDRAIN": high, "PUG": high, "PULSEB": high,
+        "ENB": high, "SREFP": "{vdd-0.9}", "SREFM": high, "RSGATE": high, "RSDRAIN": high, "PUG": high, "PULSEB": high,
         "LSB": high, "LRB": high, "LDB": high, "OSB": high, "ORB": high,
-        "SREFN": "0", "SREFX": "0", "SREFC": "0", "NB": "0", "START": "0", "CSS": "0", "CSR": "0",
+        "SREFN": "0", "NB": "0", "START": "0", "CSS": "0", "CSR": "0",
         "LS": "0", "LR": "0", "LD": "0", "STARTB": high, "OS": "0", "OR": "0", "XOR": "0", "PULSE": "0",
         "GATE": "{vdd-0.6}", "SGATE": "{vdd-0.6}", "N1": "{vdd-1.0}", "SDRAIN": "1.2", "FB": "0.9", "TAIL": "0.2",
+        "MEAS": "0", "MEASB": high, "JD1": high, "JD2": "0", "JOIN": high, "DSETB": high, "DSET": "0",
+        "DONE": "0", "DONEB": high, "CLR": high, "NFULL": high, "REB": high, "RE": "0", "RNB": "0", "CK": "0",
     }
+    # the ring at rest, and every counter bit cleared with its clock low
+    for stage in range(1, design["spec"]["back"]["ring_stages"] + 2):
+        nodes[f"R{stage}"] = high if stage % 2 else "0"
+    # The first bit's clock CK is low, so its master follows QB; the others are clocked by a
+    # high QB and hold their master at the cleared value.
+    for bit in range(4):
+        clock_low = bit == 0
+        nodes.update({f"CB{bit}": high if clock_low else "0", f"X{bit}": high if clock_low else "0",
+                      f"Y{bit}": "0" if clock_low else high, f"XF{bit}": "0", f"Z{bit}": high, f"Q{bit}": "0",
+                      f"QB{bit}": high})
     for index in range(1, design["spec"]["front"]["start_stages"]):
         nodes[f"ST{index}"] = high if index % 2 else "0"
     lines = [f"* operating-point guesses of odometer as {instance}, written by 'hatchmeter emit' from design.json"]

@@ -80,6 +80,14 @@ class Front:
 
 
 @dataclass(frozen=True)
+class Back:
+    ring_stages: int
+    ring_starve_wn_um: float
+    ring_starve_wp_um: float
+    join_load_ff: float
+
+
+@dataclass(frozen=True)
 class Floorplan:
     chain_height_um: float
 
@@ -124,6 +132,10 @@ RANGES = {
     "front.start_stages": (2, 40),
     "front.start_load_ff": (0.0, 50000.0),
     "front.t_first_ps": (0.0, 10000.0),
+    "back.ring_stages": (2, 20),
+    "back.ring_starve_wn_um": (0.3, 50.0),
+    "back.ring_starve_wp_um": (0.3, 50.0),
+    "back.join_load_ff": (0.0, 50000.0),
 }
 
 SECTIONS = {
@@ -134,6 +146,7 @@ SECTIONS = {
     "pass_pair": PassPairGeometry,
     "ldo": Ldo,
     "front": Front,
+    "back": Back,
     "floorplan": Floorplan,
 }
 
@@ -148,6 +161,7 @@ class OdometerSpec:
     pass_pair: PassPairGeometry
     ldo: Ldo
     front: Front
+    back: Back
     floorplan: Floorplan
     source: str = ""
 

@@ -13,19 +13,23 @@ XOR_W_UM = 2.0
 RESET_W_UM = 2.0
 SUPPLY_SWITCH_W_UM = 40.0
 
-# sink reference: bias units into a PMOS diode, mirrored into the sinks' NMOS diode
-REFERENCE_UNITS = 20
-REFERENCE_MIRROR = 4
-REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM = 8.0, 2.0
+# sink reference: a half-width bias unit feeds a PMOS diode of its own, which is mirrored
+# through the measurement switch into the sinks' NMOS diode
+FEED_WIDTH_SHARE = 0.5
+REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM = 0.5, 1.0
+REFERENCE_MIRROR_W_UM = 20.0
+REFERENCE_DIODE_UNITS = 2
+FEED_UA = 1.0
+SINK_UNIT_UA = 40.0
 
 # pulse shrinker stages on the reference supply
 SHRINKER_STAGES = 2
 
 
 def shifter(name, true_, complement, output, role):
-    """Cross-coupled level shifter to VDD; output follows true_, and ENB clears it in normal operation"""
+    """Cross-coupled level shifter to VDD; output follows true_, and MEASB clears it outside a measurement"""
     return [
-        nmos(f"XLR{name}", output, "ENB", "VSS", 1.0, SWITCH_L_UM, role),
+        nmos(f"XLR{name}", output, "MEASB", "VSS", 1.0, SWITCH_L_UM, role),
         nmos(f"XLN{name}A", f"{output}B", true_, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
         nmos(f"XLN{name}B", output, complement, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
         pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
@@ -41,8 +45,8 @@ def chain_supply(front, side_name: str, drain: str) -> list:
     """The chain supply's switch to its sense drain, its switch to VSS and its decoupling capacitor"""
     supply = f"CS{side_name}"
     return [
-        pmos(f"XCS{side_name}", supply, "ENB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
-        nmos(f"XCS{side_name}G", supply, "ENB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
+        pmos(f"XCS{side_name}", supply, "MEASB", drain, SUPPLY_SWITCH_W_UM, SWITCH_L_UM, "chain supplies", bulk=drain),
+        nmos(f"XCS{side_name}G", supply, "MEASB", "VSS", 4.0, SWITCH_L_UM, "chain supplies"),
         mim(f"XCD{side_name}", supply, "VSS", mim_side(front.decap_pf * 1000), "chain supplies"),
     ]
 
@@ -111,6 +115,28 @@ def shrinker(front) -> list:
     return found
 
 
+def sink_reference(front, bias_w_um: float, bias_l_um: float, sink_w_um: float) -> list:
+    """Feed from IBIAS into a PMOS diode, mirrored through the measurement switch into the sinks' diode"""
+    mirrors = round(REFERENCE_DIODE_UNITS * SINK_UNIT_UA / FEED_UA * REFERENCE_PMOS_W_UM / REFERENCE_MIRROR_W_UM)
+    role = "sink reference"
+    found = [
+        nmos("XMSF", "SREFP", "IBIAS", "VSS", round(bias_w_um * FEED_WIDTH_SHARE, 3), bias_l_um, role),
+        pmos("XMSPD", "SREFP", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, role),
+    ]
+    found += [pmos(f"XMSPM{index + 1}", "SREFM", "SREFP", "VDD", REFERENCE_MIRROR_W_UM, REFERENCE_PMOS_L_UM, role)
+              for index in range(mirrors)]
+    found.append(pmos("XMSE", "SREFN", "MEASB", "SREFM", 10.0, SWITCH_L_UM, role))
+    found += [nmos(f"XMSND{index + 1}", "SREFN", "SREFN", "VSS", sink_w_um, front.sink_length_um, role)
+              for index in range(REFERENCE_DIODE_UNITS)]
+    found.append(nmos("XMSOFF", "SREFN", "MEASB", "VSS", 1.0, SWITCH_L_UM, role))
+    return found
+
+
+def start_delayed(front) -> str:
+    """The last node of the start delay"""
+    return f"ST{front.start_stages}"
+
+
 def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: float, sink_units: int) -> list:
     """Every device of the front end, in the odometer cell"""
     front = spec.front
@@ -119,35 +145,25 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     # control
     found += inverter("ENB", "ENB", "EN", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "enable inverter")
 
-    # stressed segment: off VOUT and GATE, diode-connected in measurement
+    # stressed segment: off VOUT and GATE, diode-connected in measurement, back on VOUT after JOIN
     found += [
-        nmos("XSWD", "SDRAIN", "ENB", "VOUT", 20.0, SWITCH_L_UM, "measurement switches"),
-        nmos("XSWGN", "SGATE", "ENB", "GATE", 4.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWGP", "SGATE", "EN", "GATE", 8.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWDS", "SGATE", "ENB", "SDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
+        nmos("XSWD", "SDRAIN", "JOIN", "VOUT", 20.0, SWITCH_L_UM, "measurement switches"),
+        nmos("XSWGN", "SGATE", "MEASB", "GATE", 4.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWGP", "SGATE", "MEAS", "GATE", 8.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWDS", "SGATE", "MEASB", "SDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
     ]
 
     # reference segment: held at zero gate-source voltage, diode-connected in measurement
     found += [
-        pmos("XSWRG", "RSGATE", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWRD", "RSDRAIN", "EN", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWRS", "RSGATE", "ENB", "RSDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWRG", "RSGATE", "MEAS", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWRD", "RSDRAIN", "MEAS", "VDD", 2.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWRS", "RSGATE", "MEASB", "RSDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
     ]
 
-    # sink reference, on only in measurement
-    found += [nmos(f"XMSR{index + 1}", "SREFX", "IBIAS", "VSS", bias_w_um, bias_l_um, "sink reference")
-              for index in range(REFERENCE_UNITS)]
-    # A cascode on VOUT keeps the units' drains within about 0.5 V, so that switching the
-    # branch on barely kicks the IBIAS node through their gate-drain capacitance.
-    found.append(nmos("XMSRC", "SREFC", "VOUT", "SREFX", 20.0, SWITCH_L_UM, "sink reference"))
-    found.append(nmos("XMSRE", "SREFP", "EN", "SREFC", 20.0, SWITCH_L_UM, "sink reference"))
-    found.append(pmos("XMSPD", "SREFP", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference"))
-    found.append(pmos("XMSPOFF", "SREFP", "EN", "VDD", 1.0, SWITCH_L_UM, "sink reference"))
-    found += [pmos(f"XMSPM{index + 1}", "SREFN", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, "sink reference")
-              for index in range(REFERENCE_MIRROR)]
-    found += [nmos(f"XMSND{index + 1}", "SREFN", "SREFN", "VSS", sink_w_um, front.sink_length_um, "sink reference")
-              for index in range(REFERENCE_MIRROR)]
-    found.append(nmos("XMSOFF", "SREFN", "ENB", "VSS", 1.0, SWITCH_L_UM, "sink reference"))
+    # sink reference
+    # The feed and its PMOS diode conduct at all times, so that no measurement edge reaches
+    # IBIAS; the switch sits after the diode, and its edges land on SREFP.
+    found += sink_reference(front, bias_w_um, bias_l_um, sink_w_um)
 
     # two equal sinks, their units interleaved in the layout
     for index in range(sink_units):
@@ -159,11 +175,11 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     for side_name, drain in SENSE_DRAINS.items():
         found += chain_supply(front, side_name, drain)
 
-    # start delay from EN
+    # start delay from EN, which the back end gates into START
     previous = "EN"
     start_side = mim_side(front.start_load_ff)
     for index in range(front.start_stages):
-        output = "START" if index == front.start_stages - 1 else f"ST{index + 1}"
+        output = f"ST{index + 1}"
         found += inverter(f"ST{index + 1}", output, previous, "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "start delay")
         found.append(mim(f"XCST{index + 1}", output, "VSS", start_side, "start delay"))
         previous = output
@@ -171,7 +187,6 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     # two identical chains, each shifted back to VDD
     # Until START, every even stage is held low, so that a chain whose supply has just come
     # up starts from its resting pattern rather than rippling for a whole chain delay.
-    found += inverter("STB", "STARTB", "START", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "delay chains")
     for side_name in ("S", "R"):
         found += chain(front, side_name, "START", front.chain_stages)
         found += chain_output(front, side_name, f"C{side_name}{front.chain_stages}")

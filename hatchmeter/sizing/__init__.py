@@ -7,7 +7,7 @@ from pathlib import Path
 from ..design import Design
 from ..spec import OdometerSpec
 from ..tables import TableSet
-from . import front, ldo, pass_pair
+from . import back, front, ldo, pass_pair
 
 
 def size(spec: OdometerSpec, tables: TableSet | None = None, runs: Path | None = None) -> Design:
@@ -17,4 +17,5 @@ def size(spec: OdometerSpec, tables: TableSet | None = None, runs: Path | None =
     design.ldo = ldo.size(spec, design.reasoning, tables, design.pass_pair)
     design.front = front.size(spec, design.reasoning, tables, design.pass_pair, design.ldo["bias_w_um"],
                               design.ldo["bias_l_um"], runs or Path("build/characterise"))
+    design.back = back.size(spec, design.reasoning)
     return design

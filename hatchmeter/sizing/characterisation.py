@@ -79,9 +79,9 @@ def characterise_deck(spec: OdometerSpec, corner: kit.Corner, vdd: float, supply
              f"vvdd vdd 0 {vdd:g}",
              "vvss vss 0 0",
              f"vin in 0 pwl(0 0 1n 0 1.05n {vdd:g})",
-             # after START and with EN high: the resets and the shifters' clears are off, and
+             # after START and in measurement: the resets and the shifters' clears are off, and
              # chain R has not arrived, so its outputs rest low and high
-             "vstartb startb 0 0", "venb enb 0 0", "vor or 0 0", f"vorb orb 0 {vdd:g}",
+             "vstartb startb 0 0", "vmeasb measb 0 0", "vor or 0 0", f"vorb orb 0 {vdd:g}",
              *_supply_network(front, "S", pass_pair, PERTURB_V if case == "supply" else 0.0),
              *_supply_network(front, "R", pass_pair, 0.0),
              f".nodeset v(sdrain)={supply:.4f} v(css)={supply:.4f} v(rsdrain)={supply:.4f} v(csr)={supply:.4f}"]

@@ -6,8 +6,8 @@ import math
 from pathlib import Path
 
 from .. import count_model, kit
-from ..circuits.front import (LOGIC_WN_UM, LOGIC_WP_UM, REFERENCE_MIRROR, REFERENCE_UNITS, SHIFTER_WN_UM,
-                              SHIFTER_WP_UM, SWITCH_L_UM, devices)
+from ..circuits.front import (FEED_WIDTH_SHARE, LOGIC_WN_UM, LOGIC_WP_UM, REFERENCE_DIODE_UNITS, REFERENCE_PMOS_L_UM,
+                              REFERENCE_PMOS_W_UM, SHIFTER_WN_UM, SHIFTER_WP_UM, SINK_UNIT_UA, SWITCH_L_UM, devices)
 from ..devices import mim_side
 from ..spec import OdometerSpec
 from .characterisation import LOAD_STEP, PERTURB_V, characterise
@@ -44,15 +44,25 @@ def _sense_sigma_mv(tables, pass_pair, sink_w_um, sink_units, sink_l_um, sink_gm
     return math.hypot(segments, sinks) * 1e3, segments * 1e3
 
 
+def _feed_current(tables, corner, ibias: float, bias_w_um: float, bias_l_um: float) -> float:
+    """Current of the sink reference's feed at a corner and its VDD, from the tables"""
+    nmos = tables.get(kit.HV_NMOS, corner.process, corner.temp)
+    pmos = tables.get(kit.HV_PMOS, corner.process, corner.temp)
+    vgs = nmos.vgs_for_density(ibias / bias_w_um, l=bias_l_um)
+    feed_w = bias_w_um * FEED_WIDTH_SHARE
+    current = nmos.lookup("ID_W", l=bias_l_um, vgs=vgs, vds=vgs) * feed_w
+    vsg = pmos.vgs_for_density(current / REFERENCE_PMOS_W_UM, l=REFERENCE_PMOS_L_UM)
+    return nmos.lookup("ID_W", l=bias_l_um, vgs=vgs, vds=corner.vdd - vsg) * feed_w
+
+
 def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: float, bias_l_um: float,
          runs: Path = Path("build/characterise")) -> dict:
     front = spec.front
     if front.chain_stages % 2:
         raise ValueError(f"front.chain_stages must be even, so that both chains end in the polarity of START; got {front.chain_stages}")
 
-    # sinks of units that each carry the reference current
-    ibias = spec.regulator.ibias_ua * 1e-6
-    unit = REFERENCE_UNITS * ibias
+    # sinks of units of SINK_UNIT_UA each
+    unit = SINK_UNIT_UA * 1e-6
     sense = pass_pair.sense_current_ua * 1e-6
     sink_units = round(sense / unit)
     if abs(sink_units * unit - sense) > 1e-9:
@@ -62,9 +72,20 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
     sink_w = round(unit / density, 2)
     sink_ro = 1 / (nmos.lookup("GDS_ID", l=front.sink_length_um, vds=1.5, gm_id=front.sink_gm_id) * sense)
     reasoning.append(
-        f"front: sink reference {REFERENCE_UNITS} bias units = {unit * 1e6:g} uA into a PMOS diode, mirrored "
-        f"{REFERENCE_MIRROR} times into the sinks' NMOS diode; each sink {sink_units} units of W/L = {sink_w:g}/{front.sink_length_um:g} um "
-        f"at gm/ID {front.sink_gm_id:g} /V, {sense * 1e6:g} uA, output resistance {sink_ro / 1e3:.1f} kohm (tt 27 C, Vds 1.5 V)")
+        f"front: each sink {sink_units} units of W/L = {sink_w:g}/{front.sink_length_um:g} um at gm/ID {front.sink_gm_id:g} /V, "
+        f"{sense * 1e6:g} uA, output resistance {sink_ro / 1e3:.1f} kohm (tt 27 C, Vds 1.5 V), mirrored from a diode of "
+        f"{REFERENCE_DIODE_UNITS} units")
+
+    # the feed of the sink reference, which flows at all times
+    feeds = {}
+    for name in ("tt", "ff_hot"):
+        corner = kit.CORNERS[name]
+        feeds[name] = _feed_current(tables, corner, spec.regulator.ibias_ua * 1e-6, bias_w_um, bias_l_um)
+    reasoning.append(
+        f"front: sink reference fed from IBIAS by one bias unit at {FEED_WIDTH_SHARE:g} of the width into a PMOS diode of "
+        f"W/L = {REFERENCE_PMOS_W_UM:g}/{REFERENCE_PMOS_L_UM:g} um; standing current {feeds['tt'] * 1e6:.2f} uA at tt and "
+        f"{feeds['ff_hot'] * 1e6:.2f} uA at ff_hot, 3.6 V (tables), part of the quiescent current; the switch and the gain "
+        f"to the sinks come after the diode")
 
     # chain-supply mismatch
     sigma_dv_mv, segments_mv = _sense_sigma_mv(tables, pass_pair, sink_w, sink_units, front.sink_length_um, front.sink_gm_id)
