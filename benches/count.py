@@ -4,6 +4,7 @@
 # It reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, and prints
 # its figures as 'name = number'.
 
+import math
 import os
 import resource
 import sys
@@ -119,6 +120,8 @@ def read_waves(path: Path) -> dict:
             raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(keys)}")
         try:
             values = [float(field) for field in fields]
+            if not all(map(math.isfinite, values)):
+                raise ValueError
         except ValueError:
             raise BenchError(f"{path}:{number}: not a number in '{line.strip()}'") from None
         for key, value in zip(keys, values):
