@@ -251,7 +251,7 @@ def after_en(waves: dict, vdd: float, t_en: float, t_done: float) -> dict:
     band = VOUT_NOMINAL * VOUT_BAND
     outside = [at for at, value in zip(time, vout) if at >= t_fall and abs(value - VOUT_NOMINAL) > band]
     if outside and outside[-1] >= time[-1]:
-        raise BenchError(f"VOUT is still outside {VOUT_NOMINAL:g} V +- {band * 1e3:g} mV when the run ends")
+        raise BenchError(f"no recovery_us: VOUT is still outside {VOUT_NOMINAL:g} V +- {band * 1e3:g} mV when the run ends")
     recovery = (outside[-1] - t_fall) if outside else 0.0
     before = value_at(time, vout, t_en)
     step = max(abs(value - before) for value in vout)
