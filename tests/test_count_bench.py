@@ -1,0 +1,171 @@
+"""Count bench arithmetic"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy
+import pytest
+
+from hatchmeter import count_model
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 3.0
+RAMP_NS = 0.1
+MODEL = {"t_thr_ps": 4000.0, "t_first_ps": 500.0, "t_ro_ps": 5000.0}
+DESIGN_TT = {"t_thr_ps": 4121.1, "t_first_ps": 250.0, "t_ro_ps": 5000.0}
+
+
+def _load_bench():
+    loaded = importlib.util.spec_from_file_location("count_bench", ROOT / "benches" / "count.py")
+    module = importlib.util.module_from_spec(loaded)
+    loaded.loader.exec_module(module)
+    return module
+
+
+bench = _load_bench()
+
+
+def _waves(end_ns, edges, levels=None):
+    """Columns of a faked run; edges holds the times in ns at which a logic signal toggles from low, levels the
+    (ns, V) points of any other"""
+    points = {}
+    for key in bench.SIGNALS:
+        if levels and key in levels:
+            points[key] = levels[key]
+        elif key in ("vout", "ibias"):
+            points[key] = [(0.0, 1.2 if key == "vout" else 0.75)]
+        else:
+            points[key] = [(0.0, 0.0)]
+            for index, at in enumerate(sorted(edges.get(key, ()))):
+                low, high = (0.0, VDD) if index % 2 == 0 else (VDD, 0.0)
+                points[key] += [(at - RAMP_NS / 2, low), (at + RAMP_NS / 2, high)]
+
+    grid = sorted({0.0, end_ns, *(at for series in points.values() for at, _ in series)})
+    columns = {"time": [at * 1e-9 for at in grid]}
+    for key, series in points.items():
+        columns[key] = numpy.interp(grid, *zip(*series)).tolist()
+    return columns
+
+
+def _counter(ticks, delay=0.3):
+    """COUNT[3:0] of a ripple counter that counts every tick"""
+    bits = {f"count{bit}": [] for bit in range(4)}
+    for count, tick in enumerate(ticks, start=1):
+        for bit in range(4):
+            if (count ^ (count - 1)) >> bit & 1:
+                bits[f"count{bit}"].append(tick + delay)
+    return bits
+
+
+def _run(stressed, reference, *, t_thr=4.0, t_first=0.5, t_ro=5.0, delay=0.3, goes_on=False, levels=None, **signals):
+    """A faked run with EN at 5 ns and START at 90 ns; the ring runs while the shrunk pulse lasts, and DONE rises
+    1 ns after the later arrival"""
+    early, late = sorted((stressed, reference))
+    done = late + 1.0
+    edges = {"en": [5.0], "start": [90.0], "os": [stressed], "or": [reference], "done": [done]}
+    if early != late:
+        edges.update(xor=[early, late], ld=[early + t_thr, late + t_thr])
+
+    # ring and counter
+    if late - early > t_thr:
+        enabled = early + t_thr
+        ticks = []
+        while len(ticks) < 15 and enabled + t_first + len(ticks) * t_ro <= late:
+            ticks.append(enabled + t_first + len(ticks) * t_ro)
+        stop = ticks[-1] + 0.5 if len(ticks) == 15 else late
+        edges.update(pulse=[enabled, late], re=[enabled, stop], ck=[at + half for at in ticks for half in (0, t_ro / 2)],
+                     **_counter(ticks, delay))
+
+    # EN falls 20 ns after DONE when the run goes on
+    end = done + 11.0
+    if goes_on:
+        edges["en"].append(done + 20.0)
+        end = done + 420.0
+    edges.update(signals)
+    return _waves(end, edges, levels)
+
+
+def _write(path, columns):
+    keys = ["time", *bench.SIGNALS]
+    lines = [" ".join(["time", *bench.SIGNALS.values()])]
+    lines += [" ".join(f"{columns[key][index]:.8e}" for key in keys) for index in range(len(columns["time"]))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _spike(at, millivolts):
+    return [(at - 0.05, 0.75), (at, 0.75 + millivolts / 1000), (at + 0.05, 0.75)]
+
+
+# hand count of a real run
+
+def test_count_of_the_tt_80mv_run_by_hand(tmp_path):
+    # benches/count.py at c387ed8, tt, 3.0 V, 80 mV: (OS 412.3394 - OR 381.1174 - t_thr 4.0563 - t_first 0.2113 ns)
+    # / T_RO 4.6622 ns = 5.78 periods after the first edge, a count of 6. CK is high 4 ns a period, so both edges
+    # would count 12, falling edges (the first 4.2113 ns after RE) 5 and swapped chains 0
+    ticks = [385.9634 + 4.6622 * index for index in range(6)]
+    edges = {"en": [5.1], "start": [88.1597], "or": [381.1174], "os": [412.3394], "xor": [381.2940, 412.5606],
+             "ld": [385.3503, 416.6169], "pulse": [385.5913, 412.8719], "re": [385.7521, 413.1198],
+             "ck": [at + high for at in ticks for high in (0.0, 4.0)], "done": [413.5405], **_counter(ticks, 0.5)}
+    waves = bench.read_waves(_write(tmp_path / "waves.txt", _waves(424.5405, edges)))
+    figures, sources = bench.analyse(waves, VDD, DESIGN_TT, False)
+
+    assert (figures["model_count"], figures["count"], figures["model_error"]) == (6, 6, 0)
+    assert sources == {"t_thr": "run", "t_first": "run", "t_ro": "run"}
+    for name, value in {"dt_ns": 31.2220, "t_thr_ns": 4.0563, "t_first_ns": 0.2113, "t_ro_ns": 4.6622,
+                        "chain_ns": 292.9577, "en_to_count_us": 0.4084405}.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+    assert count_model.count(412.3394, 381.1174, 4.0563, 0.2113, 4.6622, edges=2) == 12
+    assert count_model.count(412.3394, 381.1174, 4.0563, 0.2113 + 4.0, 4.6622) == 5
+    assert count_model.count(381.1174, 412.3394, 4.0563, 0.2113, 4.6622) == 0
+
+
+# model count
+
+@pytest.mark.parametrize("dt_ns, expected", [
+    (4.499, 0), (4.501, 1),
+    (9.499, 1), (9.501, 2),
+    (74.499, 14), (74.501, 15), (104.5, 15),
+])
+def test_model_count_just_past_each_boundary(dt_ns, expected):
+    # t_thr + t_first = 4.5 ns, T_RO = 5 ns
+    figures, _ = bench.analyse(_run(300.0 + dt_ns, 300.0), VDD, MODEL, False)
+    assert figures["model_count"] == expected
+    assert figures["count"] == expected
+
+
+@pytest.mark.parametrize("stressed, reference, expected", [(312.0, 300.0, 2), (300.0, 312.0, 0)])
+def test_model_count_takes_the_stressed_arrival_less_the_reference(stressed, reference, expected):
+    figures, _ = bench.analyse(_run(stressed, reference), VDD, MODEL, False)
+    assert figures["model_count"] == expected
+    assert figures["dt_ns"] == pytest.approx(stressed - reference)
+    assert figures["chain_ns"] == pytest.approx(reference - 90.0)
+
+
+# count read
+
+@pytest.mark.parametrize("level, expected", [(0.599, 0b1001), (2.401, 0b1101)])
+def test_count_bit_just_inside_a_logic_level_is_read(level, expected):
+    waves = _waves(10.0, {"count0": [1.0], "count3": [1.0]}, {"count2": [(0.0, level)]})
+    assert bench.count_read(waves, 5e-9, VDD) == expected
+
+
+@pytest.mark.parametrize("level", [0.601, 1.5, 2.399])
+def test_count_bit_between_logic_levels_fails(level):
+    waves = _waves(10.0, {}, {"count2": [(0.0, level)]})
+    with pytest.raises(bench.BenchError, match=r"COUNT\[2\] is .* neither low nor high"):
+        bench.count_read(waves, 5e-9, VDD)
+
+
+# sources of t_thr, t_first and T_RO
+
+@pytest.mark.parametrize("reference, figures, sources", [
+    (300.0, (3.0, 0.4, 4.0), ("run", "run", "run")),
+    (309.7, (4.1211, 0.25, 5.0), ("size()", "size()", "size()")),
+    (306.0, (3.0, 0.4, 5.0), ("run", "run", "size()")),
+])
+def test_ring_figures_from_the_run_where_it_shows_them(reference, figures, sources):
+    # OS at 310 ns: only OR at 300 ns gives two ring edges, and OR at 309.7 ns no pulse at all
+    result, found = bench.analyse(_run(310.0, reference, t_thr=3.0, t_first=0.4, t_ro=4.0), VDD, DESIGN_TT, False)
+    assert (result["t_thr_ns"], result["t_first_ns"], result["t_ro_ns"]) == pytest.approx(figures)
+    assert (found["t_thr"], found["t_first"], found["t_ro"]) == sources
