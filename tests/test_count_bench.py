@@ -169,3 +169,71 @@ def test_ring_figures_from_the_run_where_it_shows_them(reference, figures, sourc
     result, found = bench.analyse(_run(310.0, reference, t_thr=3.0, t_first=0.4, t_ro=4.0), VDD, DESIGN_TT, False)
     assert (result["t_thr_ns"], result["t_first_ns"], result["t_ro_ns"]) == pytest.approx(figures)
     assert (found["t_thr"], found["t_first"], found["t_ro"]) == sources
+
+
+# EN to a settled count
+
+@pytest.mark.parametrize("delay, settled_ns", [(0.3, 313.0), (7.5, 317.0), (14.0, 318.5)])
+def test_en_to_count_ends_at_done_or_at_the_last_bit_change_before_the_read(delay, settled_ns):
+    # ticks at 304.5 and 309.5 ns, DONE at 313 ns and the read 10 ns later
+    figures, _ = bench.analyse(_run(312.0, 300.0, delay=delay), VDD, MODEL, False)
+    assert figures["en_to_count_us"] == pytest.approx((settled_ns - 5.0) / 1000)
+
+
+# IBIAS kick
+
+@pytest.mark.parametrize("after_start, after_done", [(2.0, -5.0), (-5.0, 2.0)])
+def test_ibias_kick_is_the_larger_of_two_edges(after_start, after_done):
+    ibias = [(0.0, 0.75), *_spike(100.0, after_start), *_spike(323.0, after_done)]
+    figures, _ = bench.analyse(_run(312.0, 300.0, levels={"ibias": ibias}), VDD, MODEL, False)
+    assert figures["ibias_kick_mv"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("goes_on, at_ns, kick_mv", [
+    (False, 139.9, 4.0), (False, 140.1, 0.0),
+    (True, 373.0, 4.0), (True, 393.0, 0.0),
+])
+def test_ibias_kick_counts_50ns_after_start_and_after_en_falls(goes_on, at_ns, kick_mv):
+    # START at 90 ns, DONE at 313 ns and EN falling at 333 ns
+    ibias = [(0.0, 0.75), *_spike(at_ns, 4.0)]
+    figures, _ = bench.analyse(_run(312.0, 300.0, goes_on=goes_on, levels={"ibias": ibias}), VDD, MODEL, goes_on)
+    assert figures["ibias_kick_mv"] == pytest.approx(kick_mv, abs=1e-9)
+
+
+def test_ibias_kick_is_taken_from_ibias_before_en():
+    ibias = [(0.0, 0.752), (3.0, 0.752), (3.5, 0.75), (100.0, 0.75), (100.5, 0.751), (101.0, 0.75)]
+    figures, _ = bench.analyse(_run(312.0, 300.0, levels={"ibias": ibias}), VDD, MODEL, False)
+    assert figures["ibias_kick_mv"] == pytest.approx(1.0)
+
+
+# recovery and VOUT step after EN falls at 333 ns
+
+@pytest.mark.parametrize("dip_mv, recovery_us", [(0.0, 0.0), (35.0, 0.0), (37.0, 0.1)])
+def test_recovery_of_a_dip_just_inside_and_outside_the_band(dip_mv, recovery_us):
+    low = 1.2 - dip_mv / 1000
+    vout = [(0.0, 1.2), (338.0, 1.2), (339.0, low), (433.0, low), (433.1, 1.2)]
+    figures, _ = bench.analyse(_run(312.0, 300.0, goes_on=True, levels={"vout": vout}), VDD, MODEL, True)
+    assert figures["recovery_us"] == pytest.approx(recovery_us, abs=2e-4)
+    assert figures["vout_step_mv"] == pytest.approx(dip_mv, abs=1e-9)
+
+
+def test_dip_before_en_falls_needs_no_recovery():
+    vout = [(0.0, 1.2), (200.0, 1.2), (201.0, 1.15), (210.0, 1.15), (211.0, 1.2)]
+    figures, _ = bench.analyse(_run(312.0, 300.0, goes_on=True, levels={"vout": vout}), VDD, MODEL, True)
+    assert figures["recovery_us"] == 0.0
+    assert figures["vout_step_mv"] == pytest.approx(50.0)
+
+
+def test_vout_outside_the_band_until_the_end_fails():
+    vout = [(0.0, 1.2), (338.0, 1.2), (339.0, 1.15)]
+    with pytest.raises(bench.BenchError, match="VOUT is still outside 1.2 V"):
+        bench.analyse(_run(312.0, 300.0, goes_on=True, levels={"vout": vout}), VDD, MODEL, True)
+
+
+@pytest.mark.parametrize("during_mv, after_mv", [(-20.0, 30.0), (-30.0, 20.0)])
+def test_vout_step_is_the_larger_excursion_from_vout_before_en(during_mv, after_mv):
+    # VOUT sits at 1.205 V before EN, so a step taken from 1.2 V would differ
+    vout = [(0.0, 1.205), (200.0, 1.205), (201.0, 1.205 + during_mv / 1000), (202.0, 1.205),
+            (338.0, 1.205), (339.0, 1.205 + after_mv / 1000), (340.0, 1.205)]
+    figures, _ = bench.analyse(_run(312.0, 300.0, goes_on=True, levels={"vout": vout}), VDD, MODEL, True)
+    assert figures["vout_step_mv"] == pytest.approx(30.0)
