@@ -237,3 +237,63 @@ def test_vout_step_is_the_larger_excursion_from_vout_before_en(during_mv, after_
             (338.0, 1.205), (339.0, 1.205 + after_mv / 1000), (340.0, 1.205)]
     figures, _ = bench.analyse(_run(312.0, 300.0, goes_on=True, levels={"vout": vout}), VDD, MODEL, True)
     assert figures["vout_step_mv"] == pytest.approx(30.0)
+
+
+# waveform file
+
+def test_faked_file_reads_back(tmp_path):
+    columns = _run(312.0, 300.0)
+    waves = bench.read_waves(_write(tmp_path / "waves.txt", columns))
+    assert list(waves) == ["time", *bench.SIGNALS]
+    assert waves["ck"] == pytest.approx(columns["ck"], rel=1e-8)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no waveform file"):
+        bench.read_waves(tmp_path / "waves.txt")
+
+
+def test_waveform_file_without_data_fails(tmp_path):
+    path = _write(tmp_path / "waves.txt", {key: [] for key in ["time", *bench.SIGNALS]})
+    with pytest.raises(bench.BenchError, match="no waveform data"):
+        bench.read_waves(path)
+
+
+def _garble(tmp_path, number, change):
+    path = _write(tmp_path / "waves.txt", _run(312.0, 300.0))
+    lines = path.read_text().splitlines()
+    lines[number - 1] = " ".join(change(lines[number - 1].split()))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_wrong_header_fails(tmp_path):
+    path = _garble(tmp_path, 1, lambda names: [name.replace("xdut.or", "xdut.os") for name in names])
+    with pytest.raises(bench.BenchError, match=r"columns time v\(en\) .* expected"):
+        bench.read_waves(path)
+
+
+def test_short_line_fails(tmp_path):
+    path = _garble(tmp_path, 3, lambda fields: fields[:-1])
+    with pytest.raises(bench.BenchError, match="waves.txt:3: 16 fields, expected 17"):
+        bench.read_waves(path)
+
+
+@pytest.mark.parametrize("field", ["1.5e-0x", "nan", "inf"])
+def test_garbled_number_fails(tmp_path, field):
+    path = _garble(tmp_path, 3, lambda fields: [*fields[:4], field, *fields[5:]])
+    with pytest.raises(bench.BenchError, match=f"waves.txt:3: not a number in '.*{field}"):
+        bench.read_waves(path)
+
+
+# signals that never rise
+
+@pytest.mark.parametrize("key, name", [("en", "EN"), ("start", "START"), ("os", "OS"), ("or", "OR"), ("done", "DONE")])
+def test_signal_that_never_rises_fails_with_its_name(key, name):
+    with pytest.raises(bench.BenchError, match=f"^{name} never rose through 1.5 V"):
+        bench.analyse(_run(312.0, 300.0, **{key: []}), VDD, MODEL, False)
+
+
+def test_en_that_never_falls_fails_when_the_run_goes_on():
+    with pytest.raises(bench.BenchError, match="^EN never fell through 1.5 V"):
+        bench.analyse(_run(312.0, 300.0, goes_on=True, en=[5.0]), VDD, MODEL, True)
