@@ -1,6 +1,8 @@
 """Count bench arithmetic"""
 
 import importlib.util
+import json
+import os
 from pathlib import Path
 
 import numpy
@@ -297,3 +299,81 @@ def test_signal_that_never_rises_fails_with_its_name(key, name):
 def test_en_that_never_falls_fails_when_the_run_goes_on():
     with pytest.raises(bench.BenchError, match="^EN never fell through 1.5 V"):
         bench.analyse(_run(312.0, 300.0, goes_on=True, en=[5.0]), VDD, MODEL, True)
+
+
+# main() through the environment
+
+def _environment(monkeypatch, tmp_path, levels):
+    """A fresh die with a load whose OS arrives 0.3 ns before OR, run by an ngspice on PATH that writes its waves"""
+    design = tmp_path / "design"
+    design.mkdir()
+    figures = {"front": {"corners": {"tt_3": {"t_thr_ps": DESIGN_TT["t_thr_ps"]}}},
+               "back": {"corners": {"tt_3": {"t_first_ps": DESIGN_TT["t_first_ps"], "t_ro_ps": DESIGN_TT["t_ro_ps"]}}}}
+    (design / "design.json").write_text(json.dumps({"spec": {}, "pass_pair": {}, "ldo": {}, "floorplan": {}, **figures}))
+    (design / "odometer.xdut.nodeset").write_text(".nodeset v(xdut.start)=0\n")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+
+    # kit .spiceinit and the ngspice stub
+    spiceinit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit.parent.mkdir(parents=True)
+    spiceinit.write_text("* kit\n")
+    waves = _write(tmp_path / "faked.txt", _run(299.7, 300.0, goes_on=True, levels=levels))
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text(f"#!/bin/sh\ncp '{waves}' waves.txt\n")
+    stub.chmod(0o755)
+
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                        "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.0",
+                        "SIGNOFF_VTH_SHIFT": "0", "SIGNOFF_ILOAD": "0.005", "HATCHMETER_DESIGN": design,
+                        "PDK_ROOT": tmp_path / "pdk", "PATH": f"{stub.parent}:{os.environ['PATH']}"}.items():
+        monkeypatch.setenv(name, str(value))
+
+
+def _printed(capsys):
+    captured = capsys.readouterr()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in captured.out.splitlines() if " = " in line}
+    return figures, captured.err
+
+
+def test_printed_figures_against_a_hand_calculation(monkeypatch, tmp_path, capsys):
+    # no pulse, so t_thr, t_first and T_RO come from design.json and dt_share is -0.3 / 4.1211. DONE rises at 301 ns,
+    # EN falls at 321 ns, IBIAS kicks 3 mV 10 ns after START and VOUT is 50 mV low until 421 ns
+    vout = [(0.0, 1.2), (326.0, 1.2), (327.0, 1.15), (421.0, 1.15), (421.1, 1.2)]
+    _environment(monkeypatch, tmp_path, {"vout": vout, "ibias": [(0.0, 0.75), *_spike(100.0, 3.0)]})
+    assert bench.main() == 0
+    printed, messages = _printed(capsys)
+
+    expected = {"count": 0, "is_zero": 1, "is_nonzero": 0, "model_count": 0, "model_error": 0,
+                "dt_share": -0.3 / 4.1211, "dt_ns": -0.3, "t_thr_ns": 4.1211, "t_first_ns": 0.25, "t_ro_ns": 5.0,
+                "chain_ns": 210.0, "en_to_count_us": 0.296, "ibias_kick_mv": 3.0, "systematic_share": 0.3 / 4.1211,
+                "recovery_us": 0.1, "vout_step_mv": 50.0}
+    assert sorted(printed) == sorted([*expected, "cpu_s"])
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=1e-5), name
+    assert "from t_thr size(), t_first size(), t_ro size()" in messages
+
+
+def test_run_that_cannot_print_a_figure_exits_nonzero_and_names_it(monkeypatch, tmp_path, capsys):
+    _environment(monkeypatch, tmp_path, {"vout": [(0.0, 1.2), (326.0, 1.2), (327.0, 1.15)]})
+    assert bench.main() == 1
+    printed, messages = _printed(capsys)
+    assert printed == {}
+    assert "recovery_us" in messages
+
+
+def test_figure_left_out_of_the_analysis_is_named(monkeypatch, tmp_path, capsys):
+    _environment(monkeypatch, tmp_path, {})
+    analyse = bench.analyse
+
+    def without_en_to_count(*arguments):
+        figures, sources = analyse(*arguments)
+        del figures["en_to_count_us"]
+        return figures, sources
+
+    monkeypatch.setattr(bench, "analyse", without_en_to_count)
+    assert bench.main() == 1
+    printed, messages = _printed(capsys)
+    assert printed == {}
+    assert "no figure en_to_count_us" in messages
