@@ -102,7 +102,7 @@ def nodeset(design: dict, instance: str = "xdut") -> str:
         "SREFN": "0", "NB": "0", "START": "0", "CSS": "0", "CSR": "0",
         "LS": "0", "LR": "0", "LD": "0", "STARTB": high, "OS": "0", "OR": "0", "XOR": "0", "PULSE": "0",
         "GATE": "{vdd-0.6}", "SGATE": "{vdd-0.6}", "N1": "{vdd-1.0}", "SDRAIN": "1.2", "FB": "0.9", "TAIL": "0.2",
-        "MEAS": "0", "MEASB": high, "JD1": high, "JD2": "0", "JOIN": high, "DSETB": high, "DSET": "0",
+        "MEAS": "0", "MEASB": high, "JD1": high, "JD2": "0", "JOIN": high, "JOINB": "0", "DIODEB": high, "HOLD": "0", "HOLDB": high, "DSETB": high, "DSET": "0",
         "DONE": "0", "DONEB": high, "CLR": high, "NFULL": high, "REB": high, "RE": "0", "RNB": "0", "CK": "0",
     }
     # the ring at rest, and every counter bit cleared with its clock low

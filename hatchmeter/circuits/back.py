@@ -45,6 +45,13 @@ def control(back, start_delayed: str) -> list:
     found += logic_inverter("JD2", "JD2", "JD1", "join delay")
     found.append(mim("XCJD2", "JD2", "VSS", side, "join delay"))
     found += logic_nor("JN", "JOIN", ["MEAS", "JD2"], "join delay")
+    found += logic_inverter("JNI", "JOINB", "JOIN", "join delay")
+
+    # the stressed segment's diode switch closes only once JOIN has fallen, and its gate is
+    # held off between MEAS falling and JOIN
+    found += logic_nand("DIO", "DIODEB", ["MEAS", "JOINB"], "join delay")
+    found += logic_nor("HLD", "HOLD", ["MEAS", "JOIN"], "join delay")
+    found += logic_inverter("HLI", "HOLDB", "HOLD", "join delay")
 
     # START from the start delay, EN and DONE not set
     found += nand("STN", "STARTB", [start_delayed, "DONEB", "EN"], "VDD", DRIVER_WN_UM * 3, DRIVER_WP_UM, SWITCH_L_UM, "START")

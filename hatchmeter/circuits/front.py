@@ -145,12 +145,15 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     # control
     found += inverter("ENB", "ENB", "EN", "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "enable inverter")
 
-    # stressed segment: off VOUT and GATE, diode-connected in measurement, back on VOUT after JOIN
+    # stressed segment: off VOUT and GATE, diode-connected in measurement, back on VOUT and GATE at JOIN
+    # Between the end of a measurement and JOIN its gate is held at VDD, so that the segment
+    # cannot charge its floating drain above VOUT before the drain rejoins VOUT.
     found += [
         nmos("XSWD", "SDRAIN", "JOIN", "VOUT", 20.0, SWITCH_L_UM, "measurement switches"),
-        nmos("XSWGN", "SGATE", "MEASB", "GATE", 4.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWGP", "SGATE", "MEAS", "GATE", 8.0, SWITCH_L_UM, "measurement switches"),
-        pmos("XSWDS", "SGATE", "MEASB", "SDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
+        nmos("XSWGN", "SGATE", "JOIN", "GATE", 4.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWGP", "SGATE", "JOINB", "GATE", 8.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWDS", "SGATE", "DIODEB", "SDRAIN", 4.0, SWITCH_L_UM, "measurement switches"),
+        pmos("XSWGH", "SGATE", "HOLDB", "VDD", 1.0, SWITCH_L_UM, "measurement switches"),
     ]
 
     # reference segment: held at zero gate-source voltage, diode-connected in measurement
