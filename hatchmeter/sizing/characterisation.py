@@ -39,11 +39,11 @@ CASES = ("nominal", "supply", "nmos", "pmos", "load_fall", "load_rise", *SHIFTER
 LOAD_STEP = 0.01
 
 
-def _supply_network(front, side_name: str, pass_pair, shift: float) -> list[str]:
+def _supply_network(front, side_name: str, pass_pair, shift: float, gate: str | None = None) -> list[str]:
     """A diode-connected sense segment into an ideal sink, with the shift in series with its gate,
     feeding the chain supply through the cell's own switches and decoupling capacitor"""
     drain = circuit.SENSE_DRAINS[side_name]
-    gate = f"{drain}_G"
+    gate = gate or f"{drain}_G"
     return [f"VSH{side_name} {gate} {drain} {shift:.6f}",
             f"XSEG{side_name} {drain} {gate} vdd vdd {kit.HV_PMOS} w={pass_pair.sense_width_um:g}u "
             f"l={pass_pair.length_um:g}u ng={pass_pair.sense_units}",
@@ -133,12 +133,26 @@ def chain_supply(tables, corner: kit.Corner, vdd: float, pass_pair) -> tuple[flo
 FIGURES = ("fall_ps", "rise_ps", "shifter_ps", "shrink_ps", "sag_mv", "supply_v")
 
 
-def _figures(figures: dict, folder: Path) -> dict:
+def _figures(figures: dict, folder: Path, names=FIGURES) -> dict:
     """The figures of one characterisation run, all of them or an error"""
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise ngspice.NgspiceError(f"ngspice printed no {', '.join(missing)} in {folder}")
     return figures
+
+
+def run_or_read(deck: str, folder: Path, names=FIGURES) -> dict:
+    """Every figure of a deck; a folder that holds this very deck and its figures is read back"""
+    try:
+        if (folder / "deck.sp").read_text() == deck:
+            return _figures(ngspice.parse((folder / "ngspice.out").read_text(), 0, folder), folder, names)
+    except (OSError, ngspice.NgspiceError):
+        pass
+    return _figures(ngspice.run(deck, folder), folder, names)
+
+
+def pool_size(jobs: int | None) -> int:
+    return jobs or len(os.sched_getaffinity(0))
 
 
 def characterise(spec: OdometerSpec, tables, pass_pair, runs: Path, jobs: int | None = None) -> dict:
@@ -156,15 +170,9 @@ def characterise(spec: OdometerSpec, tables, pass_pair, runs: Path, jobs: int | 
     def one(item):
         (name, vdd), case = item
         deck = models + "\n" + characterise_deck(spec, kit.CORNERS[name], vdd, points[name, vdd]["chain_supply"], case, pass_pair)
-        folder = Path(runs) / f"{name}_{vdd:g}_{case}"
-        try:
-            if (folder / "deck.sp").read_text() == deck:
-                return item, _figures(ngspice.parse((folder / "ngspice.out").read_text(), 0, folder), folder)
-        except (OSError, ngspice.NgspiceError):
-            pass
-        return item, _figures(ngspice.run(deck, folder), folder)
+        return item, run_or_read(deck, Path(runs) / f"{name}_{vdd:g}_{case}")
 
-    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+    with ThreadPoolExecutor(max_workers=pool_size(jobs)) as pool:
         for (key, case), figures in pool.map(one, cases):
             points[key][case] = figures
     return points
