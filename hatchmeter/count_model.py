@@ -25,12 +25,14 @@ FIGURES = {
     "systematic_ps": "systematic difference",
 }
 MARGINS = ("fresh", "aged", "systematic")
+COUNTS = ("count_40", "count_80")
 
 FRESH_SIGMAS = Decimal(3)
 AGED_SIGMAS = Decimal("1.645")
 SYSTEMATIC_SHARE = Decimal("0.2")
 DETECT_MV = 40
 STRETCH_MV = 80
+DETECT_COUNT = 1
 
 
 class CountModelError(ValueError):
@@ -38,7 +40,7 @@ class CountModelError(ValueError):
 
 
 class CountMarginError(ValueError):
-    """A count design with a margin below zero at some corner"""
+    """A count design with a margin below zero, or a 40 mV count below 1, at some corner"""
 
 
 @dataclass(frozen=True)
@@ -47,6 +49,7 @@ class CornerMargins:
     fresh_ps: float
     aged_ps: float
     systematic_ps: float
+    count_40: int
     count_80: int
 
     def margin(self, name: str) -> float:
@@ -189,8 +192,9 @@ def corner_margins(name: str, figures: dict[str, Decimal], edges: int) -> Corner
     fresh = t_thr - FRESH_SIGMAS * sigma
     aged = DETECT_MV * s - AGED_SIGMAS * sigma - (t_thr + t_first)
     systematic = SYSTEMATIC_SHARE * t_thr - abs(figures["systematic_ps"])
+    count_40 = counted(DETECT_MV * s - AGED_SIGMAS * sigma, t_thr, t_first, t_ro, edges)
     count_80 = counted(STRETCH_MV * s, t_thr, t_first, t_ro, edges)
-    return CornerMargins(name, float(fresh), float(aged), float(systematic), count_80)
+    return CornerMargins(name, float(fresh), float(aged), float(systematic), count_40, count_80)
 
 
 def margins(corners, required=REQUIRED, edges=1) -> Margins:
@@ -199,7 +203,7 @@ def margins(corners, required=REQUIRED, edges=1) -> Margins:
     corners maps a corner name, or a (name, VDD) pair, to its figures in ps:
     s_ps_per_mv, sigma_ps, t_thr_ps, t_first_ps, t_ro_ps and systematic_ps.
     Every corner of required must be present. The worst of each margin and
-    of count_80 is the least, and a tie goes to the corner that comes first.
+    of each count is the least, and a tie goes to the corner that comes first.
     """
     edges = edge_count(edges)
     if not isinstance(corners, Mapping) or not corners:
@@ -227,8 +231,9 @@ def margins(corners, required=REQUIRED, edges=1) -> Margins:
     for margin in MARGINS:
         least = min(results.values(), key=lambda result: result.margin(margin))
         worst[margin] = Worst(least.corner, least.margin(margin))
-    least = min(results.values(), key=lambda result: result.count_80)
-    worst["count_80"] = Worst(least.corner, least.count_80)
+    for name in COUNTS:
+        least = min(results.values(), key=lambda result: getattr(result, name))
+        worst[name] = Worst(least.corner, getattr(least, name))
     return Margins(results, worst, edges)
 
 
@@ -240,12 +245,13 @@ RULES = {
 
 
 def check(result: Margins) -> None:
-    """Refuse a count design with any margin below zero, naming every corner and margin that fails"""
-    failures = [
-        f"{margin} margin {corner.margin(margin):g} ps at {corner.corner} ({RULES[margin]})"
-        for corner in result.corners.values()
-        for margin in MARGINS
-        if corner.margin(margin) < 0
-    ]
+    """Refuse a count design with any margin below zero or a 40 mV count below 1, naming every corner and figure"""
+    failures = []
+    for corner in result.corners.values():
+        failures += [f"{margin} margin {corner.margin(margin):g} ps at {corner.corner} ({RULES[margin]})"
+                     for margin in MARGINS if corner.margin(margin) < 0]
+        if corner.count_40 < DETECT_COUNT:
+            failures.append(f"count_40 {corner.count_40} at {corner.corner} "
+                            f"(a pulse of 40 S - 1.645 sigma must read at least {DETECT_COUNT})")
     if failures:
         raise CountMarginError("count design refused: " + "; ".join(failures))

@@ -95,22 +95,56 @@ def test_architecture_example():
     #   fresh       900 - 3 x 300 = 0 ps, exactly at the limit
     #   aged        40 x 53 - 1.645 x 300 - (900 + 500) = 2120 - 493.5 - 1400 = 226.5 ps
     #   systematic  0.2 x 900 - 100 = 80 ps
+    #   count_40    2120 - 493.5 = 1626.5 ps, 1626.5 - 900 - 500 = 226.5 ps after the first edge,
+    #               under one period either way, so 1
     #   count_80    80 x 53 = 4240 ps, 4240 - 900 - 500 = 2840 ps after the first edge,
     #               floor(2840 / 950) = 2 further edges, so 3 (rising edges)
     #               floor(2840 / 475) = 5 further edges, so 6 (both edges)
     result = one(EXAMPLE)
     tt = result.corners["tt"]
-    print(f"example: fresh {tt.fresh_ps} ps, aged {tt.aged_ps} ps, systematic {tt.systematic_ps} ps, count_80 {tt.count_80}")
+    print(f"example: fresh {tt.fresh_ps} ps, aged {tt.aged_ps} ps, systematic {tt.systematic_ps} ps, "
+          f"count_40 {tt.count_40}, count_80 {tt.count_80}")
     assert tt.fresh_ps == 0
     assert tt.aged_ps == 226.5
     assert tt.systematic_ps == 80
+    assert tt.count_40 == 1
     assert tt.count_80 == 3
     assert one(EXAMPLE).worst["aged"].corner == "tt"
     check(result)
 
     both = margins({"tt": EXAMPLE}, required=["tt"], edges=2)
-    print(f"example with both edges: count_80 {both.corners['tt'].count_80}")
+    print(f"example with both edges: count_40 {both.corners['tt'].count_40}, count_80 {both.corners['tt'].count_80}")
+    assert both.corners["tt"].count_40 == 1
     assert both.corners["tt"].count_80 == 6
+
+
+def test_count_40_just_past_each_boundary():
+    # 40 S - 1.645 sigma = 1626.5 ps, so the shrunk pulse is 726.5 ps
+    cases = [
+        (figures(t_first_ps=726.5), 1, "first edge exactly at the end of the pulse"),
+        (figures(t_first_ps=726.6), 0, "first edge 0.1 ps after the end"),
+        (figures(t_first_ps=500, t_ro_ps=226.5), 2, "second edge exactly at the end"),
+        (figures(t_first_ps=500, t_ro_ps=226.6), 1, "second edge 0.1 ps after the end"),
+        (figures(sigma_ps=1000), 0, "40 S - 1.645 sigma below t_thr, no pulse at all"),
+    ]
+    for corner_figures, expected, why in cases:
+        result = one(corner_figures)
+        print(f"count_40 {result.corners['tt'].count_40}: {why}")
+        assert result.corners["tt"].count_40 == expected, why
+        assert result.worst["count_40"].value == expected
+
+    # a count of 1 is met, with an aged margin of exactly 0; one below it is refused by name
+    check(one(figures(t_first_ps=726.5)))
+    with pytest.raises(CountMarginError, match=r"count_40 0 at tt \(a pulse of 40 S - 1.645 sigma must read at least 1\)"):
+        check(one(figures(t_first_ps=726.6)))
+
+
+def test_count_80_just_past_its_boundary():
+    # 80 S = 4240 ps leaves 2840 ps after the first edge
+    assert one(figures(t_ro_ps=2840)).corners["tt"].count_80 == 2
+    assert one(figures(t_ro_ps=2840.1)).corners["tt"].count_80 == 1
+    check(one(figures(t_ro_ps=2840.1)))
+    print("count_80 2 with the second edge exactly at the end, 1 with it 0.1 ps late, and not refused")
 
 
 def test_margins_just_past_each_limit():
@@ -143,6 +177,8 @@ def test_refusal_names_every_failing_corner():
     print(message)
     assert "fresh margin -1 ps at ss_cold" in message
     assert "aged margin -293.5 ps at ff_hot" in message
+    assert "count_40 0 at ff_hot" in message
+    assert "count_40 1" not in message and "count_40 0 at ss_cold" not in message
     assert " at tt " not in message
 
 
@@ -152,9 +188,10 @@ def test_worst_corner_in_both_orders():
         "fresh": figures(sigma_ps=310),
         "aged": figures(s_ps_per_mv=50),
         "systematic": figures(systematic_ps=150),
+        "count_40": figures(t_first_ps=726.6),
         "count_80": figures(t_ro_ps=1500),
     }
-    expected = {"fresh": -30, "aged": 106.5, "systematic": 30, "count_80": 2}
+    expected = {"fresh": -30, "aged": 106.5, "systematic": 30, "count_40": 0, "count_80": 2}
     for margin, figures_worse in worse.items():
         for corners in ({"ss_cold": EXAMPLE, "ff_hot": figures_worse}, {"ff_hot": figures_worse, "ss_cold": EXAMPLE}):
             result = margins(corners, required=["ss_cold", "ff_hot"])
