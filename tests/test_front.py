@@ -10,6 +10,7 @@ import pytest
 
 from hatchmeter import OdometerSpec, benches, count_model, size
 from hatchmeter.sizing import characterisation
+from hatchmeter.sizing import front as front_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "odometer_3v3.toml"
@@ -53,8 +54,57 @@ def test_every_corner_and_supply_is_sized(sized):
 
 def test_reasoning_names_every_block(sized):
     text = "\n".join(line for line in sized.reasoning if line.startswith("front:"))
-    for words in ("sink reference", "chain-supply difference", "tt at 3 V", "ff_hot at 3.6 V", "t_first", "worst margins"):
+    for words in ("sink reference", "chain-supply difference", "tt at 3 V", "ff_hot at 3.6 V", "t_first", "worst margins",
+                  "predicted sigma", "front bench R1 at c648a6f"):
         assert words in text, words
+
+
+# the 90 % interval of a sigma estimated from 30 samples
+SIGMA_LOW, SIGMA_HIGH = 0.79, 1.21
+
+
+@pytest.mark.parametrize("corner", [
+    "tt", "ss_cold",
+    pytest.param("ff_hot", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: size() predicts 458 ps at ff_hot, 3.0 V against 651 ps over the bench's 30 samples "
+        "(0.70 of it), so the margins take the bench's figure there"))),
+])
+def test_predicted_sigma_against_the_bench_at_3_v(sized, corner):
+    figures = sized.front["corners"][f"{corner}_3"]
+    bench = front_sizing.BENCH_SIGMA_PS[corner, 3.0]
+    ratio = figures["sigma_predicted_ps"] / bench
+    print(f"{corner}, 3.0 V: size() {figures['sigma_predicted_ps']:.0f} ps, bench {bench:.0f} ps, ratio {ratio:.3f}")
+    assert SIGMA_LOW <= ratio <= SIGMA_HIGH
+
+
+def test_every_margin_takes_the_larger_sigma(sized):
+    for key, figures in sized.front["corners"].items():
+        larger = max(figures["sigma_predicted_ps"], figures["sigma_bench_ps"])
+        assert figures["sigma_ps"] == pytest.approx(larger, abs=0.05), key
+        assert figures["sigma_source"] == ("bench" if figures["sigma_bench_ps"] >= figures["sigma_predicted_ps"] else "size()")
+    print("every point takes the larger of its two sigmas")
+
+
+def test_larger_sigma_in_both_orders():
+    bench = front_sizing.BENCH_SIGMA_PS["tt", 3.0]
+    assert front_sizing.larger_sigma("tt", 3.0, bench - 1) == (bench, bench, "bench")
+    assert front_sizing.larger_sigma("tt", 3.0, bench + 1) == (bench, bench + 1, "size()")
+    assert front_sizing.larger_sigma("tt", 3.0, bench) == (bench, bench, "bench")
+    print(f"tt, 3.0 V: {bench - 1:g} ps takes the bench's {bench:g} ps, {bench + 1:g} ps takes size()'s")
+
+
+def test_missing_or_garbled_sigma_fails(monkeypatch):
+    with pytest.raises(count_model.CountModelError, match="no recorded bench sigma for tt at 3.1 V"):
+        front_sizing.larger_sigma("tt", 3.1, 500.0)
+    for predicted, message in ((float("nan"), "predicted sigma at tt at 3.0 V must be finite"),
+                               (None, "predicted sigma at tt at 3.0 V is not a number"),
+                               (0.0, "predicted sigma at tt at 3.0 V must be above zero")):
+        with pytest.raises(count_model.CountModelError, match=message):
+            front_sizing.larger_sigma("tt", 3.0, predicted)
+    monkeypatch.setitem(front_sizing.BENCH_SIGMA_PS, ("tt", 3.0), "832 ps")
+    with pytest.raises(count_model.CountModelError, match="bench sigma at tt at 3.0 V is not a number"):
+        front_sizing.larger_sigma("tt", 3.0, 500.0)
+    print("a missing point, a NaN, None or zero prediction and a garbled bench figure fail")
 
 
 def test_front_bench_against_size_at_tt(sized, schematic, tmp_path, capsys):

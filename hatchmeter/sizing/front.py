@@ -12,6 +12,27 @@ from ..devices import mim_side
 from ..spec import OdometerSpec
 from .characterisation import LOAD_STEP, PERTURB_V, characterise
 
+# The fresh sigma of the arrival difference over 30 samples of the front bench, run R1 of
+# doc/count_design.rst at commit c648a6f. Every margin takes the larger of this and size()'s own.
+BENCH_SIGMA_RUN = "front bench R1 at c648a6f"
+BENCH_SIGMA_PS = {
+    ("tt", 3.0): 832.0, ("ss_cold", 3.0): 1132.0, ("ff_hot", 3.0): 651.0,
+    ("tt", 3.3): 478.0, ("ss_cold", 3.3): 559.0, ("ff_hot", 3.3): 400.0,
+    ("tt", 3.6): 319.0, ("ss_cold", 3.6): 344.0, ("ff_hot", 3.6): 262.0,
+}
+
+
+def larger_sigma(name: str, vdd: float, predicted) -> tuple[float, float, str]:
+    """The bench's recorded sigma at a point, and the larger of it and size()'s with its source"""
+    where = f"{name} at {vdd:.1f} V"
+    if (name, vdd) not in BENCH_SIGMA_PS:
+        raise count_model.CountModelError(f"no recorded bench sigma for {where} in BENCH_SIGMA_PS")
+    bench = float(count_model.positive(BENCH_SIGMA_PS[name, vdd], f"bench sigma at {where}"))
+    predicted = float(count_model.positive(predicted, f"predicted sigma at {where}"))
+    if bench >= predicted:
+        return bench, bench, "bench"
+    return bench, predicted, "size()"
+
 
 def _vth_sigma(model: str, width_um: float, length_um: float) -> float:
     """Threshold sigma of one device from the kit's mismatch coefficient, in V"""
@@ -151,24 +172,30 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
             for case, sigma_vth in shifter_vth.items())
         one_chain = math.sqrt(sum(terms.values()))
         supplies_ps = s_ps_per_mv * sigma_dv_mv
-        sigma = math.hypot(math.sqrt(2) * one_chain, supplies_ps)
+        predicted = math.hypot(math.sqrt(2) * one_chain, supplies_ps)
+        bench, sigma, source = larger_sigma(name, vdd, predicted)
         t_thr = nominal["shrink_ps"]
         corners[name, vdd] = {"s_ps_per_mv": s_ps_per_mv, "sigma_ps": sigma, "t_thr_ps": t_thr,
                               "t_first_ps": front.t_first_ps, "t_ro_ps": 2 * front.t_first_ps, "systematic_ps": 0.0}
         figures[f"{name}_{vdd:g}"] = {
             "supply_v": round(nominal["supply_v"], 4), "sag_mv": round(nominal["sag_mv"], 1),
             "chain_ns": round(chain_ps / 1000, 3), "s_ps_per_mv": round(s_ps_per_mv, 2),
-            "sigma_ps": round(sigma, 1), "sigma_chain_ps": round(math.sqrt(2) * one_chain, 1),
+            "sigma_ps": round(sigma, 1), "sigma_predicted_ps": round(predicted, 1), "sigma_bench_ps": bench,
+            "sigma_source": source, "sigma_chain_ps": round(math.sqrt(2) * one_chain, 1),
             **{f"sigma_{term}_ps": round(math.sqrt(2 * value), 1) for term, value in terms.items()},
             "sigma_supplies_ps": round(supplies_ps, 1),
             "shifter_ps": round(nominal["shifter_ps"], 1),
             "t_thr_ps": round(t_thr, 1), "dt40_ps": round(40 * s_ps_per_mv, 1)}
+        if source == "bench":
+            choice = f"the margins take the bench's {bench:.0f} ps ({BENCH_SIGMA_RUN}), which is larger"
+        else:
+            choice = f"the margins take it, since the bench's {bench:.0f} ps ({BENCH_SIGMA_RUN}) is smaller"
         reasoning.append(
             f"front: {name} at {vdd:g} V: chain supply {nominal['supply_v']:.3f} V with a sag of {nominal['sag_mv']:.0f} mV, "
             f"stage {fall:.0f} ps falling and {rise:.0f} ps rising, chain {chain_ps / 1000:.1f} ns, shifter {nominal['shifter_ps']:.0f} ps; "
-            f"S = {s_ps_per_mv:.1f} ps/mV; sigma {sigma:.0f} ps (supplies {supplies_ps:.0f} ps, chains {math.sqrt(2) * one_chain:.0f} ps: "
+            f"S = {s_ps_per_mv:.1f} ps/mV; predicted sigma {predicted:.0f} ps (supplies {supplies_ps:.0f} ps, chains {math.sqrt(2) * one_chain:.0f} ps: "
             + ", ".join(f"{term} {math.sqrt(2 * value):.0f}" for term, value in terms.items())
-            + f"); t_thr {t_thr:.0f} ps")
+            + f"), and {choice}; t_thr {t_thr:.0f} ps")
 
     # margins of the count design, with t_first an estimate until the ring oscillator exists
     result = count_model.margins(corners)
