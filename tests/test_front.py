@@ -33,10 +33,43 @@ def test_sense_current_off_the_sink_unit_is_refused(tables, tmp_path):
         size(spec, tables, tmp_path)
 
 
-def test_late_first_edge_is_refused(tables):
-    # t_first is no part of the characterisation decks, so the default design's runs are read back
-    with pytest.raises(count_model.CountMarginError, match="aged margin"):
-        size(_spec(t_first_ps=2000.0), tables)
+def _sigma_leaving(sized, key, left_ps):
+    """The bench sigma that leaves left_ps of 40 S - 1.645 sigma - t_thr at a point, before t_first"""
+    front = sized.front["corners"][key]
+    return (40 * front["s_ps_per_mv"] - front["t_thr_ps"] - left_ps) / 1.645
+
+
+def test_first_edge_past_the_aged_margin_is_refused(sized, tables, monkeypatch):
+    # The bench's sigma at ff_hot, 3.6 V is raised until 40 S - 1.645 sigma - t_thr is half the
+    # simulated t_first, so the aged margin and count_40 fail there because of t_first alone.
+    # Every run of the default design is read back.
+    t_first = sized.back["corners"]["ff_hot_3.6"]["t_first_ps"]
+    sigma = _sigma_leaving(sized, "ff_hot_3.6", t_first / 2)
+    front = sized.front["corners"]["ff_hot_3.6"]
+    print(f"ff_hot, 3.6 V: simulated t_first {t_first:.1f} ps, bench sigma raised to {sigma:.1f} ps, "
+          f"fresh margin {front['t_thr_ps'] - 3 * sigma:.0f} ps")
+    assert front["t_thr_ps"] - 3 * sigma > 0
+    monkeypatch.setitem(front_sizing.BENCH_SIGMA_PS, ("ff_hot", 3.6), sigma)
+    with pytest.raises(count_model.CountMarginError) as refused:
+        size(OdometerSpec.load(SPEC), tables)
+    message = str(refused.value)
+    print(f"refused: {message}")
+    failures = message.split(": ", 1)[1].split("; ")
+    assert len(failures) == 2
+    assert failures[0].startswith("aged margin -") and " ps at ff_hot at 3.6 V (" in failures[0]
+    assert failures[1].startswith("count_40 0 at ff_hot at 3.6 V (")
+
+    # the same point with t_first and half of it again to spare passes
+    monkeypatch.setitem(front_sizing.BENCH_SIGMA_PS, ("ff_hot", 3.6), _sigma_leaving(sized, "ff_hot_3.6", 1.5 * t_first))
+    passed = size(OdometerSpec.load(SPEC), tables)
+    print(f"passed with the aged margin {t_first / 2:.1f} ps above zero: {passed.reasoning[-1]}")
+
+
+def test_odd_ring_is_refused(tables, tmp_path):
+    spec = OdometerSpec.load(SPEC)
+    spec = dataclasses.replace(spec, back=dataclasses.replace(spec.back, ring_stages=5))
+    with pytest.raises(ValueError, match="ring_stages must be even"):
+        size(spec, tables)
 
 
 def test_unknown_characterisation_case_fails():
@@ -54,8 +87,8 @@ def test_every_corner_and_supply_is_sized(sized):
 
 def test_reasoning_names_every_block(sized):
     text = "\n".join(line for line in sized.reasoning if line.startswith("front:"))
-    for words in ("sink reference", "chain-supply difference", "tt at 3 V", "ff_hot at 3.6 V", "t_first", "worst margins",
-                  "predicted sigma", "front bench R1 at c648a6f"):
+    for words in ("sink reference", "chain-supply difference", "tt at 3 V", "ff_hot at 3.6 V", "predicted sigma",
+                  "front bench R1 at c648a6f"):
         assert words in text, words
 
 

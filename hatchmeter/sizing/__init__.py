@@ -15,7 +15,8 @@ def size(spec: OdometerSpec, tables: TableSet | None = None, runs: Path | None =
     design = Design(spec=spec)
     design.pass_pair = pass_pair.size(spec, design.reasoning, tables)
     design.ldo = ldo.size(spec, design.reasoning, tables, design.pass_pair)
+    runs = runs or Path("build/characterise")
     design.front = front.size(spec, design.reasoning, tables, design.pass_pair, design.ldo["bias_w_um"],
-                              design.ldo["bias_l_um"], runs or Path("build/characterise"))
-    design.back = back.size(spec, design.reasoning)
+                              design.ldo["bias_l_um"], runs)
+    design.back = back.size(spec, design.reasoning, tables, design.pass_pair, design.front["corners"], runs)
     return design

@@ -138,7 +138,7 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
     def pair_change(point, case):
         return point[case]["fall_ps"] + point[case]["rise_ps"] - point["nominal"]["fall_ps"] - point["nominal"]["rise_ps"]
 
-    corners, figures = {}, {}
+    figures = {}
     for (name, vdd), point in points.items():
         nominal = point["nominal"]
         fall, rise = nominal["fall_ps"], nominal["rise_ps"]
@@ -175,8 +175,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
         predicted = math.hypot(math.sqrt(2) * one_chain, supplies_ps)
         bench, sigma, source = larger_sigma(name, vdd, predicted)
         t_thr = nominal["shrink_ps"]
-        corners[name, vdd] = {"s_ps_per_mv": s_ps_per_mv, "sigma_ps": sigma, "t_thr_ps": t_thr,
-                              "t_first_ps": front.t_first_ps, "t_ro_ps": 2 * front.t_first_ps, "systematic_ps": 0.0}
         figures[f"{name}_{vdd:g}"] = {
             "supply_v": round(nominal["supply_v"], 4), "sag_mv": round(nominal["sag_mv"], 1),
             "chain_ns": round(chain_ps / 1000, 3), "s_ps_per_mv": round(s_ps_per_mv, 2),
@@ -196,14 +194,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
             f"S = {s_ps_per_mv:.1f} ps/mV; predicted sigma {predicted:.0f} ps (supplies {supplies_ps:.0f} ps, chains {math.sqrt(2) * one_chain:.0f} ps: "
             + ", ".join(f"{term} {math.sqrt(2 * value):.0f}" for term, value in terms.items())
             + f"), and {choice}; t_thr {t_thr:.0f} ps")
-
-    # margins of the count design, with t_first an estimate until the ring oscillator exists
-    result = count_model.margins(corners)
-    reasoning.append(
-        f"front: t_first = {front.t_first_ps:g} ps is an estimate (half a period of an unstarved seven-stage ring); "
-        f"worst margins: fresh {result.worst['fresh'].value:.0f} ps at {result.worst['fresh'].corner}, "
-        f"aged {result.worst['aged'].value:.0f} ps at {result.worst['aged'].corner}")
-    count_model.check(result)
 
     return {
         "devices": devices(spec, bias_w_um, bias_l_um, sink_w, sink_units),
