@@ -21,7 +21,7 @@ STOP_NS = 1000.0
 
 
 def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_pulse: bool) -> str:
-    """One transient from EN, stopped once both chains have arrived and the XOR and the pulse have fallen"""
+    """One transient from EN, stopped once DONE has risen"""
     half = vdd / 2
     lines = [
         header.rstrip(),
@@ -34,13 +34,13 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
         "xdut vdd 0 vout vout vref ibias en count3 count2 count1 count0 odometer",
         *(f"rcount{bit} count{bit} 0 1meg" for bit in range(4)),
         f"iload vout 0 {iload:g}",
-        f"bdone done 0 v=min(min(v(xdut.os), v(xdut.or)), {vdd:g} - max(v(xdut.xor), v(xdut.pulse)))",
         ".nodeset v(vout)=1.2",
         guesses.rstrip(),
         # A large shunt on every node keeps the unpowered chains from a singular first operating point.
         ".option rshunt=1e12",
         ".control",
-        f"stop when v(done) > {0.9 * vdd:g}",
+        # DONE ends the measurement and clears OS and OR, so every figure is taken before it
+        f"stop when v(xdut.done) > {0.9 * vdd:g}",
         f"tran 0.2n {STOP_NS:g}n",
         f"meas tran t_start when v(xdut.start)={half:g} rise=1",
         f"meas tran t_stressed when v(xdut.os)={half:g} rise=1",
@@ -113,6 +113,9 @@ def main() -> int:
     if key not in front["corners"]:
         raise SystemExit(f"front bench: design.json has no count-design figures for {corner} at {vdd:g} V")
     model = front["corners"][key]
+    ring = design["back"].get("corners", {}).get(key)
+    if ring is None or "t_first_ps" not in ring:
+        raise SystemExit(f"front bench: design.json has no t_first of the back end for {corner} at {vdd:g} V")
 
     # fresh run, and an aged one where a shift is asked for
     runs = {}
@@ -137,7 +140,7 @@ def main() -> int:
         print(f"s_ps_per_mv = {slope:.6g}")
         print(f"t_thr_ns = {aged['thr_ps'] / 1000:.6g}")
         print(f"pulse_ns = {aged['pulse_ps'] / 1000:.6g}")
-        margin = 40 * slope - 1.645 * model["sigma_ps"] - aged["thr_ps"] - design["spec"]["front"]["t_first_ps"]
+        margin = 40 * slope - 1.645 * model["sigma_ps"] - aged["thr_ps"] - ring["t_first_ps"]
         print(f"margin_ns = {margin / 1000:.6g}")
 
     # CPU time of the ngspice runs

@@ -76,7 +76,6 @@ class Front:
     shrinker_load_ff: float
     start_stages: int
     start_load_ff: float
-    t_first_ps: float
 
 
 @dataclass(frozen=True)
@@ -131,7 +130,6 @@ RANGES = {
     "front.shrinker_load_ff": (0.0, 5000.0),
     "front.start_stages": (2, 40),
     "front.start_load_ff": (0.0, 50000.0),
-    "front.t_first_ps": (0.0, 10000.0),
     "back.ring_stages": (2, 20),
     "back.ring_starve_wn_um": (0.3, 50.0),
     "back.ring_starve_wp_um": (0.3, 50.0),

@@ -274,7 +274,7 @@ def test_characterisation_run_without_its_figures_fails(sized, tables, tmp_path,
         characterisation.characterise(OdometerSpec.load(SPEC), tables, sized.pass_pair, tmp_path, jobs=2)
 
 
-def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0.04", corners=None):
+def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0.04", corners=None, ring_corners=None):
     """The front bench with its design and its ngspice runs faked: runs maps 'fresh' and 'aged' to figures"""
     import types
     bench = _front_bench()
@@ -287,7 +287,8 @@ def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0
         monkeypatch.setenv(name, str(value))
     design = {"front": {"corners": corners if corners is not None else
                         {"tt_3": {"sigma_ps": 400.0, "t_thr_ps": 4000.0}}},
-              "spec": {"front": {"t_first_ps": 450.0}}}
+              "back": {"corners": ring_corners if ring_corners is not None else
+                       {"tt_3": {"t_first_ps": 450.0, "t_ro_ps": 4600.0}}}}
     monkeypatch.setattr(bench, "load_design", lambda views: design)
     monkeypatch.setattr(bench.aging, "age", lambda cells, design, value: types.SimpleNamespace(text=f"* shift {value:g}\n"))
     monkeypatch.setattr(bench, "run", lambda text, folder, label: dict(runs[label]))
@@ -343,6 +344,21 @@ def test_front_bench_run_without_a_figure_fails(monkeypatch, tmp_path, label, ru
     bench = _bench_with_runs(monkeypatch, tmp_path, runs)
     with pytest.raises(SystemExit, match=f"the {label} run printed no"):
         bench.main()
+
+
+def test_front_bench_without_t_first_for_its_corner_fails(monkeypatch, tmp_path):
+    bench = _bench_with_runs(monkeypatch, tmp_path, {}, ring_corners={"tt_3.3": {"t_first_ps": 1.0, "t_ro_ps": 1.0}})
+    with pytest.raises(SystemExit, match="no t_first of the back end for tt at 3 V"):
+        bench.main()
+    bench = _bench_with_runs(monkeypatch, tmp_path, {}, ring_corners={"tt_3": {"t_ro_ps": 1.0}})
+    with pytest.raises(SystemExit, match="no t_first of the back end for tt at 3 V"):
+        bench.main()
+
+
+def test_front_bench_stops_at_done():
+    text = _front_bench().deck("* header", "* cells", "* guesses", 3.0, 0.0, timed_pulse=True)
+    assert "stop when v(xdut.done) > 2.7" in text
+    assert "bdone" not in text
 
 
 def test_front_bench_garbled_supply_fails(monkeypatch, tmp_path):

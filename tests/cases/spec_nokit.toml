@@ -49,7 +49,6 @@ shrinker_length_um = 1.0
 shrinker_load_ff = 10.0
 start_stages = 6
 start_load_ff = 2400.0
-t_first_ps = 450.0
 
 [floorplan]
 chain_height_um = 40.0
