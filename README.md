@@ -224,9 +224,44 @@ When EN is asserted, the front end turns the threshold shift of the stressed sen
 | XOR | XXPA to XXND | A symmetric XOR of OS and OR, in which each input drives the top of one stack and the bottom of the other |
 | Pulse shrinker | XPSH1 to XNSHX, XLNDA to XLPDB, XANNA to XANPB, XPPUL, XNPUL | The XOR delayed by two chain-like stages on the reference supply (LD) and ANDed with itself, so that PULSE is the XOR less t_thr |
 
-`size()` characterises an eight-stage replica in ngspice at tt, ss_cold and ff_hot and at VDD 3.0 V, 3.3 V and 3.6 V. In each replica a diode-connected sense segment, sunk by an ideal I_m, feeds the chain supply through the cell's closed supply switch and its decoupling capacitor, as in measurement, so that the supply sags while the chain switches. The replica's last stage drives the level shifter, the output inverters and the XOR, and the XOR drives the shrinker on a second such supply; all of them are drawn by the same functions of `hatchmeter/circuits/front.py` as in the odometer cell, and `hatchmeter/sizing/characterisation.py` writes and runs the decks. A run whose figures are not all printed fails. Each run perturbs one group by 10 mV or 1 %: the threshold of the chain's sense segment (S, with the loss of the sink's output resistance), the thresholds of all chain NMOS or all chain PMOS, the MIM loads of the falling or the rising stages, and the threshold of each device of the level shifter and its output. A device that slows its own edge also slows the next stage through the slower slope, so size() takes the change of a whole pair of stages for each. It adds the sigma of the chain supplies from the kit's mismatch coefficients, checks the margins of the count model at all nine points, with t_first an estimate until the ring oscillator exists (`t_first_ps`), and refuses a design that fails one. The runs go in `build/characterise`; a run whose deck, models included, has not changed is read back instead of run again.
+`size()` characterises an eight-stage replica in ngspice at tt, ss_cold and ff_hot and at VDD 3.0 V, 3.3 V and 3.6 V. In each replica a diode-connected sense segment, sunk by an ideal I_m, feeds the chain supply through the cell's closed supply switch and its decoupling capacitor, as in measurement, so that the supply sags while the chain switches. The replica's last stage drives the level shifter, the output inverters and the XOR, and the XOR drives the shrinker on a second such supply; all of them are drawn by the same functions of `hatchmeter/circuits/front.py` as in the odometer cell, and `hatchmeter/sizing/characterisation.py` writes and runs the decks. A run whose figures are not all printed fails. Each run perturbs one group by 10 mV or 1 %: the threshold of the chain's sense segment (S, with the loss of the sink's output resistance), the thresholds of all chain NMOS or all chain PMOS, the MIM loads of the falling or the rising stages, and the threshold of each device of the level shifter and its output. A device that slows its own edge also slows the next stage through the slower slope, so size() takes the change of a whole pair of stages for each. It adds the sigma of the chain supplies from the kit's mismatch coefficients. The runs go in `build/characterise`; a run whose deck, models included, has not changed is read back instead of run again.
 
-The command bench `benches/front.py` runs the odometer schematic from EN for the rows front_sigma, front_systematic and front_margin and the stretch rows front_s, front_t_thr, front_dt and front_pulse. It ages the stressed device with the aging source, stops as soon as both chains have arrived and the XOR and the pulse have fallen, and prints its CPU time. `tests/test_front.py` holds the count model's arrival difference at 40 mV at tt (40 S of size()) and size()'s t_thr within 10 % of the bench, and size()'s chain and shifter sigma within 35 % of 20 mismatch seeds of its own replica. It also runs the bench's own arithmetic on faked ngspice runs. It holds S and the margin against a hand calculation in both senses of the shift, and the systematic share with either chain first. A corner missing from design.json, a run without one of its figures and a garbled supply each fail. The ring oscillator and the counter follow in the next release, so COUNT[3:0] has nothing behind it yet.
+The predicted sigma is lower than the front bench's sigma over 30 samples at every point. At each of the nine points, size() therefore takes the larger of its own sigma and the bench's recorded one, which `BENCH_SIGMA_PS` in `hatchmeter/sizing/front.py` keeps with the run that made it (R1 of doc/count_design.rst at commit c648a6f), and prints which it took. `front.corners` in design.json holds both (`sigma_predicted_ps`, `sigma_bench_ps`), the larger as `sigma_ps` and its source as `sigma_source`. Every margin uses `sigma_ps`, and so does the front bench's margin_ns. `tests/test_front.py` holds the predicted sigma within 0.79 to 1.21 times the bench's at 3.0 V, the 90 % interval of a 30-sample estimate. A point without a recorded figure, or with one that is not a positive number, fails.
+
+| Corner at 3.0 V | Predicted sigma | Bench sigma | Ratio |
+|---|---|---|---|
+| tt | 667 ps | 832 ps | 0.80 |
+| ss_cold | 1,046 ps | 1,132 ps | 0.92 |
+| ff_hot | 458 ps | 651 ps | 0.70, a listed miss of the test |
+
+The predicted figures are those of `make odometer` at commit 88879b0.
+
+The command bench `benches/front.py` runs the odometer schematic from EN for the rows front_sigma, front_systematic and front_margin and the stretch rows front_s, front_t_thr, front_dt and front_pulse. It ages the stressed device with the aging source and takes t_first for its margin from `back.corners` of design.json. It stops once DONE has risen past 0.9 VDD, because the back end then ends the measurement and clears OS and OR, and every figure is taken before that. It prints its CPU time. `tests/test_front.py` holds the count model's arrival difference at 40 mV at tt (40 S of size()) and size()'s t_thr within 10 % of the bench, and size()'s chain and shifter sigma within 35 % of 20 mismatch seeds of its own replica. It also runs the bench's own arithmetic on faked ngspice runs. It holds S and the margin against a hand calculation in both senses of the shift, and the systematic share with either chain first. A corner missing from either end in design.json, a run without one of its figures and a garbled supply each fail.
+
+### Ring and counter replica
+
+The ring oscillator, its enable and the 4-bit counter are drawn by `hatchmeter/circuits/back.py`. `size()` characterises them at the same nine points in a second replica, which `hatchmeter/sizing/ring.py` writes from the same functions as the odometer cell: the NAND4 enable, the ring with its bias copy XRBP, and the whole counter with its output inverters as the load. A diode-connected reference sense segment, sunk by an ideal I_m and joined to its chain supply, holds RSGATE where it sits in measurement. START and DONEB are high and MEASB is low. CLR holds the counter clear at the operating point and falls at 1 ns, and PULSE rises at 2 ns.
+
+| Figure | Measured |
+|---|---|
+| t_first | From RE rising to the first rising edge of CK, both at VDD/2 |
+| T_RO | The mean period of CK's rising edges over the two periods after the first edge |
+
+The run takes a step of at most 20 ps and stops once the counter has reached 4. A run without every figure fails, as does a counter that never reaches 4. Unchanged runs are read back as the front end's are. With the nine ring runs removed from `build/characterise`, `make size` at commit 88879b0 took 26 s more CPU than with every run read back, three runs at a time. size() prints both figures and the ring's bias at every point and writes them to `back.corners` in design.json, under the keys of `front.corners` (such as `tt_3` and `ss_cold_3.3`).
+
+| Corner | VDD | t_first | T_RO |
+|---|---|---|---|
+| tt | 3.0 V | 194 ps | 4.67 ns |
+| tt | 3.3 V | 178 ps | 5.16 ns |
+| tt | 3.6 V | 165 ps | 5.69 ns |
+| ss_cold | 3.0 V | 190 ps | 4.40 ns |
+| ss_cold | 3.3 V | 175 ps | 4.87 ns |
+| ss_cold | 3.6 V | 165 ps | 5.38 ns |
+| ff_hot | 3.0 V | 218 ps | 5.06 ns |
+| ff_hot | 3.3 V | 198 ps | 5.57 ns |
+| ff_hot | 3.6 V | 183 ps | 6.12 ns |
+
+These are the figures of `make odometer` at commit 88879b0. t_first is the delay of the NAND and the CK inverter, which are not starved, so the starving widths do not change it. The reference segment runs near the zero-temperature-coefficient density, so XRBP carries about 28 uA at every corner, and T_RO grows with VDD as the swing grows. `tests/test_back.py` runs the count bench on the whole odometer schematic at tt, 3.0 V and 40 mV, and holds the replica's T_RO within 10 % and its t_first within 20 % of that run. At commit 9ca7114 the odometer gave 4.630 ns and 211 ps against the replica's 4.667 ns and 194 ps.
 
 ## Count model
 
@@ -250,18 +285,21 @@ count_model.check(result)
 | `t_ro_ps` | T_RO, the ring period |
 | `systematic_ps` | the systematic difference between the two paths (wiring, strap drop), of either sign |
 
-For every corner it returns three margins and the count at 80 mV, and for each of the four it names the worst corner, which is the one with the least value.
+For every corner it returns three margins and the counts at 40 mV and 80 mV, and for each of the five it names the worst corner, which is the one with the least value.
 
 | Result | Value | Meets when |
 |---|---|---|
 | `fresh_ps` | t_thr - 3 sigma | at least 0, so a fresh die reads 0 |
 | `aged_ps` | 40 S - 1.645 sigma - (t_thr + t_first) | at least 0, so 95 % of dies with a 40 mV shift read at least 1 |
 | `systematic_ps` | 0.2 t_thr - \|systematic\| | at least 0 |
+| `count_40` | the count of a pulse of 40 S - 1.645 sigma without further mismatch | at least 1 |
 | `count_80` | the count of a pulse of 80 S without mismatch | 2 or more for the stretch row, not refused |
 
-`check()` refuses a design with a ValueError that names every corner and margin below zero. By default `margins()` requires tt, ss_cold and ff_hot at VDD 3.0 V, 3.3 V and 3.6 V, because the count rows run at 3.0 V and the design must also hold at the higher supplies. You can pass `required` to judge fewer corners while you design.
+`check()` refuses a design with a ValueError that names every corner with a margin below zero or a count_40 below 1, and the figure that fails there. count_40 falls below 1 exactly where the aged margin falls below zero, since a count of 1 needs the shrunk pulse to reach t_first, so the two refusals come together. count_40 also shows how many edges such a die counts. By default `margins()` requires tt, ss_cold and ff_hot at VDD 3.0 V, 3.3 V and 3.6 V, because the count rows run at 3.0 V and the design must also hold at the higher supplies. You can pass `required` to judge fewer corners while you design.
 
-For the example of S = 53 ps/mV, sigma = 300 ps, t_thr = 900 ps, t_first = 500 ps, T_RO = 950 ps and 100 ps of systematic difference, the fresh margin is exactly 0 ps, the aged margin 226.5 ps and the systematic margin 80 ps. The count at 80 mV is 3, or 6 with both edges, where the continuous estimate (80 S - t_thr - t_first) / T_RO + 1 gives 3.99.
+`size()` judges the count design once both ends are sized (`count_design()` in `hatchmeter/sizing/back.py`). At each of the nine points it takes S, sigma and t_thr from `front.corners`, t_first and T_RO from `back.corners`, and no systematic difference, since the schematic has none. It prints every margin and both counts at each point and the worst of each, and refuses the design as `check()` does. A point or figure missing from either end fails with its name. At commit 88879b0 the least margins are 1,326 ps fresh (ss_cold, 3.0 V), 628 ps aged (ff_hot, 3.6 V) and 481 ps systematic (ss_cold, 3.6 V). count_40 is 1 or more at every point, and count_80 is 4 to 10 at 3.0 V and falls to 1 at ff_hot, 3.6 V.
+
+For the example of S = 53 ps/mV, sigma = 300 ps, t_thr = 900 ps, t_first = 500 ps, T_RO = 950 ps and 100 ps of systematic difference, the fresh margin is exactly 0 ps, the aged margin 226.5 ps and the systematic margin 80 ps. The count at 40 mV is 1, and the count at 80 mV is 3, or 6 with both edges, where the continuous estimate (80 S - t_thr - t_first) / T_RO + 1 gives 3.99.
 
 Each figure may be a number or a string from a bench's output. A missing or unknown figure, a missing corner, a string that is not a number, NaN or infinity, S, sigma, t_thr or T_RO at or below zero and t_first below zero each fail with a message that names the corner and the figure. Times are taken at their shortest decimal form, so a boundary that you write in decimal (2.35 ns) is met exactly.
 
