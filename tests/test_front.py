@@ -10,6 +10,7 @@ import pytest
 
 from hatchmeter import OdometerSpec, benches, count_model, size
 from hatchmeter.sizing import characterisation
+from hatchmeter.sizing import front as front_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "odometer_3v3.toml"
@@ -32,10 +33,43 @@ def test_sense_current_off_the_sink_unit_is_refused(tables, tmp_path):
         size(spec, tables, tmp_path)
 
 
-def test_late_first_edge_is_refused(tables):
-    # t_first is no part of the characterisation decks, so the default design's runs are read back
-    with pytest.raises(count_model.CountMarginError, match="aged margin"):
-        size(_spec(t_first_ps=2000.0), tables)
+def _sigma_leaving(sized, key, left_ps):
+    """The bench sigma that leaves left_ps of 40 S - 1.645 sigma - t_thr at a point, before t_first"""
+    front = sized.front["corners"][key]
+    return (40 * front["s_ps_per_mv"] - front["t_thr_ps"] - left_ps) / 1.645
+
+
+def test_first_edge_past_the_aged_margin_is_refused(sized, tables, monkeypatch):
+    # The bench's sigma at ff_hot, 3.6 V is raised until 40 S - 1.645 sigma - t_thr is half the
+    # simulated t_first, so the aged margin and count_40 fail there because of t_first alone.
+    # Every run of the default design is read back.
+    t_first = sized.back["corners"]["ff_hot_3.6"]["t_first_ps"]
+    sigma = _sigma_leaving(sized, "ff_hot_3.6", t_first / 2)
+    front = sized.front["corners"]["ff_hot_3.6"]
+    print(f"ff_hot, 3.6 V: simulated t_first {t_first:.1f} ps, bench sigma raised to {sigma:.1f} ps, "
+          f"fresh margin {front['t_thr_ps'] - 3 * sigma:.0f} ps")
+    assert front["t_thr_ps"] - 3 * sigma > 0
+    monkeypatch.setitem(front_sizing.BENCH_SIGMA_PS, ("ff_hot", 3.6), sigma)
+    with pytest.raises(count_model.CountMarginError) as refused:
+        size(OdometerSpec.load(SPEC), tables)
+    message = str(refused.value)
+    print(f"refused: {message}")
+    failures = message.split(": ", 1)[1].split("; ")
+    assert len(failures) == 2
+    assert failures[0].startswith("aged margin -") and " ps at ff_hot at 3.6 V (" in failures[0]
+    assert failures[1].startswith("count_40 0 at ff_hot at 3.6 V (")
+
+    # the same point with t_first and half of it again to spare passes
+    monkeypatch.setitem(front_sizing.BENCH_SIGMA_PS, ("ff_hot", 3.6), _sigma_leaving(sized, "ff_hot_3.6", 1.5 * t_first))
+    passed = size(OdometerSpec.load(SPEC), tables)
+    print(f"passed with the aged margin {t_first / 2:.1f} ps above zero: {passed.reasoning[-1]}")
+
+
+def test_odd_ring_is_refused(tables, tmp_path):
+    spec = OdometerSpec.load(SPEC)
+    spec = dataclasses.replace(spec, back=dataclasses.replace(spec.back, ring_stages=5))
+    with pytest.raises(ValueError, match="ring_stages must be even"):
+        size(spec, tables)
 
 
 def test_unknown_characterisation_case_fails():
@@ -53,8 +87,57 @@ def test_every_corner_and_supply_is_sized(sized):
 
 def test_reasoning_names_every_block(sized):
     text = "\n".join(line for line in sized.reasoning if line.startswith("front:"))
-    for words in ("sink reference", "chain-supply difference", "tt at 3 V", "ff_hot at 3.6 V", "t_first", "worst margins"):
+    for words in ("sink reference", "chain-supply difference", "tt at 3 V", "ff_hot at 3.6 V", "predicted sigma",
+                  "front bench R1 at c648a6f"):
         assert words in text, words
+
+
+# the 90 % interval of a sigma estimated from 30 samples
+SIGMA_LOW, SIGMA_HIGH = 0.79, 1.21
+
+
+@pytest.mark.parametrize("corner", [
+    "tt", "ss_cold",
+    pytest.param("ff_hot", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: size() predicts 458 ps at ff_hot, 3.0 V against 651 ps over the bench's 30 samples "
+        "(0.70 of it), so the margins take the bench's figure there"))),
+])
+def test_predicted_sigma_against_the_bench_at_3_v(sized, corner):
+    figures = sized.front["corners"][f"{corner}_3"]
+    bench = front_sizing.BENCH_SIGMA_PS[corner, 3.0]
+    ratio = figures["sigma_predicted_ps"] / bench
+    print(f"{corner}, 3.0 V: size() {figures['sigma_predicted_ps']:.0f} ps, bench {bench:.0f} ps, ratio {ratio:.3f}")
+    assert SIGMA_LOW <= ratio <= SIGMA_HIGH
+
+
+def test_every_margin_takes_the_larger_sigma(sized):
+    for key, figures in sized.front["corners"].items():
+        larger = max(figures["sigma_predicted_ps"], figures["sigma_bench_ps"])
+        assert figures["sigma_ps"] == pytest.approx(larger, abs=0.05), key
+        assert figures["sigma_source"] == ("bench" if figures["sigma_bench_ps"] >= figures["sigma_predicted_ps"] else "size()")
+    print("every point takes the larger of its two sigmas")
+
+
+def test_larger_sigma_in_both_orders():
+    bench = front_sizing.BENCH_SIGMA_PS["tt", 3.0]
+    assert front_sizing.larger_sigma("tt", 3.0, bench - 1) == (bench, bench, "bench")
+    assert front_sizing.larger_sigma("tt", 3.0, bench + 1) == (bench, bench + 1, "size()")
+    assert front_sizing.larger_sigma("tt", 3.0, bench) == (bench, bench, "bench")
+    print(f"tt, 3.0 V: {bench - 1:g} ps takes the bench's {bench:g} ps, {bench + 1:g} ps takes size()'s")
+
+
+def test_missing_or_garbled_sigma_fails(monkeypatch):
+    with pytest.raises(count_model.CountModelError, match="no recorded bench sigma for tt at 3.1 V"):
+        front_sizing.larger_sigma("tt", 3.1, 500.0)
+    for predicted, message in ((float("nan"), "predicted sigma at tt at 3.0 V must be finite"),
+                               (None, "predicted sigma at tt at 3.0 V is not a number"),
+                               (0.0, "predicted sigma at tt at 3.0 V must be above zero")):
+        with pytest.raises(count_model.CountModelError, match=message):
+            front_sizing.larger_sigma("tt", 3.0, predicted)
+    monkeypatch.setitem(front_sizing.BENCH_SIGMA_PS, ("tt", 3.0), "832 ps")
+    with pytest.raises(count_model.CountModelError, match="bench sigma at tt at 3.0 V is not a number"):
+        front_sizing.larger_sigma("tt", 3.0, 500.0)
+    print("a missing point, a NaN, None or zero prediction and a garbled bench figure fail")
 
 
 def test_front_bench_against_size_at_tt(sized, schematic, tmp_path, capsys):
@@ -191,7 +274,7 @@ def test_characterisation_run_without_its_figures_fails(sized, tables, tmp_path,
         characterisation.characterise(OdometerSpec.load(SPEC), tables, sized.pass_pair, tmp_path, jobs=2)
 
 
-def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0.04", corners=None):
+def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0.04", corners=None, ring_corners=None):
     """The front bench with its design and its ngspice runs faked: runs maps 'fresh' and 'aged' to figures"""
     import types
     bench = _front_bench()
@@ -204,7 +287,8 @@ def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0
         monkeypatch.setenv(name, str(value))
     design = {"front": {"corners": corners if corners is not None else
                         {"tt_3": {"sigma_ps": 400.0, "t_thr_ps": 4000.0}}},
-              "spec": {"front": {"t_first_ps": 450.0}}}
+              "back": {"corners": ring_corners if ring_corners is not None else
+                       {"tt_3": {"t_first_ps": 450.0, "t_ro_ps": 4600.0}}}}
     monkeypatch.setattr(bench, "load_design", lambda views: design)
     monkeypatch.setattr(bench.aging, "age", lambda cells, design, value: types.SimpleNamespace(text=f"* shift {value:g}\n"))
     monkeypatch.setattr(bench, "run", lambda text, folder, label: dict(runs[label]))
@@ -260,6 +344,21 @@ def test_front_bench_run_without_a_figure_fails(monkeypatch, tmp_path, label, ru
     bench = _bench_with_runs(monkeypatch, tmp_path, runs)
     with pytest.raises(SystemExit, match=f"the {label} run printed no"):
         bench.main()
+
+
+def test_front_bench_without_t_first_for_its_corner_fails(monkeypatch, tmp_path):
+    bench = _bench_with_runs(monkeypatch, tmp_path, {}, ring_corners={"tt_3.3": {"t_first_ps": 1.0, "t_ro_ps": 1.0}})
+    with pytest.raises(SystemExit, match="no t_first of the back end for tt at 3 V"):
+        bench.main()
+    bench = _bench_with_runs(monkeypatch, tmp_path, {}, ring_corners={"tt_3": {"t_ro_ps": 1.0}})
+    with pytest.raises(SystemExit, match="no t_first of the back end for tt at 3 V"):
+        bench.main()
+
+
+def test_front_bench_stops_at_done():
+    text = _front_bench().deck("* header", "* cells", "* guesses", 3.0, 0.0, timed_pulse=True)
+    assert "stop when v(xdut.done) > 2.7" in text
+    assert "bdone" not in text
 
 
 def test_front_bench_garbled_supply_fails(monkeypatch, tmp_path):
