@@ -127,8 +127,8 @@ def counted(pulse: Decimal, t_thr: Decimal, t_first: Decimal, t_ro: Decimal, edg
 def count(t_stressed_ns, t_reference_ns, t_thr_ns, t_first_ns, t_ro_ns, edges=1) -> int:
     """Count the chip reads for two chain arrivals.
 
-    The pulse is t_stressed - t_reference, and a reference that arrives first
-    or together gives none. The shrinker takes t_thr off the pulse, and a
+    The pulse is the difference of the two arrivals in either order, since the
+    XOR is symmetric, and arrivals together give none. The shrinker takes t_thr off the pulse, and a
     pulse of t_thr or less never enables the ring. The ring's edges come at
     t_first, t_first + T_RO / edges, t_first + 2 T_RO / edges and so on after
     enable, and every edge up to the end of the shrunk pulse is counted,
@@ -143,7 +143,7 @@ def count(t_stressed_ns, t_reference_ns, t_thr_ns, t_first_ns, t_ro_ns, edges=1)
     t_thr = positive(t_thr_ns, "t_thr")
     t_first = not_negative(t_first_ns, "t_first")
     t_ro = positive(t_ro_ns, "T_RO")
-    return counted(stressed - reference, t_thr, t_first, t_ro, edge_count(edges))
+    return counted(abs(stressed - reference), t_thr, t_first, t_ro, edge_count(edges))
 
 
 def corner_key(key):

@@ -104,7 +104,7 @@ def _spike(at, millivolts):
 def test_count_of_the_tt_80mv_run_by_hand(tmp_path):
     # benches/count.py at c387ed8, tt, 3.0 V, 80 mV: (OS 412.3394 - OR 381.1174 - t_thr 4.0563 - t_first 0.2113 ns)
     # / T_RO 4.6622 ns = 5.78 periods after the first edge, a count of 6. CK is high 4 ns a period, so both edges
-    # would count 12, falling edges (the first 4.2113 ns after RE) 5 and swapped chains 0
+    # would count 12 and falling edges (the first 4.2113 ns after RE) 5; swapped chains turn the sign of dt_ns
     ticks = [385.9634 + 4.6622 * index for index in range(6)]
     edges = {"en": [5.1], "start": [88.1597], "or": [381.1174], "os": [412.3394], "xor": [381.2940, 412.5606],
              "ld": [385.3503, 416.6169], "pulse": [385.5913, 412.8719], "re": [385.7521, 413.1198],
@@ -119,7 +119,8 @@ def test_count_of_the_tt_80mv_run_by_hand(tmp_path):
         assert figures[name] == pytest.approx(value, abs=1e-6), name
     assert count_model.count(412.3394, 381.1174, 4.0563, 0.2113, 4.6622, edges=2) == 12
     assert count_model.count(412.3394, 381.1174, 4.0563, 0.2113 + 4.0, 4.6622) == 5
-    assert count_model.count(381.1174, 412.3394, 4.0563, 0.2113, 4.6622) == 0
+    swapped, _ = bench.analyse(_run(381.1174, 412.3394), VDD, MODEL, False)
+    assert swapped["dt_ns"] == pytest.approx(-31.2220)
 
 
 # model count
@@ -136,8 +137,8 @@ def test_model_count_just_past_each_boundary(dt_ns, expected):
     assert figures["count"] == expected
 
 
-@pytest.mark.parametrize("stressed, reference, expected", [(312.0, 300.0, 2), (300.0, 312.0, 0)])
-def test_model_count_takes_the_stressed_arrival_less_the_reference(stressed, reference, expected):
+@pytest.mark.parametrize("stressed, reference, expected", [(312.0, 300.0, 2), (300.0, 312.0, 2), (300.0, 304.499, 0)])
+def test_model_count_takes_the_arrival_difference_in_either_order(stressed, reference, expected):
     figures, _ = bench.analyse(_run(stressed, reference), VDD, MODEL, False)
     assert figures["model_count"] == expected
     assert figures["dt_ns"] == pytest.approx(stressed - reference)

@@ -40,11 +40,12 @@ def test_counts_by_hand():
         assert got == expected, why
 
 
-def test_count_takes_the_difference():
+def test_count_takes_the_difference_in_either_order():
     assert count(12.35, 10.0, T_THR, T_FIRST, T_RO) == 2
-    assert count(10.0, 12.35, T_THR, T_FIRST, T_RO) == 0
+    assert count(10.0, 12.35, T_THR, T_FIRST, T_RO) == 2
+    assert count(10.0, 11.399, T_THR, T_FIRST, T_RO) == 0
     assert count(10.0, 10.0, T_THR, T_FIRST, T_RO) == 0
-    print("stressed 2.35 ns late reads 2, reference 2.35 ns late and equal arrivals read 0")
+    print("either chain 2.35 ns late reads 2, the reference 1.399 ns late and equal arrivals read 0")
 
 
 def test_both_edges_halve_the_period():

@@ -265,7 +265,7 @@ These are the figures of `make odometer` at commit 88879b0. t_first is the delay
 
 ## Count model
 
-`hatchmeter/count_model.py` predicts what COUNT[3:0] reads from the two chain arrivals, and judges a count design at every corner. The pulse is the stressed arrival less the reference arrival, so a reference that arrives first or together gives no pulse. The shrinker takes t_thr off the pulse, and a pulse of t_thr or less never enables the ring. The ring's first counted edge comes t_first after enable and the next ones every T_RO (every T_RO / 2 when both edges are counted). Every edge up to the end of the shrunk pulse is counted, including one that falls exactly at its end, and the counter saturates at 15. A pulse of exactly t_thr + t_first therefore reads 1. On the chip an edge that close to the end of the enable gives a runt, so the bench and the model may differ by one count there.
+`hatchmeter/count_model.py` predicts what COUNT[3:0] reads from the two chain arrivals, and judges a count design at every corner. The pulse is the difference of the two arrivals in either order, because the XOR is symmetric, so a fresh die whose reference chain arrives late by more than t_thr + t_first counts as well, and arrivals together give no pulse. The shrinker takes t_thr off the pulse, and a pulse of t_thr or less never enables the ring. The ring's first counted edge comes t_first after enable and the next ones every T_RO (every T_RO / 2 when both edges are counted). Every edge up to the end of the shrunk pulse is counted, including one that falls exactly at its end, and the counter saturates at 15. A pulse of exactly t_thr + t_first therefore reads 1. On the chip an edge that close to the end of the enable gives a runt, so the bench and the model may differ by one count there.
 
 ```
 from hatchmeter import count_model
