@@ -26,8 +26,9 @@ LIMIT_NS = 1500.0
 KICK_WINDOW_NS = 50.0
 
 # transient settings
-STEP_NS = 0.2
-OPTIONS = "rshunt=1e12"
+# A step of 0.4 ns stops with 'timestep too small' while the ring runs, so 0.3 ns is the largest that holds.
+STEP_NS = 0.3
+OPTIONS = "rshunt=1e12 klu"
 
 VOUT_NOMINAL = 1.2
 VOUT_BAND = 0.03
@@ -76,10 +77,18 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None)
             f"bfall 0 fall i = {LATCH_A:g} * 0.5 * (1 + tanh((v(lat) - {hold:g}) / 0.002))",
             f"cfall fall 0 {LATCH_F:g}",
         ]
-        stop = f"stop when v(fall) > {RECOVERY_NS * 1e-3:g}"
+        # fine steps until 5 ns after EN falls, then coarse steps through the recovery
+        finish = [
+            "stop when v(fall) > 0.005",
+            "resume",
+            "set nostepsizelimit",
+            "delete all",
+            f"stop when v(fall) > {RECOVERY_NS * 1e-3:g}",
+            "resume",
+        ]
     else:
         lines.append("ben en 0 v = v(enup)")
-        stop = f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}"
+        finish = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", "resume"]
     lines += [
         ".nodeset v(vout)=1.2",
         guesses.rstrip(),
@@ -88,8 +97,14 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None)
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        stop,
+        # Coarse steps, up to LIMIT_NS / 50 under truncation-error control, last until the start delay's
+        # fifth stage falls, one stage before START. ngspice reads nostepsizelimit again at every resume.
+        "set nostepsizelimit",
+        f"stop when v(xdut.st5) < {half:g}",
         f"tran {STEP_NS:g}n {LIMIT_NS:g}n",
+        "unset nostepsizelimit",
+        "delete all",
+        *finish,
         f"wrdata waves.txt {' '.join(SIGNALS.values())}",
         f"echo half = {half:g}",
         ".endc",
