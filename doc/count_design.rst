@@ -594,6 +594,411 @@ The following were not run in this study:
   300-sample count run of the yield study
 * the variants of R3 on the bench, except the chosen one
 
+Time step of the count bench
+============================
+
+The count bench (``benches/count.py``) runs one measurement on the odometer
+schematic. EN rises at 5 ns and START follows about 80 ns (ff_hot) to
+95 ns (ss_cold) later. Both chains arrive 275 ns to 350 ns after START at
+3.0 V, and a held run stops 11 ns after DONE. A run with SIGNOFF_ILOAD set
+lowers EN 20 ns after DONE and runs for RECOVERY_NS = 400 ns more.
+
+Most of the CPU time of a run goes into the device models, which ngspice
+evaluates at every Newton iteration, so the cost follows the number of time
+points. In a fresh run at ss_cold and 3.0 V with the settings below,
+loading the matrix took 23.8 s of 27.7 s, and factoring and solving it
+took 2.3 s (ngspice's ``rusage all`` in run T11). The operating point took
+1,533 of the 5,912 Newton iterations, about 7 s, because Newton does not
+converge from the guesses and dynamic gmin stepping does. The time step
+does not change that part.
+
+The bench steps as follows:
+
+* from the start of the run until the fifth stage of the start delay falls,
+  one stage before START, the step is left to the truncation-error
+  control up to LIMIT_NS / 50 (``set nostepsizelimit``, which ngspice reads
+  again at every ``resume``)
+* from there until the run stops, or until 5 ns after EN falls in a run that
+  goes on, the step is at most STEP_NS = 0.3 ns
+* through the recovery of a run that goes on, the step is coarse again
+* the trapezoidal rule is used, with KLU as the solver
+  (``OPTIONS = "rshunt=1e12 klu"``)
+
+A held run at ss_cold and 3.0 V takes 1,355 time points against 2,340 with
+the bench of c387ed8, and a run that goes on at tt and 5 mA takes 1,251
+against 4,980.
+
+Runs of the count bench
+-----------------------
+
+Every run was made on 2026-12-23 on the schematic, outside CI. Each
+starts ``benches/count.py`` by hand from the repository root with the
+variables that signoff sets. SIGNOFF_HEADER holds the corner's model
+sections, its temperature and ``.param vdd``, SIGNOFF_NETLIST holds
+``pass_pair.spice`` and ``odometer.spice`` of ``build/odometer``, and
+SIGNOFF_CORNER, SIGNOFF_VDD = 3.0, SIGNOFF_VTH_SHIFT and, for a run that
+goes on, SIGNOFF_ILOAD give the point. HATCHMETER_DESIGN points to a copy
+of ``build/odometer`` whose ``design.json`` carries placeholders in
+``back.corners`` (t_first_ps = 250 and t_ro_ps = 5000 at every corner).
+The bench uses them only where a run shows no ring edge, so t_first_ns,
+t_ro_ns and model_count of a fresh run are placeholders. No figure of this
+section depends on them.
+
+Runs T1 to T15, R2 and R3 use the bench of commit c387ed8 with the
+settings of their row, which a scratch script sets in STEP_NS, OPTIONS,
+RECOVERY_NS or the transient lines before it calls the bench's ``main()``.
+That script is not kept. R1 and the runs of the chosen settings use a
+bench of one commit unchanged, so you can repeat them from that commit
+after ``make odometer``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 52 22
+
+   * - Run
+     - Bench
+     - Points
+     - CPU of each run
+   * - T1 to T15
+     - c387ed8, with the settings of `Settings tried`_
+     - ss_cold and tt, fresh and 40 mV, held, and for T1 also ff_hot
+       fresh and at 40 mV and ss_cold at 80 mV
+     - 25 s to 108 s
+   * - R1
+     - c387ed8
+     - tt, ss_cold and ff_hot, fresh, SIGNOFF_ILOAD = 0 and 0.005
+     - 70 s to 92 s
+   * - R2, R3
+     - c387ed8, with coarse steps before START and after EN falls as in
+       d2fd021, at most 0.2 ns, the Sparse solver and RECOVERY_NS = 1500,
+       which LIMIT_NS cuts to about 1,000 ns after EN falls
+     - ff_hot (R2) and ss_cold (R3), fresh, SIGNOFF_ILOAD = 0
+     - 37 s and 52 s
+   * - C1
+     - d2fd021
+     - ss_cold at 0, 40 and 80 mV, tt at 0 and 40 mV, ff_hot at 0 and
+       40 mV, all held
+     - 16 s to 44 s
+   * - C2
+     - d2fd021, three times, and c387ed8 once, one run at a time
+     - ss_cold, fresh, held
+     - 24 s to 46 s
+   * - C3
+     - d2fd021, three times, and c387ed8 once, one run at a time
+     - tt, fresh, SIGNOFF_ILOAD = 0.005
+     - 21 s to 65 s
+   * - C4
+     - d2fd021
+     - as R1
+     - 19 s to 28 s
+
+CPU is the bench's own ``cpu_s``. Up to three of these runs shared the
+eight-core machine with the runs of other work, and the CPU time of one
+deck varied by up to 25 % between repeats (23.8 s to 29.8 s in C2). Compare
+CPU figures within one table row rather than across rows.
+
+Settings tried
+--------------
+
+S is (dt_ns at 40 mV - dt_ns fresh) / 40 from the bench's own figures, at
+3.0 V and without mismatch, and its change is against T1. The counts are
+those of the fresh and the 40 mV run at ss_cold and then at tt. t_thr is the
+bench's t_thr_ns of the 40 mV run, since a fresh run shows no shrunk pulse.
+CPU is given for the same four runs in the same order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 14 14 10 12 16
+
+   * - Run
+     - Settings
+     - S, ss_cold
+     - S, tt
+     - Counts
+     - t_thr, ss_cold and tt
+     - CPU
+   * - T1
+     - at most 0.1 ns (STEP_NS = 0.1)
+     - 592.5 ps/mV
+     - 371.1 ps/mV
+     - 0, 5, 0, 3
+     - 4.741 ns, 4.145 ns
+     - 92, 102, 75, 89 s
+   * - T2
+     - at most 0.2 ns, the bench of c387ed8
+     - +0.02 %
+     - +0.01 %
+     - 0, 5, 0, 3
+     - 4.704 ns, 4.056 ns
+     - 55, 63, 49, 46 s
+   * - T3
+     - at most 0.3 ns
+     - -0.42 %
+     - +1.50 %
+     - 0, 5, 0, 3
+     - 4.539 ns, 3.884 ns
+     - 40, 46, 35, 41 s
+   * - T4
+     - at most 0.4 ns
+     - +0.66 %
+     - +0.14 %
+     - 0, 5, 0, 3
+     - 4.617 ns, 4.019 ns
+     - 36, 46, 29, 40 s
+   * - T5
+     - at most 0.5 ns
+     - +2.39 %
+     - stopped
+     - 0, 5, 0, none
+     - 4.200 ns, none
+     - 26, 38, 32 s
+   * - T6
+     - Gear integration, at most 0.2 ns
+     - +0.09 %
+     - +0.34 %
+     - 0, 5, 0, 3
+     - 4.680 ns, 4.091 ns
+     - 52, 76, 58, 54 s
+   * - T7
+     - KLU, at most 0.2 ns
+     - +0.02 %
+     - +0.01 %
+     - 0, 5, 0, 3
+     - 4.704 ns, 4.056 ns
+     - 38, 52, 36, 39 s
+   * - T8
+     - ``tran 0.2n 1500n 0 1n``, the step left to the truncation-error
+       control up to 1 ns
+     - stopped
+     - stopped
+     - 0, none, none, 3
+     - none, 3.570 ns
+     - 27, 30 s
+   * - T9
+     - ``set nostepsizelimit`` for the whole run, up to 30 ns
+     - -0.02 %
+     - stopped
+     - 0, 8, 1, none
+     - 4.359 ns, none
+     - 30, 48, 25 s
+   * - T10
+     - coarse until the start delay's fifth stage falls, then at most 0.2 ns
+     - +0.16 %
+     - +0.20 %
+     - 0, 5, 0, 3
+     - 4.664 ns, 4.039 ns
+     - 43, 60, 47, 63 s
+   * - T11
+     - as T10 with at most 0.3 ns and KLU, the chosen settings
+     - +0.28 %
+     - +1.29 %
+     - 0, 5, 0, 3
+     - 4.561 ns, 4.148 ns
+     - 30, 39, 26, 35 s
+   * - T12
+     - as T10 with at most 0.4 ns and KLU
+     - stopped
+     - +1.18 %
+     - 0, none, 0, 3
+     - none, 3.838 ns
+     - 28, 25, 35 s
+   * - T13
+     - as T11 with Gear integration
+     - +0.72 %
+     - -0.05 %
+     - 0, 5, 0, 3
+     - 4.726 ns, 4.069 ns
+     - 42, 54, 33, 39 s
+   * - T14
+     - as T12 with Gear integration
+     - +1.17 %
+     - +2.53 %
+     - 0, 5, 0, 3
+     - 4.391 ns, 4.131 ns
+     - 39, 52, 29, 36 s
+   * - T15
+     - as T11 with the Sparse solver, at ss_cold only
+     - +0.28 %
+     - not run
+     - 0, 5
+     - 4.561 ns
+     - 40, 43 s
+
+Every run marked stopped ended with ``Timestep too small``, and the bench
+printed no figure for it:
+
+* T5 at tt and 40 mV at 385.4 ns on VOUT, at the start of the shrunk
+  pulse
+* T8 at ss_cold and 40 mV at 100.1 ns and fresh at tt at 88.4 ns, both on
+  IBIAS at the START edge
+* T9 at tt and 40 mV at 388.9 ns on IBIAS, in the ring before DONE
+* T12 at ss_cold and 40 mV at 470.3 ns on VOUT, while the ring runs
+
+KLU gives the same figures as the Sparse solver in five of the six runs
+compared (T7 against T2, T11 against T15). In the sixth, at ss_cold and
+40 mV with 0.2 ns, dt_ns differs by 0.3 ps and ibias_kick_mv by
+0.0002 mV. For a fresh run at ss_cold, factoring and solving took 2.3 s
+with KLU (T11, 5,912 iterations) and 5.6 s with Sparse (T15, 5,944
+iterations). Gear integration takes more time points for that run
+(1,428 accepted and 70 rejected in T13, against 1,355 and 41 in T11). At
+0.3 ns it moves S at ss_cold further from T1 than the trapezoidal rule
+does and S at tt closer, and at 0.4 ns it moves S at tt by 2.53 % (T14).
+
+Choice
+------
+
+The chains switch from START until they arrive, and the ring runs until
+DONE, so almost every time point of a run lies where something is timed.
+The step left to the truncation-error control alone (T8, T9) stops the run
+at the START edge or in the ring, or changes the count (8 against 5 at
+ss_cold and 40 mV, 1 against 0 fresh at tt). The step is therefore bounded
+from one stage before START to the end of the count, and it grows only
+where nothing is timed, before START and after EN falls. A bound of 0.4 ns
+or 0.5 ns stops a run while the ring runs (T5, T12), so 0.3 ns is the
+largest bound that every run survived. Gear integration at that bound
+(T13) costs more time points than the trapezoidal rule and holds S no
+better at both corners together. KLU is kept because it cuts the solver's
+time at no change of any figure.
+
+With the chosen settings S stays within 1.3 % of its 0.1 ns figure at every
+point run, and no count moves. t_thr does not follow S. It moves by up to
+-5.6 % (0.23 ns at ff_hot, below), against at most -2.2 % at ss_cold and
+tt for the bench of c387ed8. The shrunk pulse is then up to 0.23 ns longer
+than in a run at 0.1 ns, which makes the bench pessimistic for fresh_zero
+and optimistic for aged40_detect by at most that amount.
+
+The runs of the chosen settings below were made one at a time, with no
+other run of this study alongside. The bench of c387ed8 ran in the same
+conditions for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 25 25
+
+   * - Run
+     - Point
+     - CPU, chosen settings
+     - CPU, bench of c387ed8
+   * - C2
+     - ss_cold, 3.0 V, fresh, held
+     - 29.2 s, 23.8 s and 29.8 s
+     - 46.1 s
+   * - C3
+     - tt, 3.0 V, fresh, 5 mA, goes on
+     - 24.1 s, 20.8 s and 22.2 s
+     - 64.6 s
+
+A run that goes on now costs about as much as a held run. The held run at
+ss_cold and 3.0 V meets the goal of 30 s only narrowly. About a quarter of
+it is the operating point, which the step cannot reduce.
+
+Check at ff_hot and at 80 mV
+----------------------------
+
+Run C1 repeats the points of T11 and adds ff_hot at 3.0 V (fresh and 40 mV)
+and ss_cold at 3.0 V with an 80 mV shift, each against T1 at the same
+point. At 80 mV, S is (dt_ns at 80 mV - dt_ns fresh) / 80.
+C1 gives the figures of T11 to six digits at the points they share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 14 18 14
+
+   * - Point
+     - S, 0.1 ns
+     - S, chosen
+     - Counts
+     - t_thr, 0.1 ns and chosen
+     - CPU, chosen
+   * - ff_hot, 3.0 V, fresh and 40 mV
+     - 256.2 ps/mV
+     - 254.8 ps/mV (-0.53 %)
+     - 0, 2 and 0, 2
+     - 4.023 ns, 3.798 ns
+     - 16, 18 s
+   * - ss_cold, 3.0 V, 80 mV
+     - 632.4 ps/mV
+     - 630.9 ps/mV (-0.24 %)
+     - 11 and 11
+     - 4.740 ns, 4.508 ns
+     - 44 s
+
+Recovery window
+---------------
+
+R1 ran the bench of c387ed8 past EN falling at every corner at 0 mA and
+5 mA, and C4 ran the chosen settings at the same points. The step that
+VOUT takes comes at DONE, when the stressed sense drain rejoins VOUT, and
+at 0 mA its largest excursion comes 60 ns to 80 ns after EN falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner and load
+     - recovery_us, R1
+     - recovery_us, C4
+     - vout_step_mv, R1
+     - vout_step_mv, C4
+   * - tt, 0 mA
+     - 0
+     - 0
+     - 28.76
+     - 28.81
+   * - tt, 5 mA
+     - 0
+     - 0
+     - 36.13
+     - 36.17
+   * - ss_cold, 0 mA
+     - 0
+     - 0
+     - 23.12
+     - 23.19
+   * - ss_cold, 5 mA
+     - 0
+     - 0
+     - 30.66
+     - 30.68
+   * - ff_hot, 0 mA
+     - 0.1342
+     - 0.1294
+     - 40.77
+     - 40.83
+   * - ff_hot, 5 mA
+     - 0.0304
+     - 0.0267
+     - 46.03
+     - 46.03
+
+At ff_hot and 5 mA, VOUT leaves the 3 % band shortly after DONE, before
+EN falls, and is back 30 ns after EN falls. The longest recovery is
+0.134 us (ff_hot, 0 mA), but VOUT is not flat at twice that time. In R2
+and R3, VOUT at 0 mA rings with a period of about 600 ns and stays within
+1 mV of its final value only from 552 ns (ff_hot) and 425 ns (ss_cold)
+after EN falls. At ff_hot it is 4.1 mV above that value 268 ns after EN
+falls and still falling by 0.18 mV/ns, and 6.2 mV below it at the end of
+the 400 ns window. RECOVERY_NS therefore stays at 400 ns. With coarse
+steps the window costs about 70 time points, so its length hardly changes
+the CPU time.
+
+recovery_us is the last accepted time point outside the band, and after EN
+falls those points are coarse. The chosen settings therefore give a
+recovery 3.7 ns (5 mA) and 4.7 ns (0 mA) shorter at ff_hot than the bench
+of c387ed8.
+
+Not covered
+-----------
+
+The following were not run with the chosen settings:
+
+* mismatch samples. Without mismatch both chains take the same steps and
+  the integration error cancels in their difference. With mismatch it
+  does not (see `Choice of the design`_), and the fresh sigma of 30
+  samples was not compared against 0.1 ns
+* 3.3 V and 3.6 V, the sequences, and the extracted netlist, whose largest
+  step that holds S within 2 % must be found again
+
 Earlier design at b43e497
 =========================
 
