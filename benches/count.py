@@ -49,8 +49,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None) -> str:
-    """One measurement from EN low; with a load given, EN falls HOLD_NS after DONE and the run goes on"""
+def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None, before_start: str) -> str:
+    """One measurement from EN low; with a load given, EN falls HOLD_NS after DONE and the run goes on.
+    The fine step begins when the start delay's node before_start falls, one stage before START."""
     goes_on = iload is not None
     half = vdd / 2
     lines = [
@@ -98,10 +99,10 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None)
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        # Coarse steps, up to LIMIT_NS / 50 under truncation-error control, last until the start delay's
-        # fifth stage falls, one stage before START. ngspice reads nostepsizelimit again at every resume.
+        # Coarse steps, up to LIMIT_NS / 50 under truncation-error control, last until one stage
+        # before START. ngspice reads nostepsizelimit again at every resume.
         "set nostepsizelimit",
-        f"stop when v(xdut.st5) < {half:g}",
+        f"stop when v(xdut.{before_start.lower()}) < {half:g}",
         f"tran {STEP_NS:g}n {LIMIT_NS:g}n",
         "unset nostepsizelimit",
         "delete all",
@@ -264,10 +265,17 @@ def after_en(waves: dict, vdd: float, t_en: float, t_done: float) -> dict:
     time, vout = waves["time"], waves["vout"]
     t_fall = first(time, waves["en"], vdd / 2, False, "EN", t_done)
     band = VOUT_NOMINAL * VOUT_BAND
-    outside = [at for at, value in zip(time, vout) if at >= t_fall and abs(value - VOUT_NOMINAL) > band]
-    if outside and outside[-1] >= time[-1]:
+    outside = [index for index, (at, value) in enumerate(zip(time, vout))
+               if at >= t_fall and abs(value - VOUT_NOMINAL) > band]
+    if outside and outside[-1] == len(time) - 1:
         raise BenchError(f"no recovery_us: VOUT is still outside {VOUT_NOMINAL:g} V +- {band * 1e3:g} mV when the run ends")
-    recovery = (outside[-1] - t_fall) if outside else 0.0
+    recovery = 0.0
+    if outside:
+        # the time steps are coarse after EN falls, so the return into the band is interpolated
+        last = outside[-1]
+        out, back = abs(vout[last] - VOUT_NOMINAL) - band, abs(vout[last + 1] - VOUT_NOMINAL) - band
+        share = out / (out - back)
+        recovery = time[last] + share * (time[last + 1] - time[last]) - t_fall
     before = value_at(time, vout, t_en)
     step = max(abs(value - before) for value in vout)
     return {"recovery_us": recovery * 1e6, "vout_step_mv": step * 1e3}
@@ -300,7 +308,8 @@ def main() -> int:
     load_text = "no load, EN held" if iload is None else f"{iload * 1e3:g} mA, EN falls {HOLD_NS:g} ns after DONE"
     print(f"count bench: {corner}, {vdd:g} V, shift {shift * 1e3:g} mV, {load_text}", file=sys.stderr, flush=True)
     try:
-        ngspice.execute(deck(header, cells, guesses, vdd, iload), folder, timeout_s=3600.0, name="count.sp")
+        before_start = f"ST{design['spec']['front']['start_stages'] - 1}"
+        ngspice.execute(deck(header, cells, guesses, vdd, iload, before_start), folder, timeout_s=3600.0, name="count.sp")
         figures, sources = analyse(read_waves(folder / "waves.txt"), vdd, model, iload is not None)
     except (ngspice.NgspiceError, BenchError) as error:
         print(f"count bench: {error}", file=sys.stderr)

@@ -310,7 +310,7 @@ def _environment(monkeypatch, tmp_path, levels):
     design.mkdir()
     figures = {"front": {"corners": {"tt_3": {"t_thr_ps": DESIGN_TT["t_thr_ps"]}}},
                "back": {"corners": {"tt_3": {"t_first_ps": DESIGN_TT["t_first_ps"], "t_ro_ps": DESIGN_TT["t_ro_ps"]}}}}
-    (design / "design.json").write_text(json.dumps({"spec": {}, "pass_pair": {}, "ldo": {}, "floorplan": {}, **figures}))
+    (design / "design.json").write_text(json.dumps({"spec": {"front": {"start_stages": 6}}, "pass_pair": {}, "ldo": {}, "floorplan": {}, **figures}))
     (design / "odometer.xdut.nodeset").write_text(".nodeset v(xdut.start)=0\n")
     (tmp_path / "header.spice").write_text("* tt\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
@@ -340,7 +340,8 @@ def _printed(capsys):
 
 def test_printed_figures_against_a_hand_calculation(monkeypatch, tmp_path, capsys):
     # no pulse, so t_thr, t_first and T_RO come from design.json and dt_share is -0.3 / 4.1211. DONE rises at 301 ns,
-    # EN falls at 321 ns, IBIAS kicks 3 mV 10 ns after START and VOUT is 50 mV low until 421 ns
+    # EN falls at 321 ns, IBIAS kicks 3 mV 10 ns after START and VOUT is 50 mV low until 421 ns, from where it
+    # climbs 50 mV in 0.1 ns, so it is back inside 1.164 V 0.028 ns later
     vout = [(0.0, 1.2), (326.0, 1.2), (327.0, 1.15), (421.0, 1.15), (421.1, 1.2)]
     _environment(monkeypatch, tmp_path, {"vout": vout, "ibias": [(0.0, 0.75), *_spike(100.0, 3.0)]})
     assert bench.main() == 0
@@ -349,7 +350,7 @@ def test_printed_figures_against_a_hand_calculation(monkeypatch, tmp_path, capsy
     expected = {"count": 0, "is_zero": 1, "is_nonzero": 0, "model_count": 0, "model_error": 0,
                 "dt_share": -0.3 / 4.1211, "dt_ns": -0.3, "t_thr_ns": 4.1211, "t_first_ns": 0.25, "t_ro_ns": 5.0,
                 "chain_ns": 210.0, "en_to_count_us": 0.296, "ibias_kick_mv": 3.0, "systematic_share": 0.3 / 4.1211,
-                "recovery_us": 0.1, "vout_step_mv": 50.0}
+                "recovery_us": 0.100028, "vout_step_mv": 50.0}
     assert sorted(printed) == sorted([*expected, "cpu_s"])
     for name, value in expected.items():
         assert printed[name] == pytest.approx(value, rel=1e-5), name

@@ -64,6 +64,9 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, front_corners: 
     if back.ring_stages % 2:
         raise ValueError(f"back.ring_stages must be even, so that the NAND and the stages invert an odd number of "
                          f"times and the ring oscillates; got {back.ring_stages}")
+    if spec.front.start_stages % 2:
+        raise ValueError(f"front.start_stages must be even, so that the start delay's last stage follows EN into "
+                         f"START; got {spec.front.start_stages}")
 
     # t_first and T_RO with the counter as load, at every corner and supply
     points = ring.characterise(spec, tables, pass_pair, runs)
