@@ -105,9 +105,10 @@ def nodeset(design: dict, instance: str = "xdut") -> str:
         "MEAS": "0", "MEASB": high, "JD1": high, "JD2": "0", "JOIN": high, "JOINB": "0", "DIODEB": high, "HOLD": "0", "HOLDB": high, "DSETB": high, "DSET": "0",
         "DONE": "0", "DONEB": high, "CLR": high, "NFULL": high, "REB": high, "RE": "0", "RNB": "0", "CK": "0",
     }
-    # the ring at rest, and every counter bit cleared with its clock low
-    for stage in range(1, design["spec"]["back"]["ring_stages"] + 2):
-        nodes[f"R{stage}"] = high if stage % 2 else "0"
+    # the NAND output of the ring is high; its starved stages have no bias and leak to VSS
+    nodes["R1"] = high
+    for stage in range(2, design["spec"]["back"]["ring_stages"] + 2):
+        nodes[f"R{stage}"] = "0"
     # The first bit's clock CK is low, so its master follows QB; the others are clocked by a
     # high QB and hold their master at the cleared value.
     for bit in range(4):
