@@ -172,7 +172,7 @@ The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/si
 
 | Block | Devices | How it is sized |
 |---|---|---|
-| Bias | diode XMB0 at IBIAS, tail XMT1 to XMT3 | One unit at gm/ID 10 /V and L = 4 um, the tail `tail_ratio` equal units (6 uA) |
+| Bias | diode XMB0 at IBIAS, tail XMT1 to XMT3 | One unit at gm/ID 10 /V and L = 1 um, the tail `tail_ratio` equal units (6 uA) |
 | Input pair | XM1 (FB, on the mirror's diode side), XM2 (VREF) | `pair_gm_id` at half the tail, L = `pair_length_um`, two fingers |
 | Mirror load | XM3, XM4 | `mirror_gm_id` at half the tail, L = `mirror_length_um` |
 | Miller capacitor | XCC, one cap_cmim from GATE to VOUT | The value that puts the loop's unity-gain frequency at `ugf_mhz` at tt with no load |
@@ -181,7 +181,7 @@ The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/si
 | Minimum load | XML1 to XML22 | Bias units that sink, with the divider, `min_load_ua_per_pf` for each pF of output capacitance (design review R15) |
 | Gate pull-up | XMPU, with XMNX, XMPW, XMPI and XMNI | Holds the pass gate at VDD until a bias unit sees IBIAS (design review R8) |
 
-The stressed sense segment of `pass_pair` is wired to the main part as the closed measurement switches will join it, and the reference device and its sense segment are held with gate, source and drain on VDD. EN and COUNT[3:0] are ports with nothing behind them yet.
+Outside a measurement the measurement switches of the front end join the stressed sense segment of `pass_pair` to the main part, so that it carries its share of the load. The reference main part is held off with gate, source and drain on VDD, and its sense segment with gate and drain on VDD. The measurement itself is described under Sensor front end and Sensor back end.
 
 `size()` predicts the loop at no load, where the pass device carries only the minimum load and the phase margin is lowest. The loop gain is taken as an integrator of beta gm1 / (2 pi Cc), the second pole gm2 Cc / (Cg Co + Cc (Cg + Co)), the right-half-plane zero gm2 / (2 pi Cc) and the pole-zero pair of the mirror, with gm1, gm2, the gate capacitance and the mirror from the tables. It also predicts the sigma of the output offset from the kit's mismatch coefficients (threshold and current factor over the square root of the area, 3 nm of drawn length and width, and 1.5 % um of rppd sheet resistance). `tests/test_ldo_benches.py` holds the predicted unity-gain frequency within 15 % and the phase margin within 5 degrees of the stb bench at tt, 3.3 V and no load, and the predicted offset sigma within 35 % of the sigma of 30 mismatch samples of the dc bench.
 
@@ -208,19 +208,19 @@ From Python, `hatchmeter.benches.run(deck, corner, at)` prepares a deck the way 
 
 ## Sensor front end
 
-When EN is asserted, the front end turns the threshold shift of the stressed sense segment into the arrival difference of two delay chains. `hatchmeter/sizing/front.py` sizes it from the `[front]` table of the specification. Its devices are drawn by `hatchmeter/circuits/front.py`.
+While the measurement enable MEAS is high, the front end turns the threshold shift of the stressed sense segment into the arrival difference of two delay chains. `hatchmeter/sizing/front.py` sizes it from the `[front]` table of the specification. Its devices are drawn by `hatchmeter/circuits/front.py`.
 
 | Block | Devices | Function |
 |---|---|---|
 | Enable | XPENB, XNENB | ENB, the complement of EN |
-| Measurement switches | XSWD, XSWGN, XSWGP, XSWDS | Join the stressed sense segment to VOUT and GATE while EN is low, and diode-connect it while EN is high |
-| | XSWRG, XSWRD, XSWRS | Hold the reference sense segment with gate and drain on VDD while EN is low, and diode-connect it while EN is high |
-| Sink reference | XMSR1 to XMSR20, XMSRC, XMSRE, XMSPD, XMSPM1 to XMSPM4, XMSND1 to XMSND4 | 20 bias units (40 uA) into a PMOS diode, mirrored four times into the sinks' diode, on only while EN is high. A cascode on VOUT keeps the units' drains low, so that switching the branch on barely disturbs IBIAS |
+| Measurement switches | XSWD, XSWGN, XSWGP, XSWDS, XSWGH | Join the stressed sense segment to VOUT and GATE while JOIN is high, and diode-connect it while MEAS is high and JOIN low. From the end of a measurement until JOIN its gate is held at VDD (HOLDB), so that it cannot charge its floating drain |
+| | XSWRG, XSWRD, XSWRS | Hold the reference sense segment with gate and drain on VDD while MEAS is low, and diode-connect it while MEAS is high |
+| Sink reference | XMSF, XMSPD, XMSPM1, XMSPM2, XMSE, XMSND1, XMSND2, XMSOFF | A bias unit at half width (XMSF) feeds about 1 uA from IBIAS into a PMOS diode of its own (SREFP) at all times. Two 20 um PMOS mirror it 80 times through the switch XMSE, on while MEAS is high, into the sinks' NMOS diode of two sink units |
 | Sinks | XMKS1 to XMKS36, XMKR1 to XMKR36 | Two equal sinks of 36 units of 40 uA, one on each sense drain |
-| Chain supplies | XCSS, XCSR, XCDS, XCDR | Each chain supply is joined to its sense drain while EN is high and held at VSS while it is low, with a 5 pF MIM decoupling capacitor. The switches' wells sit on the sense drains |
-| Start delay | XPST1 to XNST6, XCST1 to XCST6 | Six loaded inverters from EN to START, about 80 ns, long enough for the chain supplies to settle. The settling delay of the next release replaces it |
+| Chain supplies | XCSS, XCSR, XCDS, XCDR | Each chain supply is joined to its sense drain while MEAS is high and held at VSS while it is low, with a 5 pF MIM decoupling capacitor. The switches' wells sit on the sense drains |
+| Start delay | XPST1 to XNST6, XCST1 to XCST6 | Six loaded inverters from EN to ST6, about 80 ns, long enough for the chain supplies to settle. The back end gates ST6 into START. The settling timer of the next issue replaces it |
 | Delay chains | XPCS1 to XNCS96, XPCR1 to XNCR96 | Two identical chains of `chain_stages` inverters on their chain supplies, each stage loaded by a MIM of `chain_load_ff`. Every even stage is held low until START, so a chain starts from its resting pattern |
-| Level shifters | XLNS, XLPS, XLNR, XLPR and the output inverters | Restore both chain outputs (OS, OR) to VDD, cleared while EN is low |
+| Level shifters | XLNS, XLPS, XLNR, XLPR and the output inverters | Restore both chain outputs (OS, OR) to VDD, cleared while MEAS is low |
 | XOR | XXPA to XXND | A symmetric XOR of OS and OR, in which each input drives the top of one stack and the bottom of the other |
 | Pulse shrinker | XPSH1 to XNSHX, XLNDA to XLPDB, XANNA to XANPB, XPPUL, XNPUL | The XOR delayed by two chain-like stages on the reference supply (LD) and ANDed with itself, so that PULSE is the XOR less t_thr |
 
@@ -263,6 +263,32 @@ The run takes a step of at most 20 ps and stops once the counter has reached 4. 
 
 These are the figures of `make odometer` at commit 88879b0. t_first is the delay of the NAND and the CK inverter, which are not starved, so the starving widths do not change it. The reference segment runs near the zero-temperature-coefficient density, so XRBP carries about 28 uA at every corner, and T_RO grows with VDD as the swing grows. `tests/test_back.py` runs the count bench on the whole odometer schematic at tt, 3.0 V and 40 mV, and holds the replica's T_RO within 10 % and its t_first within 20 % of that run. At commit 9ca7114 the odometer gave 4.630 ns and 211 ps against the replica's 4.667 ns and 194 ps.
 
+## Sensor back end
+
+The back end turns the shrunk pulse into a count and ends the measurement on chip. Its devices are drawn by `hatchmeter/circuits/back.py` from the `[back]` table of the specification (`ring_stages`, `ring_starve_wn_um`, `ring_starve_wp_um`, `join_load_ff`), and all of them are thick-oxide devices at L = 0.45 um.
+
+| Block | Devices | Function |
+|---|---|---|
+| DONE latch | XPDSNA to XNDSND, XPDSET, XNDSET, the NOR latch XNDNA to XPDNBB | Set through a NAND4 of START, OS, OR and PULSEB, so only while START is high, once both chains have arrived and the shrunk pulse has ended. EN low clears it |
+| Measurement enable | XNMEA to XPMEB, XPMSB, XNMSB | MEAS = EN and not DONE, and its complement MEASB from a 4/8 um inverter. They drive every switch, the sink reference and the chain supplies |
+| Join delay | XPJD1 to XNJD2, XCJD1, XCJD2, the NOR gates JN and HLD, the NAND DIO and their inverters | JOIN rises two loaded inverters (`join_load_ff` each) after MEAS falls and falls with MEAS. DIODEB closes the stressed segment's diode switch only once JOIN is low, and HOLDB holds its gate at VDD between MEAS falling and JOIN |
+| START | XPSTNA to XNSTNC, XPSTB, XNSTB | STARTB = NAND3(ST6, DONEB, EN) and START its inverse, a 4/8 um driver for both chain inputs. START falls at once when EN falls or DONE is set |
+| Counter clear | XNCLRA to XPCLRB | CLR = NOR(START, DONE): the counter is clear while START is low and DONE is not set |
+| Ring enable | XPFULA to XNFULD, XPRENA to XNREND, XPRE, XNRE | RE = START and PULSE and NFULL and DONEB, where NFULL = NAND4(Q0 to Q3), so the count stops at 15 |
+| Ring oscillator | XPRNGA to XNRNGB, XRSP1 to XRSN4, XRIP1 to XRIN4, XRBP, XRBN, XRBOFF, XPCK, XNCK | A NAND2 of RE and the last stage, then `ring_stages` inverters starved by a PMOS on RSGATE and an NMOS on RNB. RNB is a diode fed by XRBP, a PMOS copy of a reference sense unit on RSGATE, so the ring runs on a current mirrored off the reference sense path. CK is the NAND output inverted |
+| Counter | per bit: CB, T*A to T*D, Y, XF, Q, QB and the output inverter CO | Four master-slave toggle flip-flops of transmission gates, each counting rising edges of its clock. CK clocks bit 0 and QB of each bit clocks the next. A NOR in each latch loop clears the bit to Q = 0 while CLR is high, whatever the clock. COUNT[3:0] are QB inverted by a 2/4 um inverter |
+
+| Signal | Asserted when | Cleared when |
+|---|---|---|
+| MEAS | EN high and DONE not set | EN low or DONE |
+| START | the start delay's ST6 high, EN high and DONE not set | EN low or DONE, at once |
+| Ring enable RE | START, PULSE, a count below 15 and DONE not set | any of these false |
+| DONE | OS and OR high and PULSE low, while START is high | EN low |
+| CLR | START low and DONE not set | START high or DONE |
+| JOIN | MEAS low for two loaded inverter delays | MEAS high, at once |
+
+After DONE the sinks turn off, the chain supplies are disconnected and pulled to VSS, the diode connections open and the reference segment returns to zero gate-source voltage, since all of them follow MEAS. The stressed sense drain rejoins VOUT at JOIN. The count stays on COUNT[3:0] for as long as EN is high. The power-on reset, the power-good detector and the settling timer follow in the next issue, so EN low is the only clear of DONE today.
+
 ## Count model
 
 `hatchmeter/count_model.py` predicts what COUNT[3:0] reads from the two chain arrivals, and judges a count design at every corner. The pulse is the difference of the two arrivals in either order, because the XOR is symmetric, so a fresh die whose reference chain arrives late by more than t_thr + t_first counts as well, and arrivals together give no pulse. The shrinker takes t_thr off the pulse, and a pulse of t_thr or less never enables the ring. The ring's first counted edge comes t_first after enable and the next ones every T_RO (every T_RO / 2 when both edges are counted). Every edge up to the end of the shrunk pulse is counted, including one that falls exactly at its end, and the counter saturates at 15. A pulse of exactly t_thr + t_first therefore reads 1. On the chip an edge that close to the end of the enable gives a runt, so the bench and the model may differ by one count there.
@@ -302,6 +328,43 @@ For every corner it returns three margins and the counts at 40 mV and 80 mV, and
 For the example of S = 53 ps/mV, sigma = 300 ps, t_thr = 900 ps, t_first = 500 ps, T_RO = 950 ps and 100 ps of systematic difference, the fresh margin is exactly 0 ps, the aged margin 226.5 ps and the systematic margin 80 ps. The count at 40 mV is 1, and the count at 80 mV is 3, or 6 with both edges, where the continuous estimate (80 S - t_thr - t_first) / T_RO + 1 gives 3.99.
 
 Each figure may be a number or a string from a bench's output. A missing or unknown figure, a missing corner, a string that is not a number, NaN or infinity, S, sigma, t_thr or T_RO at or below zero and t_first below zero each fail with a message that names the corner and the figure. Times are taken at their shortest decimal form, so a boundary that you write in decimal (2.35 ns) is met exactly.
+
+## Count bench
+
+The command bench `benches/count.py` runs one measurement of the odometer schematic from EN low. It drives VDD, VREF at 0.9 V, and IBIAS from an ideal 2 uA source with 1 pF to VSS, which stands for the chip's bias line. EN rises at 5 ns. A fresh run has no aging source, and a run with a shift ages the stressed device as the front bench does. A run stops 11 ns after DONE is set, once the counter has settled, and the count is read 10 ns after DONE. A run at a point with a load current (`iload`) goes on: EN falls 20 ns after DONE, and the run lasts 400 ns more. A bench-only latch, charged from the moment DONE is first set, times both, so that EN stays low once it has fallen. DONE must be set by 1,500 ns of simulated time, or the run fails.
+
+| Figure | Meaning |
+|---|---|
+| count | COUNT[3:0] 10 ns after DONE. A bit between 20 % and 80 % of VDD fails the run |
+| is_zero, is_nonzero | 1 when the count is 0, or at least 1 |
+| model_count, model_error | The count model's count from this run's arrivals of OS and OR, t_thr, t_first and T_RO, and its difference from count |
+| dt_ns, dt_share | The stressed arrival less the reference one, and that over size()'s t_thr at the corner and supply |
+| systematic_share | \|dt_share\| of a fresh run |
+| t_thr_ns, t_first_ns, t_ro_ns | From XOR to LD rising, from RE to the first rising edge of CK, and the mean period of CK's rising edges while RE is high. Where the run shows none (no shrunk pulse, one edge), size()'s figure is taken, and the bench says which on its error output |
+| chain_ns | START to OR |
+| en_to_count_us | EN rising to DONE or the last change of a count bit before the count is read, whichever is later |
+| ibias_kick_mv | The largest excursion of IBIAS from its value 1 ns before EN, within 50 ns after each edge of EN, START and DONE, and of EN falling in a run that goes on |
+| recovery_us | EN falling to the last return of VOUT into 1.2 V +- 3 %, interpolated between time points; 0 when it stays inside. A VOUT outside the band at the end fails the run |
+| vout_step_mv | The largest excursion of VOUT from its value when EN rose, over the whole run |
+| cpu_s | The CPU time of the ngspice run |
+
+recovery_us and vout_step_mv are printed only by the runs that go on, and systematic_share only by fresh runs. A run that cannot print a figure exits 1 and names it, and so does a run that stops in ngspice. No run is repeated with other integration settings.
+
+The step is left to ngspice's truncation-error control up to 30 ns until one stage before START, and from 5 ns after EN falls. In between it is at most 0.3 ns, with the trapezoidal rule and KLU. doc/count_design.rst, section Time step of the count bench, gives the settings tried. There S moved by at most 1.3 % against a step of 0.1 ns, and no count moved.
+
+The rows that the count bench holds are the locked count rows and these of our own:
+
+| Row | Figure | Limit | Runs |
+|---|---|---|---|
+| front_sigma | sigma of dt_share | at most 0.3333 | the 30 fresh samples of fresh_zero |
+| front_systematic | systematic_share | at most 0.2 | the fresh corner runs at 0 mA and 5 mA |
+| count_model_fresh, count_model_aged | model_error | at most 1 on every sample | the 30 fresh and 30 aged samples |
+| count_model_corners_fresh, count_model_corners_aged | model_error | at most 1 | the corner runs at 0, 40 and 80 mV |
+| ibias_kick | ibias_kick_mv | at most 2 mV, where every mirror of IBIAS, at a gm/ID of about 10 /V, moves by 2 % | the fresh corner runs at 0 mA and 5 mA |
+| count_vdd_fresh | count | 0 | ss_cold at 3.3 V and 3.6 V, the corner of least fresh margin in size() |
+| count_vdd_aged | count | at least 1 | ff_hot at 3.3 V and 3.6 V with 40 mV, the corner of least aged margin in size() |
+
+`tests/test_count_bench.py` runs the bench's arithmetic on faked runs: a count worked by hand from the arrivals of a run at tt, 3.0 V and 80 mV, cases just past each count boundary, both orders of arrival, the logic levels of the count, the sources of t_thr, t_first and T_RO, the IBIAS and VOUT figures, and missing or garbled waveforms, which fail. It also runs `main()` against an ngspice stub on PATH and checks its printed figures by hand.
 
 ## Continuous integration
 
