@@ -92,7 +92,7 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None,
         lines.append("ben en 0 v = v(enup)")
         finish = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", "resume"]
     lines += [
-        ".nodeset v(vout)=1.2",
+        ".nodeset v(vout)=1.2 v(ibias)=0.75",
         guesses.rstrip(),
         # A large shunt on every node keeps the unpowered chains from a singular first operating point.
         f".option {OPTIONS}",

@@ -34,7 +34,7 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
         "xdut vdd 0 vout vout vref ibias en count3 count2 count1 count0 odometer",
         *(f"rcount{bit} count{bit} 0 1meg" for bit in range(4)),
         f"iload vout 0 {iload:g}",
-        ".nodeset v(vout)=1.2",
+        ".nodeset v(vout)=1.2 v(ibias)=0.75",
         guesses.rstrip(),
         # A large shunt on every node keeps the unpowered chains from a singular first operating point.
         ".option rshunt=1e12",

@@ -32,8 +32,9 @@ vsense_line vout_line sense_line 0
 iload_line vout_line 0 {iload}
 
 * Start the solution near regulation, because the first iteration of the divider
-* is singular from all nodes at 0 V.
-.nodeset v(vout)=1.2 v(sense)=1.2 v(vout_line)=1.2 v(sense_line)=1.2
+* is singular from all nodes at 0 V, and with IBIAS near the bias diode's level, so
+* that the always-on feed of the sink reference does not send ngspice to gmin stepping.
+.nodeset v(vout)=1.2 v(sense)=1.2 v(vout_line)=1.2 v(sense_line)=1.2 v(ibias)=0.75 v(ibias_line)=0.75
 .include $ROOT/build/odometer/odometer.xload.nodeset
 .include $ROOT/build/odometer/odometer.xline.nodeset
 
