@@ -27,9 +27,11 @@ LIMIT_NS = 1500.0
 KICK_WINDOW_NS = 50.0
 
 # transient settings
-# A step of 0.4 ns stops with 'timestep too small' while the ring runs, so 0.3 ns is the largest that holds.
+# The trapezoidal rule leaves the counter's small nodes ringing from step to step, and about one
+# run in 40 then stopped with 'timestep too small' at a shifter or ring edge; Gear damps them.
+# A step of 0.5 ns moves S by 2.7 %, so 0.3 ns is the largest that holds it within 2 %.
 STEP_NS = 0.3
-OPTIONS = "rshunt=1e12 klu"
+OPTIONS = "rshunt=1e12 klu method=gear"
 
 VOUT_NOMINAL = 1.2
 VOUT_BAND = 0.03

@@ -19,9 +19,15 @@ from hatchmeter.design import load_design  # noqa: E402
 EN_AT_NS = 5.0
 STOP_NS = 1000.0
 
+# the transient settings of the count bench (doc/count_design.rst, Time step of the count bench)
+STEP_NS = 0.3
+OPTIONS = "rshunt=1e12 klu method=gear"
 
-def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_pulse: bool) -> str:
-    """One transient from EN, stopped once DONE has risen"""
+
+def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_pulse: bool,
+         before_start: str) -> str:
+    """One transient from EN, stopped once DONE has risen; the fine step begins when the start
+    delay's node before_start falls"""
     half = vdd / 2
     lines = [
         header.rstrip(),
@@ -37,11 +43,17 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
         ".nodeset v(vout)=1.2 v(ibias)=0.75",
         guesses.rstrip(),
         # A large shunt on every node keeps the unpowered chains from a singular first operating point.
-        ".option rshunt=1e12",
+        f".option {OPTIONS}",
         ".control",
+        # coarse steps until one stage before START, as in the count bench
+        "set nostepsizelimit",
+        f"stop when v(xdut.{before_start.lower()}) < {half:g}",
+        f"tran {STEP_NS:g}n {STOP_NS:g}n",
+        "unset nostepsizelimit",
+        "delete all",
         # DONE ends the measurement and clears OS and OR, so every figure is taken before it
         f"stop when v(xdut.done) > {0.9 * vdd:g}",
-        f"tran 0.2n {STOP_NS:g}n",
+        "resume",
         f"meas tran t_start when v(xdut.start)={half:g} rise=1",
         f"meas tran t_stressed when v(xdut.os)={half:g} rise=1",
         f"meas tran t_reference when v(xdut.or)={half:g} rise=1",
@@ -70,20 +82,8 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
 
 
 def run(text: str, folder: Path, label: str) -> dict:
-    """One transient; a run whose step collapses is repeated once with Gear integration"""
-    try:
-        return ngspice.run(text, folder / label, timeout_s=3600.0, name=f"front_{label}.sp")
-    except ngspice.NgspiceError as error:
-        # With the trapezoidal rule the step once collapsed at the IBIAS node (tt, 3.3 V,
-        # sample 5 of the count-design study); such a run alone is repeated with Gear
-        # integration, and says so.
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"front bench: {label} run: {error}; running it again with Gear integration", file=sys.stderr, flush=True)
-        gear = text.replace(".option rshunt=1e12", ".option rshunt=1e12 method=gear")
-        if gear == text:
-            raise
-        return ngspice.run(gear, folder / f"{label}_gear", timeout_s=3600.0, name=f"front_{label}.sp")
+    """One transient; a run that stops in ngspice fails"""
+    return ngspice.run(text, folder / label, timeout_s=3600.0, name=f"front_{label}.sp")
 
 
 def figures_of(run_figures: dict, names: tuple, label: str) -> dict:
@@ -122,7 +122,9 @@ def main() -> int:
     for label, value in [("fresh", 0.0)] + ([("aged", shift)] if shift > 0 else []):
         aged = aging.age(cells, design, value).text
         print(f"front bench: {corner}, {vdd:g} V, {iload * 1e3:g} mA, shift {value * 1e3:g} mV", file=sys.stderr, flush=True)
-        runs[label] = run(deck(header, aged, guesses, vdd, iload, timed_pulse=value > 0), folder, label)
+        before_start = f"ST{design['spec']['front']['start_stages'] - 1}"
+        runs[label] = run(deck(header, aged, guesses, vdd, iload, timed_pulse=value > 0, before_start=before_start),
+                          folder, label)
 
     # figures of the fresh run
     fresh = figures_of(runs["fresh"], ("chain_ns", "supply_mv", "dt_ps"), "fresh")

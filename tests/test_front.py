@@ -221,31 +221,19 @@ def _front_bench():
     return module
 
 
-def test_front_bench_repeats_a_collapsed_step_with_gear(monkeypatch, tmp_path):
+@pytest.mark.parametrize("message", ["singular matrix", "Timestep too small"])
+def test_front_bench_run_that_stops_fails_and_is_not_repeated(monkeypatch, tmp_path, message):
     bench = _front_bench()
     decks = []
 
     def fake(text, folder, timeout_s, name):
         decks.append(text)
-        if "method=gear" not in text:
-            raise bench.ngspice.NgspiceError("ngspice error in x: doAnalyses: TRAN:  Timestep too small; time = 2.9e-07")
-        return {"dt_ps": 1.0}
-
-    monkeypatch.setattr(bench.ngspice, "run", fake)
-    assert bench.run("* deck\n.option rshunt=1e12\n.end\n", tmp_path, "fresh") == {"dt_ps": 1.0}
-    assert len(decks) == 2 and "method=gear" in decks[1]
-
-
-@pytest.mark.parametrize("message", ["singular matrix", "Timestep too small"])
-def test_front_bench_fails_on_other_errors_and_when_gear_fails_too(monkeypatch, tmp_path, message):
-    bench = _front_bench()
-
-    def fake(text, folder, timeout_s, name):
         raise bench.ngspice.NgspiceError(f"ngspice error in x: {message}")
 
     monkeypatch.setattr(bench.ngspice, "run", fake)
     with pytest.raises(bench.ngspice.NgspiceError, match=message):
         bench.run("* deck\n.option rshunt=1e12\n.end\n", tmp_path, "fresh")
+    assert len(decks) == 1
 
 
 def test_characterisation_reads_back_an_unchanged_run_and_runs_a_changed_or_garbled_one(sized, tables, tmp_path, monkeypatch):
