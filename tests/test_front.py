@@ -278,7 +278,8 @@ def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0
                         "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd,
                         "SIGNOFF_VTH_SHIFT": shift, "SIGNOFF_ILOAD": "0", "HATCHMETER_DESIGN": tmp_path}.items():
         monkeypatch.setenv(name, str(value))
-    design = {"front": {"corners": corners if corners is not None else
+    design = {"spec": {"front": {"start_stages": 6}},
+              "front": {"corners": corners if corners is not None else
                         {"tt_3": {"sigma_ps": 400.0, "t_thr_ps": 4000.0}}},
               "back": {"corners": ring_corners if ring_corners is not None else
                        {"tt_3": {"t_first_ps": 450.0, "t_ro_ps": 4600.0}}}}
@@ -349,7 +350,8 @@ def test_front_bench_without_t_first_for_its_corner_fails(monkeypatch, tmp_path)
 
 
 def test_front_bench_stops_at_done():
-    text = _front_bench().deck("* header", "* cells", "* guesses", 3.0, 0.0, timed_pulse=True)
+    text = _front_bench().deck("* header", "* cells", "* guesses", 3.0, 0.0, timed_pulse=True, before_start="ST5")
+    assert "stop when v(xdut.st5) < 1.5" in text
     assert "stop when v(xdut.done) > 2.7" in text
     assert "bdone" not in text
 
