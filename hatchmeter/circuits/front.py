@@ -8,7 +8,9 @@ from ..spec import OdometerSpec
 # switches and logic, thick-oxide devices at their shortest length
 SWITCH_L_UM = 0.45
 LOGIC_WN_UM, LOGIC_WP_UM = 1.0, 2.0
-SHIFTER_WN_UM, SHIFTER_WP_UM = 2.0, 1.0
+# The shifter's NMOS take their gate from a chain supply as low as 1.3 V, so they are made far
+# stronger than the cross-coupled PMOS, which would otherwise hold the flip near its balance.
+SHIFTER_WN_UM, SHIFTER_WP_UM, SHIFTER_LP_UM = 6.0, 1.0, 0.9
 XOR_W_UM = 2.0
 RESET_W_UM = 2.0
 SUPPLY_SWITCH_W_UM = 40.0
@@ -32,8 +34,8 @@ def shifter(name, true_, complement, output, role):
         nmos(f"XLR{name}", output, "MEASB", "VSS", 1.0, SWITCH_L_UM, role),
         nmos(f"XLN{name}A", f"{output}B", true_, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
         nmos(f"XLN{name}B", output, complement, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
-        pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
-        pmos(f"XLP{name}B", output, f"{output}B", "VDD", SHIFTER_WP_UM, SWITCH_L_UM, role),
+        pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SHIFTER_LP_UM, role),
+        pmos(f"XLP{name}B", output, f"{output}B", "VDD", SHIFTER_WP_UM, SHIFTER_LP_UM, role),
     ]
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import count_model, kit
 from ..circuits.front import (FEED_WIDTH_SHARE, LOGIC_WN_UM, LOGIC_WP_UM, REFERENCE_DIODE_UNITS, REFERENCE_PMOS_L_UM,
-                              REFERENCE_PMOS_W_UM, SHIFTER_WN_UM, SHIFTER_WP_UM, SINK_UNIT_UA, SWITCH_L_UM, devices)
+                              REFERENCE_PMOS_W_UM, SHIFTER_LP_UM, SHIFTER_WN_UM, SHIFTER_WP_UM, SINK_UNIT_UA, SWITCH_L_UM, devices)
 from ..devices import mim_side
 from ..spec import OdometerSpec
 from .characterisation import LOAD_STEP, PERTURB_V, characterise
@@ -124,8 +124,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
     shifter_vth = {
         "shifter_na": _vth_sigma(kit.HV_NMOS, SHIFTER_WN_UM, SWITCH_L_UM),
         "shifter_nb": _vth_sigma(kit.HV_NMOS, SHIFTER_WN_UM, SWITCH_L_UM),
-        "shifter_pa": _vth_sigma(kit.HV_PMOS, SHIFTER_WP_UM, SWITCH_L_UM),
-        "shifter_pb": _vth_sigma(kit.HV_PMOS, SHIFTER_WP_UM, SWITCH_L_UM),
+        "shifter_pa": _vth_sigma(kit.HV_PMOS, SHIFTER_WP_UM, SHIFTER_LP_UM),
+        "shifter_pb": _vth_sigma(kit.HV_PMOS, SHIFTER_WP_UM, SHIFTER_LP_UM),
         "shifter_cx": vth_n,
         "output_n": _vth_sigma(kit.HV_NMOS, LOGIC_WN_UM, SWITCH_L_UM),
         "output_p": _vth_sigma(kit.HV_PMOS, LOGIC_WP_UM, SWITCH_L_UM),
