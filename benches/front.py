@@ -21,7 +21,7 @@ STOP_NS = 1000.0
 
 # the transient settings of the count bench (doc/count_design.rst, Time step of the count bench)
 STEP_NS = 0.3
-OPTIONS = "rshunt=1e12 klu method=gear"
+OPTIONS = "rshunt=1e12 klu"
 
 
 def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_pulse: bool,
