@@ -239,6 +239,12 @@ def analyse(waves: dict, vdd: float, model: dict, goes_on: bool) -> dict:
         "chain_ns": (t_reference - t_start) * 1e9,
     })
 
+    # the width of the shrunk pulse, 0 where there is none
+    pulses = crossings(time, waves["pulse"], half, True, t_start)
+    figures["pulse_ns"] = 0.0
+    if pulses:
+        figures["pulse_ns"] = (first(time, waves["pulse"], half, False, "PULSE", pulses[0]) - pulses[0]) * 1e9
+
     # the count is settled at DONE or at the last change of a bit before it is read
     changes = [t_done]
     for bit in range(4):
@@ -322,6 +328,8 @@ def main() -> int:
     if shift == 0:
         figures["systematic_share"] = abs(figures["dt_share"])
         names.append("systematic_share")
+    else:
+        names.append("pulse_ns")
     if iload is not None:
         names += ["recovery_us", "vout_step_mv"]
     missing = [name for name in names if name not in figures]

@@ -115,7 +115,7 @@ def test_count_of_the_tt_80mv_run_by_hand(tmp_path):
     assert (figures["model_count"], figures["count"], figures["model_error"]) == (6, 6, 0)
     assert sources == {"t_thr": "run", "t_first": "run", "t_ro": "run"}
     for name, value in {"dt_ns": 31.2220, "t_thr_ns": 4.0563, "t_first_ns": 0.2113, "t_ro_ns": 4.6622,
-                        "chain_ns": 292.9577, "en_to_count_us": 0.4084405}.items():
+                        "chain_ns": 292.9577, "en_to_count_us": 0.4084405, "pulse_ns": 27.2806}.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
     assert count_model.count(412.3394, 381.1174, 4.0563, 0.2113, 4.6622, edges=2) == 12
     assert count_model.count(412.3394, 381.1174, 4.0563, 0.2113 + 4.0, 4.6622) == 5
@@ -379,3 +379,15 @@ def test_figure_left_out_of_the_analysis_is_named(monkeypatch, tmp_path, capsys)
     printed, messages = _printed(capsys)
     assert printed == {}
     assert "no figure en_to_count_us" in messages
+
+
+def test_shrunk_pulse_width_and_its_absence():
+    figures, _ = bench.analyse(_run(312.0, 300.0), VDD, MODEL, False)
+    assert figures["pulse_ns"] == pytest.approx(8.0)
+    figures, _ = bench.analyse(_run(303.0, 300.0), VDD, MODEL, False)
+    assert figures["pulse_ns"] == 0.0
+
+
+def test_shrunk_pulse_that_never_ends_fails():
+    with pytest.raises(bench.BenchError, match="^PULSE never fell"):
+        bench.analyse(_run(312.0, 300.0, pulse=[304.0]), VDD, MODEL, False)
