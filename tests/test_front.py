@@ -104,7 +104,7 @@ SIGMA_LOW, SIGMA_HIGH = 0.79, 1.21
 @pytest.mark.parametrize("corner", [
     "tt", "ss_cold",
     pytest.param("ff_hot", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: size() predicts 458 ps at ff_hot, 3.0 V against 651 ps over the bench's 30 samples "
+        "listed miss: size() predicts 453 ps at ff_hot, 3.0 V against 651 ps over the bench's 30 samples "
         "(0.70 of it), so the margins take the bench's figure there"))),
 ])
 def test_predicted_sigma_against_the_bench_at_3_v(sized, corner):
