@@ -38,8 +38,13 @@ Findings R1 to R15
        plus one chain propagation at ss_cold.
      - Count bench from EN low over the mismatch seeds. The XOR output must
        stay low between EN and START.
-     - Open. Will be covered by the count bench, with the settling delay,
-       START, chains, XOR and counter.
+     - Covered on the schematic, with START still a fixed 80 ns delay.
+       The ring enable needs START, and the counter is held clear while
+       START is low and DONE is not set, so nothing counts before START.
+       The count bench runs from EN low, and all 30 fresh samples at tt and
+       3.0 V count 0, as do the fresh corner runs at 0 mA and 5 mA
+       (``signoff run --only spec`` at da28af2). The settling timer follows with the
+       measurement control.
    * - R2
      - high
      - The count budget left out the time from ring enable to the first
@@ -52,8 +57,15 @@ Findings R1 to R15
        both ring edges is allowed.
      - size() prints the five count quantities at every corner, and the
        count model is compared with the count bench at 40 mV.
-     - Open. Will be covered by the count sizing in size(), the count model and
-       the count bench, with the ring oscillator and counter.
+     - Covered on the schematic. size() characterises the ring with the
+       whole counter as its load at nine points of corner and supply and
+       prints t_first (165 ps to 218 ps) and T_RO (4.40 ns to 6.12 ns), and
+       refuses a design whose count at 40 mV is below 1 at any of them.
+       The count bench prints the count model's count from each run's own
+       arrivals, t_thr, t_first and T_RO, and rows count_model_fresh,
+       count_model_aged, count_model_corners_fresh and
+       count_model_corners_aged hold it within 1 of the counter. It was
+       equal on all 79 count runs (``signoff run --only spec`` at da28af2).
    * - R3
      - high
      - An rppd sink passes only 75 % of the threshold shift to the chain
@@ -86,8 +98,17 @@ Findings R1 to R15
        measure_vout_step and measure_recovery. The locked rows sit at 3.0 V
        and carry no limit, so the 3.6 V point is a run of the project's
        own. Both rows show the step without failing on it.
-     - Open. Will be covered by the count bench, with the mode switches,
-       chain-supply switches and decoupling capacitors.
+     - Covered on the schematic. The count bench goes on past EN falling at
+       every corner with 0 mA and 5 mA at 3.0 V (measure_vout_step and
+       measure_recovery) and with 0 mA at 3.6 V (rows of our own
+       measure_vout_step_high and measure_recovery_high). DONE opens the
+       chain supplies and the diode connections and holds the stressed
+       segment's gate at VDD until JOIN, so that the floating drain is not
+       charged above VOUT. VOUT moves by at most 23.8 mV at 3.0 V (ff_hot,
+       5 mA) and 12.3 mV at 3.6 V, and never leaves 1.2 V +- 3 %
+       (``signoff run --only spec`` at da28af2). Before the gate was held, the join alone
+       moved VOUT by 36.1 mV at tt and 5 mA (a run of the count bench at
+       c387ed8).
    * - R5
      - medium
      - The 5 mA of the main part flows in a source bus shared with the
@@ -114,8 +135,9 @@ Findings R1 to R15
        the total delay and checked at ff_hot.
      - Row aged40_count_corners at ff_hot, and a ring-period sweep over the
        corners.
-     - Open. Will be covered by the count bench and the ring-period sweep, with
-       the chains, ring oscillator and count sizing.
+     - Covered on the schematic. aged40_count_corners reads 2 at ff_hot,
+       3 at tt and 5 at ss_cold, and size() gives T_RO at nine points
+       (4.40 ns to 6.12 ns), which is the ring-period sweep (``signoff run --only spec`` at da28af2).
    * - R7
      - high
      - Power-up with EN high starts a count before VDD settles, and nothing
@@ -161,7 +183,7 @@ Findings R1 to R15
        reaches 1.39 V.
      - As R4.
      - As R4, and at 3.0 V, where measure_vout_step is printed.
-     - Open, as R4.
+     - Covered on the schematic, as R4.
    * - R10
      - high
      - Halving both devices of the input pair in weak inversion moves gm by
@@ -192,12 +214,13 @@ Findings R1 to R15
        logs its time.
      - CI logs the time of each stage and each count run. The first
        extracted count run at ss_cold is timed before the count rows land.
-     - Open. The front bench stops once both chains have arrived and logs
-       the CPU time of its ngspice runs. With 96 stages one fresh run with
-       mismatch takes about 40 s at tt and 35 s at ss_cold and 3.0 V on the
-       schematic, and a run with a shift two runs (R1 and R2 of
-       doc/count_design.rst at c648a6f). The count bench and its timing on
-       the extracted netlist are still to come.
+     - Partly covered on the schematic. Every count run logs its CPU time.
+       A held run at ss_cold and 3.0 V took 27.8 s to 43.6 s, and the 79
+       count runs of CI 2,491 s, 31.5 s on average, with eight runs at a
+       time on eight cores (``signoff run --only spec`` at da28af2). The step is coarse
+       before START and after EN falls and at most 0.3 ns between, with
+       Gear integration (doc/count_design.rst, Time step of the count
+       bench). The extracted count run is still to come.
    * - R12
      - high
      - The fresh sigma is 266 ps to 354 ps rather than 200 ps. The kit's
@@ -237,14 +260,13 @@ Findings R1 to R15
      - S is defined per mV of threshold including the sink loss, and the
        margin check includes the first ring edge.
      - Row aged40_count_corners at ff_hot with the chosen t_thr.
-     - Partly covered on the schematic. size() checks the window at nine
-       points of corner and supply, with t_first the 450 ps estimate, and
-       refuses a design that misses it. With 96 stages of L = 1.5 um and a
-       60 fF shrinker the least aged margin is 554 ps on the front bench
-       (S 100.8 ps/mV, sigma 262 ps over 30 samples, t_thr 2,598 ps at
-       ff_hot and 3.6 V) and 475 ps in size() (doc/count_design.rst, R1
-       and R2 at c648a6f). The row aged40_count_corners waits for the ring
-       oscillator and the count bench.
+     - Covered on the schematic. size() checks the window at nine points
+       of corner and supply with t_first simulated with the counter as load
+       and with the larger of its own sigma and the front bench's, and
+       refuses a design that misses it. The least aged margin is 628 ps at
+       ff_hot and 3.6 V in size() (make odometer at 88879b0), where the
+       count bench reads 1 (row count_vdd_aged). At 3.0 V
+       aged40_count_corners reads 2 at ff_hot (``signoff run --only spec`` at da28af2).
    * - R14
      - medium
      - ngspice runs two threads by default. Eight parallel runs took 32 s of

@@ -8,9 +8,12 @@ from ..spec import OdometerSpec
 # switches and logic, thick-oxide devices at their shortest length
 SWITCH_L_UM = 0.45
 LOGIC_WN_UM, LOGIC_WP_UM = 1.0, 2.0
-# The shifter's NMOS take their gate from a chain supply as low as 1.3 V, so they are made far
-# stronger than the cross-coupled PMOS, which would otherwise hold the flip near its balance.
+# The chain outputs' shifters take their NMOS gates from a chain supply as low as 1.3 V, so
+# their NMOS are made far stronger than the cross-coupled PMOS, which would otherwise hold the
+# flip near its balance. The shrinker's shifter keeps the lighter devices, whose smaller
+# input load sets t_thr.
 SHIFTER_WN_UM, SHIFTER_WP_UM, SHIFTER_LP_UM = 6.0, 1.0, 0.9
+SHRINKER_SHIFTER = (2.0, 1.0, SWITCH_L_UM)
 XOR_W_UM = 2.0
 RESET_W_UM = 2.0
 SUPPLY_SWITCH_W_UM = 40.0
@@ -28,14 +31,15 @@ SINK_UNIT_UA = 40.0
 SHRINKER_STAGES = 2
 
 
-def shifter(name, true_, complement, output, role):
+def shifter(name, true_, complement, output, role, sizes=(SHIFTER_WN_UM, SHIFTER_WP_UM, SHIFTER_LP_UM)):
     """Cross-coupled level shifter to VDD; output follows true_, and MEASB clears it outside a measurement"""
+    wn, wp, lp = sizes
     return [
         nmos(f"XLR{name}", output, "MEASB", "VSS", 1.0, SWITCH_L_UM, role),
-        nmos(f"XLN{name}A", f"{output}B", true_, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
-        nmos(f"XLN{name}B", output, complement, "VSS", SHIFTER_WN_UM, SWITCH_L_UM, role),
-        pmos(f"XLP{name}A", f"{output}B", output, "VDD", SHIFTER_WP_UM, SHIFTER_LP_UM, role),
-        pmos(f"XLP{name}B", output, f"{output}B", "VDD", SHIFTER_WP_UM, SHIFTER_LP_UM, role),
+        nmos(f"XLN{name}A", f"{output}B", true_, "VSS", wn, SWITCH_L_UM, role),
+        nmos(f"XLN{name}B", output, complement, "VSS", wn, SWITCH_L_UM, role),
+        pmos(f"XLP{name}A", f"{output}B", output, "VDD", wp, lp, role),
+        pmos(f"XLP{name}B", output, f"{output}B", "VDD", wp, lp, role),
     ]
 
 
@@ -106,7 +110,7 @@ def shrinker(front) -> list:
             found.append(mim(f"XCSH{index + 1}", output, "VSS", mim_side(front.shrinker_load_ff), "pulse shrinker"))
         previous = output
     found += inverter("SHX", "SHX", previous, "CSR", *sizes, "pulse shrinker")
-    found += shifter("D", previous, "SHX", "LD", "pulse shrinker")
+    found += shifter("D", previous, "SHX", "LD", "pulse shrinker", SHRINKER_SHIFTER)
     found += [
         pmos("XANPA", "PULSEB", "XOR", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
         pmos("XANPB", "PULSEB", "LD", "VDD", 2.0, SWITCH_L_UM, "pulse shrinker"),
