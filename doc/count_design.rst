@@ -621,8 +621,9 @@ The bench steps as follows:
 * from there until the run stops, or until 5 ns after EN falls in a run that
   goes on, the step is at most STEP_NS = 0.3 ns
 * through the recovery of a run that goes on, the step is coarse again
-* the trapezoidal rule is used, with KLU as the solver
-  (``OPTIONS = "rshunt=1e12 klu"``)
+* the trapezoidal rule was used, with KLU as the solver
+  (``OPTIONS = "rshunt=1e12 klu"``); the bench now uses Gear integration
+  (see `After the full runs`_)
 
 A held run at ss_cold and 3.0 V takes 1,355 time points against 2,340 with
 the bench of c387ed8, and a run that goes on at tt and 5 mA takes 1,251
@@ -986,6 +987,103 @@ recovery_us is the last accepted time point outside the band, and after EN
 falls those points are coarse. The chosen settings therefore give a
 recovery 3.7 ns (5 mA) and 4.7 ns (0 mA) shorter at ff_hot than the bench
 of c387ed8.
+
+After the full runs
+-------------------
+
+The chosen settings above were then run at every point of CI with
+``signoff run --only spec`` (the first time with ``signoff run`` whole),
+each at the commit given, on eight cores. Some runs stopped with
+``Timestep too small``, which signoff counts as a run without a value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Commit
+     - Settings and design
+     - Runs that stopped
+   * - d829a38
+     - trapezoidal rule at 0.3 ns with KLU, as chosen above
+     - 2 of 76: ss_cold, 3.6 V, fresh at 266.5 ns, as both level shifters
+       flip; ss_cold, 3.0 V, 80 mV at 458.1 ns, while the ring runs
+   * - 0af5d8f
+     - as d829a38, with 2 pF of MIM on IBIAS inside the cell
+     - 2 of 76: samples 13 (fresh, 415.8 ns) and 7 (40 mV, 397.6 ns) at
+       tt, each as a level shifter flips
+   * - 879ba45
+     - Gear integration at 0.3 ns with KLU, in both the count and the
+       front bench
+     - 2 of 79: samples 5 (fresh, 389.5 ns, a shifter flip) and 24
+       (40 mV, 73.3 ns, the first step after the coarse part); and the
+       front bench's aged run at ss_cold and 40 mV (461.8 ns)
+   * - da28af2
+     - as 879ba45, with the chain outputs' level shifters of 6 um NMOS
+       against 1/0.9 um PMOS in place of 2 um against 1/0.45 um
+     - 0 of 79 count runs; the front bench's aged run at ss_cold and 80 mV
+       (497.5 ns, as the stressed shifter flips while the ring runs)
+
+ngspice names IBIAS or VOUT as the node in trouble, but IBIAS moved by less
+than 0.1 mV in every run that finished, and a stopped run finishes
+unchanged in its figures with any small change of the settings (a step of
+0.2 ns, ``trtol=1``, ``xmu=0.45``, the Sparse solver or Gear). In a
+stopped run at ss_cold and 80 mV with the trapezoidal rule (``xmu=0.45``),
+the master node of the counter's first flip-flop alternates by up to 65 mV
+from one step to the next before the ring starts, the undamped mode of the
+rule on small nodes, which Gear integration damps. The stops come at fast
+regenerative edges: the level shifters, whose 2 um NMOS with their gates on
+a chain supply of 1.3 V to 1.7 V flip slowly against the cross-coupled
+PMOS (in the stopped run of sample 5 both shifter outputs stood at 0.79 V at
+the last accepted point), and the first edges of the ring. With the
+stronger shifters the chain output's shifter takes 1.8 ns in place of
+1.9 ns at tt and 3.0 V (its delay in size() includes the last stage's own
+slow edge), and its share of the predicted sigma falls from 54 ps to 19 ps.
+The shrinker's shifter keeps the lighter devices, since its heavier input
+took the aged margin at ff_hot and 3.6 V from 608 ps to 131 ps in size().
+
+The count bench therefore uses Gear integration, and the front bench, whose
+only stop with Gear was at 80 mV, keeps the trapezoidal rule, with which its
+six points finish. A scratch copy of the bench of 879ba45 at tt and
+ss_cold, 3.0 V, fresh and 40 mV, gives for Gear against a step of 0.1 ns:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Largest step
+     - S, ss_cold
+     - S, tt
+     - CPU of the four runs
+   * - 0.1 ns, trapezoidal
+     - 592.4 ps/mV
+     - 371.2 ps/mV
+     - 72, 83, 71, 78 s
+   * - 0.3 ns, Gear
+     - 587.1 ps/mV (-0.89 %)
+     - 375.3 ps/mV (+1.09 %)
+     - 28, 40, 24, 29 s
+   * - 0.5 ns, Gear
+     - 608.7 ps/mV (+2.75 %)
+     - 370.2 ps/mV (-0.27 %)
+     - 23, 38, 21, 33 s
+   * - 1.0 ns, Gear
+     - stopped at 82 ns and 83 ns
+     - stopped at 73 ns
+     - none
+
+The counts were 0 and 5 at ss_cold and 0 and 3 at tt in every run that
+finished. These runs shared the machine with up to seven others.
+
+The operating point of a count run took 1,533 Newton iterations in T11. The
+sink reference's always-on feed left Newton far from IBIAS, and the guess of
+SREFP near VDD - 0.9 V sent it astray, so ngspice fell back to gmin
+stepping. With IBIAS started at 0.75 V by the bench and no guess for SREFP,
+the operating point of the count deck takes 34 iterations and 0.35 s (a
+scratch run at 0af5d8f). The same change cut the dc bench's operating point
+from 10.4 s to about 2.7 s a run, which its 132 runs in CI feel most.
+
+recovery_us is now interpolated between the time points where VOUT comes
+back into its band, so the coarse steps after EN falls no longer shorten it.
 
 Not covered
 -----------

@@ -263,8 +263,8 @@ Findings R1 to R15
      - Covered on the schematic. size() checks the window at nine points
        of corner and supply with t_first simulated with the counter as load
        and with the larger of its own sigma and the front bench's, and
-       refuses a design that misses it. The least aged margin is 628 ps at
-       ff_hot and 3.6 V in size() (make odometer at 88879b0), where the
+       refuses a design that misses it. The least aged margin is 608 ps at
+       ff_hot and 3.6 V in size() (make odometer at 952ecf4), where the
        count bench reads 1 (row count_vdd_aged). At 3.0 V
        aged40_count_corners reads 2 at ff_hot (``signoff run --only spec`` at da28af2).
    * - R14
@@ -335,8 +335,11 @@ runs the named check, which must fail.
        ``signoff run --only faults`` on branch ring, commit 7eb6e19).
    * - Stressed pass device at half width
      - ``half_width``
-     - fresh_zero
-     - Not built. Needs the count bench (``build:fault:half_width``).
+     - fresh_count_corners, on the schematic
+     - Caught. The patch draws the stressed main part and sense segment at
+       half width in the schematic. A fresh die without mismatch then
+       counts 15 at every corner at 0 mA and 5 mA, against at most 0
+       (the faults check of ``signoff run`` at d829a38).
    * - Error-amplifier input pair halved
      - ``pair_halved``
      - phase_margin, on the schematic
@@ -503,9 +506,8 @@ leaves vout_end unchanged.
 Cases from the second review
 ============================
 
-These four cases come from reading the plan. Nothing was simulated for them.
-Each is open under the pending key in its state until the part that carries
-it is built.
+These four cases come from reading the plan. Each is open under the pending
+key in its state until the part that carries it is built.
 
 .. list-table::
    :header-rows: 1
@@ -534,9 +536,13 @@ it is built.
        the stressed sense segment then rejoins the main part, and the
        reference sense segment returns to zero gate-source voltage, in the
        order of R4. COUNT holds its value until EN falls.
-     - Not built yet. Carried by the measurement control (settling delay,
-       START and counter control) and the mode switches. Pending key
-       ``build:case:en_held_high``.
+     - Partly built. The DONE latch ends the measurement on chip once both
+       chains have arrived and the shrunk pulse has ended: the sinks turn
+       off, the chain supplies open and are pulled to VSS, the diode
+       connections open, and the stressed drain rejoins VOUT at JOIN. COUNT
+       holds until EN falls. The count bench holds EN for 11 ns past DONE;
+       the run with EN held 2 us comes with the mode-change sequences.
+       Pending key ``build:case:en_held_high``.
      - Count bench with EN held high well past the settled count, fresh and
        with 40 mV. COUNT must keep its value until EN falls, both sense sinks
        must be off and both segments back in their normal-operation state,
@@ -556,13 +562,13 @@ it is built.
        process corner. The project's count runs must include the same
        points.
        The locked rows stay at 3.0 V.
-     - Partly built. size() checks the fresh and the aged margin at
-       3.0 V, 3.3 V and 3.6 V at every process corner and refuses a design
-       that misses one. On the front bench every margin of the nine points
-       is positive: the least fresh margin is 1,130 ps at ss_cold and
-       3.0 V, and the least aged margin 554 ps at ff_hot and 3.6 V
-       (doc/count_design.rst, R1 and R2 at c648a6f). The count bench is
-       still to come. Pending key ``build:case:count_vdd_range``.
+     - Built on the schematic. size() checks the fresh and the aged margin
+       and the count at 40 mV at 3.0 V, 3.3 V and 3.6 V at every process
+       corner. The count bench runs a fresh die at ss_cold, where size()
+       finds the least fresh margin at 3.3 V and 3.6 V (row count_vdd_fresh,
+       0 at both), and a 40 mV die at ff_hot, where it finds the least aged
+       margin (row count_vdd_aged, 1 at both), ``signoff run --only spec`` at da28af2. The
+       other corners at these supplies are a study outside CI.
      - Count bench without mismatch at 3.3 V and 3.6 V at each signed-off
        corner, fresh and with 40 mV, beside the locked 3.0 V runs, and the
        margins that size() prints at all three supplies. The 12 added runs
@@ -640,3 +646,94 @@ unity-gain frequency at 1.2 MHz, and f_p as the second pole. It leaves out
 the gate pole and the Miller zero, so the stb bench will give the real
 figure. The estimates agree with the 45 and 20 degrees of the case. By this
 estimate, 150 pF of load already takes the loop below the 50 degree row.
+
+Findings F1 to F8
+=================
+
+Two later reviews of the plan (../shared/design-review.md) found F1 to F5 in
+the plan for the sensor back end and the layout, and F6 to F8 in the plan
+for the bias switching and the extraction cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Covering test or run
+     - State
+   * - F1
+     - high
+     - The count bench's cost is set by its time step, so a run that also
+       waits one chain propagation before START costs 59 s to 70 s.
+     - Every count run logs its CPU, and the closing note of the back-end
+       issue gives the CPU of one run at ss_cold and of CI.
+     - Covered on the schematic. START waits only the fixed start delay,
+       since START low holds the chains at rest. The step is coarse before
+       START and after EN falls. A held run at ss_cold and 3.0 V took
+       27.8 s fresh and 43.6 s at 40 mV, and the 79 count runs 2,491 s of
+       CPU (``signoff run --only spec`` at da28af2). The count runs at 3.3 V and 3.6 V are
+       four, at the corners of least margin, and the half-width fault uses
+       fresh_count_corners.
+   * - F2
+     - high
+     - IBIAS late with EN high lets START rise before the sink current and
+       VOUT have settled.
+     - The IBIAS-late sequence, with the chain supplies at START against
+       their settled values.
+     - Open. The settling timer and the sequences come with the measurement
+       control (``build:front:settling_delay``,
+       ``build:case:start_before_ibias``).
+   * - F3
+     - high
+     - Power-up with EN tied high, or a brown-out, leaves DONE and the
+       counter in any state.
+     - Ramp and brown-out sequences started with DONE and the counter
+       forced high.
+     - Partly built. DONE can be set only while START is high, and EN low
+       clears it. The power-on reset and the sequences come with the
+       measurement control.
+   * - F4
+     - medium
+     - size()'s sigma cannot be held within 10 % of a 30-sample sigma.
+     - A test of size()'s sigma against the bench's at three corners.
+     - Covered. Every margin takes the larger of size()'s sigma and the
+       front bench's recorded one (R1 at c648a6f). ``tests/test_front.py``
+       holds size()'s within 0.79 to 1.21 of the bench's at 3.0 V: 0.795 at
+       tt and 0.92 at ss_cold pass, and 0.70 at ff_hot is a listed miss
+       (``build:test:sigma_ff_hot``). The yield study is still to come.
+   * - F5
+     - low
+     - The MIM alone exceeds the area row.
+     - The area row of the top cell.
+     - Open until the odometer has a layout (``build:spec:area``).
+   * - F6
+     - high
+     - An extracted count run at twice the schematic's cost takes CI to
+       about 140 core-minutes.
+     - The CPU of one extracted count run at tt and ss_cold, timed before
+       the rows move, and the CPU that CI prints.
+     - Open until the odometer has a layout. The schematic runs are above,
+       under F1.
+   * - F7
+     - medium
+     - Each way out of the IBIAS kick cost the quiescent row or could not
+       be built.
+     - The IBIAS excursion at every edge, the quiescent row at ff_hot, and
+       the IBIAS-late and EN-pulse sequences at ss_cold.
+     - Covered on the schematic except the sequences. A half-width bias
+       unit feeds about 1 uA into a PMOS diode of its own, and the switch
+       and the gain to the sinks come after it. Row ibias_kick holds the
+       excursion of the IBIAS pin to 2 mV and reads at most 0.091 mV
+       (``signoff run --only spec`` at da28af2), against 5.0 mV (ss_cold) to 7.7 mV
+       (ff_hot) at the EN edges of the design of b6c7d3b with the same
+       1 pF (a scratch run of that design at 3.0 V, not kept). The
+       quiescent current is 59.50 uA at ff_hot and 3.6 V with the feed,
+       against 60 uA. The sequences come with the measurement control.
+   * - F8
+     - low
+     - The fault table named fresh_zero for the half-width fault, which
+       costs 30 runs.
+     - The CPU of the faults check that CI prints.
+     - Covered. The fault half_width names fresh_count_corners, six runs.
