@@ -2,7 +2,7 @@
 
 hatchmeter sizes the odometer, a 3.3 V to 1.2 V LDO on IHP SG13G2 thick-oxide devices that also tells a fresh die from a used one, and writes its SPICE, GDS and LEF views from a typed specification. The regulating pass device has an identical idle twin. When EN is asserted, a sense segment of each is biased alone at the same current, and the aged one settles lower. The two drains supply two delay chains, and a counter reads out the difference in their arrival as a 4-bit count.
 
-Today the tool builds the pass pair, the cell `pass_pair` with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer` with the regulation loop around it. The layout of `odometer` and the sensor path (measurement switches, sinks, chains, counter) are not built yet. `signoff/pending` lists each of them.
+Today the tool builds the cell `pass_pair` in layout, with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer`: the regulation loop, the sensor front end and the back end that counts and ends the measurement on chip. The layout of `odometer`, the settling timer, power-good detector and power-on reset, and the load capacitance of VOUT are not built yet, so every row of the specification is held on the schematic only. `signoff/pending` lists each open item.
 
 ## On a fresh machine
 
