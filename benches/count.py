@@ -23,13 +23,14 @@ EN_EDGE_NS = 0.2
 SETTLE_NS = 10.0
 HOLD_NS = 20.0
 RECOVERY_NS = 400.0
+QUIET_NS = 50.0
 LIMIT_NS = 1500.0
 KICK_WINDOW_NS = 50.0
 
 # transient settings
-# The trapezoidal rule leaves the counter's small nodes ringing from step to step, and about one
-# run in 40 then stopped with 'timestep too small' at a shifter or ring edge; Gear damps them.
-# A step of 0.5 ns moves S by 2.7 %, so 0.3 ns is the largest that holds it within 2 %.
+# A step of 0.5 ns moves S by 2.7 %, so 0.3 ns is the largest that holds it within 2 %. Coarse
+# steps before START, left by a stop and a resume, saved little and made some later runs stop
+# with 'timestep too small', so only the recovery after EN falls is stepped coarsely.
 STEP_NS = 0.3
 OPTIONS = "rshunt=1e12 klu method=gear"
 
@@ -51,9 +52,8 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None, before_start: str) -> str:
-    """One measurement from EN low; with a load given, EN falls HOLD_NS after DONE and the run goes on.
-    The fine step begins when the start delay's node before_start falls, one stage before START."""
+def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None) -> str:
+    """One measurement from EN low; with a load given, EN falls HOLD_NS after DONE and the run goes on"""
     goes_on = iload is not None
     half = vdd / 2
     lines = [
@@ -81,10 +81,11 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None,
             f"bfall 0 fall i = {LATCH_A:g} * 0.5 * (1 + tanh((v(lat) - {hold:g}) / 0.002))",
             f"cfall fall 0 {LATCH_F:g}",
         ]
-        # fine steps until 5 ns after EN falls, then coarse steps through the recovery
-        finish = [
-            "stop when v(fall) > 0.005",
-            "resume",
+        # fine steps until the back end has settled after EN falls, then coarse steps through
+        # the recovery; ngspice reads nostepsizelimit again at the resume
+        steps = [
+            f"stop when v(fall) > {QUIET_NS * 1e-3:g}",
+            f"tran {STEP_NS:g}n {LIMIT_NS:g}n",
             "set nostepsizelimit",
             "delete all",
             f"stop when v(fall) > {RECOVERY_NS * 1e-3:g}",
@@ -92,7 +93,7 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None,
         ]
     else:
         lines.append("ben en 0 v = v(enup)")
-        finish = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", "resume"]
+        steps = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", f"tran {STEP_NS:g}n {LIMIT_NS:g}n"]
     lines += [
         ".nodeset v(vout)=1.2 v(ibias)=0.75",
         guesses.rstrip(),
@@ -101,14 +102,7 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        # Coarse steps, up to LIMIT_NS / 50 under truncation-error control, last until one stage
-        # before START. ngspice reads nostepsizelimit again at every resume.
-        "set nostepsizelimit",
-        f"stop when v(xdut.{before_start.lower()}) < {half:g}",
-        f"tran {STEP_NS:g}n {LIMIT_NS:g}n",
-        "unset nostepsizelimit",
-        "delete all",
-        *finish,
+        *steps,
         f"wrdata waves.txt {' '.join(SIGNALS.values())}",
         f"echo half = {half:g}",
         ".endc",
@@ -316,8 +310,7 @@ def main() -> int:
     load_text = "no load, EN held" if iload is None else f"{iload * 1e3:g} mA, EN falls {HOLD_NS:g} ns after DONE"
     print(f"count bench: {corner}, {vdd:g} V, shift {shift * 1e3:g} mV, {load_text}", file=sys.stderr, flush=True)
     try:
-        before_start = f"ST{design['spec']['front']['start_stages'] - 1}"
-        ngspice.execute(deck(header, cells, guesses, vdd, iload, before_start), folder, timeout_s=3600.0, name="count.sp")
+        ngspice.execute(deck(header, cells, guesses, vdd, iload), folder, timeout_s=3600.0, name="count.sp")
         figures, sources = analyse(read_waves(folder / "waves.txt"), vdd, model, iload is not None)
     except (ngspice.NgspiceError, BenchError) as error:
         print(f"count bench: {error}", file=sys.stderr)

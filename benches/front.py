@@ -19,15 +19,13 @@ from hatchmeter.design import load_design  # noqa: E402
 EN_AT_NS = 5.0
 STOP_NS = 1000.0
 
-# the transient settings of the count bench (doc/count_design.rst, Time step of the count bench)
+# the step of the count bench (doc/count_design.rst, Time step of the count bench)
 STEP_NS = 0.3
-OPTIONS = "rshunt=1e12 klu"
+OPTIONS = "rshunt=1e12 klu method=gear"
 
 
-def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_pulse: bool,
-         before_start: str) -> str:
-    """One transient from EN, stopped once DONE has risen; the fine step begins when the start
-    delay's node before_start falls"""
+def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_pulse: bool) -> str:
+    """One transient from EN, stopped once DONE has risen"""
     half = vdd / 2
     lines = [
         header.rstrip(),
@@ -45,15 +43,9 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
         # A large shunt on every node keeps the unpowered chains from a singular first operating point.
         f".option {OPTIONS}",
         ".control",
-        # coarse steps until one stage before START, as in the count bench
-        "set nostepsizelimit",
-        f"stop when v(xdut.{before_start.lower()}) < {half:g}",
-        f"tran {STEP_NS:g}n {STOP_NS:g}n",
-        "unset nostepsizelimit",
-        "delete all",
         # DONE ends the measurement and clears OS and OR, so every figure is taken before it
         f"stop when v(xdut.done) > {0.9 * vdd:g}",
-        "resume",
+        f"tran {STEP_NS:g}n {STOP_NS:g}n",
         f"meas tran t_start when v(xdut.start)={half:g} rise=1",
         f"meas tran t_stressed when v(xdut.os)={half:g} rise=1",
         f"meas tran t_reference when v(xdut.or)={half:g} rise=1",
@@ -122,9 +114,7 @@ def main() -> int:
     for label, value in [("fresh", 0.0)] + ([("aged", shift)] if shift > 0 else []):
         aged = aging.age(cells, design, value).text
         print(f"front bench: {corner}, {vdd:g} V, {iload * 1e3:g} mA, shift {value * 1e3:g} mV", file=sys.stderr, flush=True)
-        before_start = f"ST{design['spec']['front']['start_stages'] - 1}"
-        runs[label] = run(deck(header, aged, guesses, vdd, iload, timed_pulse=value > 0, before_start=before_start),
-                          folder, label)
+        runs[label] = run(deck(header, aged, guesses, vdd, iload, timed_pulse=value > 0), folder, label)
 
     # figures of the fresh run
     fresh = figures_of(runs["fresh"], ("chain_ns", "supply_mv", "dt_ps"), "fresh")

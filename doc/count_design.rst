@@ -612,7 +612,7 @@ took 2.3 s (ngspice's ``rusage all`` in run T11). The operating point took
 converge from the guesses and dynamic gmin stepping does. The time step
 does not change that part.
 
-The bench steps as follows:
+The bench of d2fd021, which this study chose, stepped as follows:
 
 * from the start of the run until the fifth stage of the start delay falls,
   one stage before START, the step is left to the truncation-error
@@ -621,9 +621,12 @@ The bench steps as follows:
 * from there until the run stops, or until 5 ns after EN falls in a run that
   goes on, the step is at most STEP_NS = 0.3 ns
 * through the recovery of a run that goes on, the step is coarse again
-* the trapezoidal rule was used, with KLU as the solver
-  (``OPTIONS = "rshunt=1e12 klu"``); the bench now uses Gear integration
-  (see `After the full runs`_)
+* the trapezoidal rule is used, with KLU as the solver
+  (``OPTIONS = "rshunt=1e12 klu"``)
+
+The bench now takes the fine step from the start of the run, uses Gear
+integration, and goes coarse only 50 ns after EN falls (see `After the full
+runs`_).
 
 A held run at ss_cold and 3.0 V takes 1,355 time points against 2,340 with
 the bench of c387ed8, and a run that goes on at tt and 5 mA takes 1,251
@@ -1041,9 +1044,18 @@ slow edge), and its share of the predicted sigma falls from 54 ps to 19 ps.
 The shrinker's shifter keeps the lighter devices, since its heavier input
 took the aged margin at ff_hot and 3.6 V from 608 ps to 131 ps in size().
 
-The count bench therefore uses Gear integration, and the front bench, whose
-only stop with Gear was at 80 mV, keeps the trapezoidal rule, with which its
-six points finish. A scratch copy of the bench of 879ba45 at tt and
+The runs of 879ba45 and da28af2 that stopped late (samples 5 at 389.5 ns,
+the front bench's runs at 461.8 ns and 497.5 ns) had all resumed from the
+coarse part at about 70 ns, and sample 24 stopped at that very resume. A
+scratch copy of each stopped deck without the coarse part and its resume,
+with nothing else changed, finished: sample 5, the front bench's aged run at
+ss_cold and 80 mV, and a run of the half-width fault at tt and 5 mA that had
+stopped in CI at 532.8 ns. Without the coarse part sample 5 took 26.5 s of
+CPU, against 26.2 s to its stop with it, so the coarse part saved little
+(T10 was no cheaper than T3 either). Both benches therefore take the fine
+step from the start of the run, with Gear integration, and the count bench
+goes coarse only once 50 ns have passed after EN falls, when the back end
+has settled. A scratch copy of the bench of 879ba45 at tt and
 ss_cold, 3.0 V, fresh and 40 mV, gives for Gear against a step of 0.1 ns:
 
 .. list-table::

@@ -350,8 +350,7 @@ def test_front_bench_without_t_first_for_its_corner_fails(monkeypatch, tmp_path)
 
 
 def test_front_bench_stops_at_done():
-    text = _front_bench().deck("* header", "* cells", "* guesses", 3.0, 0.0, timed_pulse=True, before_start="ST5")
-    assert "stop when v(xdut.st5) < 1.5" in text
+    text = _front_bench().deck("* header", "* cells", "* guesses", 3.0, 0.0, timed_pulse=True)
     assert "stop when v(xdut.done) > 2.7" in text
     assert "bdone" not in text
 

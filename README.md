@@ -350,7 +350,7 @@ The command bench `benches/count.py` runs one measurement of the odometer schema
 
 recovery_us and vout_step_mv are printed only by the runs that go on, and systematic_share only by fresh runs. A run that cannot print a figure exits 1 and names it, and so does a run that stops in ngspice. No run is repeated with other integration settings.
 
-The step is left to ngspice's truncation-error control up to 30 ns until one stage before START, and from 5 ns after EN falls. In between it is at most 0.3 ns, with the trapezoidal rule and KLU. doc/count_design.rst, section Time step of the count bench, gives the settings tried. There S moved by at most 1.3 % against a step of 0.1 ns, and no count moved.
+The step is at most 0.3 ns, with Gear integration and KLU, until 50 ns after EN falls, and from there it is left to ngspice's truncation-error control up to 30 ns. doc/count_design.rst, section Time step of the count bench, gives the settings tried. With these, S moves by at most 1.1 % against a step of 0.1 ns, and no count moves. The front bench takes the same step and integration.
 
 The rows that the count bench holds are the locked count rows and these of our own:
 
