@@ -304,7 +304,7 @@ Planted faults
 
 Each fault of the architecture's Verification table is a [[fault]] entry in
 ``signoff/odometer.toml``, added with the part that it tests. Each is a patch
-in ``tests/faults/`` whose first lines say that it is a deliberate test bug.
+in ``tests/cases/faults/`` whose first lines say that it is a deliberate test bug.
 ``signoff run`` plants it in a copy of the project, rebuilds the views and
 runs the named check, which must fail.
 

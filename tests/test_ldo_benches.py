@@ -9,7 +9,7 @@ from hatchmeter import benches
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-DECKS = Path(__file__).parent / "decks"
+DECKS = Path(__file__).parent / "cases" / "decks"
 POINT = {"vdd": 3.3, "iload": 0.0}
 
 

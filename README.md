@@ -2,7 +2,17 @@
 
 hatchmeter sizes the odometer, a 3.3 V to 1.2 V LDO on IHP SG13G2 thick-oxide devices that also tells a fresh die from a used one, and writes its SPICE, GDS and LEF views from a typed specification. The regulating pass device has an identical idle twin. When EN is asserted, a sense segment of each is biased alone at the same current, and the aged one settles lower. The two drains supply two delay chains, and a counter reads out the difference in their arrival as a 4-bit count.
 
-Today the tool builds the cell `pass_pair` in layout, with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer`: the regulation loop, the sensor front end and the back end that counts and ends the measurement on chip. The layout of `odometer`, the settling timer, power-good detector and power-on reset, and the load capacitance of VOUT are not built yet, so every row of the specification is held on the schematic only. `signoff/pending` lists each open item.
+Today the tool builds the cell `pass_pair` in layout, with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer`: the regulation loop, the sensor front end and the back end that counts and ends the measurement on chip. Every row of the specification is met on the schematic. Still open, each under its key in `signoff/pending`:
+
+| Key in `signoff/pending` | What is open |
+|---|---|
+| `build:cell:odometer`, and each `odometer:spec` row | the layout of the top cell, so every row is held on the schematic only |
+| `build:front:settling_delay`, `build:case:start_before_ibias`, `build:case:en_held_high` | the settling timer, power-good detector, power-on reset and the mode-change sequences |
+| `build:case:vout_load_capacitance` | a stated load capacitance on VOUT |
+| `build:check:guard_ring_chains` | the guard ring around the chains and the top cell |
+| `odometer:faults:pair_halved`, `build:test:sigma_ff_hot` | a fault that survives a sound design, and size()'s sigma at ff_hot, both listed misses |
+| `build:tool:drc_m3e`, `build:goal:tables_vs_per_length` | a rule that signoff's deck did not report, and an unmet speed goal of the tables |
+| `build:next:*` | the items of the next release |
 
 ## On a fresh machine
 
