@@ -6,7 +6,7 @@ Today the tool builds the cell `pass_pair` in layout, with both pass devices, th
 
 | Key in `signoff/pending` | What is open |
 |---|---|
-| `build:cell:odometer`, and each `odometer:spec` row | the layout of the top cell, so every row is held on the schematic only |
+| `build:cell:odometer`, and each `odometer:spec` and `build:spec` row | the layout of the top cell, so every row is held on the schematic only, and the area row |
 | `build:front:settling_delay`, `build:case:start_before_ibias`, `build:case:en_held_high` | the settling timer, power-good detector, power-on reset and the mode-change sequences |
 | `build:case:vout_load_capacitance` | a stated load capacitance on VOUT |
 | `build:check:guard_ring_chains` | the guard ring around the chains and the top cell |
