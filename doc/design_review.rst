@@ -43,7 +43,7 @@ Findings R1 to R15
        START is low and DONE is not set, so nothing counts before START.
        The count bench runs from EN low, and all 30 fresh samples at tt and
        3.0 V count 0, as do the fresh corner runs at 0 mA and 5 mA
-       (``signoff run --only spec`` at da28af2). The settling timer follows with the
+       (CI at ce07364). The settling timer follows with the
        measurement control.
    * - R2
      - high
@@ -64,8 +64,11 @@ Findings R1 to R15
        The count bench prints the count model's count from each run's own
        arrivals, t_thr, t_first and T_RO, and rows count_model_fresh,
        count_model_aged, count_model_corners_fresh and
-       count_model_corners_aged hold it within 1 of the counter. It was
-       equal on all 79 count runs (``signoff run --only spec`` at da28af2).
+       count_model_corners_aged hold it within 1 of the counter. In CI at
+       ce07364 it was within 1 on all 79 count runs and equal on 76. On
+       samples 4, 16 and 20 at 40 mV it reads 2 against the counter's 3,
+       where the arrival difference less t_thr and t_first falls 0.005 to
+       0.034 of a ring period short of two periods.
    * - R3
      - high
      - An rppd sink passes only 75 % of the threshold shift to the chain
@@ -106,7 +109,7 @@ Findings R1 to R15
        segment's gate at VDD until JOIN, so that the floating drain is not
        charged above VOUT. VOUT moves by at most 23.8 mV at 3.0 V (ff_hot,
        5 mA) and 12.3 mV at 3.6 V, and never leaves 1.2 V +- 3 %
-       (``signoff run --only spec`` at da28af2). Before the gate was held, the join alone
+       (CI at ce07364). Before the gate was held, the join alone
        moved VOUT by 36.1 mV at tt and 5 mA (a run of the count bench at
        c387ed8).
    * - R5
@@ -137,7 +140,7 @@ Findings R1 to R15
        corners.
      - Covered on the schematic. aged40_count_corners reads 2 at ff_hot,
        3 at tt and 5 at ss_cold, and size() gives T_RO at nine points
-       (4.40 ns to 6.12 ns), which is the ring-period sweep (``signoff run --only spec`` at da28af2).
+       (4.40 ns to 6.12 ns), which is the ring-period sweep (CI at ce07364).
    * - R7
      - high
      - Power-up with EN high starts a count before VDD settles, and nothing
@@ -215,12 +218,13 @@ Findings R1 to R15
      - CI logs the time of each stage and each count run. The first
        extracted count run at ss_cold is timed before the count rows land.
      - Partly covered on the schematic. Every count run logs its CPU time.
-       A held run at ss_cold and 3.0 V took 27.8 s to 43.6 s, and the 79
-       count runs of CI 2,491 s, 31.5 s on average, with eight runs at a
-       time on eight cores (``signoff run --only spec`` at da28af2). The step is coarse
-       before START and after EN falls and at most 0.3 ns between, with
-       Gear integration (doc/count_design.rst, Time step of the count
-       bench). The extracted count run is still to come.
+       One held fresh run at ss_cold and 3.0 V took 23.0 s of CPU alone on
+       the machine (the count bench at ce07364). In CI at ce07364 the 79
+       count runs took 2,447 s, 22.2 s to 57.6 s each with up to eight at a
+       time, and CI 98.3 core-minutes in all. The step is at most 0.3 ns
+       with Gear integration and coarse after EN falls
+       (doc/count_design.rst, Time step of the count bench). The extracted
+       count run is still to come.
    * - R12
      - high
      - The fresh sigma is 266 ps to 354 ps rather than 200 ps. The kit's
@@ -266,7 +270,7 @@ Findings R1 to R15
        refuses a design that misses it. The least aged margin is 608 ps at
        ff_hot and 3.6 V in size() (make odometer at 952ecf4), where the
        count bench reads 1 (row count_vdd_aged). At 3.0 V
-       aged40_count_corners reads 2 at ff_hot (``signoff run --only spec`` at da28af2).
+       aged40_count_corners reads 2 at ff_hot (CI at ce07364).
    * - R14
      - medium
      - ngspice runs two threads by default. Eight parallel runs took 32 s of
@@ -567,7 +571,7 @@ key in its state until the part that carries it is built.
        corner. The count bench runs a fresh die at ss_cold, where size()
        finds the least fresh margin at 3.3 V and 3.6 V (row count_vdd_fresh,
        0 at both), and a 40 mV die at ff_hot, where it finds the least aged
-       margin (row count_vdd_aged, 1 at both), ``signoff run --only spec`` at da28af2. The
+       margin (row count_vdd_aged, 1 at both), CI at ce07364. The
        other corners at these supplies are a study outside CI.
      - Count bench without mismatch at 3.3 V and 3.6 V at each signed-off
        corner, fresh and with 40 mV, beside the locked 3.0 V runs, and the
@@ -670,10 +674,10 @@ for the bias switching and the extraction cost.
      - Every count run logs its CPU, and the closing note of the back-end
        issue gives the CPU of one run at ss_cold and of CI.
      - Covered on the schematic. START waits only the fixed start delay,
-       since START low holds the chains at rest. The step is coarse before
-       START and after EN falls. A held run at ss_cold and 3.0 V took
-       27.8 s fresh and 43.6 s at 40 mV, and the 79 count runs 2,491 s of
-       CPU (``signoff run --only spec`` at da28af2). The count runs at 3.3 V and 3.6 V are
+       since START low holds the chains at rest. The step is coarse after EN
+       falls. One held fresh run at ss_cold and 3.0 V took 23.0 s of CPU
+       alone, and in CI at ce07364 the 79 count runs took 2,447 s and CI
+       98.3 core-minutes. The count runs at 3.3 V and 3.6 V are
        four, at the corners of least margin, and the half-width fault uses
        fresh_count_corners.
    * - F2
@@ -726,7 +730,7 @@ for the bias switching and the extraction cost.
        unit feeds about 1 uA into a PMOS diode of its own, and the switch
        and the gain to the sinks come after it. Row ibias_kick holds the
        excursion of the IBIAS pin to 2 mV and reads at most 0.091 mV
-       (``signoff run --only spec`` at da28af2), against 5.0 mV (ss_cold) to 7.7 mV
+       (CI at ce07364), against 5.0 mV (ss_cold) to 7.7 mV
        (ff_hot) at the EN edges of the design of b6c7d3b with the same
        1 pF (a scratch run of that design at 3.0 V, not kept). The
        quiescent current is 59.50 uA at ff_hot and 3.6 V with the feed,
