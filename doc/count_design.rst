@@ -1109,6 +1109,72 @@ The following were not run with the chosen settings:
 * 3.3 V and 3.6 V, the sequences, and the extracted netlist, whose largest
   step that holds S within 2 % must be found again
 
+Counts of the back end
+======================
+
+The figures below are those of the count bench in CI at ce07364, on the
+schematic at 3.0 V unless a supply is given. t_thr, t_first and T_RO are the
+run's own where it shows them (every run with a shrunk pulse), and size()'s
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Fresh, 0 mA and 5 mA
+     - 40 mV
+     - 80 mV
+     - t_thr at 40 mV
+     - T_RO at 40 mV
+     - EN to count at 40 mV
+     - CPU at 40 mV
+   * - tt
+     - 0, 0
+     - 3
+     - 6
+     - 4.158 ns
+     - 4.646 ns
+     - 0.392 us
+     - 39.9 s
+   * - ss_cold
+     - 0, 0
+     - 5
+     - 11
+     - 4.697 ns
+     - 4.440 ns
+     - 0.468 us
+     - 44.5 s
+   * - ff_hot
+     - 0, 0
+     - 2
+     - 4
+     - 3.975 ns
+     - 4.822 ns
+     - 0.366 us
+     - 37.4 s
+
+At 3.3 V and 3.6 V a fresh die at ss_cold reads 0 and a 40 mV die at
+ff_hot reads 1 at both supplies. The 30 fresh samples at tt all read 0, with
+a sigma of the arrival difference of 0.2096 t_thr, and the 30 samples at
+40 mV read 2 (six), 3 (22), 4 (one) and 5 (one). The count model agrees with
+the counter on 76 of the 79 runs and reads one less on samples 4, 16 and 20
+at 40 mV, whose arrival difference less t_thr and t_first lies 0.005 to
+0.034 of T_RO short of two periods. The shrunk pulse of those runs is about
+0.14 ns longer than the arrival difference less t_thr, since the AND of the
+shrinker and the ring enable's gates pass its falling edge later than its
+rising one, and that carries them over the boundary.
+
+The run at tt and 80 mV, worked by hand: OR arrives at 381.558 ns and OS at
+412.505 ns, so the arrival difference is 30.947 ns. XOR rises at
+381.739 ns and LD at 385.898 ns, so t_thr is 4.159 ns. RE rises at
+386.271 ns and CK at 386.471 ns, so t_first is 0.200 ns, and the six rising
+edges of CK up to 409.845 ns give T_RO = 23.374 / 5 = 4.675 ns. Then
+(30.947 - 4.159 - 0.200) / 4.675 = 5.69 periods after the first edge, a
+count of 1 + 5 = 6, which COUNT[3:0] reads. Counting both edges of CK would
+give 12, and the falling edges 5. ``tests/test_count_bench.py`` carries the
+same arithmetic on a faked run with the times of the run at c387ed8.
+
 Earlier design at b43e497
 =========================
 
