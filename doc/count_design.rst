@@ -1172,7 +1172,7 @@ The run at tt and 80 mV, worked by hand: OR arrives at 381.558 ns and OS at
 edges of CK up to 409.845 ns give T_RO = 23.374 / 5 = 4.675 ns. Then
 (30.947 - 4.159 - 0.200) / 4.675 = 5.69 periods after the first edge, a
 count of 1 + 5 = 6, which COUNT[3:0] reads. Counting both edges of CK would
-give 12, and the falling edges 5. ``tests/test_count_bench.py`` carries the
+give 12. ``tests/test_count_bench.py`` carries the
 same arithmetic on a faked run with the times of the run at c387ed8.
 
 Earlier design at b43e497
