@@ -1161,9 +1161,9 @@ a sigma of the arrival difference of 0.2096 t_thr, and the 30 samples at
 the counter on 76 of the 79 runs and reads one less on samples 4, 16 and 20
 at 40 mV, whose arrival difference less t_thr and t_first lies 0.005 to
 0.034 of T_RO short of two periods. The shrunk pulse of those runs is about
-0.14 ns longer than the arrival difference less t_thr, since the AND of the
-shrinker and the ring enable's gates pass its falling edge later than its
-rising one, and that carries them over the boundary.
+0.14 ns longer than the arrival difference less t_thr, which carries them
+over the boundary. The model takes t_thr between the rising edges of XOR
+and LD, and the gates after them were not timed on their own.
 
 The run at tt and 80 mV, worked by hand: OR arrives at 381.558 ns and OS at
 412.505 ns, so the arrival difference is 30.947 ns. XOR rises at
