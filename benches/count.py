@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hatchmeter import aging, count_model, ngspice  # noqa: E402
+from hatchmeter.benches import TRANSIENT_OPTIONS as OPTIONS, TRANSIENT_STEP_NS as STEP_NS  # noqa: E402
 from hatchmeter.design import load_design  # noqa: E402
 
 # stimulus, in ns
@@ -26,13 +27,6 @@ RECOVERY_NS = 400.0
 QUIET_NS = 50.0
 LIMIT_NS = 1500.0
 KICK_WINDOW_NS = 50.0
-
-# transient settings
-# A step of 0.5 ns moves S by 2.7 %, so 0.3 ns is the largest that holds it within 2 %. Coarse
-# steps before START, left by a stop and a resume, saved little and made some later runs stop
-# with 'timestep too small', so only the recovery after EN falls is stepped coarsely.
-STEP_NS = 0.3
-OPTIONS = "rshunt=1e12 klu method=gear"
 
 VOUT_NOMINAL = 1.2
 VOUT_BAND = 0.03
@@ -93,6 +87,8 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None)
         ]
     else:
         lines.append("ben en 0 v = v(enup)")
+        # Coarse steps before START, left by a stop and a resume, saved little and made some later
+        # runs stop with 'timestep too small', so the fine step runs from the start.
         steps = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", f"tran {STEP_NS:g}n {LIMIT_NS:g}n"]
     lines += [
         ".nodeset v(vout)=1.2 v(ibias)=0.75",

@@ -14,14 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hatchmeter import aging, ngspice  # noqa: E402
+from hatchmeter.benches import TRANSIENT_OPTIONS, TRANSIENT_STEP_NS  # noqa: E402
 from hatchmeter.design import load_design  # noqa: E402
 
 EN_AT_NS = 5.0
 STOP_NS = 1000.0
-
-# the step of the count bench (doc/count_design.rst, Time step of the count bench)
-STEP_NS = 0.3
-OPTIONS = "rshunt=1e12 klu method=gear"
 
 
 def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_pulse: bool) -> str:
@@ -41,11 +38,11 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float, timed_
         ".nodeset v(vout)=1.2 v(ibias)=0.75",
         guesses.rstrip(),
         # A large shunt on every node keeps the unpowered chains from a singular first operating point.
-        f".option {OPTIONS}",
+        f".option {TRANSIENT_OPTIONS}",
         ".control",
         # DONE ends the measurement and clears OS and OR, so every figure is taken before it
         f"stop when v(xdut.done) > {0.9 * vdd:g}",
-        f"tran {STEP_NS:g}n {STOP_NS:g}n",
+        f"tran {TRANSIENT_STEP_NS:g}n {STOP_NS:g}n",
         f"meas tran t_start when v(xdut.start)={half:g} rise=1",
         f"meas tran t_stressed when v(xdut.os)={half:g} rise=1",
         f"meas tran t_reference when v(xdut.or)={half:g} rise=1",

@@ -310,7 +310,7 @@ def _environment(monkeypatch, tmp_path, levels):
     design.mkdir()
     figures = {"front": {"corners": {"tt_3": {"t_thr_ps": DESIGN_TT["t_thr_ps"]}}},
                "back": {"corners": {"tt_3": {"t_first_ps": DESIGN_TT["t_first_ps"], "t_ro_ps": DESIGN_TT["t_ro_ps"]}}}}
-    (design / "design.json").write_text(json.dumps({"spec": {"front": {"start_stages": 6}}, "pass_pair": {}, "ldo": {}, "floorplan": {}, **figures}))
+    (design / "design.json").write_text(json.dumps({"spec": {}, "pass_pair": {}, "ldo": {}, "floorplan": {}, **figures}))
     (design / "odometer.xdut.nodeset").write_text(".nodeset v(xdut.start)=0\n")
     (tmp_path / "header.spice").write_text("* tt\n")
     (tmp_path / "cells.spice").write_text("* cells\n")

@@ -278,8 +278,7 @@ def _bench_with_runs(monkeypatch, tmp_path, runs, corner="tt", vdd="3", shift="0
                         "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd,
                         "SIGNOFF_VTH_SHIFT": shift, "SIGNOFF_ILOAD": "0", "HATCHMETER_DESIGN": tmp_path}.items():
         monkeypatch.setenv(name, str(value))
-    design = {"spec": {"front": {"start_stages": 6}},
-              "front": {"corners": corners if corners is not None else
+    design = {"front": {"corners": corners if corners is not None else
                         {"tt_3": {"sigma_ps": 400.0, "t_thr_ps": 4000.0}}},
               "back": {"corners": ring_corners if ring_corners is not None else
                        {"tt_3": {"t_first_ps": 450.0, "t_ro_ps": 4600.0}}}}
