@@ -108,7 +108,7 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None)
     return "\n".join(lines)
 
 
-def read_waves(path: Path) -> dict:
+def read_waves(path: Path, signals: dict = SIGNALS) -> dict:
     """Columns of a wrdata file with one time scale and a header of vector names"""
     try:
         text = path.read_text().splitlines()
@@ -117,10 +117,10 @@ def read_waves(path: Path) -> dict:
     if len(text) < 3:
         raise BenchError(f"{path}: no waveform data")
     names = text[0].split()
-    wanted = ["time", *SIGNALS.values()]
+    wanted = ["time", *signals.values()]
     if names != wanted:
         raise BenchError(f"{path}: columns {' '.join(names)}, expected {' '.join(wanted)}")
-    columns = {key: [] for key in ["time", *SIGNALS]}
+    columns = {key: [] for key in ["time", *signals]}
     keys = list(columns)
     for number, line in enumerate(text[1:], start=2):
         fields = line.split()
@@ -259,7 +259,7 @@ def analyse(waves: dict, vdd: float, model: dict, goes_on: bool) -> dict:
 
 
 def after_en(waves: dict, vdd: float, t_en: float, t_done: float) -> dict:
-    """recovery_us and vout_step_mv of a run that went on past EN falling"""
+    """recovery_us, vout_step_mv and the lowest and highest VOUT of a run that went on past EN falling"""
     time, vout = waves["time"], waves["vout"]
     t_fall = first(time, waves["en"], vdd / 2, False, "EN", t_done)
     band = VOUT_NOMINAL * VOUT_BAND
@@ -276,7 +276,7 @@ def after_en(waves: dict, vdd: float, t_en: float, t_done: float) -> dict:
         recovery = time[last] + share * (time[last + 1] - time[last]) - t_fall
     before = value_at(time, vout, t_en)
     step = max(abs(value - before) for value in vout)
-    return {"recovery_us": recovery * 1e6, "vout_step_mv": step * 1e3}
+    return {"recovery_us": recovery * 1e6, "vout_step_mv": step * 1e3, "vout_low_v": min(vout), "vout_high_v": max(vout)}
 
 
 def main() -> int:
@@ -320,7 +320,7 @@ def main() -> int:
     else:
         names.append("pulse_ns")
     if iload is not None:
-        names += ["recovery_us", "vout_step_mv"]
+        names += ["recovery_us", "vout_step_mv", "vout_low_v", "vout_high_v"]
     missing = [name for name in names if name not in figures]
     if missing:
         print(f"count bench: no figure {', '.join(missing)}", file=sys.stderr)

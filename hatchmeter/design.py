@@ -16,6 +16,7 @@ class Design:
     ldo: dict = None
     front: dict = None
     back: dict = None
+    control: dict = None
     reasoning: list = field(default_factory=list)
 
     def to_dict(self) -> dict:
@@ -26,6 +27,7 @@ class Design:
             "ldo": self.ldo,
             "front": self.front,
             "back": self.back,
+            "control": self.control,
             "floorplan": {"chain_height_um": self.spec.floorplan.chain_height_um},
             "reasoning": list(self.reasoning),
         }

@@ -75,7 +75,7 @@ def odometer(design: dict) -> str:
         f"XPASS {' '.join(PASS_PAIR_NODES[port] for port in pair['ports'])} {pair['cell']}",
     ]
     role = None
-    devices = ldo["devices"] + design["front"]["devices"] + design["back"]["devices"]
+    devices = ldo["devices"] + design["front"]["devices"] + design["back"]["devices"] + design["control"]["devices"]
     names = [device["name"] for device in devices]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -103,7 +103,11 @@ def nodeset(design: dict, instance: str = "xdut") -> str:
         "LS": "0", "LR": "0", "LD": "0", "STARTB": high, "OS": "0", "OR": "0", "XOR": "0", "PULSE": "0",
         "GATE": "{vdd-0.6}", "SGATE": "{vdd-0.6}", "N1": "{vdd-1.0}", "SDRAIN": "1.2", "FB": "0.9", "TAIL": "0.2",
         "MEAS": "0", "MEASB": high, "JD1": high, "JD2": "0", "JOIN": high, "JOINB": "0", "DIODEB": high, "HOLD": "0", "HOLDB": high, "DSETB": high, "DSET": "0",
-        "DONE": "0", "DONEB": high, "CLR": high, "NFULL": high, "REB": high, "RE": "0", "RNB": "0", "CK": "0",
+        "DONE": "0", "DONEB": high, "CLO": high, "CLI": "0", "CLR": high, "NFULL": high, "REB": high, "RE": "0",
+        "RNB": "0", "CK": "0",
+        # measurement control, off while EN is low
+        "PBS": high, "PBN": "0", "PGOUT": "0", "RESET": high, "GOOD": "0", "VLOC": "0", "VHIC": "0", "VHICB": high, "VOKB": high, "VOK": "0",
+        "TRUNB": high, "TRUN": "0", "TCAP": high, "TIMER": "0",
     }
     # the NAND output of the ring is high; its starved stages have no bias and leak to VSS
     nodes["R1"] = high
@@ -116,8 +120,6 @@ def nodeset(design: dict, instance: str = "xdut") -> str:
         nodes.update({f"CB{bit}": high if clock_low else "0", f"X{bit}": high if clock_low else "0",
                       f"Y{bit}": "0" if clock_low else high, f"XF{bit}": "0", f"Z{bit}": high, f"Q{bit}": "0",
                       f"QB{bit}": high})
-    for index in range(1, design["spec"]["front"]["start_stages"]):
-        nodes[f"ST{index}"] = high if index % 2 else "0"
     lines = [f"* operating-point guesses of odometer as {instance}, written by 'hatchmeter emit' from design.json"]
     lines += [f".nodeset v({instance}.{name.lower()})={value}" for name, value in nodes.items()]
     return "\n".join(lines) + "\n"

@@ -74,8 +74,6 @@ class Front:
     sink_length_um: float
     shrinker_length_um: float
     shrinker_load_ff: float
-    start_stages: int
-    start_load_ff: float
 
 
 @dataclass(frozen=True)
@@ -84,6 +82,17 @@ class Back:
     ring_starve_wn_um: float
     ring_starve_wp_um: float
     join_load_ff: float
+
+
+@dataclass(frozen=True)
+class Control:
+    good_trip_v: float
+    good_unit_kohm: float
+    regulation_share: float
+    comparator_tail_ua: float
+    timer_ua: float
+    timer_ns: float
+    timer_margin: float
 
 
 @dataclass(frozen=True)
@@ -128,12 +137,17 @@ RANGES = {
     "front.sink_length_um": (0.45, 10.0),
     "front.shrinker_length_um": (0.45, 10.0),
     "front.shrinker_load_ff": (0.0, 5000.0),
-    "front.start_stages": (2, 40),
-    "front.start_load_ff": (0.0, 50000.0),
     "back.ring_stages": (2, 20),
     "back.ring_starve_wn_um": (0.3, 50.0),
     "back.ring_starve_wp_um": (0.3, 50.0),
     "back.join_load_ff": (0.0, 50000.0),
+    "control.good_trip_v": (2.0, 3.5),
+    "control.good_unit_kohm": (1.0, 500.0),
+    "control.regulation_share": (0.005, 0.2),
+    "control.comparator_tail_ua": (0.2, 20.0),
+    "control.timer_ua": (0.2, 40.0),
+    "control.timer_ns": (5.0, 5000.0),
+    "control.timer_margin": (1.0, 10.0),
 }
 
 SECTIONS = {
@@ -145,6 +159,7 @@ SECTIONS = {
     "ldo": Ldo,
     "front": Front,
     "back": Back,
+    "control": Control,
     "floorplan": Floorplan,
 }
 
@@ -160,6 +175,7 @@ class OdometerSpec:
     ldo: Ldo
     front: Front
     back: Back
+    control: Control
     floorplan: Floorplan
     source: str = ""
 

@@ -23,15 +23,15 @@ def logic_nor(name, output, inputs, role):
     return nor(name, output, inputs, "VDD", LOGIC_WN_UM, LOGIC_WP_UM * len(inputs), SWITCH_L_UM, role)
 
 
-def control(back, start_delayed: str) -> list:
+def control(back) -> list:
     """DONE latch, measurement enable MEAS, the delayed JOIN of the stressed drain, START and the counter clear"""
     found = []
 
-    # DONE: both chains arrived and the shrunk pulse over, while START is high; EN low clears it
+    # DONE: both chains arrived and the shrunk pulse over, while START is high; EN low or RESET clears it
     found += logic_nand("DSN", "DSETB", ["START", "OS", "OR", "PULSEB"], "DONE latch")
     found += logic_inverter("DSET", "DSET", "DSETB", "DONE latch")
     found += logic_nor("DNB", "DONEB", ["DSET", "DONE"], "DONE latch")
-    found += logic_nor("DN", "DONE", ["ENB", "DONEB"], "DONE latch")
+    found += logic_nor("DN", "DONE", ["ENB", "RESET", "DONEB"], "DONE latch")
 
     # measurement enable and its complement, which drive every switch, sink and chain supply
     found += logic_nor("ME", "MEAS", ["ENB", "DONE"], "measurement enable")
@@ -53,12 +53,14 @@ def control(back, start_delayed: str) -> list:
     found += logic_nor("HLD", "HOLD", ["MEAS", "JOIN"], "join delay")
     found += logic_inverter("HLI", "HOLDB", "HOLD", "join delay")
 
-    # START from the start delay, EN and DONE not set
-    found += nand("STN", "STARTB", [start_delayed, "DONEB", "EN"], "VDD", DRIVER_WN_UM * 3, DRIVER_WP_UM, SWITCH_L_UM, "START")
+    # START from the settling timer, EN and DONE not set
+    found += nand("STN", "STARTB", ["TIMER", "DONEB", "EN"], "VDD", DRIVER_WN_UM * 3, DRIVER_WP_UM, SWITCH_L_UM, "START")
     found += inverter("STB", "START", "STARTB", "VDD", DRIVER_WN_UM, DRIVER_WP_UM, SWITCH_L_UM, "START")
 
-    # the counter is held clear while START is low and DONE is not set
-    found += logic_nor("CLR", "CLR", ["START", "DONE"], "counter clear")
+    # the counter is held clear while START is low and DONE is not set, and during RESET
+    found += logic_nor("CLO", "CLO", ["START", "DONE"], "counter clear")
+    found += logic_inverter("CLI", "CLI", "CLO", "counter clear")
+    found += logic_nand("CLR", "CLR", ["CLI", "GOOD"], "counter clear")
     return found
 
 
@@ -126,6 +128,6 @@ def counter() -> list:
     return found
 
 
-def devices(back, start_delayed: str) -> list:
+def devices(back) -> list:
     """Every device of the back end, in the odometer cell"""
-    return control(back, start_delayed) + ring_enable() + ring(back) + counter()
+    return control(back) + ring_enable() + ring(back) + counter()

@@ -20,9 +20,10 @@ SUPPLY_SWITCH_W_UM = 40.0
 
 # sink reference: a half-width bias unit feeds a PMOS diode of its own, which is mirrored
 # through the measurement switch into the sinks' NMOS diode
+# The diode and its mirror take the shortest length, because the mirror's gate charge, thrown
+# onto the 1 uA diode when the measurement switch closes, sets how fast the sinks settle.
 FEED_WIDTH_SHARE = 0.5
-REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM = 0.5, 1.0
-REFERENCE_MIRROR_W_UM = 20.0
+REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM = 0.3, SWITCH_L_UM
 REFERENCE_DIODE_UNITS = 2
 FEED_UA = 1.0
 SINK_UNIT_UA = 40.0
@@ -121,16 +122,14 @@ def shrinker(front) -> list:
     return found
 
 
-def sink_reference(front, bias_w_um: float, bias_l_um: float, sink_w_um: float) -> list:
+def sink_reference(front, bias_w_um: float, bias_l_um: float, sink_w_um: float, mirror_w_um: float) -> list:
     """Feed from IBIAS into a PMOS diode, mirrored through the measurement switch into the sinks' diode"""
-    mirrors = round(REFERENCE_DIODE_UNITS * SINK_UNIT_UA / FEED_UA * REFERENCE_PMOS_W_UM / REFERENCE_MIRROR_W_UM)
     role = "sink reference"
     found = [
         nmos("XMSF", "SREFP", "IBIAS", "VSS", round(bias_w_um * FEED_WIDTH_SHARE, 3), bias_l_um, role),
         pmos("XMSPD", "SREFP", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, role),
     ]
-    found += [pmos(f"XMSPM{index + 1}", "SREFM", "SREFP", "VDD", REFERENCE_MIRROR_W_UM, REFERENCE_PMOS_L_UM, role)
-              for index in range(mirrors)]
+    found.append(pmos("XMSPM", "SREFM", "SREFP", "VDD", mirror_w_um, REFERENCE_PMOS_L_UM, role))
     found.append(pmos("XMSE", "SREFN", "MEASB", "SREFM", 10.0, SWITCH_L_UM, role))
     found += [nmos(f"XMSND{index + 1}", "SREFN", "SREFN", "VSS", sink_w_um, front.sink_length_um, role)
               for index in range(REFERENCE_DIODE_UNITS)]
@@ -138,12 +137,8 @@ def sink_reference(front, bias_w_um: float, bias_l_um: float, sink_w_um: float) 
     return found
 
 
-def start_delayed(front) -> str:
-    """The last node of the start delay"""
-    return f"ST{front.start_stages}"
-
-
-def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: float, sink_units: int) -> list:
+def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: float, sink_units: int,
+            mirror_w_um: float) -> list:
     """Every device of the front end, in the odometer cell"""
     front = spec.front
     found = []
@@ -172,7 +167,7 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     # sink reference
     # The feed and its PMOS diode conduct at all times, so that no measurement edge reaches
     # IBIAS; the switch sits after the diode, and its edges land on SREFP.
-    found += sink_reference(front, bias_w_um, bias_l_um, sink_w_um)
+    found += sink_reference(front, bias_w_um, bias_l_um, sink_w_um, mirror_w_um)
 
     # two equal sinks, their units interleaved in the layout
     for index in range(sink_units):
@@ -183,15 +178,6 @@ def devices(spec: OdometerSpec, bias_w_um: float, bias_l_um: float, sink_w_um: f
     # The switches' wells sit on the sense drains, so that no body effect slows the chain supplies.
     for side_name, drain in SENSE_DRAINS.items():
         found += chain_supply(front, side_name, drain)
-
-    # start delay from EN, which the back end gates into START
-    previous = "EN"
-    start_side = mim_side(front.start_load_ff)
-    for index in range(front.start_stages):
-        output = f"ST{index + 1}"
-        found += inverter(f"ST{index + 1}", output, previous, "VDD", LOGIC_WN_UM, LOGIC_WP_UM, SWITCH_L_UM, "start delay")
-        found.append(mim(f"XCST{index + 1}", output, "VSS", start_side, "start delay"))
-        previous = output
 
     # two identical chains, each shifted back to VDD
     # Until START, every even stage is held low, so that a chain whose supply has just come

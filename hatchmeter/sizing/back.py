@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import count_model, kit
 from ..circuits import back as circuit
-from ..circuits.front import SWITCH_L_UM, start_delayed
+from ..circuits.front import SWITCH_L_UM
 from ..spec import OdometerSpec
 from . import ring
 
@@ -64,9 +64,6 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, front_corners: 
     if back.ring_stages % 2:
         raise ValueError(f"back.ring_stages must be even, so that the NAND and the stages invert an odd number of "
                          f"times and the ring oscillates; got {back.ring_stages}")
-    if spec.front.start_stages % 2:
-        raise ValueError(f"front.start_stages must be even, so that the start delay's last stage follows EN into "
-                         f"START; got {spec.front.start_stages}")
 
     # t_first and T_RO with the counter as load, at every corner and supply
     points = ring.characterise(spec, tables, pass_pair, runs)
@@ -83,4 +80,4 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, front_corners: 
             f"the counter reached 4 after {figures['count_4_ps'] / 1000:.1f} ns")
 
     count_design(front_corners, corners, reasoning)
-    return {"devices": circuit.devices(back, start_delayed(spec.front)), "corners": corners}
+    return {"devices": circuit.devices(back), "corners": corners}

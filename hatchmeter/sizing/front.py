@@ -10,7 +10,8 @@ from ..circuits.front import (FEED_WIDTH_SHARE, LOGIC_WN_UM, LOGIC_WP_UM, REFERE
                               REFERENCE_PMOS_W_UM, SHIFTER_LP_UM, SHIFTER_WN_UM, SHIFTER_WP_UM, SINK_UNIT_UA, SWITCH_L_UM, devices)
 from ..devices import mim_side
 from ..spec import OdometerSpec
-from .characterisation import LOAD_STEP, PERTURB_V, characterise
+from .. import tables as tables_module
+from .characterisation import LOAD_STEP, PERTURB_V, characterise, run_or_read
 
 # The fresh sigma of the arrival difference over 30 samples of the front bench, run R1 of
 # doc/count_design.rst at commit c648a6f. Every margin takes the larger of this and size()'s own.
@@ -76,6 +77,32 @@ def _feed_current(tables, corner, ibias: float, bias_w_um: float, bias_l_um: flo
     return nmos.lookup("ID_W", l=bias_l_um, vgs=vgs, vds=corner.vdd - vsg) * feed_w
 
 
+def _reference_mirror_w(tables, feed_a: float, sink_w_um: float, sink_l_um: float, runs: Path,
+                        vdd: float = 3.0) -> tuple[float, float]:
+    """Width of the reference mirror for the sinks' diode current at tt, and its drain-source voltage
+
+    The narrow diode's threshold differs from the tables' wide devices, so the ratio is simulated
+    on the two devices rather than read from the tables."""
+    nmos = tables.get(kit.HV_NMOS, "tt", 27.0)
+    # the drain sits a switch drop above the sinks' diode
+    vds = vdd - nmos.vgs_for_density(SINK_UNIT_UA * 1e-6 / sink_w_um, l=sink_l_um) - 0.05
+    trial_w = 20.0
+    deck = "\n".join([
+        f"* models {tables_module.model_hash()}",
+        "* reference mirror ratio at tt, 27 C",
+        f".lib {kit.ngspice_models() / kit.MOS_HV_LIB} {kit.MOS_HV_SECTIONS['tt']}",
+        f"vvdd vdd 0 {vdd:g}",
+        f"ifeed srefp 0 {feed_a:.6g}",
+        f"XMSPD srefp srefp vdd vdd {kit.HV_PMOS} w={REFERENCE_PMOS_W_UM:g}u l={REFERENCE_PMOS_L_UM:g}u ng=1",
+        f"vdrain drain 0 {vdd - vds:.4f}",
+        f"XMSPM drain srefp vdd vdd {kit.HV_PMOS} w={trial_w:g}u l={REFERENCE_PMOS_L_UM:g}u ng=1",
+        ".control", "op", "let mirror_ua = i(vdrain) * 1e6", "echo mirror_ua = $&mirror_ua", ".endc", ".end", ""])
+    current = run_or_read(deck, Path(runs) / "reference_mirror", ("mirror_ua",))["mirror_ua"] * 1e-6
+    if current <= 0:
+        raise ValueError(f"the reference mirror carries no current ({current * 1e6:g} uA) in its ratio run")
+    return round(trial_w * REFERENCE_DIODE_UNITS * SINK_UNIT_UA * 1e-6 / current, 2), vds
+
+
 def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: float, bias_l_um: float,
          runs: Path = Path("build/characterise")) -> dict:
     front = spec.front
@@ -107,6 +134,13 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
         f"W/L = {REFERENCE_PMOS_W_UM:g}/{REFERENCE_PMOS_L_UM:g} um; standing current {feeds['tt'] * 1e6:.2f} uA at tt and "
         f"{feeds['ff_hot'] * 1e6:.2f} uA at ff_hot, 3.6 V (tables), part of the quiescent current; the switch and the gain "
         f"to the sinks come after the diode")
+
+    # the reference mirror, its width set for the sinks' diode current at its own drain voltage
+    mirror_w, mirror_vds = _reference_mirror_w(tables, feeds["tt"], sink_w, front.sink_length_um, runs)
+    reasoning.append(
+        f"front: reference mirror XMSPM of W/L = {mirror_w:g}/{REFERENCE_PMOS_L_UM:g} um gives the sinks' diode "
+        f"{REFERENCE_DIODE_UNITS * SINK_UNIT_UA:g} uA from the {feeds['tt'] * 1e6:.2f} uA feed at tt and 3.0 V, with "
+        f"{mirror_vds:.2f} V across it against the diode's own Vsg (ngspice run of the two devices)")
 
     # chain-supply mismatch
     sigma_dv_mv, segments_mv = _sense_sigma_mv(tables, pass_pair, sink_w, sink_units, front.sink_length_um, front.sink_gm_id)
@@ -196,7 +230,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
             + f"), and {choice}; t_thr {t_thr:.0f} ps")
 
     return {
-        "devices": devices(spec, bias_w_um, bias_l_um, sink_w, sink_units),
+        "devices": devices(spec, bias_w_um, bias_l_um, sink_w, sink_units, mirror_w),
+        "reference_mirror_w_um": mirror_w,
         "sink_units": sink_units,
         "sink_w_um": sink_w,
         "sink_ro_kohm": round(sink_ro / 1e3, 2),

@@ -47,8 +47,15 @@ sink_gm_id = 4.0
 sink_length_um = 2.0
 shrinker_length_um = 1.0
 shrinker_load_ff = 10.0
-start_stages = 6
-start_load_ff = 2400.0
+
+[control]
+good_trip_v = 2.8
+good_unit_kohm = 5.0
+regulation_share = 0.03
+comparator_tail_ua = 2.0
+timer_ua = 2.0
+timer_ns = 90.0
+timer_margin = 1.2
 
 [floorplan]
 chain_height_um = 40.0

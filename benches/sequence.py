@@ -1,0 +1,323 @@
+"""Mode-change sequences of the count bench"""
+
+# Run by signoff as a command bench for the cell odometer, from the project's root, with the
+# sequence's name as its argument. It reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in
+# $SIGNOFF_DIR, and prints its figures as 'name = number'.
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import count as bench  # noqa: E402
+from hatchmeter import aging, ngspice  # noqa: E402
+from hatchmeter.benches import TRANSIENT_OPTIONS as OPTIONS, TRANSIENT_STEP_NS as STEP_NS  # noqa: E402
+from hatchmeter.design import load_design  # noqa: E402
+
+BenchError = bench.BenchError
+
+# stimulus, in ns
+EN_AT_NS = 5.0
+EDGE_NS = 0.2
+RAMP_NS = 2000.0
+HOLD_NS = 2000.0
+BROWNOUT_AT_NS = 5000.0
+BROWNOUT_FALL_NS = 500.0
+BROWNOUT_LOW_NS = 500.0
+BROWNOUT_V = 0.5
+PULSE_AT_NS = 200.0
+PULSE_NS = 20.0
+IBIAS_AT_NS = EN_AT_NS + 3000.0
+IBIAS_EDGE_NS = 10.0
+READ_NS = 10.0
+LIMIT_NS = {"ramp": 12000.0, "enpulse": 2000.0, "ibias_late": 40000.0}
+
+# The latches and counter flip-flops are pushed high while VDD is below this, so that they
+# come out of every power-up and brown-out in the state that F3 fears.
+FORCE_BELOW_V = 1.5
+FORCE_UA = 100.0
+FORCED = ("DONE", "Q0", "Q1", "Q2", "Q3")
+
+# The latches charge at 1 V/us, so that their voltage in mV is the time in ns since they started.
+LATCH_A = 1e-6
+LATCH_F = 1e-12
+
+VOUT_NOMINAL = 1.2
+VOUT_BAND = 0.03
+# the reference segment counts as back at rest below this gate-source voltage
+REST_VGS = 0.1
+# GOOD is read only while VDD is above this
+LIVE_V = 1.2
+
+SIGNALS = {
+    "vdd": "v(vdd)", "en": "v(en)", "good": "v(xdut.good)", "trun": "v(xdut.trun)", "start": "v(xdut.start)",
+    "done": "v(xdut.done)", "count0": "v(count0)", "count1": "v(count1)", "count2": "v(count2)",
+    "count3": "v(count3)", "vout": "v(vout)", "ibias": "v(ibias)", "rsgate": "v(xdut.rsgate)",
+    "css": "v(xdut.css)", "csr": "v(xdut.csr)",
+}
+
+
+def forced_cells(cells: str) -> str:
+    """The cell with a current into each forced node while the global node force is high"""
+    lines = cells.splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "odometer"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            sources = [f"GFORCE{node} VSS {node} force 0 {FORCE_UA * 1e-6:g}" for node in FORCED]
+            return "\n".join(lines[:index] + sources + lines[index:]) + "\n"
+    raise BenchError("the netlist holds no subcircuit odometer to force")
+
+
+def supply_points(sequence: str, vdd: float, brownout: bool) -> list:
+    """(ns, V) of VDD"""
+    if sequence != "ramp":
+        return [(0.0, vdd)]
+    points = [(0.0, 0.0), (RAMP_NS, vdd)]
+    if brownout:
+        low = BROWNOUT_AT_NS + BROWNOUT_FALL_NS
+        points += [(BROWNOUT_AT_NS, vdd), (low, BROWNOUT_V), (low + BROWNOUT_LOW_NS, BROWNOUT_V),
+                   (low + BROWNOUT_LOW_NS + RAMP_NS, vdd)]
+    return points
+
+
+def rising_through(points: list, level: float) -> list:
+    """Times in ns at which a piecewise-linear supply rises through level"""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 < level <= v1:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def pwl(points: list) -> str:
+    return "pwl(" + " ".join(f"{at:g}n {value:g}" for at, value in points) + ")"
+
+
+def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brownout: bool) -> str:
+    """One sequence; the step is coarse until the settling timer starts and after the count is read"""
+    half = vdd / 2
+    supply = supply_points(sequence, vdd, brownout)
+    lines = [header.rstrip(), cells.rstrip(), f"* {sequence} sequence",
+             f"vvdd vdd 0 {pwl(supply)}", "vref vref 0 0.9"]
+    if sequence == "ibias_late":
+        lines.append(f"ibias 0 ibias pwl(0 0 {IBIAS_AT_NS:g}n 0 {IBIAS_AT_NS + IBIAS_EDGE_NS:g}n 2u)")
+    else:
+        lines.append("ibias 0 ibias 2u")
+    lines += ["cibias ibias 0 1p",
+              "xdut vdd 0 vout vout vref ibias en count3 count2 count1 count0 odometer",
+              *(f"rcount{bit} count{bit} 0 1meg" for bit in range(4)),
+              "iload vout 0 0"]
+
+    # EN tied to VDD through the ramp, or a pulse of its own
+    if sequence == "ramp":
+        lines.append("ben en 0 v = v(vdd)")
+        # push the latches high while VDD is below FORCE_BELOW_V, in each rise from low supply
+        force = [(0.0, 1.0)]
+        lows = [0.0] + ([BROWNOUT_AT_NS + BROWNOUT_FALL_NS] if brownout else [])
+        for low, ends in zip(lows, rising_through(supply, FORCE_BELOW_V)):
+            force += [(low, 1.0), (ends, 1.0), (ends + 1.0, 0.0)]
+        lines += [".global force", f"vforce force 0 {pwl(sorted(set(force)))}"]
+    elif sequence == "enpulse":
+        lines.append(f"ven en 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g} {PULSE_AT_NS:g}n {vdd:g} "
+                     f"{PULSE_AT_NS + EDGE_NS:g}n 0 {PULSE_AT_NS + PULSE_NS:g}n 0 {PULSE_AT_NS + PULSE_NS + EDGE_NS:g}n {vdd:g})")
+    else:
+        lines.append(f"ven en 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g})")
+
+    # latches that time the runs after the first DONE and after the second, which can only
+    # follow the brown-out
+    second = BROWNOUT_AT_NS + BROWNOUT_FALL_NS
+    lines += [f"bfirst 0 first i = {LATCH_A:g} * 0.5 * (1 + tanh((v(xdut.done) - {half:g}) / 0.05)) * (time > {RAMP_NS * 0.5e-9:g} ? 1 : 0)"
+              if sequence == "ramp" else
+              f"bfirst 0 first i = {LATCH_A:g} * 0.5 * (1 + tanh((v(xdut.done) - {half:g}) / 0.05))",
+              f"cfirst first 0 {LATCH_F:g}",
+              f"bsecond 0 second i = {LATCH_A:g} * 0.5 * (1 + tanh((v(xdut.done) - {half:g}) / 0.05)) * (time > {second * 1e-9:g} ? 1 : 0)",
+              f"csecond second 0 {LATCH_F:g}"]
+
+    # coarse until the timer starts, fine through the measurement, then coarse again
+    steps = ["set nostepsizelimit", f"stop when v(xdut.trun) > {half:g}", f"tran {STEP_NS:g}n {LIMIT_NS[sequence]:g}n",
+             "unset nostepsizelimit", "delete all", f"stop when v(first) > {READ_NS * 1e-3 + 1e-3:g}", "resume"]
+    if sequence == "ramp":
+        steps += ["set nostepsizelimit", "delete all"]
+        if brownout:
+            steps += [f"stop when v(xdut.trun) > {half:g}", "resume", "unset nostepsizelimit", "delete all",
+                      f"stop when v(second) > {READ_NS * 1e-3 + 1e-3:g}", "resume"]
+        else:
+            steps += [f"stop when v(first) > {(HOLD_NS + READ_NS) * 1e-3 + 1e-3:g}", "resume"]
+    lines += [".nodeset v(vout)=1.2 v(ibias)=0.75" if sequence != "ramp" else "", guesses.rstrip() if sequence != "ramp" else "",
+              f".option {OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames", *steps,
+              f"wrdata waves.txt {' '.join(SIGNALS.values())}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def at_level(time: list, values: list, at: float) -> float:
+    return bench.value_at(time, values, at)
+
+
+def count_at(waves: dict, at: float, vdd: float) -> int:
+    return bench.count_read(waves, at, vdd)
+
+
+def rise(waves, key, level, what, after=float("-inf")) -> float:
+    return bench.first(waves["time"], waves[key], level, True, what, after)
+
+
+def fall(waves, key, level, what, after=float("-inf")) -> float:
+    return bench.first(waves["time"], waves[key], level, False, what, after)
+
+
+def measurement(waves: dict, vdd: float, after: float) -> dict:
+    """START, DONE and the count of the first measurement after a time"""
+    half = vdd / 2
+    t_start = rise(waves, "start", half, "START", after)
+    t_done = rise(waves, "done", half, "DONE", t_start)
+    return {"start": t_start, "done": t_done, "count": count_at(waves, t_done + READ_NS * 1e-9, vdd)}
+
+
+def good_edges(waves: dict, rising: bool, after: float = float("-inf")) -> float:
+    """First time after a time at which GOOD crosses half of the VDD of the moment, with VDD above LIVE_V"""
+    time = waves["time"]
+    margin = [good - supply / 2 if supply > LIVE_V else -supply / 2
+              for good, supply in zip(waves["good"], waves["vdd"])]
+    return bench.first(time, margin, 0.0, rising, "GOOD", after)
+
+
+def ramp(waves: dict, vdd: float, brownout: bool) -> dict:
+    """Counts after the power-up and after the brown-out, the power-good trips and the rest after DONE"""
+    time, half = waves["time"], vdd / 2
+    t_good = good_edges(waves, True)
+    first = measurement(waves, vdd, t_good)
+    figures = {"count": first["count"], "trip_rising_v": at_level(time, waves["vdd"], t_good),
+               "start_after_good_ns": (first["start"] - t_good) * 1e9}
+
+    # no START at all before GOOD
+    early = bench.crossings(time, waves["start"], half, True, 0.0)
+    if early and early[0] < t_good:
+        figures["start_after_good_ns"] = (early[0] - t_good) * 1e9
+
+    # EN held high after DONE: the count stays, and the reference segment returns to rest
+    t_done = first["done"]
+    held_at = t_done + HOLD_NS * 1e-9
+    if brownout and held_at > BROWNOUT_AT_NS * 1e-9:
+        raise BenchError(f"DONE at {t_done * 1e9:.0f} ns leaves no {HOLD_NS:g} ns of EN held before the brown-out")
+    figures["count_held_change"] = abs(count_at(waves, held_at, vdd) - first["count"])
+    gate_source = [supply - gate for supply, gate in zip(waves["vdd"], waves["rsgate"])]
+    busy = [at for at, value in zip(time, gate_source) if t_done <= at <= held_at and value > REST_VGS]
+    figures["rest_after_done_us"] = ((busy[-1] - t_done) if busy else 0.0) * 1e6
+
+    if brownout:
+        t_low = good_edges(waves, False, held_at)
+        figures["trip_falling_v"] = at_level(time, waves["vdd"], t_low)
+        t_back = good_edges(waves, True, t_low)
+        second = measurement(waves, vdd, t_back)
+        figures["count_after_brownout"] = second["count"]
+        # a new measurement: the counter was clear between the brown-out and the new START
+        figures["cleared_before_restart"] = int(count_at(waves, t_back, vdd) == 0)
+    return figures
+
+
+def enpulse(waves: dict, vdd: float) -> dict:
+    """The count after an EN low pulse during a measurement, and the delay of START after EN returns"""
+    half = vdd / 2
+    t_en = rise(waves, "en", half, "EN")
+    t_start = rise(waves, "start", half, "START", t_en)
+    t_pulse = fall(waves, "en", half, "EN", t_en)
+    if t_pulse < t_start:
+        raise BenchError(f"EN fell {(t_start - t_pulse) * 1e9:.1f} ns before START, not during a measurement")
+    t_back = rise(waves, "en", half, "EN", t_pulse)
+    second = measurement(waves, vdd, t_back)
+    return {"count": second["count"], "first_start_ns": (t_start - t_en) * 1e9,
+            "restart_ns": (second["start"] - t_back) * 1e9,
+            "restart_share": (second["start"] - t_back) / (t_start - t_en)}
+
+
+def ibias_late(waves: dict, vdd: float, settled: dict) -> dict:
+    """START against IBIAS and VOUT, the chain supplies at START against their settled values, and the count"""
+    time = waves["time"]
+    first = measurement(waves, vdd, 0.0)
+    t_start = first["start"]
+    figures = {"count": first["count"], "start_after_ibias_ns": (t_start - IBIAS_AT_NS * 1e-9) * 1e9,
+               "vout_at_start_v": at_level(time, waves["vout"], t_start)}
+    for key in ("css", "csr"):
+        figures[f"{key}_at_start_v"] = at_level(time, waves[key], t_start)
+        figures[f"{key}_start_mv"] = (figures[f"{key}_at_start_v"] - settled[f"{key}_v"]) * 1e3
+    return figures
+
+
+NAMES = {
+    "ramp": ["count", "trip_rising_v", "start_after_good_ns", "count_held_change", "rest_after_done_us"],
+    "ramp_brownout": ["trip_falling_v", "count_after_brownout", "cleared_before_restart"],
+    "enpulse": ["count", "first_start_ns", "restart_ns", "restart_share"],
+    "ibias_late": ["count", "start_after_ibias_ns", "vout_at_start_v", "css_at_start_v", "csr_at_start_v",
+                   "css_start_mv", "csr_start_mv"],
+}
+
+
+def main(argv: list) -> int:
+    if len(argv) != 2 or argv[1] not in LIMIT_NS:
+        print(f"usage: sequence.py {'|'.join(LIMIT_NS)}", file=sys.stderr)
+        return 2
+    sequence = argv[1]
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.monotonic()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    shift = float(os.environ.get("SIGNOFF_VTH_SHIFT", "0"))
+
+    views = Path(os.environ.get("HATCHMETER_DESIGN", ROOT / "build" / "odometer"))
+    design = load_design(views)
+    guesses = (views / "odometer.xdut.nodeset").read_text()
+    if shift > 0:
+        cells = aging.age(cells, design, shift).text
+
+    # the brown-out follows the power-up on a die with a count to lose
+    brownout = sequence == "ramp" and shift > 0
+    if sequence == "ramp":
+        cells = forced_cells(cells)
+    print(f"sequence bench: {sequence}{' with a brown-out' if brownout else ''}, {corner}, {vdd:g} V, shift "
+          f"{shift * 1e3:g} mV", file=sys.stderr, flush=True)
+    try:
+        settled = design["control"]["corners"].get(corner)
+        if sequence == "ibias_late" and settled is None:
+            raise BenchError(f"design.json has no settled chain supplies for {corner}")
+        ngspice.execute(deck(sequence, header, cells, guesses, vdd, brownout), folder, timeout_s=3600.0,
+                        name=f"{sequence}.sp")
+        waves = bench.read_waves(folder / "waves.txt", SIGNALS)
+        if sequence == "ramp":
+            figures = ramp(waves, vdd, brownout)
+        elif sequence == "enpulse":
+            figures = enpulse(waves, vdd)
+        else:
+            figures = ibias_late(waves, vdd, settled)
+    except (ngspice.NgspiceError, BenchError) as error:
+        print(f"sequence bench: {error}", file=sys.stderr)
+        return 1
+
+    names = NAMES[sequence] + (NAMES["ramp_brownout"] if brownout else [])
+    missing = [name for name in names if name not in figures]
+    if missing:
+        print(f"sequence bench: no figure {', '.join(missing)}", file=sys.stderr)
+        return 1
+    for name in names:
+        print(f"{name} = {figures[name]:.6g}")
+
+    # CPU time of the ngspice run
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
+    print(f"sequence bench: {cpu:.1f} s CPU, {time.monotonic() - wall:.1f} s wall", file=sys.stderr)
+    print(f"cpu_s = {cpu:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
