@@ -87,8 +87,10 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None)
         ]
     else:
         lines.append("ben en 0 v = v(enup)")
-        # Coarse steps before START, left by a stop and a resume, saved little and made some later
-        # runs stop with 'timestep too small', so the fine step runs from the start.
+        # Coarse steps before START, left by a stop and a resume, made runs stop with 'timestep
+        # too small' where the settling timer's edge fell inside a coarse step (tt, 3.0 V, at
+        # 0cffcef), and coarse steps only until the timer starts saved 5 %, so the fine step runs
+        # from the start.
         steps = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", f"tran {STEP_NS:g}n {LIMIT_NS:g}n"]
     lines += [
         ".nodeset v(vout)=1.2 v(ibias)=0.75",

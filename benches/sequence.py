@@ -26,8 +26,8 @@ EN_AT_NS = 5.0
 EDGE_NS = 0.2
 RAMP_NS = 2000.0
 HOLD_NS = 2000.0
-BROWNOUT_AT_NS = 5000.0
-BROWNOUT_FALL_NS = 500.0
+BROWNOUT_AT_NS = 6000.0
+BROWNOUT_FALL_NS = 2000.0
 BROWNOUT_LOW_NS = 500.0
 BROWNOUT_V = 0.5
 PULSE_AT_NS = 200.0
@@ -35,13 +35,19 @@ PULSE_NS = 20.0
 IBIAS_AT_NS = EN_AT_NS + 3000.0
 IBIAS_EDGE_NS = 10.0
 READ_NS = 10.0
-LIMIT_NS = {"ramp": 12000.0, "enpulse": 2000.0, "ibias_late": 40000.0}
+WINDOW_NS = 60.0
+LIMIT_NS = {"ramp": 16000.0, "enpulse": 2000.0, "ibias_late": 20000.0}
 
 # The latches and counter flip-flops are pushed high while VDD is below this, so that they
 # come out of every power-up and brown-out in the state that F3 fears.
 FORCE_BELOW_V = 1.5
 FORCE_UA = 100.0
 FORCED = ("DONE", "Q0", "Q1", "Q2", "Q3")
+
+# Breakpoints every CLOCK_NS bound the step while it is coarse. With only the run's default
+# bound (a fiftieth of the run) IBIAS-late runs stopped with 'timestep too small' where the
+# pin's diode began to conduct, and with 50 ns the power-up did where GOOD rose (tt, at 0cffcef).
+CLOCK_NS = 20.0
 
 # The latches charge at 1 V/us, so that their voltage in mV is the time in ns since they started.
 LATCH_A = 1e-6
@@ -111,7 +117,8 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
         lines.append(f"ibias 0 ibias pwl(0 0 {IBIAS_AT_NS:g}n 0 {IBIAS_AT_NS + IBIAS_EDGE_NS:g}n 2u)")
     else:
         lines.append("ibias 0 ibias 2u")
-    lines += ["cibias ibias 0 1p",
+    clock = " ".join(f"{index * CLOCK_NS:g}n {index % 2}m" for index in range(int(LIMIT_NS[sequence] / CLOCK_NS) + 1))
+    lines += ["cibias ibias 0 1p", f"vclock clock 0 pwl({clock})", "rclock clock 0 1k",
               "xdut vdd 0 vout vout vref ibias en count3 count2 count1 count0 odometer",
               *(f"rcount{bit} count{bit} 0 1meg" for bit in range(4)),
               "iload vout 0 0"]
@@ -131,28 +138,51 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
     else:
         lines.append(f"ven en 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g})")
 
-    # latches that time the runs after the first DONE and after the second, which can only
-    # follow the brown-out
-    second = BROWNOUT_AT_NS + BROWNOUT_FALL_NS
-    lines += [f"bfirst 0 first i = {LATCH_A:g} * 0.5 * (1 + tanh((v(xdut.done) - {half:g}) / 0.05)) * (time > {RAMP_NS * 0.5e-9:g} ? 1 : 0)"
-              if sequence == "ramp" else
-              f"bfirst 0 first i = {LATCH_A:g} * 0.5 * (1 + tanh((v(xdut.done) - {half:g}) / 0.05))",
-              f"cfirst first 0 {LATCH_F:g}",
-              f"bsecond 0 second i = {LATCH_A:g} * 0.5 * (1 + tanh((v(xdut.done) - {half:g}) / 0.05)) * (time > {second * 1e-9:g} ? 1 : 0)",
-              f"csecond second 0 {LATCH_F:g}"]
+    # Latches that charge at 1 V/us while their condition holds, so that their voltage in mV is
+    # the time in ns it has held: DONE after the first and after the second push on the latches
+    # has ended, GOOD before and after the brown-out, and RESET in the brown-out.
+    pushed = rising_through(supply, FORCE_BELOW_V) if sequence == "ramp" else []
+    first_after = pushed[0] + 100.0 if pushed else 0.0
+    second_after = pushed[-1] + 100.0 if brownout else LIMIT_NS[sequence]
+    brownout_at = BROWNOUT_AT_NS if brownout else LIMIT_NS[sequence]
+    latches = {
+        "first": (f"v(xdut.done) - {half:g}", first_after, LIMIT_NS[sequence]),
+        "second": (f"v(xdut.done) - {half:g}", second_after, LIMIT_NS[sequence]),
+        "good": (f"v(xdut.good) - {half:g}", 0.0, brownout_at),
+        "again": (f"v(xdut.good) - {half:g}", second_after, LIMIT_NS[sequence]),
+        "reset": ("v(xdut.reset) - 1", brownout_at, LIMIT_NS[sequence]),
+    }
+    for name, (level, begins, ends) in latches.items():
+        window = f"(time > {begins * 1e-9:g} ? 1 : 0)" if begins > 0 else "1"
+        lines += [f"b{name} 0 {name} i = {LATCH_A:g} * 0.5 * (1 + tanh(({level}) / 0.05)) * {window}"
+                  + (f" * (time < {ends * 1e-9:g} ? 1 : 0)" if ends < LIMIT_NS[sequence] else ""),
+                  f"c{name} {name} 0 {LATCH_F:g}"]
 
-    # coarse until the timer starts, fine through the measurement, then coarse again
-    steps = ["set nostepsizelimit", f"stop when v(xdut.trun) > {half:g}", f"tran {STEP_NS:g}n {LIMIT_NS[sequence]:g}n",
-             "unset nostepsizelimit", "delete all", f"stop when v(first) > {READ_NS * 1e-3 + 1e-3:g}", "resume"]
-    if sequence == "ramp":
-        steps += ["set nostepsizelimit", "delete all"]
-        if brownout:
-            steps += [f"stop when v(xdut.trun) > {half:g}", "resume", "unset nostepsizelimit", "delete all",
-                      f"stop when v(second) > {READ_NS * 1e-3 + 1e-3:g}", "resume"]
-        else:
-            steps += [f"stop when v(first) > {(HOLD_NS + READ_NS) * 1e-3 + 1e-3:g}", "resume"]
-    lines += [".nodeset v(vout)=1.2 v(ibias)=0.75" if sequence != "ramp" else "", guesses.rstrip() if sequence != "ramp" else "",
-              f".option {OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames", *steps,
+    # Coarse steps while nothing switches and fine steps from GOOD rising or falling for
+    # WINDOW_NS, and from the timer's start until the count is read. A coarse step across the
+    # rise of GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep
+    # too small'. The power-up starts from every node at 0 V, and the EN pulse runs fine throughout.
+    read = f"{(READ_NS + 1) * 1e-3:g}"
+    window = f"{WINDOW_NS * 1e-3:g}"
+    coarse, fine = ["set nostepsizelimit"], ["unset nostepsizelimit"]
+    start = f"tran {STEP_NS:g}n {LIMIT_NS[sequence]:g}n" + (" uic" if sequence == "ramp" else "")
+    if sequence == "enpulse":
+        phases = [([], f"v(first) > {read}")]
+    else:
+        phases = [(coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(good) > {window}"),
+                  (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(first) > {read}")]
+    if sequence == "ramp" and not brownout:
+        phases.append((coarse, f"v(first) > {(HOLD_NS + READ_NS + 1) * 1e-3:g}"))
+    elif brownout:
+        phases += [(coarse, "v(reset) > 0.001"), (fine, f"v(reset) > {window}"),
+                   (coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(again) > {window}"),
+                   (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(second) > {read}")]
+    steps = []
+    for index, (setting, condition) in enumerate(phases):
+        steps += setting + ([] if index == 0 else ["delete all"]) + [f"stop when {condition}", start if index == 0 else "resume"]
+    if sequence != "ramp":
+        lines += [".nodeset v(vout)=1.2 v(ibias)=0.75", guesses.rstrip()]
+    lines += [f".option {OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames", *steps,
               f"wrdata waves.txt {' '.join(SIGNALS.values())}", ".endc", ".end", ""]
     return "\n".join(lines)
 

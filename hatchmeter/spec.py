@@ -88,6 +88,7 @@ class Back:
 class Control:
     good_trip_v: float
     good_unit_kohm: float
+    good_tail_ua: float
     regulation_share: float
     comparator_tail_ua: float
     timer_ua: float
@@ -143,6 +144,7 @@ RANGES = {
     "back.join_load_ff": (0.0, 50000.0),
     "control.good_trip_v": (2.0, 3.5),
     "control.good_unit_kohm": (1.0, 500.0),
+    "control.good_tail_ua": (0.2, 40.0),
     "control.regulation_share": (0.005, 0.2),
     "control.comparator_tail_ua": (0.2, 20.0),
     "control.timer_ua": (0.2, 40.0),

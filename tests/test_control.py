@@ -187,10 +187,6 @@ GLITCHES = {"trun": ("timer_ns", (35.0, 37.0)), "timer": ("start_ns", (60.0, 62.
             "good": ("good_ns", (12.0, 14.0)), "vok": ("vok_ns", (12.0, 14.0))}
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: replica_figures times every signal from its first rise through half VDD, so a glitch sets the "
-    "figure; in the ff_hot replica of the default design VOK is high from 11.8 to 13.9 ns and for good from 25.0 ns, "
-    "EN rising at 5.1 ns, and design.json takes vok_ns 6.7 ns from the glitch instead of 19.9 ns"))
 @pytest.mark.parametrize("signal", GLITCHES)
 def test_glitch_before_the_lasting_rise_is_not_timed(signal):
     key, glitch = GLITCHES[signal]
@@ -219,7 +215,7 @@ def test_read_columns_of_a_good_file(tmp_path):
 
 
 def test_read_columns_of_a_missing_file_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(control.ControlError, match="no waveform file"):
         control.read_columns(tmp_path / "waves.txt")
 
 
@@ -236,20 +232,16 @@ def test_read_columns_short_line_fails(tmp_path):
 
 
 def test_read_columns_unreadable_number_fails(tmp_path):
-    with pytest.raises(ValueError):
+    with pytest.raises(control.ControlError, match="waves.txt:3: not a number"):
         control.read_columns(_waves(tmp_path, [HEADER, ROWS[0], ROWS[1].replace("0.7", "1.5e-0x"), ROWS[2]]))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: read_columns takes 'nan' and 'inf' as samples, so a garbled "
-                                       "waveform reaches the settling and timer figures")
 @pytest.mark.parametrize("garbled", ["nan", "inf", "-inf"])
 def test_read_columns_non_finite_number_fails(tmp_path, garbled):
     with pytest.raises(control.ControlError):
         control.read_columns(_waves(tmp_path, [HEADER, ROWS[0], ROWS[1].replace("0.1 0.1", f"{garbled} 0.1"), ROWS[2]]))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: read_columns never reads the header, so columns written in "
-                                       "another order or of other signals are taken as EN, TIMER, GOOD and so on")
 def test_read_columns_wrong_header_fails(tmp_path):
     swapped = HEADER.replace("v(xdut.css) v(xdut.csr)", "v(xdut.csr) v(xdut.css)")
     with pytest.raises(control.ControlError):
@@ -365,7 +357,7 @@ def test_power_good_trip_against_the_divider(design_dict, tmp_path):
     devices.append(diode)
 
     # sweep VDD with EN high
-    sources = [f"vvdd VDD 0 {VDD:g}", "venb ENB 0 0", "vvref VREF 0 0.9", f"isrefp SREFP 0 {REFERENCE_FEED_UA:g}u"]
+    sources = [f"vvdd VDD 0 {VDD:g}", "venb ENB 0 0", "ven EN VDD 0", "vvref VREF 0 0.9", f"isrefp SREFP 0 {REFERENCE_FEED_UA:g}u"]
     vdd, nodes = _dc_sweep(tmp_path, "power-good trip at tt, 27 C, VDD swept", devices, sources, "vvdd 2.6 3.0 1m",
                            ["GOOD"], resistors=True)
     trip_v = _crossing(vdd, [good - supply / 2 for good, supply in zip(nodes["GOOD"], vdd)], 0.0)

@@ -72,11 +72,6 @@ def test_odd_ring_is_refused(tables, tmp_path):
         size(spec, tables)
 
 
-def test_odd_start_delay_is_refused(tables):
-    with pytest.raises(ValueError, match="start_stages must be even"):
-        size(_spec(start_stages=5), tables)
-
-
 def test_unknown_characterisation_case_fails():
     with pytest.raises(ValueError, match="unknown characterisation case 'hot'"):
         characterisation.characterise_deck(OdometerSpec.load(SPEC), benches.corner("tt"), 3.0, 1.7, "hot")

@@ -33,8 +33,9 @@ def control(back) -> list:
     found += logic_nor("DNB", "DONEB", ["DSET", "DONE"], "DONE latch")
     found += logic_nor("DN", "DONE", ["ENB", "RESET", "DONEB"], "DONE latch")
 
-    # measurement enable and its complement, which drive every switch, sink and chain supply
-    found += logic_nor("ME", "MEAS", ["ENB", "DONE"], "measurement enable")
+    # measurement enable and its complement, which drive every switch, sink and chain supply; RESET
+    # keeps the segments in normal operation while VDD is not good
+    found += logic_nor("ME", "MEAS", ["ENB", "DONE", "RESET"], "measurement enable")
     found += inverter("MSB", "MEASB", "MEAS", "VDD", DRIVER_WN_UM, DRIVER_WP_UM, SWITCH_L_UM, "measurement enable")
 
     # The stressed drain rejoins VOUT only once MEAS has been low for the JOIN delay, so

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 from .. import kit, netlist, ngspice
 from .. import tables as tables_module
 from ..circuits import control as circuit
-from ..circuits.front import FEED_UA, REFERENCE_PMOS_W_UM, SINK_UNIT_UA
+from ..circuits.front import FEED_UA, REFERENCE_PMOS_L_UM, REFERENCE_PMOS_W_UM, SINK_UNIT_UA
 from ..spec import OdometerSpec
 from .characterisation import pool_size
 from .ldo import _rppd_length_um, _snap
@@ -64,7 +64,7 @@ def window_width_um(table, tail_a: float, offset_v: float) -> float:
     half = tail_a / 2
     wide = table.vgs_for_density(half / circuit.PAIR_W_UM, l=circuit.PAIR_L_UM, vds=1.0, vsb=VSB)
     density = table.lookup("ID_W", l=circuit.PAIR_L_UM, vgs=wide + offset_v, vds=1.0, vsb=VSB)
-    return _snap(half / density)
+    return half / density
 
 
 def timer_delay_ns(cap_ff: float, current_ua: float, vdd: float, trip_share: float = 0.5) -> float:
@@ -94,32 +94,49 @@ def replica_deck(design: dict, corner: kit.Corner, vdd: float, stop_ns: float) -
              ".option rshunt=1e12 klu method=gear",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 0.5n {stop_ns:g}n",
-             "wrdata waves.txt v(en) v(xdut.timer) v(xdut.good) v(xdut.vok) v(xdut.css) v(xdut.csr) v(xdut.srefn) "
-             "v(xdut.tcap) v(xdut.trun)",
+             "wrdata waves.txt " + " ".join(f"v({name})" if name == "en" else f"v(xdut.{name})" for name in SIGNALS),
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def read_columns(path: Path) -> dict:
-    lines = path.read_text().splitlines()
+    """Columns of the replica's wrdata file, checked against its header"""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ControlError(f"no waveform file {path} ({error.strerror})") from error
     if len(lines) < 3:
         raise ControlError(f"{path}: no waveform data")
+    wanted = ["time", *(f"v({name})" if name == "en" else f"v(xdut.{name})" for name in SIGNALS)]
+    if lines[0].split() != wanted:
+        raise ControlError(f"{path}: columns {lines[0].strip()}, expected {' '.join(wanted)}")
     columns = {key: [] for key in ("time", *SIGNALS)}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(columns):
             raise ControlError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
-        for key, field in zip(columns, fields):
-            columns[key].append(float(field))
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ControlError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(map(math.isfinite, values)):
+            raise ControlError(f"{path}:{number}: not a finite number in '{line.strip()}'")
+        for key, value in zip(columns, values):
+            columns[key].append(value)
     return columns
 
 
 def rise_time(time: list, values: list, level: float, what: str) -> float:
+    """The last rise through level, the one that lasts; the timer restarts whenever one of its
+    conditions drops, so an earlier glitch must not set a figure"""
+    found = None
     for index in range(1, len(time)):
         if values[index - 1] < level <= values[index]:
             share = (level - values[index - 1]) / (values[index] - values[index - 1])
-            return time[index - 1] + share * (time[index] - time[index - 1])
-    raise ControlError(f"{what} never rose through {level:g} V")
+            found = time[index - 1] + share * (time[index] - time[index - 1])
+    if found is None:
+        raise ControlError(f"{what} never rose through {level:g} V")
+    return found
 
 
 def settled_at(time: list, values: list, final: float, tolerance: float) -> float:
@@ -185,11 +202,13 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
         f"{vref:g} V x {total}/{bottom} = {trip:.3f} V; {REPLICA_VDD / (total * control.good_unit_kohm * 1e3) * 1e6:.1f} uA at "
         f"{REPLICA_VDD:g} V, only while EN is high")
 
-    # comparators: tails mirrored from the sink reference's diode, switched on by EN
+    # comparators: tails copied from the sinks' diode; the window's narrow input device is the
+    # widest that any corner needs, so that the window is nowhere wider than its share of VREF
     tail_w = max(_snap(sink_w_um * control.comparator_tail_ua / SINK_UNIT_UA), kit.HV_PMOS_MIN_W_UM)
-    table = tables.get(kit.HV_NMOS, "tt", 27.0)
     offset = control.regulation_share * vref
-    window_w = window_width_um(table, tail, offset)
+    widest = max(window_width_um(tables.get(kit.HV_NMOS, corner.process, corner.temp), tail, offset)
+                 for corner in kit.CORNERS.values())
+    window_w = math.ceil(round(widest * 100, 6)) / 100
     if not 0 < window_w < circuit.PAIR_W_UM:
         raise ControlError(f"the regulation window needs an input device of {window_w:g} um against "
                            f"{circuit.PAIR_W_UM:g} um")
@@ -199,7 +218,7 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
         f"control: comparator tails of W/L = {tail_w:g}/{sink_l_um:g} um, {control.comparator_tail_ua:g} uA copied from the "
         f"sinks' diode, so they draw nothing outside a measurement; the regulation window's input devices are {window_w:g} um against {circuit.PAIR_W_UM:g} um, an offset "
         f"of " + ", ".join(f"{value * 1e3:.1f} mV ({value / vref * 100:.2f} %) at {name}" for name, value in offsets.items())
-        + f" (tables, aimed at {control.regulation_share * 100:g} % of VREF at tt)")
+        + f" (tables, at most {control.regulation_share * 100:g} % of VREF at every corner)")
 
     # settling timer: a copy of the sink current into a MIM from VDD
     timer_w = _snap(sink_w_um * control.timer_ua / SINK_UNIT_UA)
@@ -210,9 +229,14 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
         f"control: settling timer of {cap_ff:.0f} fF ({side:g} um square MIM) charged by a copy of the sink current, "
         f"W = {timer_w:g} um for {control.timer_ua:g} uA; hand estimate {timer_delay_ns(cap_ff, control.timer_ua, REPLICA_VDD):.0f} ns "
         f"at {REPLICA_VDD:g} V with the inverter tripping at half VDD")
-    # the power-good comparator's own diode, fed from SREFP at the tail current
-    bias_w = max(_snap(REFERENCE_PMOS_W_UM * control.comparator_tail_ua / FEED_UA), kit.HV_PMOS_MIN_W_UM)
-    return SimpleNamespace(bias_w_um=bias_w, good_units=total, good_bottom_units=bottom, good_unit_l_um=unit_l, trip_v=round(trip, 4),
+    # the power-good comparator's own diode, fed from SREFP at its tail current
+    bias_w = max(_snap(REFERENCE_PMOS_W_UM * control.good_tail_ua / FEED_UA), kit.HV_PMOS_MIN_W_UM)
+    good_tail_w = _snap(tail_w * control.good_tail_ua / control.comparator_tail_ua)
+    reasoning.append(
+        f"control: the power-good comparator runs at {control.good_tail_ua:g} uA from its own diode (W/L = "
+        f"{good_tail_w:g}/{sink_l_um:g} um), fed from SREFP by a PMOS of W/L = {bias_w:g}/{REFERENCE_PMOS_L_UM:g} um "
+        f"through a switch that EN closes")
+    return SimpleNamespace(bias_w_um=bias_w, good_tail_w_um=good_tail_w, good_units=total, good_bottom_units=bottom, good_unit_l_um=unit_l, trip_v=round(trip, 4),
                            tail_w_um=tail_w, tail_l_um=sink_l_um, window_w_um=window_w, timer_w_um=timer_w, timer_side_um=side,
                            timer_cap_ff=round(cap_ff, 1),
                            window_offset_mv={name: round(value * 1e3, 2) for name, value in offsets.items()})

@@ -225,10 +225,9 @@ While the measurement enable MEAS is high, the front end turns the threshold shi
 | Enable | XPENB, XNENB | ENB, the complement of EN |
 | Measurement switches | XSWD, XSWGN, XSWGP, XSWDS, XSWGH | Join the stressed sense segment to VOUT and GATE while JOIN is high, and diode-connect it while MEAS is high and JOIN low. From the end of a measurement until JOIN its gate is held at VDD (HOLDB), so that it cannot charge its floating drain |
 | | XSWRG, XSWRD, XSWRS | Hold the reference sense segment with gate and drain on VDD while MEAS is low, and diode-connect it while MEAS is high |
-| Sink reference | XMSF, XMSPD, XMSPM1, XMSPM2, XMSE, XMSND1, XMSND2, XMSOFF | A bias unit at half width (XMSF) feeds about 1 uA from IBIAS into a PMOS diode of its own (SREFP) at all times. Two 20 um PMOS mirror it 80 times through the switch XMSE, on while MEAS is high, into the sinks' NMOS diode of two sink units |
+| Sink reference | XMSF, XMSPD, XMSPM, XMSE, XMSND1, XMSND2, XMSOFF | A bias unit at half width (XMSF) feeds about 1 uA from IBIAS into a PMOS diode of its own (SREFP) at all times. XMSPM mirrors it to 80 uA through the switch XMSE, on while MEAS is high, into the sinks' NMOS diode of two sink units. Both PMOS are at L = 0.45 um, and size() sets the mirror's width from an ngspice run of the two devices at tt, because the narrow diode's threshold is not the tables' |
 | Sinks | XMKS1 to XMKS36, XMKR1 to XMKR36 | Two equal sinks of 36 units of 40 uA, one on each sense drain |
 | Chain supplies | XCSS, XCSR, XCDS, XCDR | Each chain supply is joined to its sense drain while MEAS is high and held at VSS while it is low, with a 5 pF MIM decoupling capacitor. The switches' wells sit on the sense drains |
-| Start delay | XPST1 to XNST6, XCST1 to XCST6 | Six loaded inverters from EN to ST6, about 80 ns, long enough for the chain supplies to settle. The back end gates ST6 into START. The settling timer of the next issue replaces it |
 | Delay chains | XPCS1 to XNCS96, XPCR1 to XNCR96 | Two identical chains of `chain_stages` inverters on their chain supplies, each stage loaded by a MIM of `chain_load_ff`. Every even stage is held low until START, so a chain starts from its resting pattern |
 | Level shifters | XLNS, XLPS, XLNR, XLPR and the output inverters | Restore both chain outputs (OS, OR) to VDD, cleared while MEAS is low |
 | XOR | XXPA to XXND | A symmetric XOR of OS and OR, in which each input drives the top of one stack and the bottom of the other |
@@ -279,25 +278,25 @@ The back end turns the shrunk pulse into a count and ends the measurement on chi
 
 | Block | Devices | Function |
 |---|---|---|
-| DONE latch | XPDSNA to XNDSND, XPDSET, XNDSET, the NOR latch XNDNA to XPDNBB | Set through a NAND4 of START, OS, OR and PULSEB, so only while START is high, once both chains have arrived and the shrunk pulse has ended. EN low clears it |
-| Measurement enable | XNMEA to XPMEB, XPMSB, XNMSB | MEAS = EN and not DONE, and its complement MEASB from a 4/8 um inverter. They drive every switch, the sink reference and the chain supplies |
+| DONE latch | XPDSNA to XNDSND, XPDSET, XNDSET, the NOR latch of DN and DNB | Set through a NAND4 of START, OS, OR and PULSEB, so only while START is high, once both chains have arrived and the shrunk pulse has ended. EN low or RESET clears it |
+| Measurement enable | XNMEA to XPMEC, XPMSB, XNMSB | MEAS = EN and GOOD and not DONE, and its complement MEASB from a 4/8 um inverter. They drive every switch, the sink reference and the chain supplies |
 | Join delay | XPJD1 to XNJD2, XCJD1, XCJD2, the NOR gates JN and HLD, the NAND DIO and their inverters | JOIN rises two loaded inverters (`join_load_ff` each) after MEAS falls and falls with MEAS. DIODEB closes the stressed segment's diode switch only once JOIN is low, and HOLDB holds its gate at VDD between MEAS falling and JOIN |
-| START | XPSTNA to XNSTNC, XPSTB, XNSTB | STARTB = NAND3(ST6, DONEB, EN) and START its inverse, a 4/8 um driver for both chain inputs. START falls at once when EN falls or DONE is set |
-| Counter clear | XNCLRA to XPCLRB | CLR = NOR(START, DONE): the counter is clear while START is low and DONE is not set |
+| START | XPSTNA to XNSTNC, XPSTB, XNSTB | STARTB = NAND3(TIMER, DONEB, EN) and START its inverse, a 4/8 um driver for both chain inputs. START falls at once when EN falls, the timer is discharged or DONE is set |
+| Counter clear | the NOR CLO, the inverter CLI and the NAND CLR | CLR = NOR(START, DONE) or RESET: the counter is clear while START is low and DONE is not set, and while VDD is not good |
 | Ring enable | XPFULA to XNFULD, XPRENA to XNREND, XPRE, XNRE | RE = START and PULSE and NFULL and DONEB, where NFULL = NAND4(Q0 to Q3), so the count stops at 15 |
 | Ring oscillator | XPRNGA to XNRNGB, XRSP1 to XRSN4, XRIP1 to XRIN4, XRBP, XRBN, XRBOFF, XPCK, XNCK | A NAND2 of RE and the last stage, then `ring_stages` inverters starved by a PMOS on RSGATE and an NMOS on RNB. RNB is a diode fed by XRBP, a PMOS copy of a reference sense unit on RSGATE, so the ring runs on a current mirrored off the reference sense path. CK is the NAND output inverted |
 | Counter | per bit: CB, T*A to T*D, Y, XF, Q, QB and the output inverter CO | Four master-slave toggle flip-flops of transmission gates, each counting rising edges of its clock. CK clocks bit 0 and QB of each bit clocks the next. A NOR in each latch loop clears the bit to Q = 0 while CLR is high, whatever the clock. COUNT[3:0] are QB inverted by a 2/4 um inverter |
 
 | Signal | Asserted when | Cleared when |
 |---|---|---|
-| MEAS | EN high and DONE not set | EN low or DONE |
-| START | the start delay's ST6 high, EN high and DONE not set | EN low or DONE, at once |
+| MEAS | EN high, VDD good and DONE not set | EN low, RESET or DONE |
+| START | TIMER high, EN high and DONE not set | EN low, TIMER low (RESET, or VOUT out of regulation) or DONE, at once |
 | Ring enable RE | START, PULSE, a count below 15 and DONE not set | any of these false |
-| DONE | OS and OR high and PULSE low, while START is high | EN low |
-| CLR | START low and DONE not set | START high or DONE |
+| DONE | OS and OR high and PULSE low, while START is high | EN low or RESET |
+| CLR | RESET, or START low and DONE not set | START high or DONE, while VDD is good |
 | JOIN | MEAS low for two loaded inverter delays | MEAS high, at once |
 
-After DONE the sinks turn off, the chain supplies are disconnected and pulled to VSS, the diode connections open and the reference segment returns to zero gate-source voltage, since all of them follow MEAS. The stressed sense drain rejoins VOUT at JOIN. The count stays on COUNT[3:0] for as long as EN is high. The power-on reset, the power-good detector and the settling timer follow in the next issue, so EN low is the only clear of DONE today.
+After DONE the sinks turn off, the chain supplies are disconnected and pulled to VSS, the diode connections open and the reference segment returns to zero gate-source voltage, since all of them follow MEAS. The stressed sense drain rejoins VOUT at JOIN. The count stays on COUNT[3:0] for as long as EN is high. The measurement control below adds RESET and the settling timer.
 
 ## Count model
 
