@@ -36,6 +36,9 @@ IBIAS_AT_NS = EN_AT_NS + 3000.0
 IBIAS_EDGE_NS = 10.0
 READ_NS = 10.0
 WINDOW_NS = 60.0
+# the fine steps of the power-up and the brown-out start at these supplies
+MARK_RISING_V = 2.6
+MARK_FALLING_V = 2.95
 LIMIT_NS = {"ramp": 16000.0, "enpulse": 2000.0, "ibias_late": 20000.0}
 
 # The latches and counter flip-flops are pushed high while VDD is below this, so that they
@@ -94,6 +97,15 @@ def supply_points(sequence: str, vdd: float, brownout: bool) -> list:
     return points
 
 
+def falling_through(points: list, level: float) -> list:
+    """Times in ns at which a piecewise-linear supply falls through level"""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 > level >= v1:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
 def rising_through(points: list, level: float) -> list:
     """Times in ns at which a piecewise-linear supply rises through level"""
     found = []
@@ -130,7 +142,7 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
         force = [(0.0, 1.0)]
         lows = [0.0] + ([BROWNOUT_AT_NS + BROWNOUT_FALL_NS] if brownout else [])
         for low, ends in zip(lows, rising_through(supply, FORCE_BELOW_V)):
-            force += [(low, 1.0), (ends, 1.0), (ends + 1.0, 0.0)]
+            force += ([(low - 1.0, 0.0)] if low > 0 else []) + [(low, 1.0), (ends, 1.0), (ends + 1.0, 0.0)]
         lines += [".global force", f"vforce force 0 {pwl(sorted(set(force)))}"]
     elif sequence == "enpulse":
         lines.append(f"ven en 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g} {PULSE_AT_NS:g}n {vdd:g} "
@@ -158,25 +170,34 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
                   + (f" * (time < {ends * 1e-9:g} ? 1 : 0)" if ends < LIMIT_NS[sequence] else ""),
                   f"c{name} {name} 0 {LATCH_F:g}"]
 
-    # Coarse steps while nothing switches and fine steps from GOOD rising or falling for
-    # WINDOW_NS, and from the timer's start until the count is read. A coarse step across the
-    # rise of GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep
-    # too small'. The power-up starts from every node at 0 V, and the EN pulse runs fine throughout.
+    # Coarse steps while nothing switches, fine steps through each change of GOOD and from the
+    # timer's start until the count is read. In the power-up and the brown-out the fine steps
+    # start at fixed supplies ahead of the trip (marks), because a coarse step across the rise of
+    # GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep too
+    # small'. The power-up starts from every node at 0 V, and the EN pulse runs fine throughout.
     read = f"{(READ_NS + 1) * 1e-3:g}"
     window = f"{WINDOW_NS * 1e-3:g}"
     coarse, fine = ["set nostepsizelimit"], ["unset nostepsizelimit"]
     start = f"tran {STEP_NS:g}n {LIMIT_NS[sequence]:g}n" + (" uic" if sequence == "ramp" else "")
-    if sequence == "enpulse":
+    if sequence == "ramp":
+        marks = [rising_through(supply, MARK_RISING_V)[0]]
+        if brownout:
+            marks += [falling_through(supply, MARK_FALLING_V)[0], rising_through(supply, MARK_RISING_V)[-1]]
+        lines.append("vmark mark 0 pwl(0 0 " + " ".join(f"{at:g}n {index} {at + 1:g}n {index + 1}"
+                                                      for index, at in enumerate(marks)) + ")")
+        phases = [(coarse, "v(mark) > 0.5"), (fine, f"v(good) > {window}"),
+                  (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(first) > {read}")]
+        if brownout:
+            phases += [(coarse, "v(mark) > 1.5"), (fine, f"v(reset) > {window}"),
+                       (coarse, "v(mark) > 2.5"), (fine, f"v(again) > {window}"),
+                       (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(second) > {read}")]
+        else:
+            phases.append((coarse, f"v(first) > {(HOLD_NS + READ_NS + 1) * 1e-3:g}"))
+    elif sequence == "enpulse":
         phases = [([], f"v(first) > {read}")]
     else:
         phases = [(coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(good) > {window}"),
                   (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(first) > {read}")]
-    if sequence == "ramp" and not brownout:
-        phases.append((coarse, f"v(first) > {(HOLD_NS + READ_NS + 1) * 1e-3:g}"))
-    elif brownout:
-        phases += [(coarse, "v(reset) > 0.001"), (fine, f"v(reset) > {window}"),
-                   (coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(again) > {window}"),
-                   (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(second) > {read}")]
     steps = []
     for index, (setting, condition) in enumerate(phases):
         steps += setting + ([] if index == 0 else ["delete all"]) + [f"stop when {condition}", start if index == 0 else "resume"]
@@ -239,8 +260,12 @@ def ramp(waves: dict, vdd: float, brownout: bool) -> dict:
         raise BenchError(f"DONE at {t_done * 1e9:.0f} ns leaves no {HOLD_NS:g} ns of EN held before the brown-out")
     figures["count_held_change"] = abs(count_at(waves, held_at, vdd) - first["count"])
     gate_source = [supply - gate for supply, gate in zip(waves["vdd"], waves["rsgate"])]
-    busy = [at for at, value in zip(time, gate_source) if t_done <= at <= held_at and value > REST_VGS]
-    figures["rest_after_done_us"] = ((busy[-1] - t_done) if busy else 0.0) * 1e6
+    settles = bench.crossings(time, gate_source, REST_VGS, False, t_done)
+    settles = [at for at in settles if at <= held_at]
+    # a segment still busy at the end of the hold reports the whole hold
+    if bench.value_at(time, gate_source, held_at) > REST_VGS:
+        settles = [held_at]
+    figures["rest_after_done_us"] = ((settles[-1] - t_done) if settles else 0.0) * 1e6
 
     if brownout:
         t_low = good_edges(waves, False, held_at)
@@ -261,6 +286,9 @@ def enpulse(waves: dict, vdd: float) -> dict:
     t_pulse = fall(waves, "en", half, "EN", t_en)
     if t_pulse < t_start:
         raise BenchError(f"EN fell {(t_start - t_pulse) * 1e9:.1f} ns before START, not during a measurement")
+    done_before = bench.crossings(waves["time"], waves["done"], half, True, t_start)
+    if done_before and done_before[0] < t_pulse:
+        raise BenchError(f"EN fell {(t_pulse - done_before[0]) * 1e9:.1f} ns after DONE, not during a measurement")
     t_back = rise(waves, "en", half, "EN", t_pulse)
     second = measurement(waves, vdd, t_back)
     return {"count": second["count"], "first_start_ns": (t_start - t_en) * 1e9,
@@ -307,19 +335,21 @@ def main(argv: list) -> int:
     views = Path(os.environ.get("HATCHMETER_DESIGN", ROOT / "build" / "odometer"))
     design = load_design(views)
     guesses = (views / "odometer.xdut.nodeset").read_text()
-    if shift > 0:
-        cells = aging.age(cells, design, shift).text
 
     # the brown-out follows the power-up on a die with a count to lose
     brownout = sequence == "ramp" and shift > 0
-    if sequence == "ramp":
-        cells = forced_cells(cells)
     print(f"sequence bench: {sequence}{' with a brown-out' if brownout else ''}, {corner}, {vdd:g} V, shift "
           f"{shift * 1e3:g} mV", file=sys.stderr, flush=True)
     try:
-        settled = design["control"]["corners"].get(corner)
-        if sequence == "ibias_late" and settled is None:
-            raise BenchError(f"design.json has no settled chain supplies for {corner}")
+        if shift > 0:
+            cells = aging.age(cells, design, shift).text
+        if sequence == "ramp":
+            cells = forced_cells(cells)
+        settled = None
+        if sequence == "ibias_late":
+            settled = design.get("control", {}).get("corners", {}).get(corner)
+            if settled is None:
+                raise BenchError(f"design.json has no settled chain supplies for {corner}")
         ngspice.execute(deck(sequence, header, cells, guesses, vdd, brownout), folder, timeout_s=3600.0,
                         name=f"{sequence}.sp")
         waves = bench.read_waves(folder / "waves.txt", SIGNALS)
@@ -329,7 +359,7 @@ def main(argv: list) -> int:
             figures = enpulse(waves, vdd)
         else:
             figures = ibias_late(waves, vdd, settled)
-    except (ngspice.NgspiceError, BenchError) as error:
+    except (ngspice.NgspiceError, BenchError, aging.AgingError) as error:
         print(f"sequence bench: {error}", file=sys.stderr)
         return 1
 

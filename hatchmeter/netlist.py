@@ -106,7 +106,7 @@ def nodeset(design: dict, instance: str = "xdut") -> str:
         "DONE": "0", "DONEB": high, "CLO": high, "CLI": "0", "CLR": high, "NFULL": high, "REB": high, "RE": "0",
         "RNB": "0", "CK": "0",
         # measurement control, off while EN is low
-        "PBS": high, "PBN": "0", "PGO": high, "PGOUT": "0", "RESET": high, "GOOD": "0", "VLO": high, "VLOW": "0", "VLOC": high, "VHO": high, "VHIC": "0", "VOKB": high, "VOK": "0",
+        "CBS": high, "CBN": "0", "PGO": high, "PGOUT": "0", "RESET": high, "GOOD": "0", "VLO": high, "VLOW": "0", "VLOC": high, "VHO": high, "VHIC": "0", "VOKB": high, "VOK": "0",
         "TRUNB": high, "TRUN": "0", "TCAP": high, "TIMER": "0",
     }
     # the NAND output of the ring is high; its starved stages have no bias and leak to VSS

@@ -350,6 +350,7 @@ def test_power_good_trip_against_the_divider(design_dict, tmp_path):
     sizes = SimpleNamespace(**design_dict["control"])
     devices = control_circuit.power_good(sizes)
     assert devices == [device for device in design_dict["control"]["devices"] if device["role"] == "power good"]
+    devices += control_circuit.comparator_bias(sizes)
 
     # feed SREFP from the sink reference's PMOS diode
     diode = _device(design_dict, "XMSPD")

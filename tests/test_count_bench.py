@@ -240,6 +240,9 @@ def test_vout_step_is_the_larger_excursion_from_vout_before_en(during_mv, after_
             (338.0, 1.205), (339.0, 1.205 + after_mv / 1000), (340.0, 1.205)]
     figures, _ = bench.analyse(_run(312.0, 300.0, goes_on=True, levels={"vout": vout}), VDD, MODEL, True)
     assert figures["vout_step_mv"] == pytest.approx(30.0)
+    # the lowest and the highest VOUT of the run, whichever comes first
+    assert figures["vout_low_v"] == pytest.approx(1.205 + min(during_mv, after_mv, 0.0) / 1000)
+    assert figures["vout_high_v"] == pytest.approx(1.205 + max(during_mv, after_mv, 0.0) / 1000)
 
 
 # waveform file
@@ -350,7 +353,7 @@ def test_printed_figures_against_a_hand_calculation(monkeypatch, tmp_path, capsy
     expected = {"count": 0, "is_zero": 1, "is_nonzero": 0, "model_count": 0, "model_error": 0,
                 "dt_share": -0.3 / 4.1211, "dt_ns": -0.3, "t_thr_ns": 4.1211, "t_first_ns": 0.25, "t_ro_ns": 5.0,
                 "chain_ns": 210.0, "en_to_count_us": 0.296, "ibias_kick_mv": 3.0, "systematic_share": 0.3 / 4.1211,
-                "recovery_us": 0.100028, "vout_step_mv": 50.0}
+                "recovery_us": 0.100028, "vout_step_mv": 50.0, "vout_low_v": 1.15, "vout_high_v": 1.2}
     assert sorted(printed) == sorted([*expected, "cpu_s"])
     for name, value in expected.items():
         assert printed[name] == pytest.approx(value, rel=1e-5), name

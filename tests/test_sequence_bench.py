@@ -216,8 +216,6 @@ def test_segment_busy_through_the_hold_reports_the_whole_hold():
     assert figures["rest_after_done_us"] == pytest.approx(2.0, abs=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: rest_after_done_us is the last sample above 0.1 V, not the "
-                                       "crossing, so it comes out short by up to one time step")
 def test_rest_after_done_is_interpolated_between_coarse_steps():
     # Samples 20 ns apart after DONE, as the clock's breakpoints allow on the coarse step: 0.5 V at 3900 ns and
     # 0 V at 3920 ns cross 0.1 V at 3916 ns, so the segment rests 0.616 us after DONE, not 0.600 us.
@@ -290,8 +288,6 @@ def test_en_falling_before_start_fails():
         bench.enpulse(_steady(**points), VDD)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: enpulse() takes an EN pulse after the first DONE as one "
-                                       "during a measurement")
 def test_en_falling_after_done_fails():
     # the first measurement runs from 95.1 to 150 ns, so the pulse at 200.1 ns falls outside it
     supply = [(0.0, VDD)]
@@ -426,23 +422,41 @@ FRONT_PHASES = ["set nostepsizelimit", "stop when v(xdut.good) > 1.5", None,
                 "unset nostepsizelimit", "delete all", "stop when v(first) > 0.011", "resume"]
 
 
-@pytest.mark.parametrize("sequence, brownout, tran, tail", [
-    ("ramp", False, "tran 0.3n 16000n uic",
+RAMP_FRONT = ["set nostepsizelimit", "stop when v(mark) > 0.5", None,
+              "unset nostepsizelimit", "delete all", "stop when v(good) > 0.06", "resume",
+              "set nostepsizelimit", "delete all", "stop when v(xdut.trun) > 1.5", "resume",
+              "unset nostepsizelimit", "delete all", "stop when v(first) > 0.011", "resume"]
+
+
+@pytest.mark.parametrize("sequence, brownout, tran, front, tail", [
+    ("ramp", False, "tran 0.3n 16000n uic", RAMP_FRONT,
      ["set nostepsizelimit", "delete all", "stop when v(first) > 2.011", "resume"]),
-    ("ramp", True, "tran 0.3n 16000n uic",
-     ["set nostepsizelimit", "delete all", "stop when v(reset) > 0.001", "resume",
+    ("ramp", True, "tran 0.3n 16000n uic", RAMP_FRONT,
+     ["set nostepsizelimit", "delete all", "stop when v(mark) > 1.5", "resume",
       "unset nostepsizelimit", "delete all", "stop when v(reset) > 0.06", "resume",
-      "set nostepsizelimit", "delete all", "stop when v(xdut.good) > 1.5", "resume",
+      "set nostepsizelimit", "delete all", "stop when v(mark) > 2.5", "resume",
       "unset nostepsizelimit", "delete all", "stop when v(again) > 0.06", "resume",
       "set nostepsizelimit", "delete all", "stop when v(xdut.trun) > 1.5", "resume",
       "unset nostepsizelimit", "delete all", "stop when v(second) > 0.011", "resume"]),
-    ("ibias_late", False, "tran 0.3n 20000n", []),
+    ("ibias_late", False, "tran 0.3n 20000n", FRONT_PHASES, []),
 ])
-def test_phases_of_each_sequence(sequence, brownout, tran, tail):
-    # coarse until GOOD, fine for 60 ns, coarse until TRUN, fine until 11 ns after DONE; the fresh power-up then
-    # holds 2011 ns past DONE on the coarse step
-    phases = [tran if step is None else step for step in FRONT_PHASES] + tail
+def test_phases_of_each_sequence(sequence, brownout, tran, front, tail):
+    # coarse until GOOD (in the power-up, until VDD passes 2.6 V), fine for 60 ns after GOOD, coarse until TRUN,
+    # fine until 11 ns after DONE; the fresh power-up then holds 2011 ns past DONE on the coarse step, and the
+    # brown-out runs fine from VDD falling through 2.95 V until 60 ns after RESET and from VDD rising through
+    # 2.6 V until 60 ns after GOOD
+    phases = [tran if step is None else step for step in front] + tail
     assert _control(_deck(sequence, brownout)) == ["set wr_singlescale", "set wr_vecnames", *phases, SIGNAL_LINE]
+
+
+def test_marks_of_the_power_up_and_the_brown_out():
+    # VDD passes 2.6 V at 2000 x 2.6 / 3.0 ns on the way up, falls through 2.95 V at 6000 + 2000 x 0.05 / 2.5 ns
+    # and passes 2.6 V again at 8500 + 2000 x 2.1 / 2.5 ns
+    marks = _pwl(_deck("ramp", True), "vmark")
+    assert marks[1][0] == pytest.approx(2000 * 2.6 / 3.0, abs=0.01)
+    assert marks[3][0] == pytest.approx(6000 + 2000 * 0.05 / 2.5, abs=0.01)
+    assert marks[5][0] == pytest.approx(8500 + 2000 * 2.1 / 2.5, abs=0.01)
+    assert [value for _, value in marks] == [0, 0, 1, 1, 2, 2, 3]
 
 
 def test_en_pulse_runs_on_the_fine_step_throughout():
@@ -486,8 +500,6 @@ def test_fresh_power_up_releases_the_push_once():
     assert _pwl(_deck("ramp"), "vforce") == [(0.0, 1.0), (1000.0, 1.0), (1001.0, 0.0)]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the force PWL of the brown-out run climbs from 0 at 1001 ns to "
-                                       "1 V at 8000 ns, so the latches are pushed through the first measurement")
 def test_force_is_off_between_the_two_pushes():
     # Between the release at 1001 ns and the bottom of the brown-out at 8000 ns the force must be 0 V; a
     # straight line between those points gives 0.43 V (43 uA into each node) at 4000 ns, inside the first count.

@@ -202,9 +202,12 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
         f"{vref:g} V x {total}/{bottom} = {trip:.3f} V; {REPLICA_VDD / (total * control.good_unit_kohm * 1e3) * 1e6:.1f} uA at "
         f"{REPLICA_VDD:g} V, only while EN is high")
 
-    # comparators: tails copied from the sinks' diode; the window's narrow input device is the
-    # widest that any corner needs, so that the window is nowhere wider than its share of VREF
-    tail_w = max(_snap(sink_w_um * control.comparator_tail_ua / SINK_UNIT_UA), kit.HV_PMOS_MIN_W_UM)
+    # comparators: a bias diode fed from SREFP, one tail unit for each window comparator and
+    # several for the power good; the window's narrow input device is the widest that any corner
+    # needs, so that the window is nowhere wider than its share of VREF
+    bias_ua = circuit.BIAS_DIODE_UNITS * control.comparator_tail_ua
+    bias_w = max(_snap(REFERENCE_PMOS_W_UM * bias_ua / FEED_UA), kit.HV_PMOS_MIN_W_UM)
+    good_units = max(1, round(control.good_tail_ua / control.comparator_tail_ua))
     offset = control.regulation_share * vref
     widest = max(window_width_um(tables.get(kit.HV_NMOS, corner.process, corner.temp), tail, offset)
                  for corner in kit.CORNERS.values())
@@ -215,8 +218,12 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
     offsets = {name: window_offset_v(tables.get(kit.HV_NMOS, corner.process, corner.temp), tail, window_w)
                for name, corner in kit.CORNERS.items()}
     reasoning.append(
-        f"control: comparator tails of W/L = {tail_w:g}/{sink_l_um:g} um, {control.comparator_tail_ua:g} uA copied from the "
-        f"sinks' diode, so they draw nothing outside a measurement; the regulation window's input devices are {window_w:g} um against {circuit.PAIR_W_UM:g} um, an offset "
+        f"control: comparator bias diode CBN of {circuit.BIAS_DIODE_UNITS} units of W/L = {circuit.BIAS_W_UM:g}/"
+        f"{circuit.BIAS_L_UM:g} um at {bias_ua:g} uA, fed from SREFP by a PMOS of W/L = {bias_w:g}/{REFERENCE_PMOS_L_UM:g} um "
+        f"through a switch that EN closes, so that no comparator draws current while EN is low; one tail unit of "
+        f"{control.comparator_tail_ua:g} uA for each window comparator and {good_units} for the power good")
+    reasoning.append(
+        f"control: the regulation window's input devices are {window_w:g} um against {circuit.PAIR_W_UM:g} um, an offset "
         f"of " + ", ".join(f"{value * 1e3:.1f} mV ({value / vref * 100:.2f} %) at {name}" for name, value in offsets.items())
         + f" (tables, at most {control.regulation_share * 100:g} % of VREF at every corner)")
 
@@ -229,15 +236,9 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
         f"control: settling timer of {cap_ff:.0f} fF ({side:g} um square MIM) charged by a copy of the sink current, "
         f"W = {timer_w:g} um for {control.timer_ua:g} uA; hand estimate {timer_delay_ns(cap_ff, control.timer_ua, REPLICA_VDD):.0f} ns "
         f"at {REPLICA_VDD:g} V with the inverter tripping at half VDD")
-    # the power-good comparator's own diode, fed from SREFP at its tail current
-    bias_w = max(_snap(REFERENCE_PMOS_W_UM * control.good_tail_ua / FEED_UA), kit.HV_PMOS_MIN_W_UM)
-    good_tail_w = _snap(tail_w * control.good_tail_ua / control.comparator_tail_ua)
-    reasoning.append(
-        f"control: the power-good comparator runs at {control.good_tail_ua:g} uA from its own diode (W/L = "
-        f"{good_tail_w:g}/{sink_l_um:g} um), fed from SREFP by a PMOS of W/L = {bias_w:g}/{REFERENCE_PMOS_L_UM:g} um "
-        f"through a switch that EN closes")
-    return SimpleNamespace(bias_w_um=bias_w, good_tail_w_um=good_tail_w, good_units=total, good_bottom_units=bottom, good_unit_l_um=unit_l, trip_v=round(trip, 4),
-                           tail_w_um=tail_w, tail_l_um=sink_l_um, window_w_um=window_w, timer_w_um=timer_w, timer_side_um=side,
+    return SimpleNamespace(bias_w_um=bias_w, good_units_tail=good_units, good_units=total, good_bottom_units=bottom,
+                           good_unit_l_um=unit_l, trip_v=round(trip, 4), window_w_um=window_w, timer_w_um=timer_w,
+                           timer_side_um=side,
                            timer_cap_ff=round(cap_ff, 1),
                            window_offset_mv={name: round(value * 1e3, 2) for name, value in offsets.items()})
 
