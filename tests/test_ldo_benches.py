@@ -18,8 +18,13 @@ def _report(capsys, line):
         print(f"\n  {line}", end="")
 
 
-def test_probe_agrees_with_an_lc_break(schematic, tmp_path, capsys):
-    probe = benches.run(BENCHES / "stb.sp", "tt", POINT, schematic, folder=tmp_path / "probe")
+@pytest.fixture(scope="module")
+def probe(schematic, tmp_path_factory):
+    """The stb bench at tt, 0 mA, 3.3 V"""
+    return benches.run(BENCHES / "stb.sp", "tt", POINT, schematic, folder=tmp_path_factory.mktemp("stb") / "probe")
+
+
+def test_probe_agrees_with_an_lc_break(probe, schematic, tmp_path, capsys):
     lc_break = benches.run(DECKS / "stb_lc.sp", "tt", POINT, schematic, folder=tmp_path / "lc_break")
     _report(capsys, f"phase margin at tt, 0 mA, 3.3 V: probe {probe['pm_deg']:.2f} deg, LC break {lc_break['pm_deg']:.2f} deg")
     _report(capsys, f"unity-gain frequency: probe {probe['ugf_hz'] / 1e6:.3f} MHz, LC break {lc_break['ugf_hz'] / 1e6:.3f} MHz")
@@ -41,14 +46,13 @@ def test_psrr_agrees_with_a_ripple_transient(schematic, tmp_path, capsys):
     assert small_signal["psrr_10k_db"] == pytest.approx(ripple["psrr_10k_db"], abs=1.0)
 
 
-def test_predicted_loop_against_the_stb_bench(sized, schematic, tmp_path, capsys):
-    bench = benches.run(BENCHES / "stb.sp", "tt", POINT, schematic, folder=tmp_path / "stb")
+def test_predicted_loop_against_the_stb_bench(sized, probe, capsys):
     core = sized.ldo
     _report(capsys, f"tt, 0 mA, 3.3 V: size() predicts {core['ugf_predicted_hz'] / 1e6:.3f} MHz and "
-                    f"{core['pm_predicted_deg']:.2f} deg, the stb bench gives {bench['ugf_hz'] / 1e6:.3f} MHz and "
-                    f"{bench['pm_deg']:.2f} deg")
-    assert core["ugf_predicted_hz"] == pytest.approx(bench["ugf_hz"], rel=0.15)
-    assert core["pm_predicted_deg"] == pytest.approx(bench["pm_deg"], abs=5.0)
+                    f"{core['pm_predicted_deg']:.2f} deg, the stb bench gives {probe['ugf_hz'] / 1e6:.3f} MHz and "
+                    f"{probe['pm_deg']:.2f} deg")
+    assert core["ugf_predicted_hz"] == pytest.approx(probe["ugf_hz"], rel=0.15)
+    assert core["pm_predicted_deg"] == pytest.approx(probe["pm_deg"], abs=5.0)
 
 
 def test_predicted_offset_sigma_against_30_samples(sized, schematic, tmp_path, capsys):

@@ -19,8 +19,9 @@ vsense vout sense 0
 iload vout 0 {iload}
 
 * Start the solution near regulation, because the first iteration of the divider
-* is singular from all nodes at 0 V.
-.nodeset v(vout)=1.2 v(sense)=1.2
+* is singular from all nodes at 0 V, and with IBIAS near the bias diode's level, so
+* that the always-on feed of the sink reference does not send ngspice to gmin stepping.
+.nodeset v(vout)=1.2 v(sense)=1.2 v(ibias)=0.75
 .include $ROOT/build/odometer/odometer.xdut.nodeset
 
 * compare the ripple on VOUT with the one on VDD over four whole periods after two

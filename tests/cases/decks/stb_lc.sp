@@ -23,8 +23,9 @@ itest 0 vout dc 0 ac 0
 iload vout 0 {iload}
 
 * Start the solution near regulation, because the first iteration of the divider
-* is singular from all nodes at 0 V.
-.nodeset v(vout)=1.2 v(sense)=1.2
+* is singular from all nodes at 0 V, and with IBIAS near the bias diode's level, so
+* that the always-on feed of the sink reference does not send ngspice to gmin stepping.
+.nodeset v(vout)=1.2 v(sense)=1.2 v(ibias)=0.75
 .include $ROOT/build/odometer/odometer.xdut.nodeset
 
 * The first run gives the gain from SENSE to VOUT with VOUT unloaded, and the
