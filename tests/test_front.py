@@ -195,10 +195,17 @@ def test_chain_sigma_against_monte_carlo(sized, tmp_path, capsys):
     deck = characterisation.characterise_deck(spec, benches.corner("tt"), 3.0, supply, "nominal", sized.pass_pair)
     deck = deck.replace("let shifter_ps", "let arrival_ps = (tout - 1.025n) * 1e12\necho arrival_ps = $&arrival_ps\nlet shifter_ps")
 
+    # Stop each run once OS has risen, not at PULSE, because only the arrival is taken.
+    # The shrinker's measurements come after it and are dropped with it.
+    stop = f"stop when v(pulse) > {0.9 * 3.0:g}"
+    assert stop in deck
+    deck = deck.replace(stop, f"stop when v(os) > {0.9 * 3.0:g}")
+    deck = "\n".join(line for line in deck.splitlines() if not any(name in line for name in ("txor", "tld", "shrink_ps")))
+
     def one(seed):
         return ngspice.run(_replica_with_mismatch(deck, supply, seed), tmp_path / f"seed{seed}")["arrival_ps"]
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         arrivals = list(pool.map(one, range(1, 21)))
     mean = sum(arrivals) / len(arrivals)
     measured = (sum((value - mean) ** 2 for value in arrivals) / (len(arrivals) - 1)) ** 0.5
