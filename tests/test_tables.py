@@ -13,6 +13,7 @@ from hatchmeter import ngspice, tables
 from hatchmeter.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
+BUILD_TABLES = ROOT / "build" / "tables"
 NAMES = ("sg13_hv_nmos", "sg13_hv_pmos")
 CORNER = "tt"
 TEMP = 27
@@ -52,11 +53,12 @@ def node_value(table, quantity, point):
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tables")
-    print(f"\nbuilding {', '.join(NAMES)} at {CORNER}, {TEMP} C in {folder}")
-    tables.build_all(NAMES, [CORNER], [TEMP], folder, jobs=2)
-    return folder
+def folder():
+    # Take the build's tables, which 'make tables' sweeps with this same build_all, and
+    # sweep again only those that are missing or stale, to avoid a second sweep of each.
+    print(f"\ntables of {', '.join(NAMES)} at {CORNER}, {TEMP} C in {BUILD_TABLES}, built where missing or stale")
+    tables.build_all(NAMES, [CORNER], [TEMP], BUILD_TABLES, jobs=2)
+    return BUILD_TABLES
 
 
 @pytest.fixture(scope="module")
