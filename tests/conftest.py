@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hatchmeter import OdometerSpec, netlist, size
+from hatchmeter import OdometerSpec, layout, netlist, size
 from hatchmeter.tables import TableSet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,3 +38,10 @@ def schematic(design_dict, tmp_path_factory):
     (folder / "design.json").write_text(json.dumps(design_dict))
     written = netlist.write(design_dict, folder)
     return tuple(path for path in written if path.suffix == ".spice")
+
+
+@pytest.fixture(scope="session")
+def built_gds(design_dict, tmp_path_factory):
+    """pass_pair.gds of the default design, drawn once"""
+    (path,) = layout.write_gds(design_dict, tmp_path_factory.mktemp("built"))
+    return path

@@ -137,12 +137,11 @@ with open(report, "w") as handle:
 """
 
 
-def test_gds_has_the_floorplan_devices_and_extent(design, plan, tmp_path):
-    (path,) = layout.write_gds(design, tmp_path)
+def test_gds_has_the_floorplan_devices_and_extent(design, plan, built_gds, tmp_path):
     script = tmp_path / "inspect.py"
     script.write_text(INSPECT)
     report = tmp_path / "inspect.json"
-    result = layout.run_klayout(["-r", str(script), "-rd", f"gds={path}", "-rd", f"report={report}"])
+    result = layout.run_klayout(["-r", str(script), "-rd", f"gds={built_gds}", "-rd", f"report={report}"])
     assert result.returncode == 0, result.stderr
     found = json.loads(report.read_text())
     assert found["tops"] == ["pass_pair"]
