@@ -1,9 +1,6 @@
 """Sensor front-end sizing tests"""
 
 import dataclasses
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -147,25 +144,24 @@ def test_missing_or_garbled_sigma_fails(monkeypatch):
 
 def test_front_bench_against_size_at_tt(sized, schematic, tmp_path, capsys):
     """The count model's arrival difference at 40 mV, 40 S from size(), against the front bench"""
+    # Run only the bench's aged transient, through its own aging, deck and run, because both
+    # figures compared come from it. The fresh run gives only the offset and the margin.
+    bench = _front_bench()
     corner = benches.corner("tt")
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(["* tt", *benches.model_lines("tt"), f".temp {corner.temp:g}", ".param vdd=3.0", ""]))
-    cells = tmp_path / "cells.spice"
-    cells.write_text("".join(Path(path).read_text() for path in schematic))
-    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path / "run"),
-               SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.0", SIGNOFF_VTH_SHIFT="0.04", SIGNOFF_ILOAD="0",
-               HATCHMETER_DESIGN=str(Path(schematic[0]).parent))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "front.py")], env=env, capture_output=True, text=True,
-                            cwd=ROOT)
-    assert result.returncode == 0, result.stderr[-2000:]
-    figures = {name.strip(): float(value) for name, value in
-               (line.split("=") for line in result.stdout.splitlines() if "=" in line)}
+    header = "\n".join(["* tt", *benches.model_lines("tt"), f".temp {corner.temp:g}", ".param vdd=3.0", ""])
+    cells = "".join(Path(path).read_text() for path in schematic)
+    views = Path(schematic[0]).parent
+    guesses = (views / "odometer.xdut.nodeset").read_text()
+    aged = bench.aging.age(cells, bench.load_design(views), 0.04).text
+    deck = bench.deck(header, aged, guesses, 3.0, 0.0, timed_pulse=True)
+    figures = bench.figures_of(bench.run(deck, tmp_path / "run", "aged"), ("dt_ps", "thr_ps", "pulse_ps"), "aged")
+    dt_ns, t_thr_ns = figures["dt_ps"] / 1000, figures["thr_ps"] / 1000
     predicted_ns = 40 * sized.front["corners"]["tt_3"]["s_ps_per_mv"] / 1000
     with capsys.disabled():
-        print(f"\n  tt, 3.0 V, 40 mV: the front bench gives {figures['dt_ns']:.3f} ns, size() and the count model "
-              f"{predicted_ns:.3f} ns; t_thr {figures['t_thr_ns']:.3f} ns against {sized.front['corners']['tt_3']['t_thr_ps'] / 1000:.3f} ns")
-    assert predicted_ns == pytest.approx(figures["dt_ns"], rel=0.10)
-    assert sized.front["corners"]["tt_3"]["t_thr_ps"] / 1000 == pytest.approx(figures["t_thr_ns"], rel=0.10)
+        print(f"\n  tt, 3.0 V, 40 mV: the front bench gives {dt_ns:.3f} ns, size() and the count model "
+              f"{predicted_ns:.3f} ns; t_thr {t_thr_ns:.3f} ns against {sized.front['corners']['tt_3']['t_thr_ps'] / 1000:.3f} ns")
+    assert predicted_ns == pytest.approx(dt_ns, rel=0.10)
+    assert sized.front["corners"]["tt_3"]["t_thr_ps"] / 1000 == pytest.approx(t_thr_ns, rel=0.10)
 
 
 def test_characterisation_needs_the_pass_pair():
