@@ -24,22 +24,22 @@ iload vout 0 {iload}
 .nodeset v(vout)=1.2 v(sense)=1.2 v(ibias)=0.75
 .include $ROOT/build/odometer/odometer.xdut.nodeset
 
-* compare the ripple on VOUT with the one on VDD over four whole periods after two
+* compare the ripple on VOUT with the one on VDD over two whole periods after two
 .control
-tran 0.5u 600u 0 0.5u
-meas tran vdd_mean avg v(vdd) from=200u to=600u
-meas tran vout_mean avg v(vout) from=200u to=600u
+tran 0.5u 400u 0 0.5u
+meas tran vdd_mean avg v(vdd) from=200u to=400u
+meas tran vout_mean avg v(vout) from=200u to=400u
 let wt = 2 * pi * 10k * time
 let vdd_sin = (v(vdd) - vdd_mean) * sin(wt)
 let vdd_cos = (v(vdd) - vdd_mean) * cos(wt)
 let vout_sin = (v(vout) - vout_mean) * sin(wt)
 let vout_cos = (v(vout) - vout_mean) * cos(wt)
-meas tran vdd_s integ vdd_sin from=200u to=600u
-meas tran vdd_c integ vdd_cos from=200u to=600u
-meas tran vout_s integ vout_sin from=200u to=600u
-meas tran vout_c integ vout_cos from=200u to=600u
-let vdd_amplitude = sqrt(vdd_s^2 + vdd_c^2) * 2 / 400u
-let vout_amplitude = sqrt(vout_s^2 + vout_c^2) * 2 / 400u
+meas tran vdd_s integ vdd_sin from=200u to=400u
+meas tran vdd_c integ vdd_cos from=200u to=400u
+meas tran vout_s integ vout_sin from=200u to=400u
+meas tran vout_c integ vout_cos from=200u to=400u
+let vdd_amplitude = sqrt(vdd_s^2 + vdd_c^2) * 2 / 200u
+let vout_amplitude = sqrt(vout_s^2 + vout_c^2) * 2 / 200u
 let psrr = 20 * log10(vdd_amplitude / vout_amplitude)
 let ripple_in = vdd_amplitude * 1000
 echo ripple_in_mv = $&ripple_in
