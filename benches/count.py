@@ -27,6 +27,8 @@ RECOVERY_NS = 400.0
 QUIET_NS = 50.0
 LIMIT_NS = 1500.0
 KICK_WINDOW_NS = 50.0
+CLOCK_NS = 20.0
+TIMER_GUARD_V = 0.5
 
 VOUT_NOMINAL = 1.2
 VOUT_BAND = 0.03
@@ -76,22 +78,23 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None)
             f"cfall fall 0 {LATCH_F:g}",
         ]
         # fine steps until the back end has settled after EN falls, then coarse steps through
-        # the recovery; ngspice reads nostepsizelimit again at the resume
-        steps = [
-            f"stop when v(fall) > {QUIET_NS * 1e-3:g}",
-            f"tran {STEP_NS:g}n {LIMIT_NS:g}n",
-            "set nostepsizelimit",
-            "delete all",
-            f"stop when v(fall) > {RECOVERY_NS * 1e-3:g}",
-            "resume",
-        ]
+        # the recovery
+        ending = [f"stop when v(fall) > {QUIET_NS * 1e-3:g}", "resume", "set nostepsizelimit", "delete all",
+                  f"stop when v(fall) > {RECOVERY_NS * 1e-3:g}", "resume"]
     else:
         lines.append("ben en 0 v = v(enup)")
-        # Coarse steps before START, left by a stop and a resume, made runs stop with 'timestep
-        # too small' where the settling timer's edge fell inside a coarse step (tt, 3.0 V, at
-        # 0cffcef), and coarse steps only until the timer starts saved 5 %, so the fine step runs
-        # from the start.
-        steps = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", f"tran {STEP_NS:g}n {LIMIT_NS:g}n"]
+        ending = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", "resume"]
+
+    # Fine steps through EN and the start of the settling timer, coarse steps while the timer
+    # runs, until TCAP comes within TIMER_GUARD_V of the TMR inverter's half-VDD, then fine steps
+    # again; ngspice reads nostepsizelimit again at each resume. A coarse step across the
+    # timer's edge or the entry into measurement made runs stop with 'timestep too small', so
+    # both lie in fine spans, and breakpoints every CLOCK_NS bound the coarse step.
+    clock = " ".join(f"{index * CLOCK_NS:g}n {index % 2}m" for index in range(int(LIMIT_NS / CLOCK_NS) + 1))
+    lines += [f"vclock clock 0 pwl({clock})", "rclock clock 0 1k"]
+    steps = [f"stop when v(xdut.trun) > {half:g}", f"tran {STEP_NS:g}n {LIMIT_NS:g}n",
+             "set nostepsizelimit", "delete all", f"stop when v(xdut.tcap) < {half + TIMER_GUARD_V:g}", "resume",
+             "unset nostepsizelimit", "delete all", *ending]
     lines += [
         ".nodeset v(vout)=1.2 v(ibias)=0.75",
         guesses.rstrip(),

@@ -171,12 +171,13 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
                   f"c{name} {name} 0 {LATCH_F:g}"]
 
     # Coarse steps while nothing switches, fine steps through each change of GOOD and from the
-    # timer's start until the count is read. In the power-up and the brown-out the fine steps
+    # end of the timer's run until the count is read. In the power-up and the brown-out the fine steps
     # start at fixed supplies ahead of the trip (marks), because a coarse step across the rise of
     # GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep too
     # small'. The power-up starts from every node at 0 V, and the EN pulse runs fine throughout.
     read = f"{(READ_NS + 1) * 1e-3:g}"
     window = f"{WINDOW_NS * 1e-3:g}"
+    timer = f"v(xdut.tcap) < {half + bench.TIMER_GUARD_V:g}"
     coarse, fine = ["set nostepsizelimit"], ["unset nostepsizelimit"]
     start = f"tran {STEP_NS:g}n {LIMIT_NS[sequence]:g}n" + (" uic" if sequence == "ramp" else "")
     if sequence == "ramp":
@@ -186,23 +187,28 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
         lines.append("vmark mark 0 pwl(0 0 " + " ".join(f"{at:g}n {index} {at + 1:g}n {index + 1}"
                                                       for index, at in enumerate(marks)) + ")")
         phases = [(coarse, "v(mark) > 0.5"), (fine, f"v(good) > {window}"),
-                  (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(first) > {read}")]
+                  (coarse, timer), (fine, f"v(first) > {read}")]
         if brownout:
             phases += [(coarse, "v(mark) > 1.5"), (fine, f"v(reset) > {window}"),
                        (coarse, "v(mark) > 2.5"), (fine, f"v(again) > {window}"),
-                       (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(second) > {read}")]
+                       (coarse, timer), (fine, f"v(second) > {read}")]
         else:
             phases.append((coarse, f"v(first) > {(HOLD_NS + READ_NS + 1) * 1e-3:g}"))
     elif sequence == "enpulse":
         phases = [([], f"v(first) > {read}")]
     else:
         phases = [(coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(good) > {window}"),
-                  (coarse, f"v(xdut.trun) > {half:g}"), (fine, f"v(first) > {read}")]
+                  (coarse, timer), (fine, f"v(first) > {read}")]
     steps = []
     for index, (setting, condition) in enumerate(phases):
         steps += setting + ([] if index == 0 else ["delete all"]) + [f"stop when {condition}", start if index == 0 else "resume"]
-    if sequence != "ramp":
+    # the operating point of normal operation, or with IBIAS off, where the pass gate sits at VDD
+    if sequence == "enpulse":
         lines += [".nodeset v(vout)=1.2 v(ibias)=0.75", guesses.rstrip()]
+    elif sequence == "ibias_late":
+        biased = ("gate", "sgate", "n1", "sdrain", "fb", "tail")
+        lines += [f".nodeset v(vout)=0 v(ibias)=0 v(xdut.gate)={vdd:g} v(xdut.sgate)={vdd:g}",
+                  *(line for line in guesses.splitlines() if not any(f"v(xdut.{name})=" in line for name in biased))]
     lines += [f".option {OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames", *steps,
               f"wrdata waves.txt {' '.join(SIGNALS.values())}", ".endc", ".end", ""]
     return "\n".join(lines)

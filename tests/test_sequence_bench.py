@@ -418,13 +418,13 @@ SIGNAL_LINE = ("wrdata waves.txt v(vdd) v(en) v(xdut.good) v(xdut.trun) v(xdut.s
                "v(count2) v(count3) v(vout) v(ibias) v(xdut.rsgate) v(xdut.css) v(xdut.csr)")
 FRONT_PHASES = ["set nostepsizelimit", "stop when v(xdut.good) > 1.5", None,
                 "unset nostepsizelimit", "delete all", "stop when v(good) > 0.06", "resume",
-                "set nostepsizelimit", "delete all", "stop when v(xdut.trun) > 1.5", "resume",
+                "set nostepsizelimit", "delete all", "stop when v(xdut.tcap) < 2", "resume",
                 "unset nostepsizelimit", "delete all", "stop when v(first) > 0.011", "resume"]
 
 
 RAMP_FRONT = ["set nostepsizelimit", "stop when v(mark) > 0.5", None,
               "unset nostepsizelimit", "delete all", "stop when v(good) > 0.06", "resume",
-              "set nostepsizelimit", "delete all", "stop when v(xdut.trun) > 1.5", "resume",
+              "set nostepsizelimit", "delete all", "stop when v(xdut.tcap) < 2", "resume",
               "unset nostepsizelimit", "delete all", "stop when v(first) > 0.011", "resume"]
 
 
@@ -436,7 +436,7 @@ RAMP_FRONT = ["set nostepsizelimit", "stop when v(mark) > 0.5", None,
       "unset nostepsizelimit", "delete all", "stop when v(reset) > 0.06", "resume",
       "set nostepsizelimit", "delete all", "stop when v(mark) > 2.5", "resume",
       "unset nostepsizelimit", "delete all", "stop when v(again) > 0.06", "resume",
-      "set nostepsizelimit", "delete all", "stop when v(xdut.trun) > 1.5", "resume",
+      "set nostepsizelimit", "delete all", "stop when v(xdut.tcap) < 2", "resume",
       "unset nostepsizelimit", "delete all", "stop when v(second) > 0.011", "resume"]),
     ("ibias_late", False, "tran 0.3n 20000n", FRONT_PHASES, []),
 ])
@@ -476,7 +476,9 @@ def test_ramp_alone_starts_from_zero_and_forces_the_latches(sequence, brownout):
     assert (".global force" in text.splitlines()) == ramp
     assert ("vforce force 0 pwl(" in text) == ramp
     assert ("GFORCEDONE VSS DONE force 0 0.0001" in text) == ramp
-    assert (".nodeset v(vout)=1.2 v(ibias)=0.75" in text.splitlines()) == (not ramp)
+    # normal operation's guesses for the EN pulse, IBIAS and VOUT at 0 V with the pass gate at VDD for IBIAS late
+    assert (".nodeset v(vout)=1.2 v(ibias)=0.75" in text.splitlines()) == (sequence == "enpulse")
+    assert (".nodeset v(vout)=0 v(ibias)=0 v(xdut.gate)=3 v(xdut.sgate)=3" in text.splitlines()) == (sequence == "ibias_late")
     assert (".nodeset v(xdut.start)=0" in text.splitlines()) == (not ramp)
 
 

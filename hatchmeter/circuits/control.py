@@ -10,7 +10,7 @@ from .front import LOGIC_WN_UM, LOGIC_WP_UM, REFERENCE_PMOS_L_UM, SWITCH_L_UM
 BIAS_W_UM, BIAS_L_UM = 2.0, 1.0
 BIAS_DIODE_UNITS = 2
 PAIR_W_UM, PAIR_L_UM = 4.0, 1.0
-LOAD_W_UM, LOAD_L_UM = 1.0, 2.0
+LOAD_W_UM, LOAD_L_UM = 0.5, 1.0
 DIVIDER_W_UM = 0.5
 # The divider's switch drops about 12 mV at 21 uA, 0.4 % of the trip; at 2 um it moved the trip 58 mV.
 GOOD_SWITCH_W_UM = 10.0
@@ -70,6 +70,9 @@ def power_good(control) -> list:
     # several tail units, because on a 2 us ramp of VDD the comparator's delay moves the trip
     found += comparator("PG", "VREF", "GD", "PGOUT", role, units=control.good_units_tail)
     found += logic_inverter("RST", "RESET", "PGOUT", role)
+    # While RESET is high a weak NMOS holds PGOUT low, so that RESET holds from 0 V, where the
+    # comparator has no bias and its output floats, until the comparator overcomes it at the trip.
+    found.append(nmos("XPGH", "PGOUT", "RESET", "VSS", 0.3, 10.0, role))
     found += logic_inverter("GOOD", "GOOD", "RESET", role)
     return found
 

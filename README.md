@@ -298,6 +298,30 @@ The back end turns the shrunk pulse into a count and ends the measurement on chi
 
 After DONE the sinks turn off, the chain supplies are disconnected and pulled to VSS, the diode connections open and the reference segment returns to zero gate-source voltage, since all of them follow MEAS. The stressed sense drain rejoins VOUT at JOIN. The count stays on COUNT[3:0] for as long as EN is high. The measurement control below adds RESET and the settling timer.
 
+## Measurement control
+
+The measurement control decides when a measurement may start and clears every latch of the path while VDD is not good. Its devices are drawn by `hatchmeter/circuits/control.py` from the `[control]` table of the specification and sized by `hatchmeter/sizing/control.py`. All of them are thick-oxide devices, and none draws current while EN is low.
+
+| Block | Devices | Function |
+|---|---|---|
+| Comparator bias | XCBP, XCBE, XCBN, XCBO | A PMOS copy of SREFP feeds the NMOS diode CBN through a switch that EN closes. Every comparator's tail and second-stage load copies CBN |
+| Power good | XGDS, XGR1 to XGR28, the comparator PG, the inverters RST and GOOD | A divider of 28 equal rppd units, switched onto VDD by EN, puts its tap GD 9 units above VSS. PG compares GD with VREF, so VDD trips at 0.9 V x 28/9 = 2.8 V. GOOD is high above the trip and RESET is its complement |
+| Regulation window | the comparators VL and VH, the inverter VLI, the NAND VOKN and the inverter VOK | FB against VREF. Each comparator has one narrower input device, which moves its trip by about 3 % of VREF at ff_hot and less at the other corners. VOK is high while FB is inside the window |
+| Settling timer | the NAND TRN, the inverters TRI and TMR, XTDS, XTI, XCT | TRUN = EN and GOOD and VOK. While TRUN is low, XTDS shorts the MIM XCT from VDD to TCAP. Once it is high, XTI, a copy of the sinks' diode current, charges XCT until TCAP falls through the inverter TMR, whose output is TIMER |
+
+Each comparator is an NMOS pair with a PMOS mirror load and a PMOS second stage that matches the mirror's diode at twice its current, so it trips where the pair balances. While EN is low, its first stage is pulled up and its output pulled low. The power-good comparator has four tail units, because on a 2 us ramp of VDD its delay moves the trip. FB sits on the diode side of both window comparators, where the drain barely moves when the tail starts, so that they kick the regulator's feedback node as little as possible.
+
+| Signal | Asserted when | Cleared when |
+|---|---|---|
+| RESET | VDD below the power-good trip, or EN low | VDD above the trip with EN high |
+| GOOD | VDD above the power-good trip, with EN high | VDD below it, or EN low |
+| VOK | FB inside the regulation window, with EN high | FB outside it, or EN low |
+| TIMER | EN, GOOD and VOK have held for the timer's delay | EN, GOOD or VOK low, at once |
+
+RESET is also the power-on reset. From 0 V the comparator's output stays low, because below the trip the divided VDD is below VREF, and RESET then holds DONE, MEAS and the counter clear. MEAS needs GOOD, so the sense segments stay in normal operation while VDD is not good, and the sinks start only once it is. The timer's current flows only once the sinks' diode carries current, so it cannot run before IBIAS and MEAS are both there.
+
+`size()` picks the fewest divider units whose trip lies within 5 mV of `good_trip_v`, and the narrow window device from the gm/ID tables at every corner, the widest that any corner needs, so that the window is nowhere wider than `regulation_share` of VREF. It sizes the timer's MIM by hand from `timer_ua` and `timer_ns` and then runs a replica: the whole odometer cell at each signed-off corner and 3.0 V from EN rising, with START held low so that no chain switches. It prints when GOOD, VOK and TIMER rise and when both chain supplies have settled, each within 2 mV of its final value and their difference within 0.2 mV, and refuses a design whose TIMER rises less than `timer_margin` times that settling after EN, at its own corner or at ss_cold. A figure is taken from the rise that lasts, since the timer restarts whenever one of its conditions drops. The runs go in `build/characterise/control_*`. `design.json` keeps the sizes under `control` and the replica's figures under `control.corners`. `tests/test_control.py` holds the timer's delay at tt against a hand calculation from its MIM, the copied current and the inverter's switching point, within 20 %, and the power-good trip from a DC sweep against 0.9 V x 28/9, within 50 mV.
+
 ## Count model
 
 `hatchmeter/count_model.py` predicts what COUNT[3:0] reads from the two chain arrivals, and judges a count design at every corner. The pulse is the difference of the two arrivals in either order, because the XOR is symmetric, so a fresh die whose reference chain arrives late by more than t_thr + t_first counts as well, and arrivals together give no pulse. The shrinker takes t_thr off the pulse, and a pulse of t_thr or less never enables the ring. The ring's first counted edge comes t_first after enable and the next ones every T_RO (every T_RO / 2 when both edges are counted). Every edge up to the end of the shrunk pulse is counted, including one that falls exactly at its end, and the counter saturates at 15. A pulse of exactly t_thr + t_first therefore reads 1. On the chip an edge that close to the end of the enable gives a runt, so the bench and the model may differ by one count there.
@@ -355,9 +379,10 @@ The command bench `benches/count.py` runs one measurement of the odometer schema
 | ibias_kick_mv | The largest excursion of IBIAS from its value 1 ns before EN, within 50 ns after each edge of EN, START and DONE, and of EN falling in a run that goes on |
 | recovery_us | EN falling to the last return of VOUT into 1.2 V +- 3 %, interpolated between time points; 0 when it stays inside. A VOUT outside the band at the end fails the run |
 | vout_step_mv | The largest excursion of VOUT from its value when EN rose, over the whole run |
+| vout_low_v, vout_high_v | The lowest and the highest VOUT over the whole run |
 | cpu_s | The CPU time of the ngspice run |
 
-recovery_us and vout_step_mv are printed only by the runs that go on, and systematic_share only by fresh runs. A run that cannot print a figure exits 1 and names it, and so does a run that stops in ngspice. No run is repeated with other integration settings.
+recovery_us, vout_step_mv, vout_low_v and vout_high_v are printed only by the runs that go on, and systematic_share only by fresh runs. A run that cannot print a figure exits 1 and names it, and so does a run that stops in ngspice. No run is repeated with other integration settings.
 
 The step is at most 0.3 ns, with Gear integration and KLU, until 50 ns after EN falls, and from there it is left to ngspice's truncation-error control up to 30 ns. doc/count_design.rst, section Time step of the count bench, gives the settings tried. With these, S moves by at most 1.1 % against a step of 0.1 ns, and no count moves. The front bench takes the same step and integration.
 
@@ -372,8 +397,37 @@ The rows that the count bench holds are the locked count rows and these of our o
 | ibias_kick | ibias_kick_mv | at most 2 mV, where every mirror of IBIAS, at a gm/ID of about 10 /V, moves by 2 % | the fresh corner runs at 0 mA and 5 mA |
 | count_vdd_fresh | count | 0 | ss_cold at 3.3 V and 3.6 V, the corner of least fresh margin in size() |
 | count_vdd_aged | count | at least 1 | ff_hot at 3.3 V and 3.6 V with 40 mV, the corner of least aged margin in size() |
+| en_falling_vout_low, en_falling_vout_high | vout_low_v, vout_high_v | 1.164 V to 1.236 V | every corner at 3.6 V and 0 mA (design review R4, R9) |
 
 `tests/test_count_bench.py` runs the bench's arithmetic on faked runs: a count worked by hand from the arrivals of a run at tt, 3.0 V and 80 mV, cases just past each count boundary, both orders of arrival, the logic levels of the count, the sources of t_thr, t_first and T_RO, the IBIAS and VOUT figures, and missing or garbled waveforms, which fail. It also runs `main()` against an ngspice stub on PATH and checks its printed figures by hand.
+
+### Mode-change sequences
+
+The command bench `benches/sequence.py` runs the mode changes that the design reviews named on the odometer schematic, each at tt, ss_cold and ff_hot and 3.0 V, as the benches `ramp`, `enpulse` and `ibias_late` of `signoff/odometer.toml`. It drives VDD, VREF and IBIAS as the count bench does and reads the count 10 ns after DONE.
+
+| Sequence | Stimulus | Figures |
+|---|---|---|
+| ramp | VDD from 0 V to 3.0 V in 2 us with EN tied to it. DONE and Q0 to Q3 are pushed high by a bench current source of 100 uA each while VDD is below 1.5 V. EN is then held 2 us past DONE. On a 40 mV die VDD then falls to 0.5 V in 2 us, stays there 0.5 us and returns in 2 us, with the same push | count, trip_rising_v (VDD where GOOD rises), start_after_good_ns (negative if any START came first), count_held_change (the count 2 us after DONE against the count at DONE), rest_after_done_us (until the reference segment's gate-source voltage stays below 0.1 V), and with the brown-out trip_falling_v, count_after_brownout and cleared_before_restart (1 when the counter reads 0 as GOOD returns) |
+| enpulse | EN rises at 5 ns and is low from 200 ns to 220 ns, while the chains run | count after the pulse, restart_share (START after EN returns over START after EN first rose) |
+| ibias_late | IBIAS switched on 3 us after EN rises | count, start_after_ibias_ns, vout_at_start_v, css_at_start_v and csr_at_start_v, and css_start_mv and csr_start_mv against the settled chain supplies of size()'s replica at the same corner |
+
+The push stands in for latches that power up in either state. A .ic at t = 0 would hold nothing, since every node starts at 0 V with VDD. The step is coarse while nothing switches and at most 0.3 ns from 2.6 V on the way up (2.95 V on the way down) until 60 ns after GOOD rises (RESET rises), and from the timer's start until the count is read. The coarse step is bounded by breakpoints every 20 ns. A coarse step across the rise of GOOD or the entry into measurement made runs stop with 'timestep too small'.
+
+| Row | Figure | Limit | Runs |
+|---|---|---|---|
+| power_good_rising | trip_rising_v | 2.7 V to 2.9 V | ramp, fresh and 40 mV |
+| power_good_falling | trip_falling_v | 2.7 V to 2.9 V | ramp with the brown-out |
+| ramp_fresh, ramp_aged | count | 0, at least 1 | ramp, fresh and 40 mV (R7, F3) |
+| ramp_start_after_good | start_after_good_ns | at least 0 | ramp (R7) |
+| en_held_count, en_held_rest | count_held_change, rest_after_done_us | 0, at most 1 us | ramp (case en_held_high) |
+| brownout_count, brownout_new_measurement | count_after_brownout, cleared_before_restart | at least 1, 1 | ramp with the brown-out (F3) |
+| enpulse_count, enpulse_restart | count, restart_share | 0, at least 0.9 | enpulse (R1, R7) |
+| ibias_late_start, ibias_late_vout | start_after_ibias_ns, vout_at_start_v | at least 0, 1.164 V to 1.236 V | ibias_late, fresh and 40 mV (F2) |
+| ibias_late_reference_supply | csr_start_mv | -5 mV to 5 mV | ibias_late, fresh and 40 mV (F2) |
+| ibias_late_stressed_supply | css_start_mv | -5 mV to 5 mV | ibias_late, fresh, because the replica is a fresh die (F2) |
+| ibias_late_fresh, ibias_late_aged | count | 0, at least 1 | ibias_late (case start_before_ibias) |
+
+`tests/test_sequence_bench.py` runs the bench's arithmetic on faked waveforms against hand figures, with the phases and stimuli of each deck and `main()` with ngspice replaced.
 
 ## Continuous integration
 
