@@ -28,18 +28,21 @@ RAMP_NS = 2000.0
 HOLD_NS = 2000.0
 BROWNOUT_AT_NS = 6000.0
 BROWNOUT_FALL_NS = 2000.0
-BROWNOUT_LOW_NS = 500.0
+BROWNOUT_LOW_NS = 200.0
+RETURN_NS = 1000.0
 BROWNOUT_V = 0.5
-PULSE_AT_NS = 200.0
+# the EN low pulse of a fresh IBIAS-late run, this long after its first START
+PULSE_AFTER_START_NS = 100.0
 PULSE_NS = 20.0
 IBIAS_AT_NS = EN_AT_NS + 3000.0
 IBIAS_EDGE_NS = 10.0
+IBIAS_LEAK_A = 1e-9
 READ_NS = 10.0
 WINDOW_NS = 60.0
 # the fine steps of the power-up and the brown-out start at these supplies
-MARK_RISING_V = 2.6
-MARK_FALLING_V = 2.95
-LIMIT_NS = {"ramp": 16000.0, "enpulse": 2000.0, "ibias_late": 20000.0}
+MARK_RISING_V = 2.75
+MARK_FALLING_V = 2.85
+LIMIT_NS = {"ramp": 16000.0, "ibias_late": 20000.0}
 
 # The latches and counter flip-flops are pushed high while VDD is below this, so that they
 # come out of every power-up and brown-out in the state that F3 fears.
@@ -93,7 +96,7 @@ def supply_points(sequence: str, vdd: float, brownout: bool) -> list:
     if brownout:
         low = BROWNOUT_AT_NS + BROWNOUT_FALL_NS
         points += [(BROWNOUT_AT_NS, vdd), (low, BROWNOUT_V), (low + BROWNOUT_LOW_NS, BROWNOUT_V),
-                   (low + BROWNOUT_LOW_NS + RAMP_NS, vdd)]
+                   (low + BROWNOUT_LOW_NS + RETURN_NS, vdd)]
     return points
 
 
@@ -119,14 +122,20 @@ def pwl(points: list) -> str:
     return "pwl(" + " ".join(f"{at:g}n {value:g}" for at, value in points) + ")"
 
 
-def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brownout: bool) -> str:
-    """One sequence; the step is coarse until the settling timer starts and after the count is read"""
+def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, aged: bool) -> str:
+    """One sequence; an aged power-up goes on with EN held past DONE and a brown-out, and a fresh
+    IBIAS-late run carries an EN low pulse"""
     half = vdd / 2
+    brownout = sequence == "ramp" and aged
+    pulsed = sequence == "ibias_late" and not aged
     supply = supply_points(sequence, vdd, brownout)
     lines = [header.rstrip(), cells.rstrip(), f"* {sequence} sequence",
              f"vvdd vdd 0 {pwl(supply)}", "vref vref 0 0.9"]
     if sequence == "ibias_late":
-        lines.append(f"ibias 0 ibias pwl(0 0 {IBIAS_AT_NS:g}n 0 {IBIAS_AT_NS + IBIAS_EDGE_NS:g}n 2u)")
+        # A leakage of 1 nA before IBIAS is switched on gives the bias nodes an operating point;
+        # with none, runs stopped with 'timestep too small' where the pin's diode began to conduct.
+        lines.append(f"ibias 0 ibias pwl(0 {IBIAS_LEAK_A:g} {IBIAS_AT_NS:g}n {IBIAS_LEAK_A:g} "
+                     f"{IBIAS_AT_NS + IBIAS_EDGE_NS:g}n 2u)")
     else:
         lines.append("ibias 0 ibias 2u")
     clock = " ".join(f"{index * CLOCK_NS:g}n {index % 2}m" for index in range(int(LIMIT_NS[sequence] / CLOCK_NS) + 1))
@@ -144,9 +153,15 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
         for low, ends in zip(lows, rising_through(supply, FORCE_BELOW_V)):
             force += ([(low - 1.0, 0.0)] if low > 0 else []) + [(low, 1.0), (ends, 1.0), (ends + 1.0, 0.0)]
         lines += [".global force", f"vforce force 0 {pwl(sorted(set(force)))}"]
-    elif sequence == "enpulse":
-        lines.append(f"ven en 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g} {PULSE_AT_NS:g}n {vdd:g} "
-                     f"{PULSE_AT_NS + EDGE_NS:g}n 0 {PULSE_AT_NS + PULSE_NS:g}n 0 {PULSE_AT_NS + PULSE_NS + EDGE_NS:g}n {vdd:g})")
+    elif pulsed:
+        # a latch that charges from the first START on, and EN low from PULSE_AFTER_START_NS after
+        # it for PULSE_NS, with edges of EDGE_NS
+        begins, ends, edge = PULSE_AFTER_START_NS * 1e-3, (PULSE_AFTER_START_NS + PULSE_NS) * 1e-3, EDGE_NS * 1e-3
+        lines += [f"venup enup 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g})",
+                  f"bsince 0 since i = {LATCH_A:g} * max(u(v(xdut.start) - {half:g}), u(v(since) - 1e-4))",
+                  f"csince since 0 {LATCH_F:g}",
+                  f"ben en 0 v = v(enup) * (1 - 0.25 * (1 + tanh((v(since) - {begins:g}) / {edge:g}))"
+                  f" * (1 + tanh(({ends:g} - v(since)) / {edge:g})))"]
     else:
         lines.append(f"ven en 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g})")
 
@@ -174,7 +189,7 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
     # end of the timer's run until the count is read. In the power-up and the brown-out the fine steps
     # start at fixed supplies ahead of the trip (marks), because a coarse step across the rise of
     # GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep too
-    # small'. The power-up starts from every node at 0 V, and the EN pulse runs fine throughout.
+    # small'. The power-up starts from every node at 0 V.
     read = f"{(READ_NS + 1) * 1e-3:g}"
     window = f"{WINDOW_NS * 1e-3:g}"
     timer = f"v(xdut.tcap) < {half + bench.TIMER_GUARD_V:g}"
@@ -192,20 +207,20 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, brown
             phases += [(coarse, "v(mark) > 1.5"), (fine, f"v(reset) > {window}"),
                        (coarse, "v(mark) > 2.5"), (fine, f"v(again) > {window}"),
                        (coarse, timer), (fine, f"v(second) > {read}")]
-        else:
-            phases.append((coarse, f"v(first) > {(HOLD_NS + READ_NS + 1) * 1e-3:g}"))
-    elif sequence == "enpulse":
-        phases = [([], f"v(first) > {read}")]
+    elif pulsed:
+        # fine from the timer's end through START, the pulse and 80 ns after EN returns, coarse
+        # while the timer runs again
+        back = (PULSE_AFTER_START_NS + PULSE_NS) * 1e-3 + 0.08
+        phases = [(coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(good) > {window}"),
+                  (coarse, timer), (fine, f"v(since) > {back:g}"), (coarse, timer), (fine, f"v(first) > {read}")]
     else:
         phases = [(coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(good) > {window}"),
                   (coarse, timer), (fine, f"v(first) > {read}")]
     steps = []
     for index, (setting, condition) in enumerate(phases):
         steps += setting + ([] if index == 0 else ["delete all"]) + [f"stop when {condition}", start if index == 0 else "resume"]
-    # the operating point of normal operation, or with IBIAS off, where the pass gate sits at VDD
-    if sequence == "enpulse":
-        lines += [".nodeset v(vout)=1.2 v(ibias)=0.75", guesses.rstrip()]
-    elif sequence == "ibias_late":
+    # with IBIAS off the pass gate sits at VDD
+    if sequence == "ibias_late":
         biased = ("gate", "sgate", "n1", "sdrain", "fb", "tail")
         lines += [f".nodeset v(vout)=0 v(ibias)=0 v(xdut.gate)={vdd:g} v(xdut.sgate)={vdd:g}",
                   *(line for line in guesses.splitlines() if not any(f"v(xdut.{name})=" in line for name in biased))]
@@ -246,8 +261,9 @@ def good_edges(waves: dict, rising: bool, after: float = float("-inf")) -> float
     return bench.first(time, margin, 0.0, rising, "GOOD", after)
 
 
-def ramp(waves: dict, vdd: float, brownout: bool) -> dict:
-    """Counts after the power-up and after the brown-out, the power-good trips and the rest after DONE"""
+def ramp(waves: dict, vdd: float, aged: bool) -> dict:
+    """The count after the power-up and the power-good trip; aged, the rest after DONE with EN held,
+    and the trip and count of the brown-out"""
     time, half = waves["time"], vdd / 2
     t_good = good_edges(waves, True)
     first = measurement(waves, vdd, t_good)
@@ -258,11 +274,13 @@ def ramp(waves: dict, vdd: float, brownout: bool) -> dict:
     early = bench.crossings(time, waves["start"], half, True, 0.0)
     if early and early[0] < t_good:
         figures["start_after_good_ns"] = (early[0] - t_good) * 1e9
+    if not aged:
+        return figures
 
     # EN held high after DONE: the count stays, and the reference segment returns to rest
     t_done = first["done"]
     held_at = t_done + HOLD_NS * 1e-9
-    if brownout and held_at > BROWNOUT_AT_NS * 1e-9:
+    if held_at > BROWNOUT_AT_NS * 1e-9:
         raise BenchError(f"DONE at {t_done * 1e9:.0f} ns leaves no {HOLD_NS:g} ns of EN held before the brown-out")
     figures["count_held_change"] = abs(count_at(waves, held_at, vdd) - first["count"])
     gate_source = [supply - gate for supply, gate in zip(waves["vdd"], waves["rsgate"])]
@@ -273,37 +291,34 @@ def ramp(waves: dict, vdd: float, brownout: bool) -> dict:
         settles = [held_at]
     figures["rest_after_done_us"] = ((settles[-1] - t_done) if settles else 0.0) * 1e6
 
-    if brownout:
-        t_low = good_edges(waves, False, held_at)
-        figures["trip_falling_v"] = at_level(time, waves["vdd"], t_low)
-        t_back = good_edges(waves, True, t_low)
-        second = measurement(waves, vdd, t_back)
-        figures["count_after_brownout"] = second["count"]
-        # a new measurement: the counter was clear between the brown-out and the new START
-        figures["cleared_before_restart"] = int(count_at(waves, t_back, vdd) == 0)
+    # the brown-out: a new measurement once GOOD returns
+    t_low = good_edges(waves, False, held_at)
+    figures["trip_falling_v"] = at_level(time, waves["vdd"], t_low)
+    t_back = good_edges(waves, True, t_low)
+    second = measurement(waves, vdd, t_back)
+    figures["count_after_brownout"] = second["count"]
+    # a new measurement: the counter was clear between the brown-out and the new START
+    figures["cleared_before_restart"] = int(count_at(waves, t_back, vdd) == 0)
     return figures
 
 
-def enpulse(waves: dict, vdd: float) -> dict:
-    """The count after an EN low pulse during a measurement, and the delay of START after EN returns"""
+def en_pulse(waves: dict, vdd: float, t_start: float, full_ns: float) -> dict:
+    """The count after an EN low pulse during a measurement that started at t_start, and START after
+    EN returns as a share of the timer's full delay from EN"""
     half = vdd / 2
-    t_en = rise(waves, "en", half, "EN")
-    t_start = rise(waves, "start", half, "START", t_en)
-    t_pulse = fall(waves, "en", half, "EN", t_en)
-    if t_pulse < t_start:
-        raise BenchError(f"EN fell {(t_start - t_pulse) * 1e9:.1f} ns before START, not during a measurement")
+    t_pulse = fall(waves, "en", half, "EN", t_start)
     done_before = bench.crossings(waves["time"], waves["done"], half, True, t_start)
     if done_before and done_before[0] < t_pulse:
         raise BenchError(f"EN fell {(t_pulse - done_before[0]) * 1e9:.1f} ns after DONE, not during a measurement")
     t_back = rise(waves, "en", half, "EN", t_pulse)
     second = measurement(waves, vdd, t_back)
-    return {"count": second["count"], "first_start_ns": (t_start - t_en) * 1e9,
-            "restart_ns": (second["start"] - t_back) * 1e9,
-            "restart_share": (second["start"] - t_back) / (t_start - t_en)}
+    return {"count": second["count"], "restart_ns": (second["start"] - t_back) * 1e9,
+            "restart_share": (second["start"] - t_back) * 1e9 / full_ns}
 
 
-def ibias_late(waves: dict, vdd: float, settled: dict) -> dict:
-    """START against IBIAS and VOUT, the chain supplies at START against their settled values, and the count"""
+def ibias_late(waves: dict, vdd: float, settled: dict, pulsed: bool) -> dict:
+    """START against IBIAS and VOUT, the chain supplies at START against their settled values, and the
+    count; pulsed, the count after the EN pulse and START after EN returns"""
     time = waves["time"]
     first = measurement(waves, vdd, 0.0)
     t_start = first["start"]
@@ -312,15 +327,18 @@ def ibias_late(waves: dict, vdd: float, settled: dict) -> dict:
     for key in ("css", "csr"):
         figures[f"{key}_at_start_v"] = at_level(time, waves[key], t_start)
         figures[f"{key}_start_mv"] = (figures[f"{key}_at_start_v"] - settled[f"{key}_v"]) * 1e3
+    if pulsed:
+        figures.update(en_pulse(waves, vdd, t_start, settled["start_ns"]))
     return figures
 
 
 NAMES = {
-    "ramp": ["count", "trip_rising_v", "start_after_good_ns", "count_held_change", "rest_after_done_us"],
-    "ramp_brownout": ["trip_falling_v", "count_after_brownout", "cleared_before_restart"],
-    "enpulse": ["count", "first_start_ns", "restart_ns", "restart_share"],
+    "ramp": ["count", "trip_rising_v", "start_after_good_ns"],
+    "ramp_aged": ["count_held_change", "rest_after_done_us", "trip_falling_v", "count_after_brownout",
+                  "cleared_before_restart"],
     "ibias_late": ["count", "start_after_ibias_ns", "vout_at_start_v", "css_at_start_v", "csr_at_start_v",
                    "css_start_mv", "csr_start_mv"],
+    "ibias_late_fresh": ["restart_ns", "restart_share"],
 }
 
 
@@ -342,10 +360,11 @@ def main(argv: list) -> int:
     design = load_design(views)
     guesses = (views / "odometer.xdut.nodeset").read_text()
 
-    # the brown-out follows the power-up on a die with a count to lose
-    brownout = sequence == "ramp" and shift > 0
-    print(f"sequence bench: {sequence}{' with a brown-out' if brownout else ''}, {corner}, {vdd:g} V, shift "
-          f"{shift * 1e3:g} mV", file=sys.stderr, flush=True)
+    # The hold and the brown-out follow the power-up on a die with a count to lose, and the EN
+    # pulse goes into the fresh IBIAS-late run.
+    aged = shift > 0
+    extra = {("ramp", True): ", EN held and a brown-out", ("ibias_late", False): ", an EN pulse"}.get((sequence, aged), "")
+    print(f"sequence bench: {sequence}{extra}, {corner}, {vdd:g} V, shift {shift * 1e3:g} mV", file=sys.stderr, flush=True)
     try:
         if shift > 0:
             cells = aging.age(cells, design, shift).text
@@ -356,20 +375,18 @@ def main(argv: list) -> int:
             settled = design.get("control", {}).get("corners", {}).get(corner)
             if settled is None:
                 raise BenchError(f"design.json has no settled chain supplies for {corner}")
-        ngspice.execute(deck(sequence, header, cells, guesses, vdd, brownout), folder, timeout_s=3600.0,
+        ngspice.execute(deck(sequence, header, cells, guesses, vdd, aged), folder, timeout_s=3600.0,
                         name=f"{sequence}.sp")
         waves = bench.read_waves(folder / "waves.txt", SIGNALS)
         if sequence == "ramp":
-            figures = ramp(waves, vdd, brownout)
-        elif sequence == "enpulse":
-            figures = enpulse(waves, vdd)
+            figures = ramp(waves, vdd, aged)
         else:
-            figures = ibias_late(waves, vdd, settled)
+            figures = ibias_late(waves, vdd, settled, not aged)
     except (ngspice.NgspiceError, BenchError, aging.AgingError) as error:
         print(f"sequence bench: {error}", file=sys.stderr)
         return 1
 
-    names = NAMES[sequence] + (NAMES["ramp_brownout"] if brownout else [])
+    names = NAMES[sequence] + NAMES.get(f"{sequence}_{'aged' if aged else 'fresh'}", [])
     missing = [name for name in names if name not in figures]
     if missing:
         print(f"sequence bench: no figure {', '.join(missing)}", file=sys.stderr)

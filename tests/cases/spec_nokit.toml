@@ -52,7 +52,7 @@ shrinker_load_ff = 10.0
 good_trip_v = 2.8
 good_unit_kohm = 5.0
 good_tail_ua = 8.0
-regulation_share = 0.03
+regulation_share = 0.025
 comparator_tail_ua = 2.0
 timer_ua = 2.0
 timer_ns = 100.0
