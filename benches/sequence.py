@@ -53,7 +53,9 @@ FORCED = ("DONE", "Q0", "Q1", "Q2", "Q3")
 # Breakpoints every CLOCK_NS bound the step while it is coarse. With only the run's default
 # bound (a fiftieth of the run) IBIAS-late runs stopped with 'timestep too small' where the
 # pin's diode began to conduct, and with 50 ns the power-up did where GOOD rose (tt, at 0cffcef).
-CLOCK_NS = 20.0
+# A 40 mV IBIAS-late run at tt still stopped so with 20 ns, where the regulator starts, and with
+# a fine step of 0.5 ns in place of 0.3 ns every IBIAS-late run did, whatever the tolerances.
+CLOCK_NS = {"ramp": 20.0, "ibias_late": 10.0}
 
 # The latches charge at 1 V/us, so that their voltage in mV is the time in ns since they started.
 LATCH_A = 1e-6
@@ -138,7 +140,8 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, aged:
                      f"{IBIAS_AT_NS + IBIAS_EDGE_NS:g}n 2u)")
     else:
         lines.append("ibias 0 ibias 2u")
-    clock = " ".join(f"{index * CLOCK_NS:g}n {index % 2}m" for index in range(int(LIMIT_NS[sequence] / CLOCK_NS) + 1))
+    spacing = CLOCK_NS[sequence]
+    clock = " ".join(f"{index * spacing:g}n {index % 2}m" for index in range(int(LIMIT_NS[sequence] / spacing) + 1))
     lines += ["cibias ibias 0 1p", f"vclock clock 0 pwl({clock})", "rclock clock 0 1k",
               "xdut vdd 0 vout vout vref ibias en count3 count2 count1 count0 odometer",
               *(f"rcount{bit} count{bit} 0 1meg" for bit in range(4)),
@@ -154,14 +157,17 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, aged:
             force += ([(low - 1.0, 0.0)] if low > 0 else []) + [(low, 1.0), (ends, 1.0), (ends + 1.0, 0.0)]
         lines += [".global force", f"vforce force 0 {pwl(sorted(set(force)))}"]
     elif pulsed:
-        # a latch that charges from the first START on, and EN low from PULSE_AFTER_START_NS after
-        # it for PULSE_NS, with edges of EDGE_NS
-        begins, ends, edge = PULSE_AFTER_START_NS * 1e-3, (PULSE_AFTER_START_NS + PULSE_NS) * 1e-3, EDGE_NS * 1e-3
+        # Latches of START's time high (since) and of the time since it reached
+        # PULSE_AFTER_START_NS (pulse); EN is low while pulse is below PULSE_NS, with edges of
+        # EDGE_NS. Neither latch holds itself, so their operating point is 0 V.
+        begins, length, edge = PULSE_AFTER_START_NS * 1e-3, PULSE_NS * 1e-3, EDGE_NS * 1e-3
         lines += [f"venup enup 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g})",
-                  f"bsince 0 since i = {LATCH_A:g} * max(u(v(xdut.start) - {half:g}), u(v(since) - 1e-4))",
+                  f"bsince 0 since i = {LATCH_A:g} * 0.5 * (1 + tanh((v(xdut.start) - {half:g}) / 0.05))",
                   f"csince since 0 {LATCH_F:g}",
+                  f"bpulse 0 pulse i = {LATCH_A:g} * 0.5 * (1 + tanh((v(since) - {begins:g}) / {edge:g}))",
+                  f"cpulse pulse 0 {LATCH_F:g}",
                   f"ben en 0 v = v(enup) * (1 - 0.25 * (1 + tanh((v(since) - {begins:g}) / {edge:g}))"
-                  f" * (1 + tanh(({ends:g} - v(since)) / {edge:g})))"]
+                  f" * (1 + tanh(({length:g} - v(pulse)) / {edge:g})))"]
     else:
         lines.append(f"ven en 0 pwl(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EDGE_NS:g}n {vdd:g})")
 
@@ -210,9 +216,9 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, aged:
     elif pulsed:
         # fine from the timer's end through START, the pulse and 80 ns after EN returns, coarse
         # while the timer runs again
-        back = (PULSE_AFTER_START_NS + PULSE_NS) * 1e-3 + 0.08
+        back = PULSE_NS * 1e-3 + 0.08
         phases = [(coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(good) > {window}"),
-                  (coarse, timer), (fine, f"v(since) > {back:g}"), (coarse, timer), (fine, f"v(first) > {read}")]
+                  (coarse, timer), (fine, f"v(pulse) > {back:g}"), (coarse, timer), (fine, f"v(first) > {read}")]
     else:
         phases = [(coarse, f"v(xdut.good) > {half:g}"), (fine, f"v(good) > {window}"),
                   (coarse, timer), (fine, f"v(first) > {read}")]
@@ -306,6 +312,8 @@ def en_pulse(waves: dict, vdd: float, t_start: float, full_ns: float) -> dict:
     """The count after an EN low pulse during a measurement that started at t_start, and START after
     EN returns as a share of the timer's full delay from EN"""
     half = vdd / 2
+    if not full_ns > 0:
+        raise BenchError(f"the timer's full delay from EN is {full_ns:g} ns, not a positive time")
     t_pulse = fall(waves, "en", half, "EN", t_start)
     done_before = bench.crossings(waves["time"], waves["done"], half, True, t_start)
     if done_before and done_before[0] < t_pulse:
@@ -373,8 +381,9 @@ def main(argv: list) -> int:
         settled = None
         if sequence == "ibias_late":
             settled = design.get("control", {}).get("corners", {}).get(corner)
-            if settled is None:
-                raise BenchError(f"design.json has no settled chain supplies for {corner}")
+            wanted = ["css_v", "csr_v"] + ([] if aged else ["start_ns"])
+            if settled is None or any(key not in settled for key in wanted):
+                raise BenchError(f"design.json has no {', '.join(wanted)} of size()'s replica for {corner}")
         ngspice.execute(deck(sequence, header, cells, guesses, vdd, aged), folder, timeout_s=3600.0,
                         name=f"{sequence}.sp")
         waves = bench.read_waves(folder / "waves.txt", SIGNALS)

@@ -38,13 +38,17 @@ Findings R1 to R15
        plus one chain propagation at ss_cold.
      - Count bench from EN low over the mismatch seeds. The XOR output must
        stay low between EN and START.
-     - Covered on the schematic, with START still a fixed 80 ns delay.
-       The ring enable needs START, and the counter is held clear while
-       START is low and DONE is not set, so nothing counts before START.
-       The count bench runs from EN low, and all 30 fresh samples at tt and
-       3.0 V count 0, as do the fresh corner runs at 0 mA and 5 mA
-       (CI at ce07364). The settling timer follows with the
-       measurement control.
+     - Covered on the schematic. The ring enable needs START, and the
+       counter is held clear while START is low and DONE is not set, so
+       nothing counts before START. START waits for the settling timer,
+       which runs only while EN, GOOD and VOK hold and longer than the
+       chain supplies' settling at every corner (size()'s replica, at least
+       1.24 times at ff_hot). The count bench runs from EN low, and all 30
+       fresh samples at tt and 3.0 V count 0, as do the fresh corner runs at
+       0 mA and 5 mA. In the fresh IBIAS-late run EN falls for 20 ns while
+       the chains run, and the count after it is 0 at every corner, with
+       START again waiting the timer's full delay (row enpulse_restart),
+       CI at XXCI.
    * - R2
      - high
      - The count budget left out the time from ring enable to the first
@@ -111,7 +115,9 @@ Findings R1 to R15
        5 mA) and 12.3 mV at 3.6 V, and never leaves 1.2 V +- 3 %
        (CI at ce07364). Before the gate was held, the join alone
        moved VOUT by 36.1 mV at tt and 5 mA (a run of the count bench at
-       c387ed8).
+       c387ed8). The rows en_falling_vout_low and en_falling_vout_high hold
+       VOUT inside 1.164 V to 1.236 V over the whole run at 3.6 V and 0 mA
+       at every corner, XXVOUTFALL (CI at XXCI).
    * - R5
      - medium
      - The 5 mA of the main part flows in a source bus shared with the
@@ -150,8 +156,15 @@ Findings R1 to R15
        clear until START, and the settling delay restarts on every EN rise.
      - Count bench with VDD ramped while EN is high, and with a 20 ns EN low
        pulse. A fresh die must read 0.
-     - Open. Will be covered by the count bench, with the power-on reset,
-       power-good detector and settling delay. Case 3 below adds IBIAS to this.
+     - Covered on the schematic by the sequence bench. A power-good
+       comparator of divided VDD against VREF gives GOOD and RESET, which
+       holds from 0 V (a weak NMOS holds the comparator's output low while
+       RESET is high) and clears DONE, MEAS and the counter, and the timer
+       starts only while EN, GOOD and VOK hold. In the power-up with EN tied
+       to VDD and DONE and the counter pushed high until VDD passes 1.5 V, a
+       fresh die counts 0 and a 40 mV die XXRAMPAGED, START rises only
+       after GOOD, and a 20 ns EN pulse during a measurement leaves a fresh
+       die at 0 (CI at XXCI).
    * - R8
      - high
      - With IBIAS absent at power-up the pass gate floats low. VOUT reaches
@@ -186,7 +199,8 @@ Findings R1 to R15
        reaches 1.39 V.
      - As R4.
      - As R4, and at 3.0 V, where measure_vout_step is printed.
-     - Covered on the schematic, as R4.
+     - Covered on the schematic, as R4, with rows en_falling_vout_low and
+       en_falling_vout_high at 3.6 V.
    * - R10
      - high
      - Halving both devices of the input pair in weak inversion moves gm by
@@ -540,13 +554,14 @@ key in its state until the part that carries it is built.
        the stressed sense segment then rejoins the main part, and the
        reference sense segment returns to zero gate-source voltage, in the
        order of R4. COUNT holds its value until EN falls.
-     - Partly built. The DONE latch ends the measurement on chip once both
+     - Built. The DONE latch ends the measurement on chip once both
        chains have arrived and the shrunk pulse has ended: the sinks turn
        off, the chain supplies open and are pulled to VSS, the diode
        connections open, and the stressed drain rejoins VOUT at JOIN. COUNT
-       holds until EN falls. The count bench holds EN for 11 ns past DONE;
-       the run with EN held 2 us comes with the mode-change sequences.
-       Pending key ``build:case:en_held_high``.
+       holds until EN falls. In the aged power-up of the sequence bench EN
+       is held 2 us past DONE at every corner: the count does not change
+       (row en_held_count) and the reference segment's gate-source voltage
+       is below 0.1 V XXREST after DONE (row en_held_rest), CI at XXCI.
      - Count bench with EN held high well past the settled count, fresh and
        with 40 mV. COUNT must keep its value until EN falls, both sense sinks
        must be off and both segments back in their normal-operation state,
@@ -589,9 +604,14 @@ key in its state until the part that carries it is built.
      - The settling delay must start only while EN is high, VDD is above
        power-good and the sense current flows. If any of the three is lost,
        START falls, the counter is cleared and the delay starts again.
-     - Not built yet. Carried by the settling delay and START logic, with
-       the power-on reset and power-good detector. Pending key
-       ``build:case:start_before_ibias``.
+     - Built. The timer is charged by a copy of the sinks' diode current,
+       so it cannot run before IBIAS and MEAS, and it needs GOOD and VOK,
+       so VOUT must be in regulation. With IBIAS switched on 3 us after EN,
+       START rises XXSTARTLATE after IBIAS, with VOUT at XXVOUTSTART, and
+       a fresh die counts 0 and a 40 mV die XXLATEAGED (rows
+       ibias_late_start, ibias_late_vout, ibias_late_fresh, ibias_late_aged,
+       CI at XXCI). The slow ramp of the run column is not run; the ramp
+       of R7 takes 2 us.
      - Count bench with EN high from power-up and IBIAS 20 us after the
        ramp, and again with a VDD ramp slower than the settling delay. A
        fresh die must read 0 and a die with 40 mV at least 1, with no EN
@@ -673,8 +693,9 @@ for the bias switching and the extraction cost.
        waits one chain propagation before START costs 59 s to 70 s.
      - Every count run logs its CPU, and the closing note of the back-end
        issue gives the CPU of one run at ss_cold and of CI.
-     - Covered on the schematic. START waits only the fixed start delay,
-       since START low holds the chains at rest. The step is coarse after EN
+     - Covered on the schematic. START waits for the settling timer but
+       not for a chain propagation, since START low holds the chains at
+       rest. The step is coarse after EN
        falls. One held fresh run at ss_cold and 3.0 V took 23.0 s of CPU
        alone, and in CI at ce07364 the 79 count runs took 2,447 s and CI
        98.3 core-minutes. The count runs at 3.3 V and 3.6 V are
@@ -686,18 +707,24 @@ for the bias switching and the extraction cost.
        VOUT have settled.
      - The IBIAS-late sequence, with the chain supplies at START against
        their settled values.
-     - Open. The settling timer and the sequences come with the measurement
-       control (``build:front:settling_delay``,
-       ``build:case:start_before_ibias``).
+     - Covered on the schematic. The timer is charged from a copy of the
+       sinks' diode and needs VOK. In the IBIAS-late run the chain supplies
+       at START are within XXSUPPLIES of the settled values of size()'s
+       replica at every corner (rows ibias_late_reference_supply and
+       ibias_late_stressed_supply), CI at XXCI.
    * - F3
      - high
      - Power-up with EN tied high, or a brown-out, leaves DONE and the
        counter in any state.
      - Ramp and brown-out sequences started with DONE and the counter
        forced high.
-     - Partly built. DONE can be set only while START is high, and EN low
-       clears it. The power-on reset and the sequences come with the
-       measurement control.
+     - Covered on the schematic. DONE can be set only while START is high,
+       and EN low or RESET clears it. In the power-up and in the brown-out
+       to 0.5 V, DONE and the counter are pushed high by bench current
+       sources until VDD passes 1.5 V: a fresh die counts 0, and a 40 mV die
+       counts XXBROWN again after the brown-out, with the counter read 0
+       as GOOD returns (rows ramp_fresh, ramp_aged, brownout_count,
+       brownout_new_measurement), CI at XXCI.
    * - F4
      - medium
      - size()'s sigma cannot be held within 10 % of a 30-sample sigma.

@@ -374,9 +374,6 @@ def test_pulse_or_restart_missing_fails(en, start, message):
         bench.en_pulse(waves, VDD, 95.1e-9, FULL_NS)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: en_pulse() divides by the replica delay without checking it, so "
-                                       "a zero start_ns raises ZeroDivisionError and a negative one gives a negative "
-                                       "restart_share that passes any upper limit")
 @pytest.mark.parametrize("full_ns", [0.0, -180.0])
 def test_replica_delay_of_zero_or_less_fails(full_ns):
     with pytest.raises(bench.BenchError):
@@ -521,9 +518,12 @@ def _pwl(text, name):
 
 
 def _en(text, since_ns):
-    """EN of the pulse's B-source with EN up at VDD, since_ns after the first START"""
+    """EN of the pulse's B-source with EN up at VDD, since_ns after the first START; START falls 2 ns after EN,
+    so the latch since stops at 102 ns, and the latch pulse charges from 100 ns on"""
     line = next(line for line in text.splitlines() if line.startswith("ben en 0 v = "))
-    expression = line.split(" = ", 1)[1].replace("v(enup)", repr(VDD)).replace("v(since)", repr(since_ns * 1e-3))
+    since, pulse = min(since_ns, 102.0) * 1e-3, max(since_ns - 100.0, 0.0) * 1e-3
+    expression = (line.split(" = ", 1)[1].replace("v(enup)", repr(VDD)).replace("v(since)", repr(since))
+                  .replace("v(pulse)", repr(pulse)))
     return eval(expression, {"__builtins__": {}, "tanh": math.tanh})
 
 
@@ -532,7 +532,7 @@ SIGNAL_LINE = ("wrdata waves.txt v(vdd) v(en) v(xdut.good) v(xdut.trun) v(xdut.s
 FRONT_PHASES = ["set nostepsizelimit", "stop when v(xdut.good) > 1.5", None,
                 "unset nostepsizelimit", "delete all", "stop when v(good) > 0.06", "resume",
                 "set nostepsizelimit", "delete all", "stop when v(xdut.tcap) < 2", "resume"]
-PULSE_PHASES = ["unset nostepsizelimit", "delete all", "stop when v(since) > 0.2", "resume",
+PULSE_PHASES = ["unset nostepsizelimit", "delete all", "stop when v(pulse) > 0.1", "resume",
                 "set nostepsizelimit", "delete all", "stop when v(xdut.tcap) < 2", "resume"]
 READ_PHASE = ["unset nostepsizelimit", "delete all", "stop when v(first) > 0.011", "resume"]
 RAMP_FRONT = ["set nostepsizelimit", "stop when v(mark) > 0.5", None,
@@ -593,10 +593,12 @@ def test_brownout_supply_of_the_aged_power_up():
 
 
 def test_pulsed_deck_has_the_since_latch_and_the_en_source():
-    # the latch charges at 1 mV/ns from START rising through VDD/2 and then holds itself on past 0.1 mV
+    # since charges at 1 mV/ns while START is above VDD/2, and pulse once since has passed 100 mV; neither holds itself
     lines = _deck("ibias_late").splitlines()
-    assert "bsince 0 since i = 1e-06 * max(u(v(xdut.start) - 1.5), u(v(since) - 1e-4))" in lines
+    assert "bsince 0 since i = 1e-06 * 0.5 * (1 + tanh((v(xdut.start) - 1.5) / 0.05))" in lines
     assert "csince since 0 1e-12" in lines
+    assert "bpulse 0 pulse i = 1e-06 * 0.5 * (1 + tanh((v(since) - 0.1) / 0.0002))" in lines
+    assert "cpulse pulse 0 1e-12" in lines
     assert _pwl("\n".join(lines), "venup") == [(0, 0), (5, 0), (5.2, 3)]
     assert sum(line.startswith("ben en 0 v = v(enup) * ") for line in lines) == 1
     assert not any(line.startswith("ven ") for line in lines)
@@ -612,8 +614,8 @@ def test_en_is_low_from_100_to_120ns_after_start(since_ns, en):
 def test_aged_ibias_late_deck_has_no_pulse():
     text = _deck("ibias_late", True)
     lines = text.splitlines()
-    assert not any(line.split()[:1] in (["bsince"], ["csince"], ["venup"], ["ben"]) for line in lines)
-    assert "v(since)" not in text
+    assert not any(line.split()[:1] in (["bsince"], ["csince"], ["bpulse"], ["venup"], ["ben"]) for line in lines)
+    assert "v(since)" not in text and "v(pulse)" not in text
     assert _pwl(text, "ven") == [(0, 0), (5, 0), (5.2, 3)]
 
 
@@ -853,7 +855,7 @@ def test_ibias_late_without_settled_supplies_fails_before_ngspice(monkeypatch, t
     assert bench.main(["sequence.py", "ibias_late"]) == 1
     printed, messages = _printed(capsys)
     assert printed == []
-    assert "design.json has no settled chain supplies for ss_cold" in messages
+    assert "design.json has no css_v, csr_v, start_ns of size()'s replica for ss_cold" in messages
     assert runs == []
 
 
@@ -864,9 +866,6 @@ def test_aged_ibias_late_needs_no_replica_delay(monkeypatch, tmp_path, capsys):
     assert [name for name, _ in printed] == [*IBIAS_LATE_NAMES, "cpu_s"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: main() checks only that the corner has settled supplies, so a "
-                                       "fresh ibias_late run whose corner lacks start_ns runs ngspice and then stops "
-                                       "with a KeyError from ibias_late() instead of exiting 1 with a message")
 def test_fresh_ibias_late_without_the_replica_delay_fails_before_ngspice(monkeypatch, tmp_path, capsys):
     runs = _environment(monkeypatch, tmp_path, "ibias_late", settled={"css_v": 0.9, "csr_v": 0.8})
     assert bench.main(["sequence.py", "ibias_late"]) == 1

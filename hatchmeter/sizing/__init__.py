@@ -12,7 +12,7 @@ from . import back, control, front, ldo, pass_pair
 
 
 # the replica runs this many times the timer's aimed delay
-REPLICA_STOP_FACTOR = 4
+REPLICA_STOP_FACTOR = 2.5
 
 
 def size(spec: OdometerSpec, tables: TableSet | None = None, runs: Path | None = None) -> Design:

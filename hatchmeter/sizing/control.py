@@ -24,6 +24,8 @@ REPLICA_VDD = 3.0
 # the pair's sources sit about this far above VSS
 VSB = 0.25
 EN_AT_NS = 5.0
+# the settling is judged to 2 mV, so the replica's step is coarser than the count bench's
+REPLICA_STEP_NS = 1.0
 # The chain supplies have settled once each stays within SETTLED_MV of its final value and their
 # difference within SETTLED_DIFFERENCE_MV of its own; a common error changes both chains alike.
 SETTLED_MV = 2.0
@@ -93,7 +95,7 @@ def replica_deck(design: dict, corner: kit.Corner, vdd: float, stop_ns: float) -
              ".nodeset v(vout)=1.2 v(ibias)=0.75",
              ".option rshunt=1e12 klu method=gear",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 0.5n {stop_ns:g}n",
+             f"tran {REPLICA_STEP_NS:g}n {stop_ns:g}n",
              "wrdata waves.txt " + " ".join(f"v({name})" if name == "en" else f"v(xdut.{name})" for name in SIGNALS),
              ".endc", ".end", ""]
     return "\n".join(lines)

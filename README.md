@@ -403,29 +403,30 @@ The rows that the count bench holds are the locked count rows and these of our o
 
 ### Mode-change sequences
 
-The command bench `benches/sequence.py` runs the mode changes that the design reviews named on the odometer schematic, each at tt, ss_cold and ff_hot and 3.0 V, as the benches `ramp`, `enpulse` and `ibias_late` of `signoff/odometer.toml`. It drives VDD, VREF and IBIAS as the count bench does and reads the count 10 ns after DONE.
+The command bench `benches/sequence.py` runs the mode changes that the design reviews named on the odometer schematic, each at tt, ss_cold and ff_hot and 3.0 V, as the benches `ramp` and `ibias_late` of `signoff/odometer.toml`. It drives VDD, VREF and IBIAS as the count bench does and reads the count 10 ns after DONE.
 
-| Sequence | Stimulus | Figures |
+| Run | Stimulus | Figures |
 |---|---|---|
-| ramp | VDD from 0 V to 3.0 V in 2 us with EN tied to it. DONE and Q0 to Q3 are pushed high by a bench current source of 100 uA each while VDD is below 1.5 V. EN is then held 2 us past DONE. On a 40 mV die VDD then falls to 0.5 V in 2 us, stays there 0.5 us and returns in 2 us, with the same push | count, trip_rising_v (VDD where GOOD rises), start_after_good_ns (negative if any START came first), count_held_change (the count 2 us after DONE against the count at DONE), rest_after_done_us (until the reference segment's gate-source voltage stays below 0.1 V), and with the brown-out trip_falling_v, count_after_brownout and cleared_before_restart (1 when the counter reads 0 as GOOD returns) |
-| enpulse | EN rises at 5 ns and is low from 200 ns to 220 ns, while the chains run | count after the pulse, restart_share (START after EN returns over START after EN first rose) |
-| ibias_late | IBIAS switched on 3 us after EN rises | count, start_after_ibias_ns, vout_at_start_v, css_at_start_v and csr_at_start_v, and css_start_mv and csr_start_mv against the settled chain supplies of size()'s replica at the same corner |
+| ramp, fresh | VDD from 0 V to 3.0 V in 2 us with EN tied to it. DONE and Q0 to Q3 are pushed high by a bench current source of 100 uA each while VDD is below 1.5 V | count, trip_rising_v (VDD where GOOD rises), start_after_good_ns (negative if any START came first) |
+| ramp, 40 mV | The same power-up, then EN held 2 us past DONE, then VDD down to 0.5 V in 2 us, 200 ns there and back in 1 us, with the same push | as fresh, and count_held_change (the count 2 us after DONE against the count at DONE), rest_after_done_us (until the reference segment's gate-source voltage stays below 0.1 V), trip_falling_v, count_after_brownout and cleared_before_restart (1 when the counter reads 0 as GOOD returns) |
+| ibias_late, fresh | IBIAS switched on 3 us after EN rises, and EN low for 20 ns from 100 ns after the first START, while the chains run | start_after_ibias_ns, vout_at_start_v, css_at_start_v and csr_at_start_v, and css_start_mv and csr_start_mv against the settled chain supplies of size()'s replica at the same corner, all at the first START; count, restart_ns and restart_share (START after EN returns over size()'s delay from EN to TIMER) of the measurement after the pulse |
+| ibias_late, 40 mV | IBIAS switched on 3 us after EN rises | the same at the first START, and its count |
 
-The push stands in for latches that power up in either state. A .ic at t = 0 would hold nothing, since every node starts at 0 V with VDD. The step is coarse while nothing switches and at most 0.3 ns from 2.6 V on the way up (2.95 V on the way down) until 60 ns after GOOD rises (RESET rises), and from the timer's start until the count is read. The coarse step is bounded by breakpoints every 20 ns. A coarse step across the rise of GOOD or the entry into measurement made runs stop with 'timestep too small'.
+The push stands in for latches that power up in either state. A .ic at t = 0 would hold nothing, since every node starts at 0 V with VDD. Before it is switched on IBIAS carries 1 nA, a leakage that gives the bias nodes an operating point. The step is at most 0.3 ns from 2.75 V on the way up (2.85 V on the way down) until 60 ns after GOOD rises (RESET rises), from TCAP within 0.5 V of VDD/2 until the count is read, and through the EN pulse until 80 ns after EN returns. Elsewhere it is coarse, bounded by breakpoints every 20 ns. A coarse step across the rise of GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep too small'.
 
 | Row | Figure | Limit | Runs |
 |---|---|---|---|
 | power_good_rising | trip_rising_v | 2.7 V to 2.9 V | ramp, fresh and 40 mV |
-| power_good_falling | trip_falling_v | 2.7 V to 2.9 V | ramp with the brown-out |
-| ramp_fresh, ramp_aged | count | 0, at least 1 | ramp, fresh and 40 mV (R7, F3) |
+| power_good_falling | trip_falling_v | 2.7 V to 2.9 V | ramp, 40 mV |
+| ramp_fresh, ramp_aged | count | 0, at least 1 | ramp (R7, F3) |
 | ramp_start_after_good | start_after_good_ns | at least 0 | ramp (R7) |
-| en_held_count, en_held_rest | count_held_change, rest_after_done_us | 0, at most 1 us | ramp (case en_held_high) |
-| brownout_count, brownout_new_measurement | count_after_brownout, cleared_before_restart | at least 1, 1 | ramp with the brown-out (F3) |
-| enpulse_count, enpulse_restart | count, restart_share | 0, at least 0.9 | enpulse (R1, R7) |
-| ibias_late_start, ibias_late_vout | start_after_ibias_ns, vout_at_start_v | at least 0, 1.164 V to 1.236 V | ibias_late, fresh and 40 mV (F2) |
-| ibias_late_reference_supply | csr_start_mv | -5 mV to 5 mV | ibias_late, fresh and 40 mV (F2) |
+| en_held_count, en_held_rest | count_held_change, rest_after_done_us | 0, at most 1 us | ramp, 40 mV (case en_held_high) |
+| brownout_count, brownout_new_measurement | count_after_brownout, cleared_before_restart | at least 1, 1 | ramp, 40 mV (F3) |
+| ibias_late_start, ibias_late_vout | start_after_ibias_ns, vout_at_start_v | at least 0, 1.164 V to 1.236 V | ibias_late (F2) |
+| ibias_late_reference_supply | csr_start_mv | -5 mV to 5 mV | ibias_late (F2) |
 | ibias_late_stressed_supply | css_start_mv | -5 mV to 5 mV | ibias_late, fresh, because the replica is a fresh die (F2) |
-| ibias_late_fresh, ibias_late_aged | count | 0, at least 1 | ibias_late (case start_before_ibias) |
+| ibias_late_fresh, ibias_late_aged | count | 0, at least 1 | ibias_late (case start_before_ibias, R1, R7) |
+| enpulse_restart | restart_share | at least 0.9 | ibias_late, fresh (R1, R7) |
 
 `tests/test_sequence_bench.py` runs the bench's arithmetic on faked waveforms against hand figures, with the phases and stimuli of each deck and `main()` with ngspice replaced.
 
