@@ -65,7 +65,7 @@ def test_window_width_round_trip(tables):
         width = control.window_width_um(table, TAIL_A, offset)
         back = control.window_offset_v(table, TAIL_A, width)
         print(f"tt: {offset * 1e3:.1f} mV takes {width:g} um, which gives {back * 1e3:.2f} mV back")
-        assert 0 < width < control_circuit.PAIR_W_UM
+        assert 0 < width < control_circuit.WINDOW_PAIR_W_UM
         assert back == pytest.approx(offset, abs=0.2e-3)
 
 

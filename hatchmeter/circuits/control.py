@@ -11,6 +11,10 @@ BIAS_W_UM, BIAS_L_UM = 2.0, 1.0
 BIAS_DIODE_UNITS = 2
 PAIR_W_UM, PAIR_L_UM = 4.0, 1.0
 LOAD_W_UM, LOAD_L_UM = 0.5, 1.0
+# The window comparators' devices are larger, so that their mismatch (about 0.4 % of VREF) stays
+# well inside the window on every sample; the power good keeps the small ones for speed.
+WINDOW_PAIR_W_UM, WINDOW_PAIR_L_UM = 8.0, 2.0
+WINDOW_LOAD_W_UM, WINDOW_LOAD_L_UM = 1.0, 2.0
 DIVIDER_W_UM = 0.5
 # The divider's switch drops about 12 mV at 21 uA, 0.4 % of the trip; at 2 um it moved the trip 58 mV.
 GOOD_SWITCH_W_UM = 10.0
@@ -21,7 +25,8 @@ def logic_inverter(name, output, input_, role):
 
 
 def comparator(name: str, plus: str, minus: str, output: str, role: str, units: int = 1,
-               plus_w_um: float = PAIR_W_UM, minus_w_um: float = PAIR_W_UM) -> list:
+               plus_w_um: float = PAIR_W_UM, minus_w_um: float = PAIR_W_UM, pair_l_um: float = PAIR_L_UM,
+               load: tuple = (LOAD_W_UM, LOAD_L_UM)) -> list:
     """Two-stage comparator of units tail units, output high when plus is below minus; a narrower plus
     device moves the trip to plus = minus + offset, a narrower minus device to plus = minus - offset
 
@@ -29,14 +34,15 @@ def comparator(name: str, plus: str, minus: str, output: str, role: str, units: 
     matches the first stage's diode at twice its current, so that it trips where the pair balances.
     While EN is low the first stage is pulled up and the output pulled low."""
     common, diode, first = f"{name}C", f"{name}D", f"{name}O"
+    load_w, load_l = load
     return [
         nmos(f"X{name}T", common, "CBN", "VSS", units * BIAS_W_UM, BIAS_L_UM, role),
-        nmos(f"X{name}A", diode, plus, common, units * plus_w_um, PAIR_L_UM, role),
-        nmos(f"X{name}B", first, minus, common, units * minus_w_um, PAIR_L_UM, role),
-        pmos(f"X{name}M", diode, diode, "VDD", units * LOAD_W_UM, LOAD_L_UM, role),
-        pmos(f"X{name}N", first, diode, "VDD", units * LOAD_W_UM, LOAD_L_UM, role),
+        nmos(f"X{name}A", diode, plus, common, units * plus_w_um, pair_l_um, role),
+        nmos(f"X{name}B", first, minus, common, units * minus_w_um, pair_l_um, role),
+        pmos(f"X{name}M", diode, diode, "VDD", units * load_w, load_l, role),
+        pmos(f"X{name}N", first, diode, "VDD", units * load_w, load_l, role),
         pmos(f"X{name}U", first, "EN", "VDD", 0.5, SWITCH_L_UM, role),
-        pmos(f"X{name}P", output, first, "VDD", units * 2 * LOAD_W_UM, LOAD_L_UM, role),
+        pmos(f"X{name}P", output, first, "VDD", units * 2 * load_w, load_l, role),
         nmos(f"X{name}Q", output, "CBN", "VSS", units * BIAS_W_UM, BIAS_L_UM, role),
         nmos(f"X{name}Z", output, "ENB", "VSS", 0.5, SWITCH_L_UM, role),
     ]
@@ -83,8 +89,11 @@ def regulation(control) -> list:
     FB sits on the diode side of both pairs, whose drain barely moves when the tail starts, so that
     the comparators kick the regulator's feedback node as little as they can."""
     role = "regulation window"
-    found = comparator("VL", "FB", "VREF", "VLOW", role, minus_w_um=control.window_w_um)
-    found += comparator("VH", "FB", "VREF", "VHIC", role, plus_w_um=control.window_w_um)
+    sizes = {"pair_l_um": WINDOW_PAIR_L_UM, "load": (WINDOW_LOAD_W_UM, WINDOW_LOAD_L_UM)}
+    found = comparator("VL", "FB", "VREF", "VLOW", role, plus_w_um=WINDOW_PAIR_W_UM, minus_w_um=control.window_w_um,
+                       **sizes)
+    found += comparator("VH", "FB", "VREF", "VHIC", role, plus_w_um=control.window_w_um, minus_w_um=WINDOW_PAIR_W_UM,
+                        **sizes)
     found += logic_inverter("VLI", "VLOC", "VLOW", role)
     found += logic_nand("VOKN", "VOKB", ["VLOC", "VHIC"], role)
     found += logic_inverter("VOK", "VOK", "VOKB", role)

@@ -56,16 +56,16 @@ def divider_units(vref: float, trip_v: float) -> tuple[int, int]:
 def window_offset_v(table, tail_a: float, narrow_w_um: float) -> float:
     """Input offset of a window comparator from its unequal pair at half the tail current each, in V"""
     half = tail_a / 2
-    wide = table.vgs_for_density(half / circuit.PAIR_W_UM, l=circuit.PAIR_L_UM, vds=1.0, vsb=VSB)
-    narrow = table.vgs_for_density(half / narrow_w_um, l=circuit.PAIR_L_UM, vds=1.0, vsb=VSB)
+    wide = table.vgs_for_density(half / circuit.WINDOW_PAIR_W_UM, l=circuit.WINDOW_PAIR_L_UM, vds=1.0, vsb=VSB)
+    narrow = table.vgs_for_density(half / narrow_w_um, l=circuit.WINDOW_PAIR_L_UM, vds=1.0, vsb=VSB)
     return narrow - wide
 
 
 def window_width_um(table, tail_a: float, offset_v: float) -> float:
     """Width of the narrow input device that gives the window its offset"""
     half = tail_a / 2
-    wide = table.vgs_for_density(half / circuit.PAIR_W_UM, l=circuit.PAIR_L_UM, vds=1.0, vsb=VSB)
-    density = table.lookup("ID_W", l=circuit.PAIR_L_UM, vgs=wide + offset_v, vds=1.0, vsb=VSB)
+    wide = table.vgs_for_density(half / circuit.WINDOW_PAIR_W_UM, l=circuit.WINDOW_PAIR_L_UM, vds=1.0, vsb=VSB)
+    density = table.lookup("ID_W", l=circuit.WINDOW_PAIR_L_UM, vgs=wide + offset_v, vds=1.0, vsb=VSB)
     return half / density
 
 
@@ -214,9 +214,9 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
     widest = max(window_width_um(tables.get(kit.HV_NMOS, corner.process, corner.temp), tail, offset)
                  for corner in kit.CORNERS.values())
     window_w = math.ceil(round(widest * 100, 6)) / 100
-    if not 0 < window_w < circuit.PAIR_W_UM:
+    if not 0 < window_w < circuit.WINDOW_PAIR_W_UM:
         raise ControlError(f"the regulation window needs an input device of {window_w:g} um against "
-                           f"{circuit.PAIR_W_UM:g} um")
+                           f"{circuit.WINDOW_PAIR_W_UM:g} um")
     offsets = {name: window_offset_v(tables.get(kit.HV_NMOS, corner.process, corner.temp), tail, window_w)
                for name, corner in kit.CORNERS.items()}
     reasoning.append(
@@ -225,7 +225,7 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
         f"through a switch that EN closes, so that no comparator draws current while EN is low; one tail unit of "
         f"{control.comparator_tail_ua:g} uA for each window comparator and {good_units} for the power good")
     reasoning.append(
-        f"control: the regulation window's input devices are {window_w:g} um against {circuit.PAIR_W_UM:g} um, an offset "
+        f"control: the regulation window's input devices are {window_w:g} um against {circuit.WINDOW_PAIR_W_UM:g} um, an offset "
         f"of " + ", ".join(f"{value * 1e3:.1f} mV ({value / vref * 100:.2f} %) at {name}" for name, value in offsets.items())
         + f" (tables, at most {control.regulation_share * 100:g} % of VREF at every corner)")
 
