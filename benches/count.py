@@ -28,7 +28,7 @@ QUIET_NS = 50.0
 LIMIT_NS = 1500.0
 KICK_WINDOW_NS = 50.0
 CLOCK_NS = 20.0
-TIMER_GUARD_V = 0.5
+FINE_BEFORE_START_NS = 40.0
 
 VOUT_NOMINAL = 1.2
 VOUT_BAND = 0.03
@@ -48,7 +48,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None) -> str:
+def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None, start_ns: float) -> str:
     """One measurement from EN low; with a load given, EN falls HOLD_NS after DONE and the run goes on"""
     goes_on = iload is not None
     half = vdd / 2
@@ -86,14 +86,17 @@ def deck(header: str, cells: str, guesses: str, vdd: float, iload: float | None)
         ending = [f"stop when v(lat) > {(SETTLE_NS + 1) * 1e-3:g}", "resume"]
 
     # Fine steps through EN and the start of the settling timer, coarse steps while the timer
-    # runs, until TCAP comes within TIMER_GUARD_V of the TMR inverter's half-VDD, then fine steps
-    # again; ngspice reads nostepsizelimit again at each resume. A coarse step across the
-    # timer's edge or the entry into measurement made runs stop with 'timestep too small', so
-    # both lie in fine spans, and breakpoints every CLOCK_NS bound the coarse step.
+    # runs, and fine steps again from FINE_BEFORE_START_NS before START is due by size()'s replica;
+    # ngspice reads nostepsizelimit again at each resume. A coarse step across the entry into
+    # measurement or the timer's edge made runs stop with 'timestep too small', and so did a return
+    # to fine steps at a stop on TCAP, so the return is at a fixed time, where a breakpoint lies.
+    # Breakpoints every CLOCK_NS bound the coarse step.
     clock = " ".join(f"{index * CLOCK_NS:g}n {index % 2}m" for index in range(int(LIMIT_NS / CLOCK_NS) + 1))
-    lines += [f"vclock clock 0 pwl({clock})", "rclock clock 0 1k"]
+    mark = EN_AT_NS + start_ns - FINE_BEFORE_START_NS
+    lines += [f"vclock clock 0 pwl({clock})", "rclock clock 0 1k",
+              f"vmark mark 0 pwl(0 0 {mark:g}n 0 {mark + 0.1:g}n 1)"]
     steps = [f"stop when v(xdut.trun) > {half:g}", f"tran {STEP_NS:g}n {LIMIT_NS:g}n",
-             "set nostepsizelimit", "delete all", f"stop when v(xdut.tcap) < {half + TIMER_GUARD_V:g}", "resume",
+             "set nostepsizelimit", "delete all", "stop when v(mark) > 0.5", "resume",
              "unset nostepsizelimit", "delete all", *ending]
     lines += [
         ".nodeset v(vout)=1.2 v(ibias)=0.75",
@@ -304,6 +307,11 @@ def main() -> int:
     if key not in design["back"]["corners"] or key not in design["front"]["corners"]:
         raise SystemExit(f"count bench: design.json has no count-design figures for {corner} at {vdd:g} V")
     model = {"t_thr_ps": design["front"]["corners"][key]["t_thr_ps"], **design["back"]["corners"][key]}
+    # the replica's delay from EN to TIMER at 3.0 V, which is shortest there
+    start_ns = design.get("control", {}).get("corners", {}).get(corner, {}).get("start_ns")
+    if not isinstance(start_ns, (int, float)) or not start_ns > FINE_BEFORE_START_NS:
+        raise SystemExit(f"count bench: design.json has no delay from EN to TIMER for {corner} above "
+                         f"{FINE_BEFORE_START_NS:g} ns")
 
     # a fresh run has no aging source
     if shift > 0:
@@ -311,7 +319,7 @@ def main() -> int:
     load_text = "no load, EN held" if iload is None else f"{iload * 1e3:g} mA, EN falls {HOLD_NS:g} ns after DONE"
     print(f"count bench: {corner}, {vdd:g} V, shift {shift * 1e3:g} mV, {load_text}", file=sys.stderr, flush=True)
     try:
-        ngspice.execute(deck(header, cells, guesses, vdd, iload), folder, timeout_s=3600.0, name="count.sp")
+        ngspice.execute(deck(header, cells, guesses, vdd, iload, start_ns), folder, timeout_s=3600.0, name="count.sp")
         figures, sources = analyse(read_waves(folder / "waves.txt"), vdd, model, iload is not None)
     except (ngspice.NgspiceError, BenchError) as error:
         print(f"count bench: {error}", file=sys.stderr)

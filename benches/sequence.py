@@ -39,6 +39,8 @@ IBIAS_EDGE_NS = 10.0
 IBIAS_LEAK_A = 1e-9
 READ_NS = 10.0
 WINDOW_NS = 60.0
+# the fine steps of a measurement start once TCAP is this close to VDD/2, about 30 ns before START
+TIMER_GUARD_V = 0.5
 # the fine steps of the power-up and the brown-out start at these supplies
 MARK_RISING_V = 2.75
 MARK_FALLING_V = 2.85
@@ -198,7 +200,7 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, aged:
     # small'. The power-up starts from every node at 0 V.
     read = f"{(READ_NS + 1) * 1e-3:g}"
     window = f"{WINDOW_NS * 1e-3:g}"
-    timer = f"v(xdut.tcap) < {half + bench.TIMER_GUARD_V:g}"
+    timer = f"v(xdut.tcap) < {half + TIMER_GUARD_V:g}"
     coarse, fine = ["set nostepsizelimit"], ["unset nostepsizelimit"]
     start = f"tran {STEP_NS:g}n {LIMIT_NS[sequence]:g}n" + (" uic" if sequence == "ramp" else "")
     if sequence == "ramp":

@@ -624,9 +624,19 @@ The bench of d2fd021, which this study chose, stepped as follows:
 * the trapezoidal rule is used, with KLU as the solver
   (``OPTIONS = "rshunt=1e12 klu"``)
 
-The bench now takes the fine step from the start of the run, uses Gear
-integration, and goes coarse only 50 ns after EN falls (see `After the full
+The bench then took the fine step from the start of the run, used Gear
+integration, and went coarse only 50 ns after EN falls (see `After the full
 runs`_).
+
+With the measurement control, START follows EN by about 120 ns (ss_cold) to
+135 ns (tt, ff_hot) at 3.0 V, most of it the settling timer's run. The bench
+now takes the fine step until the timer starts (TRUN), coarse steps bounded
+by breakpoints every 20 ns while the timer runs, and the fine step again from
+TCAP 0.5 V above VDD/2, about 30 ns before START. Coarse steps across the
+entry into measurement or across the timer's edge made runs stop with
+'timestep too small'. A held run at tt and 3.0 V with 40 mV took 1,687 time
+points (a run of the count bench of ea4640f, outside CI), against 1,598 in CI at
+a4c0a6a with the fixed 80 ns START.
 
 A held run at ss_cold and 3.0 V takes 1,355 time points against 2,340 with
 the bench of c387ed8, and a run that goes on at tt and 5 mA takes 1,251

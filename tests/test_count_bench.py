@@ -312,7 +312,8 @@ def _environment(monkeypatch, tmp_path, levels):
     design = tmp_path / "design"
     design.mkdir()
     figures = {"front": {"corners": {"tt_3": {"t_thr_ps": DESIGN_TT["t_thr_ps"]}}},
-               "back": {"corners": {"tt_3": {"t_first_ps": DESIGN_TT["t_first_ps"], "t_ro_ps": DESIGN_TT["t_ro_ps"]}}}}
+               "back": {"corners": {"tt_3": {"t_first_ps": DESIGN_TT["t_first_ps"], "t_ro_ps": DESIGN_TT["t_ro_ps"]}}},
+               "control": {"corners": {"tt": {"start_ns": 120.0}}}}
     (design / "design.json").write_text(json.dumps({"spec": {}, "pass_pair": {}, "ldo": {}, "floorplan": {}, **figures}))
     (design / "odometer.xdut.nodeset").write_text(".nodeset v(xdut.start)=0\n")
     (tmp_path / "header.spice").write_text("* tt\n")
@@ -394,3 +395,20 @@ def test_shrunk_pulse_width_and_its_absence():
 def test_shrunk_pulse_that_never_ends_fails():
     with pytest.raises(bench.BenchError, match="^PULSE never fell"):
         bench.analyse(_run(312.0, 300.0, pulse=[304.0]), VDD, MODEL, False)
+
+
+@pytest.mark.parametrize("start_ns, runs", [(40.1, True), (40.0, False), (None, False)])
+def test_fine_steps_return_before_start_is_due(monkeypatch, tmp_path, capsys, start_ns, runs):
+    # the fine step comes back 40 ns before the replica's START, so a delay of 40 ns or none is refused
+    _environment(monkeypatch, tmp_path, {})
+    path = tmp_path / "design" / "design.json"
+    design = json.loads(path.read_text())
+    design["control"] = {"corners": {"tt": {} if start_ns is None else {"start_ns": start_ns}}}
+    path.write_text(json.dumps(design))
+    if runs:
+        assert bench.main() == 0
+        deck = (tmp_path / "run" / "count.sp").read_text()
+        assert "vmark mark 0 pwl(0 0 5.1n 0 5.2n 1)" in deck
+    else:
+        with pytest.raises(SystemExit, match="no delay from EN to TIMER for tt above 40 ns"):
+            bench.main()

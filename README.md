@@ -79,6 +79,7 @@ The device list of each block is kept apart from its sizing, so that the netlist
 | `[sense]` | `current_ua`, the sense current I_m of one segment |
 | `[pass_pair]` | `unit_width_um`, `unit_fingers`, `length_um`, `sense_units`, `sense_unit_fingers` (fingers of one sense unit, of the main unit's finger width), `dropout_margin` |
 | `[ldo]` | `tail_ratio`, `pair_gm_id`, `pair_length_um`, `mirror_gm_id`, `mirror_length_um`, `ugf_mhz`, `cout_pf`, `min_load_ua_per_pf`, `divider_current_ua` |
+| `[control]` | `good_trip_v`, `good_unit_kohm` and `good_tail_ua` of the power good, `regulation_share` (the regulation window's widest edge as a share of VREF), `comparator_tail_ua`, `timer_ua`, `timer_ns` (the timer's aimed delay at 3.0 V), `timer_margin` (the least ratio of TIMER's delay from EN to the chain supplies' settling) |
 | `[floorplan]` | `chain_height_um`, the room kept inside the guard ring for the delay chains |
 
 The limits that the block is signed off against are the locked `signoff/odometer.limits.toml`, an exact copy of the lock.
