@@ -331,7 +331,16 @@ def main() -> int:
         figures["systematic_share"] = abs(figures["dt_share"])
         names.append("systematic_share")
     else:
-        names.append("pulse_ns")
+        # S from this run's arrival difference alone, since a fresh die's is below 0.01 of t_thr,
+        # and the aged margin with size()'s sigma and t_first and this run's t_thr
+        figures["s_ps_per_mv"] = figures["dt_ns"] / shift
+        sigma_ps = design["front"]["corners"][key].get("sigma_ps")
+        if not isinstance(sigma_ps, (int, float)):
+            print(f"count bench: design.json has no sigma_ps for {corner} at {vdd:g} V", file=sys.stderr)
+            return 1
+        figures["margin_ns"] = (40 * figures["s_ps_per_mv"] - 1.645 * sigma_ps - figures["t_thr_ns"] * 1000
+                                - model["t_first_ps"]) / 1000
+        names += ["pulse_ns", "s_ps_per_mv", "margin_ns"]
     if iload is not None:
         names += ["recovery_us", "vout_step_mv", "vout_low_v", "vout_high_v"]
     missing = [name for name in names if name not in figures]

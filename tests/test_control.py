@@ -269,15 +269,31 @@ def test_timer_against_the_settling(settles, short):
 
     # just above at every corner
     figures = {name: _point(needed[name] * 1.001, value) for name, value in settle.items()}
-    control.check(spec, [], figures)
+    assert control.check(spec, [], figures) == []
 
-    # just below at one corner
+    # just below at one corner, which is named and printed
     figures[short] = _point(needed[short] * 0.999, settle[short])
-    with pytest.raises(control.ControlError) as refused:
-        control.check(spec, [], figures)
-    message = str(refused.value)
-    print(f"{settles}, {short} {needed[short] * 0.999:.1f} ns against {needed[short]:.1f} ns: {message}")
-    assert message.endswith(f"settling at {short}")
+    reasoning = []
+    assert control.check(spec, reasoning, figures) == [short]
+    print(f"{settles}, {short} {needed[short] * 0.999:.1f} ns against {needed[short]:.1f} ns: {reasoning[-1]}")
+    assert reasoning[-1].endswith(f"settling at {short}")
+
+
+@pytest.mark.parametrize("missing", ["tt", "ss_cold"])
+def test_corner_without_replica_figures_is_short(missing):
+    # a corner whose timer never ran counts as short; without ss_cold nothing can be judged
+    spec = OdometerSpec.load(SPEC)
+    figures = {name: _point(1000.0, 100.0) for name in ("tt", "ss_cold", "ff_hot")}
+    figures[missing] = {"error": "TIMER never rose through 1.5 V"}
+    reasoning = []
+    short = control.check(spec, reasoning, figures)
+    assert short == (["tt"] if missing == "tt" else ["ff_hot", "ss_cold", "tt"])
+    assert any("gives no figures: TIMER never rose" in line for line in reasoning)
+
+
+def test_default_design_outlasts_the_settling_everywhere(design_dict):
+    # size() builds a design whose timer is short, so that a planted fault can still be run; the default must not be
+    assert design_dict["control"]["short_corners"] == []
 
 
 # timer against a hand calculation

@@ -311,7 +311,7 @@ def _environment(monkeypatch, tmp_path, levels):
     """A fresh die with a load whose OS arrives 0.3 ns before OR, run by an ngspice on PATH that writes its waves"""
     design = tmp_path / "design"
     design.mkdir()
-    figures = {"front": {"corners": {"tt_3": {"t_thr_ps": DESIGN_TT["t_thr_ps"]}}},
+    figures = {"front": {"corners": {"tt_3": {"t_thr_ps": DESIGN_TT["t_thr_ps"], "sigma_ps": 800.0}}},
                "back": {"corners": {"tt_3": {"t_first_ps": DESIGN_TT["t_first_ps"], "t_ro_ps": DESIGN_TT["t_ro_ps"]}}},
                "control": {"corners": {"tt": {"start_ns": 120.0}}}}
     (design / "design.json").write_text(json.dumps({"spec": {}, "pass_pair": {}, "ldo": {}, "floorplan": {}, **figures}))
@@ -412,3 +412,31 @@ def test_fine_steps_return_before_start_is_due(monkeypatch, tmp_path, capsys, st
     else:
         with pytest.raises(SystemExit, match="no delay from EN to TIMER for tt above 40 ns"):
             bench.main()
+
+
+@pytest.mark.parametrize("sigma_ps", [800.0, None])
+def test_aged_run_prints_s_and_the_margin_against_a_hand_calculation(monkeypatch, tmp_path, capsys, sigma_ps):
+    # OS 12 ns after OR at 40 mV: S = 12,000 ps / 40 mV = 300 ps/mV, and the margin is 40 x 300 - 1.645 x 800 - t_thr
+    # (the run's XOR-to-LD delay of 4,000 ps) - t_first (250 ps) = 6,434 ps
+    _environment(monkeypatch, tmp_path, {})
+    waves = _write(tmp_path / "aged.txt", _run(312.0, 300.0, goes_on=False))
+    (tmp_path / "bin" / "ngspice").write_text(f"#!/bin/sh\ncp '{waves}' waves.txt\n")
+    monkeypatch.setenv("SIGNOFF_VTH_SHIFT", "0.04")
+    monkeypatch.delenv("SIGNOFF_ILOAD")
+    monkeypatch.setattr(bench.aging, "age", lambda cells, design, shift: type("Aged", (), {"text": cells})())
+    path = tmp_path / "design" / "design.json"
+    design = json.loads(path.read_text())
+    if sigma_ps is None:
+        del design["front"]["corners"]["tt_3"]["sigma_ps"]
+    path.write_text(json.dumps(design))
+    status = bench.main()
+    printed, messages = _printed(capsys)
+    if sigma_ps is None:
+        assert status == 1 and "no sigma_ps for tt at 3 V" in messages
+        return
+    assert status == 0
+    print(f"S {printed['s_ps_per_mv']:.3f} ps/mV, margin {printed['margin_ns']:.4f} ns, t_thr {printed['t_thr_ns']:.4f} ns")
+    assert printed["s_ps_per_mv"] == pytest.approx(300.0)
+    assert printed["margin_ns"] == pytest.approx((12000 - 1.645 * 800 - printed["t_thr_ns"] * 1000 - 250) / 1000)
+    assert printed["t_thr_ns"] == pytest.approx(4.0)
+    assert printed["margin_ns"] == pytest.approx(6.434)

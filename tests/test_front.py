@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hatchmeter import OdometerSpec, benches, count_model, size
+from hatchmeter import OdometerSpec, benches, count_model, kit, ngspice, size
 from hatchmeter.sizing import characterisation
 from hatchmeter.sizing import front as front_sizing
 
@@ -356,3 +356,26 @@ def test_front_bench_garbled_supply_fails(monkeypatch, tmp_path):
     bench = _bench_with_runs(monkeypatch, tmp_path, {}, vdd="3.0V")
     with pytest.raises(ValueError):
         bench.main()
+
+
+# reference mirror of the sink reference
+
+def test_reference_mirror_gives_the_sinks_diode_current(sized, tables, tmp_path, capsys):
+    # the chosen width, run again in the same two-device deck, carries 80 uA within 1 %
+    front = sized.front
+    mirror = next(device for device in front["devices"] if device["name"] == "XMSPM")
+    feed = front_sizing._feed_current(tables, kit.CORNERS["tt"], 2e-6, sized.ldo["bias_w_um"], sized.ldo["bias_l_um"])
+    width, vds = front_sizing._reference_mirror_w(tables, feed, front["sink_w_um"], 2.0, tmp_path)
+    assert width == mirror["w"]
+    trial = (tmp_path / "reference_mirror" / "deck.sp").read_text()
+    again = trial.replace("w=20u", f"w={width:g}u").replace("* models", "* models again")
+    current = ngspice.run(again, tmp_path / "again")["mirror_ua"]
+    print(f"XMSPM {width:g} um with {vds:.2f} V across it carries {current:.2f} uA for 80 uA")
+    assert current == pytest.approx(80.0, rel=0.01)
+
+
+@pytest.mark.parametrize("current_ua", [0.0, -3.0])
+def test_reference_mirror_without_current_fails(tables, tmp_path, monkeypatch, current_ua):
+    monkeypatch.setattr(front_sizing, "run_or_read", lambda deck, folder, names: {"mirror_ua": current_ua})
+    with pytest.raises(ValueError, match="carries no current"):
+        front_sizing._reference_mirror_w(tables, 1.14e-6, 6.12, 2.0, tmp_path)

@@ -2,11 +2,11 @@
 
 from __future__ import annotations
 
-from ..devices import mim, mim_side, nmos, pmos, res
+from ..devices import mim, nmos, pmos, res
 from ..spec import OdometerSpec
 
-# decoupling of the IBIAS pin inside the cell
-IBIAS_DECAP_FF = 2000.0
+# decoupling of the IBIAS pin inside the cell, an NMOS whose gate is the pin
+IBIAS_DECAP_W_UM, IBIAS_DECAP_L_UM = 40.0, 20.0
 
 # pull-up of the pass gate until the tail current flows
 PULLUP_SENSE_W_UM, PULLUP_SENSE_L_UM = 0.3, 50.0
@@ -25,9 +25,12 @@ def devices(spec: OdometerSpec, *, bias_w_um: float, bias_l_um: float, pair_w_um
     found.append(nmos("XMB0", "IBIAS", "IBIAS", "VSS", bias_w_um, bias_l_um, "bias diode"))
     found += [nmos(f"XMT{index + 1}", "TAIL", "IBIAS", "VSS", bias_w_um, bias_l_um, "tail") for index in range(ldo.tail_ratio)]
 
-    # With only the bench's 1 pF on the pin, two of 76 count runs stopped in ngspice with trouble
-    # at IBIAS while the chains and the ring switched; 2 pF inside the cell let them finish.
-    found.append(mim("XCIB", "IBIAS", "VSS", mim_side(IBIAS_DECAP_FF), "bias decoupling"))
+    # With only the bench's 1 pF on the pin, count runs stopped in ngspice with trouble at IBIAS
+    # while the chains and the ring switched. A MIM there let them finish until the measurement
+    # control came, and then runs stopped so again at the entry into measurement: the kit's MIM
+    # puts 55 mohm in series with its plates, which leaves the pin's high-impedance node stiff. A
+    # MOS capacitor has no such node, and with it those runs finish.
+    found.append(nmos("XCIB", "VSS", "IBIAS", "VSS", IBIAS_DECAP_W_UM, IBIAS_DECAP_L_UM, "bias decoupling"))
 
     # input pair, FB on the diode side so that the output follows FB
     found.append(nmos("XM1", "N1", "FB", "TAIL", pair_w_um, ldo.pair_length_um, "input, feedback", fingers=2))

@@ -30,7 +30,7 @@ def size(spec: OdometerSpec, tables: TableSet | None = None, runs: Path | None =
     design.control = {"devices": control_circuit.devices(sizes, design.front["sink_w_um"], spec.front.sink_length_um),
                       **{key: value for key, value in vars(sizes).items()}}
     figures = control.characterise(design.to_dict(), runs, stop_ns=REPLICA_STOP_FACTOR * spec.control.timer_ns)
-    control.check(spec, design.reasoning, figures)
-    design.control["corners"] = {name: {key: round(value, 4) for key, value in point.items()}
-                                 for name, point in figures.items()}
+    design.control["short_corners"] = control.check(spec, design.reasoning, figures)
+    design.control["corners"] = {name: {key: value if isinstance(value, str) else round(value, 4)
+                                        for key, value in point.items()} for name, point in figures.items()}
     return design

@@ -183,7 +183,12 @@ def characterise(design: dict, runs: Path, stop_ns: float, jobs: int | None = No
                 raise OSError
         except OSError:
             ngspice.execute(deck, folder, timeout_s=600.0)
-        return name, replica_figures(read_columns(folder / "waves.txt"), REPLICA_VDD)
+        # A design whose timer never runs (a planted fault of the regulator, say) is still built,
+        # so that its benches can show the fault; the corner then has no figures.
+        try:
+            return name, replica_figures(read_columns(folder / "waves.txt"), REPLICA_VDD)
+        except ControlError as error:
+            return name, {"error": str(error)}
 
     with ThreadPoolExecutor(max_workers=pool_size(jobs)) as pool:
         return dict(pool.map(one, kit.CORNERS))
@@ -245,11 +250,19 @@ def size(spec: OdometerSpec, reasoning: list, tables, sink_w_um: float, sink_l_u
                            window_offset_mv={name: round(value * 1e3, 2) for name, value in offsets.items()})
 
 
-def check(spec: OdometerSpec, reasoning: list, figures: dict) -> None:
-    """The timer must outlast the chain supplies' settling at ss_cold, and at every corner its own"""
+def check(spec: OdometerSpec, reasoning: list, figures: dict) -> list:
+    """The corners where TIMER does not outlast timer_margin times the chain supplies' settling, at
+    that corner and at ss_cold, or where the replica gave no figures; each is printed"""
     margin = spec.control.timer_margin
+    missing = [name for name, point in figures.items() if "error" in point]
+    for name in missing:
+        reasoning.append(f"control: {name} at {REPLICA_VDD:g} V: the replica gives no figures: {figures[name]['error']}")
+    if "ss_cold" in missing:
+        return sorted(figures)
     slow = figures["ss_cold"]["settle_ns"]
     for name, point in figures.items():
+        if name in missing:
+            continue
         reasoning.append(
             f"control: {name} at {REPLICA_VDD:g} V: TIMER {point['start_ns']:.1f} ns after EN, of which the timer "
             f"{point['timer_ns']:.1f} ns from TRUN, chain supplies settled "
@@ -257,8 +270,9 @@ def check(spec: OdometerSpec, reasoning: list, figures: dict) -> None:
             f"{point['csr_v']:.3f} V), GOOD after {point['good_ns']:.1f} ns, VOK after {point['vok_ns']:.1f} ns; "
             f"TIMER over the settling at ss_cold {point['start_ns'] / slow:.2f}, at this corner "
             f"{point['start_ns'] / point['settle_ns']:.2f}")
-    short = [name for name, point in figures.items()
-             if point["start_ns"] < margin * max(slow, point["settle_ns"])]
+    short = missing + [name for name, point in figures.items()
+                       if name not in missing and point["start_ns"] < margin * max(slow, point["settle_ns"])]
     if short:
-        raise ControlError(f"the settling timer is shorter than {margin:g} times the chain supplies' settling at "
-                           f"{', '.join(short)}")
+        reasoning.append(f"control: the settling timer does not outlast {margin:g} times the chain supplies' settling "
+                         f"at {', '.join(sorted(short))}")
+    return sorted(short)

@@ -385,7 +385,7 @@ The command bench `benches/count.py` runs one measurement of the odometer schema
 
 recovery_us, vout_step_mv, vout_low_v and vout_high_v are printed only by the runs that go on, and systematic_share only by fresh runs. A run that cannot print a figure exits 1 and names it, and so does a run that stops in ngspice. No run is repeated with other integration settings.
 
-The step is at most 0.3 ns, with Gear integration and KLU, until 50 ns after EN falls, and from there it is left to ngspice's truncation-error control up to 30 ns. doc/count_design.rst, section Time step of the count bench, gives the settings tried. With these, S moves by at most 1.1 % against a step of 0.1 ns, and no count moves. The front bench takes the same step and integration.
+The step is at most 0.3 ns, with Gear integration and KLU, from EN until the settling timer starts (TRUN), and again from 40 ns before START is due by size()'s replica (`start_ns` in `control.corners` of design.json, at 3.0 V, where it is shortest) until 50 ns after EN falls. While the timer runs and through the recovery it is left to ngspice's truncation-error control, bounded by breakpoints every 20 ns. The return to the fine step is at that fixed time, because a return at a stop on TCAP made a run stop with 'timestep too small'. A design.json without the replica's delay for the corner stops the bench. doc/count_design.rst, section Time step of the count bench, gives the settings tried. With these, S moves by at most 1.1 % against a step of 0.1 ns, and no count moves. The front bench takes the same fine step and integration throughout.
 
 The rows that the count bench holds are the locked count rows and these of our own:
 
@@ -413,7 +413,7 @@ The command bench `benches/sequence.py` runs the mode changes that the design re
 | ibias_late, fresh | IBIAS switched on 3 us after EN rises, and EN low for 20 ns from 100 ns after the first START, while the chains run | start_after_ibias_ns, vout_at_start_v, css_at_start_v and csr_at_start_v, and css_start_mv and csr_start_mv against the settled chain supplies of size()'s replica at the same corner, all at the first START; count, restart_ns and restart_share (START after EN returns over size()'s delay from EN to TIMER) of the measurement after the pulse |
 | ibias_late, 40 mV | IBIAS switched on 3 us after EN rises | the same at the first START, and its count |
 
-The push stands in for latches that power up in either state. A .ic at t = 0 would hold nothing, since every node starts at 0 V with VDD. Before it is switched on IBIAS carries 1 nA, a leakage that gives the bias nodes an operating point. The step is at most 0.3 ns from 2.75 V on the way up (2.85 V on the way down) until 60 ns after GOOD rises (RESET rises), from TCAP within 0.5 V of VDD/2 until the count is read, and through the EN pulse until 80 ns after EN returns. Elsewhere it is coarse, bounded by breakpoints every 20 ns. A coarse step across the rise of GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep too small'.
+The push stands in for latches that power up in either state. A .ic at t = 0 would hold nothing, since every node starts at 0 V with VDD. Before it is switched on IBIAS carries 1 nA, a leakage that gives the bias nodes an operating point. The step is at most 0.3 ns from 2.75 V on the way up (2.85 V on the way down) until 60 ns after GOOD rises (RESET rises), from TCAP within 0.5 V of VDD/2 until the count is read, and through the EN pulse until 80 ns after EN returns. Elsewhere it is coarse, bounded by breakpoints every 20 ns in the power-up and every 10 ns after a late IBIAS. A coarse step across the rise of GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep too small', and so did a fine step of 0.5 ns in every IBIAS-late run.
 
 | Row | Figure | Limit | Runs |
 |---|---|---|---|
