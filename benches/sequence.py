@@ -35,7 +35,7 @@ BROWNOUT_V = 0.5
 PULSE_AFTER_START_NS = 100.0
 PULSE_NS = 20.0
 IBIAS_AT_NS = EN_AT_NS + 3000.0
-IBIAS_EDGE_NS = 10.0
+IBIAS_EDGE_NS = 1000.0
 IBIAS_LEAK_A = 1e-9
 READ_NS = 10.0
 WINDOW_NS = 60.0
@@ -138,6 +138,8 @@ def deck(sequence: str, header: str, cells: str, guesses: str, vdd: float, aged:
     if sequence == "ibias_late":
         # A leakage of 1 nA before IBIAS is switched on gives the bias nodes an operating point;
         # with none, runs stopped with 'timestep too small' where the pin's diode began to conduct.
+        # IBIAS rises over IBIAS_EDGE_NS, as a bias block's output does; with a 10 ns edge, runs
+        # stopped so where the regulator started.
         lines.append(f"ibias 0 ibias pwl(0 {IBIAS_LEAK_A:g} {IBIAS_AT_NS:g}n {IBIAS_LEAK_A:g} "
                      f"{IBIAS_AT_NS + IBIAS_EDGE_NS:g}n 2u)")
     else:

@@ -97,7 +97,7 @@ def nodeset(design: dict, instance: str = "xdut") -> str:
     """
     high = "{vdd}"
     nodes = {
-        "ENB": high, "SREFM": high, "RSGATE": high, "RSDRAIN": high, "PUG": high, "PULSEB": high,
+        "ENB": high, "SFC": "0.5", "SREFM": high, "RSGATE": high, "RSDRAIN": high, "PUG": high, "PULSEB": high,
         "LSB": high, "LRB": high, "LDB": high, "OSB": high, "ORB": high,
         "SREFN": "0", "NB": "0", "START": "0", "CSS": "0", "CSR": "0",
         "LS": "0", "LR": "0", "LD": "0", "STARTB": high, "OS": "0", "OR": "0", "XOR": "0", "PULSE": "0",

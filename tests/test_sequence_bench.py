@@ -642,7 +642,8 @@ def test_ramp_alone_starts_from_zero_and_forces_the_latches(sequence, aged):
 
 @pytest.mark.parametrize("aged", [False, True])
 def test_ibias_late_switches_ibias_on_at_3005ns_from_1na(aged):
-    assert "ibias 0 ibias pwl(0 1e-09 3005n 1e-09 3015n 2u)" in _deck("ibias_late", aged).splitlines()
+    # switched on 3 us after EN, which rises at 5 ns, and up to 2 uA over 1 us
+    assert "ibias 0 ibias pwl(0 1e-09 3005n 1e-09 4005n 2u)" in _deck("ibias_late", aged).splitlines()
     assert "ibias 0 ibias 2u" in _deck("ramp", aged).splitlines()
 
 

@@ -23,6 +23,7 @@ SUPPLY_SWITCH_W_UM = 40.0
 # The diode and its mirror take the shortest length, because the mirror's gate charge, thrown
 # onto the 1 uA diode when the measurement switch closes, sets how fast the sinks settle.
 FEED_WIDTH_SHARE = 0.5
+FEED_CASCODE_W_UM = 1.0
 REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM = 0.3, SWITCH_L_UM
 REFERENCE_DIODE_UNITS = 2
 FEED_UA = 1.0
@@ -125,8 +126,12 @@ def shrinker(front) -> list:
 def sink_reference(front, bias_w_um: float, bias_l_um: float, sink_w_um: float, mirror_w_um: float) -> list:
     """Feed from IBIAS into a PMOS diode, mirrored through the measurement switch into the sinks' diode"""
     role = "sink reference"
+    # The cascode on VOUT holds the feed's drain while SREFP swings at the measurement's edges,
+    # which otherwise reached IBIAS through the feed's gate and made count runs stop with
+    # 'timestep too small' at DONE.
     found = [
-        nmos("XMSF", "SREFP", "IBIAS", "VSS", round(bias_w_um * FEED_WIDTH_SHARE, 3), bias_l_um, role),
+        nmos("XMSF", "SFC", "IBIAS", "VSS", round(bias_w_um * FEED_WIDTH_SHARE, 3), bias_l_um, role),
+        nmos("XMSC", "SREFP", "VOUT", "SFC", FEED_CASCODE_W_UM, SWITCH_L_UM, role),
         pmos("XMSPD", "SREFP", "SREFP", "VDD", REFERENCE_PMOS_W_UM, REFERENCE_PMOS_L_UM, role),
     ]
     found.append(pmos("XMSPM", "SREFM", "SREFP", "VDD", mirror_w_um, REFERENCE_PMOS_L_UM, role))

@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from .. import count_model, kit
-from ..circuits.front import (FEED_WIDTH_SHARE, LOGIC_WN_UM, LOGIC_WP_UM, REFERENCE_DIODE_UNITS, REFERENCE_PMOS_L_UM,
+from ..circuits.front import (FEED_CASCODE_W_UM, FEED_WIDTH_SHARE, LOGIC_WN_UM, LOGIC_WP_UM, REFERENCE_DIODE_UNITS, REFERENCE_PMOS_L_UM,
                               REFERENCE_PMOS_W_UM, SHIFTER_LP_UM, SHIFTER_WN_UM, SHIFTER_WP_UM, SINK_UNIT_UA, SWITCH_L_UM, devices)
 from ..devices import mim_side
 from ..spec import OdometerSpec
@@ -66,15 +66,15 @@ def _sense_sigma_mv(tables, pass_pair, sink_w_um, sink_units, sink_l_um, sink_gm
     return math.hypot(segments, sinks) * 1e3, segments * 1e3
 
 
-def _feed_current(tables, corner, ibias: float, bias_w_um: float, bias_l_um: float) -> float:
-    """Current of the sink reference's feed at a corner and its VDD, from the tables"""
+def _feed_current(tables, corner, ibias: float, bias_w_um: float, bias_l_um: float, vout: float = 1.2) -> float:
+    """Current of the sink reference's feed at a corner, from the tables, with its drain held by the
+    cascode on VOUT"""
     nmos = tables.get(kit.HV_NMOS, corner.process, corner.temp)
-    pmos = tables.get(kit.HV_PMOS, corner.process, corner.temp)
     vgs = nmos.vgs_for_density(ibias / bias_w_um, l=bias_l_um)
     feed_w = bias_w_um * FEED_WIDTH_SHARE
     current = nmos.lookup("ID_W", l=bias_l_um, vgs=vgs, vds=vgs) * feed_w
-    vsg = pmos.vgs_for_density(current / REFERENCE_PMOS_W_UM, l=REFERENCE_PMOS_L_UM)
-    return nmos.lookup("ID_W", l=bias_l_um, vgs=vgs, vds=corner.vdd - vsg) * feed_w
+    cascode_vgs = nmos.vgs_for_density(current / FEED_CASCODE_W_UM, l=SWITCH_L_UM)
+    return nmos.lookup("ID_W", l=bias_l_um, vgs=vgs, vds=vout - cascode_vgs) * feed_w
 
 
 def _reference_mirror_w(tables, feed_a: float, sink_w_um: float, sink_l_um: float, runs: Path,
@@ -130,7 +130,7 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair, bias_w_um: floa
         corner = kit.CORNERS[name]
         feeds[name] = _feed_current(tables, corner, spec.regulator.ibias_ua * 1e-6, bias_w_um, bias_l_um)
     reasoning.append(
-        f"front: sink reference fed from IBIAS by one bias unit at {FEED_WIDTH_SHARE:g} of the width into a PMOS diode of "
+        f"front: sink reference fed from IBIAS by one bias unit at {FEED_WIDTH_SHARE:g} of the width, under a cascode on VOUT, into a PMOS diode of "
         f"W/L = {REFERENCE_PMOS_W_UM:g}/{REFERENCE_PMOS_L_UM:g} um; standing current {feeds['tt'] * 1e6:.2f} uA at tt and "
         f"{feeds['ff_hot'] * 1e6:.2f} uA at ff_hot, 3.6 V (tables), part of the quiescent current; the switch and the gain "
         f"to the sinks come after the diode")

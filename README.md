@@ -184,6 +184,7 @@ The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/si
 | Block | Devices | How it is sized |
 |---|---|---|
 | Bias | diode XMB0 at IBIAS, tail XMT1 to XMT3 | One unit at gm/ID 10 /V and L = 1 um, the tail `tail_ratio` equal units (6 uA) |
+| Bias decoupling | XCIB | An NMOS of W/L = 40/20 um with its gate on IBIAS. The kit's MIM puts 55 mohm in series with its plates, and on the pin's high-impedance node that made count runs stop with 'timestep too small' at the entry into measurement |
 | Input pair | XM1 (FB, on the mirror's diode side), XM2 (VREF) | `pair_gm_id` at half the tail, L = `pair_length_um`, two fingers |
 | Mirror load | XM3, XM4 | `mirror_gm_id` at half the tail, L = `mirror_length_um` |
 | Miller capacitor | XCC, one cap_cmim from GATE to VOUT | The value that puts the loop's unity-gain frequency at `ugf_mhz` at tt with no load |
@@ -246,7 +247,7 @@ The predicted sigma is lower than the front bench's sigma over 30 samples at eve
 
 The predicted figures are those of `make odometer` at commit 88879b0.
 
-The command bench `benches/front.py` runs the odometer schematic from EN for the rows front_sigma, front_systematic and front_margin and the stretch rows front_s, front_t_thr, front_dt and front_pulse. It ages the stressed device with the aging source and takes t_first for its margin from `back.corners` of design.json. It stops once DONE has risen past 0.9 VDD, because the back end then ends the measurement and clears OS and OR, and every figure is taken before that. It prints its CPU time. `tests/test_front.py` holds the count model's arrival difference at 40 mV at tt (40 S of size()) and size()'s t_thr within 10 % of the bench, and size()'s chain and shifter sigma within 35 % of 20 mismatch seeds of its own replica. It also runs the bench's own arithmetic on faked ngspice runs. It holds S and the margin against a hand calculation in both senses of the shift, and the systematic share with either chain first. A corner missing from either end in design.json, a run without one of its figures and a garbled supply each fail.
+The command bench `benches/front.py` runs the odometer schematic from EN, a fresh run and one with a shift at each point, and prints S from the two and the margin. CI no longer runs it: the rows front_margin and front_s take S and the margin from the count bench's runs at 40 mV, which give S from the aged run alone, since a fresh die's arrival difference is below 0.01 of t_thr. The tests and studies outside CI still run it. It ages the stressed device with the aging source and takes t_first for its margin from `back.corners` of design.json. It stops once DONE has risen past 0.9 VDD, because the back end then ends the measurement and clears OS and OR, and every figure is taken before that. It prints its CPU time. `tests/test_front.py` holds the count model's arrival difference at 40 mV at tt (40 S of size()) and size()'s t_thr within 10 % of the bench, and size()'s chain and shifter sigma within 35 % of 20 mismatch seeds of its own replica. It also runs the bench's own arithmetic on faked ngspice runs. It holds S and the margin against a hand calculation in both senses of the shift, and the systematic share with either chain first. A corner missing from either end in design.json, a run without one of its figures and a garbled supply each fail.
 
 ### Ring and counter replica
 
@@ -374,6 +375,7 @@ The command bench `benches/count.py` runs one measurement of the odometer schema
 | model_count, model_error | The count model's count from this run's arrivals of OS and OR, t_thr, t_first and T_RO, and its difference from count |
 | dt_ns, dt_share | The stressed arrival less the reference one, and that over size()'s t_thr at the corner and supply |
 | systematic_share | \|dt_share\| of a fresh run |
+| s_ps_per_mv, margin_ns | dt_ns over the shift, and 40 S - 1.645 sigma - t_thr - t_first with size()'s sigma and t_first, of a run with a shift |
 | t_thr_ns, t_first_ns, t_ro_ns | From XOR to LD rising, from RE to the first rising edge of CK, and the mean period of CK's rising edges while RE is high. Where the run shows none (no shrunk pulse, one edge), size()'s figure is taken, and the bench says which on its error output |
 | chain_ns | START to OR |
 | en_to_count_us | EN rising to DONE or the last change of a count bit before the count is read, whichever is later |
@@ -398,6 +400,8 @@ The rows that the count bench holds are the locked count rows and these of our o
 | ibias_kick | ibias_kick_mv | at most 2 mV, where every mirror of IBIAS, at a gm/ID of about 10 /V, moves by 2 % | the fresh corner runs at 0 mA and 5 mA |
 | count_vdd_fresh | count | 0 | ss_cold at 3.3 V and 3.6 V, the corner of least fresh margin in size() |
 | count_vdd_aged | count | at least 1 | ff_hot at 3.3 V and 3.6 V with 40 mV, the corner of least aged margin in size() |
+| front_margin | margin_ns, 40 S - 1.645 sigma - t_thr - t_first with S from the run, sigma and t_first from size() and t_thr from the run | at least 0 | the corner runs at 40 mV |
+| front_s (stretch) | s_ps_per_mv, dt_ns over the shift | printed | the corner runs at 40 mV |
 | en_falling_vout_low, en_falling_vout_high | vout_low_v, vout_high_v | 1.164 V to 1.236 V | every corner at 3.6 V and 0 mA (design review R4, R9) |
 
 `tests/test_count_bench.py` runs the bench's arithmetic on faked runs: a count worked by hand from the arrivals of a run at tt, 3.0 V and 80 mV, cases just past each count boundary, both orders of arrival, the logic levels of the count, the sources of t_thr, t_first and T_RO, the IBIAS and VOUT figures, and missing or garbled waveforms, which fail. It also runs `main()` against an ngspice stub on PATH and checks its printed figures by hand.
@@ -410,10 +414,10 @@ The command bench `benches/sequence.py` runs the mode changes that the design re
 |---|---|---|
 | ramp, fresh | VDD from 0 V to 3.0 V in 2 us with EN tied to it. DONE and Q0 to Q3 are pushed high by a bench current source of 100 uA each while VDD is below 1.5 V | count, trip_rising_v (VDD where GOOD rises), start_after_good_ns (negative if any START came first) |
 | ramp, 40 mV | The same power-up, then EN held 2 us past DONE, then VDD down to 0.5 V in 2 us, 200 ns there and back in 1 us, with the same push | as fresh, and count_held_change (the count 2 us after DONE against the count at DONE), rest_after_done_us (until the reference segment's gate-source voltage stays below 0.1 V), trip_falling_v, count_after_brownout and cleared_before_restart (1 when the counter reads 0 as GOOD returns) |
-| ibias_late, fresh | IBIAS switched on 3 us after EN rises, and EN low for 20 ns from 100 ns after the first START, while the chains run | start_after_ibias_ns, vout_at_start_v, css_at_start_v and csr_at_start_v, and css_start_mv and csr_start_mv against the settled chain supplies of size()'s replica at the same corner, all at the first START; count, restart_ns and restart_share (START after EN returns over size()'s delay from EN to TIMER) of the measurement after the pulse |
-| ibias_late, 40 mV | IBIAS switched on 3 us after EN rises | the same at the first START, and its count |
+| ibias_late, fresh | IBIAS switched on 3 us after EN rises and up to 2 uA over 1 us, and EN low for 20 ns from 100 ns after the first START, while the chains run | start_after_ibias_ns, vout_at_start_v, css_at_start_v and csr_at_start_v, and css_start_mv and csr_start_mv against the settled chain supplies of size()'s replica at the same corner, all at the first START; count, restart_ns and restart_share (START after EN returns over size()'s delay from EN to TIMER) of the measurement after the pulse |
+| ibias_late, 40 mV | IBIAS switched on 3 us after EN rises and up to 2 uA over 1 us | the same at the first START, and its count |
 
-The push stands in for latches that power up in either state. A .ic at t = 0 would hold nothing, since every node starts at 0 V with VDD. Before it is switched on IBIAS carries 1 nA, a leakage that gives the bias nodes an operating point. The step is at most 0.3 ns from 2.75 V on the way up (2.85 V on the way down) until 60 ns after GOOD rises (RESET rises), from TCAP within 0.5 V of VDD/2 until the count is read, and through the EN pulse until 80 ns after EN returns. Elsewhere it is coarse, bounded by breakpoints every 20 ns in the power-up and every 10 ns after a late IBIAS. A coarse step across the rise of GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep too small', and so did a fine step of 0.5 ns in every IBIAS-late run.
+The push stands in for latches that power up in either state. A .ic at t = 0 would hold nothing, since every node starts at 0 V with VDD. Before it is switched on IBIAS carries 1 nA, a leakage that gives the bias nodes an operating point, and it rises over 1 us as a bias block's output does. With a 10 ns edge, runs stopped with 'timestep too small' where the regulator started. The step is at most 0.3 ns from 2.75 V on the way up (2.85 V on the way down) until 60 ns after GOOD rises (RESET rises), from TCAP within 0.5 V of VDD/2 until the count is read, and through the EN pulse until 80 ns after EN returns. Elsewhere it is coarse, bounded by breakpoints every 20 ns in the power-up and every 10 ns after a late IBIAS. A coarse step across the rise of GOOD, the entry into measurement or the timer's edge made runs stop with 'timestep too small', and so did a fine step of 0.5 ns in every IBIAS-late run.
 
 | Row | Figure | Limit | Runs |
 |---|---|---|---|
