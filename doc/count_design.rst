@@ -638,6 +638,18 @@ entry into measurement or across the timer's edge made runs stop with
 points (a run of the count bench of ea4640f, outside CI), against 1,598 in CI at
 a4c0a6a with the fixed 80 ns START.
 
+The same change brought back runs that stopped with 'timestep too small' and
+trouble at IBIAS, one or two in each CI run, at the entry into measurement or
+at DONE, in mismatch samples at tt and in corner runs at ss_cold and ff_hot.
+Two causes were found in the circuit and mended: the kit's MIM on IBIAS puts
+55 mohm in series with its plates, and the swing of SREFP at the measurement's
+edges reached IBIAS through the feed's gate. A MOS capacitor and a cascode on
+VOUT under the feed let the runs of CI at 5d79fd3 and ac923e5 that stopped
+finish, but one sample of 60 still stopped at DONE in CI at 6f7a79c. Each of
+the six runs that had stopped finished with a relative tolerance of 5e-4 in
+place of ngspice's default 1e-3 (runs of their decks outside CI), at about 5 %
+more CPU, so the count, front and sequence benches now take 5e-4.
+
 A held run at ss_cold and 3.0 V takes 1,355 time points against 2,340 with
 the bench of c387ed8, and a run that goes on at tt and 5 mA takes 1,251
 against 4,980.

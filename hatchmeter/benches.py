@@ -11,11 +11,14 @@ ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = (ROOT / "build" / "odometer" / "pass_pair.spice", ROOT / "build" / "odometer" / "odometer.spice")
 RUNS = ROOT / "build" / "benches"
 
-# step and options of the transients of the count and front benches (doc/count_design.rst,
-# Time step of the count bench): a step of 0.5 ns moves S by 2.7 %, so 0.3 ns is the largest
-# that holds it within 2 %, and Gear integration damps the counter's small nodes
+# step and options of the transients of the count, front and sequence benches
+# (doc/count_design.rst, Time step of the count bench): a step of 0.5 ns moves S by 2.7 %, so
+# 0.3 ns is the largest that holds it within 2 %, and Gear integration damps the counter's small
+# nodes. With the measurement control, about one run in forty stopped with 'timestep too small'
+# and trouble at IBIAS, a high-impedance node under some 30 gates, at edges of the measurement;
+# a relative tolerance of 5e-4 in place of 1e-3 let every such run found finish.
 TRANSIENT_STEP_NS = 0.3
-TRANSIENT_OPTIONS = "rshunt=1e12 klu method=gear"
+TRANSIENT_OPTIONS = "rshunt=1e12 klu method=gear reltol=5e-4"
 
 # deck lines that belong to the corner, not to the bench
 CORNER_LINES = re.compile(r"^\s*\.(lib|temp|option\s+seed)\b", re.I)

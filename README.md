@@ -227,7 +227,7 @@ While the measurement enable MEAS is high, the front end turns the threshold shi
 | Enable | XPENB, XNENB | ENB, the complement of EN |
 | Measurement switches | XSWD, XSWGN, XSWGP, XSWDS, XSWGH | Join the stressed sense segment to VOUT and GATE while JOIN is high, and diode-connect it while MEAS is high and JOIN low. From the end of a measurement until JOIN its gate is held at VDD (HOLDB), so that it cannot charge its floating drain |
 | | XSWRG, XSWRD, XSWRS | Hold the reference sense segment with gate and drain on VDD while MEAS is low, and diode-connect it while MEAS is high |
-| Sink reference | XMSF, XMSPD, XMSPM, XMSE, XMSND1, XMSND2, XMSOFF | A bias unit at half width (XMSF) feeds about 1 uA from IBIAS into a PMOS diode of its own (SREFP) at all times. XMSPM mirrors it to 80 uA through the switch XMSE, on while MEAS is high, into the sinks' NMOS diode of two sink units. Both PMOS are at L = 0.45 um, and size() sets the mirror's width from an ngspice run of the two devices at tt, because the narrow diode's threshold is not the tables' |
+| Sink reference | XMSF, XMSC, XMSPD, XMSPM, XMSE, XMSND1, XMSND2, XMSOFF | A bias unit at half width (XMSF) feeds about 1 uA from IBIAS into a PMOS diode of its own (SREFP) at all times, under a cascode XMSC with its gate on VOUT, which holds the feed's drain while SREFP swings at the measurement's edges. Without it, those swings reached IBIAS through the feed's gate, and count runs stopped with 'timestep too small' at DONE. XMSPM mirrors it to 80 uA through the switch XMSE, on while MEAS is high, into the sinks' NMOS diode of two sink units. Both PMOS are at L = 0.45 um, and size() sets the mirror's width from an ngspice run of the two devices at tt, because the narrow diode's threshold is not the tables' |
 | Sinks | XMKS1 to XMKS36, XMKR1 to XMKR36 | Two equal sinks of 36 units of 40 uA, one on each sense drain |
 | Chain supplies | XCSS, XCSR, XCDS, XCDR | Each chain supply is joined to its sense drain while MEAS is high and held at VSS while it is low, with a 5 pF MIM decoupling capacitor. The switches' wells sit on the sense drains |
 | Delay chains | XPCS1 to XNCS96, XPCR1 to XNCR96 | Two identical chains of `chain_stages` inverters on their chain supplies, each stage loaded by a MIM of `chain_load_ff`. Every even stage is held low until START, so a chain starts from its resting pattern |
@@ -320,7 +320,7 @@ Each comparator is an NMOS pair with a PMOS mirror load and a PMOS second stage 
 | VOK | FB inside the regulation window, with EN high | FB outside it, or EN low |
 | TIMER | EN, GOOD and VOK have held for the timer's delay | EN, GOOD or VOK low, at once |
 
-RESET is also the power-on reset. From 0 V the comparator's output stays low, because below the trip the divided VDD is below VREF, and RESET then holds DONE, MEAS and the counter clear. MEAS needs GOOD, so the sense segments stay in normal operation while VDD is not good, and the sinks start only once it is. The timer's current flows only once the sinks' diode carries current, so it cannot run before IBIAS and MEAS are both there.
+RESET is also the power-on reset. From 0 V the comparator's output stays low, because below the trip the divided VDD is below VREF, and RESET then holds DONE, MEAS and the counter clear. MEAS needs GOOD, so the sense segments stay in normal operation while VDD is not good, and the sinks start only once it is. The timer's current flows only once the sinks' diode carries current, so it cannot run before IBIAS and MEAS are both there. The comparators take their bias from SREFP, whose feed conducts once IBIAS flows and VOUT has passed about 0.6 V (the feed's cascode), so with IBIAS late GOOD also waits for the regulator.
 
 `size()` picks the fewest divider units whose trip lies within 5 mV of `good_trip_v`, and the narrow window device from the gm/ID tables at every corner, the widest that any corner needs, so that the window is nowhere wider than `regulation_share` of VREF. It sizes the timer's MIM by hand from `timer_ua` and `timer_ns` and then runs a replica: the whole odometer cell at each signed-off corner and 3.0 V from EN rising, with START held low so that no chain switches. It prints when GOOD, VOK and TIMER rise and when both chain supplies have settled, each within 2 mV of its final value and their difference within 0.2 mV, and refuses a design whose TIMER rises less than `timer_margin` times that settling after EN, at its own corner or at ss_cold. A figure is taken from the rise that lasts, since the timer restarts whenever one of its conditions drops. The runs go in `build/characterise/control_*`. `design.json` keeps the sizes under `control` and the replica's figures under `control.corners`. `tests/test_control.py` holds the timer's delay at tt against a hand calculation from its MIM, the copied current and the inverter's switching point, within 20 %, and the power-good trip from a DC sweep against 0.9 V x 28/9, within 50 mV.
 
@@ -387,7 +387,7 @@ The command bench `benches/count.py` runs one measurement of the odometer schema
 
 recovery_us, vout_step_mv, vout_low_v and vout_high_v are printed only by the runs that go on, and systematic_share only by fresh runs. A run that cannot print a figure exits 1 and names it, and so does a run that stops in ngspice. No run is repeated with other integration settings.
 
-The step is at most 0.3 ns, with Gear integration and KLU, from EN until the settling timer starts (TRUN), and again from 40 ns before START is due by size()'s replica (`start_ns` in `control.corners` of design.json, at 3.0 V, where it is shortest) until 50 ns after EN falls. While the timer runs and through the recovery it is left to ngspice's truncation-error control, bounded by breakpoints every 20 ns. The return to the fine step is at that fixed time, because a return at a stop on TCAP made a run stop with 'timestep too small'. A design.json without the replica's delay for the corner stops the bench. doc/count_design.rst, section Time step of the count bench, gives the settings tried. With these, S moves by at most 1.1 % against a step of 0.1 ns, and no count moves. The front bench takes the same fine step and integration throughout.
+The step is at most 0.3 ns, with Gear integration, KLU and a relative tolerance of 5e-4, from EN until the settling timer starts (TRUN), and again from 40 ns before START is due by size()'s replica (`start_ns` in `control.corners` of design.json, at 3.0 V, where it is shortest) until 50 ns after EN falls. While the timer runs and through the recovery it is left to ngspice's truncation-error control, bounded by breakpoints every 20 ns. The return to the fine step is at that fixed time, because a return at a stop on TCAP made a run stop with 'timestep too small'. A design.json without the replica's delay for the corner stops the bench. With the measurement control and ngspice's default tolerance of 1e-3, about one run in forty stopped with 'timestep too small' and trouble at IBIAS at an edge of the measurement, in mismatch samples and corner runs alike; with 5e-4 every such run that was kept finishes, at about 5 % more CPU. doc/count_design.rst, section Time step of the count bench, gives the settings tried. With these, S moves by at most 1.1 % against a step of 0.1 ns, and no count moves. The front bench takes the same fine step and integration throughout.
 
 The rows that the count bench holds are the locked count rows and these of our own:
 
