@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hatchmeter import aging, count_model, ngspice  # noqa: E402
-from hatchmeter.benches import TRANSIENT_OPTIONS as OPTIONS, TRANSIENT_STEP_NS as STEP_NS  # noqa: E402
+from hatchmeter.benches import TRANSIENT_OPTIONS as OPTIONS, TRANSIENT_STEP_NS as STEP_NS, run_with_retry  # noqa: E402
 from hatchmeter.design import load_design  # noqa: E402
 
 # stimulus, in ns
@@ -319,7 +319,8 @@ def main() -> int:
     load_text = "no load, EN held" if iload is None else f"{iload * 1e3:g} mA, EN falls {HOLD_NS:g} ns after DONE"
     print(f"count bench: {corner}, {vdd:g} V, shift {shift * 1e3:g} mV, {load_text}", file=sys.stderr, flush=True)
     try:
-        ngspice.execute(deck(header, cells, guesses, vdd, iload, start_ns), folder, timeout_s=3600.0, name="count.sp")
+        run_with_retry(ngspice.execute, deck(header, cells, guesses, vdd, iload, start_ns), folder, "count.sp",
+                       lambda text: print(f"count bench: {text}", file=sys.stderr, flush=True))
         figures, sources = analyse(read_waves(folder / "waves.txt"), vdd, model, iload is not None)
     except (ngspice.NgspiceError, BenchError) as error:
         print(f"count bench: {error}", file=sys.stderr)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import count as bench  # noqa: E402
 from hatchmeter import aging, ngspice  # noqa: E402
-from hatchmeter.benches import TRANSIENT_OPTIONS as OPTIONS, TRANSIENT_STEP_NS as STEP_NS  # noqa: E402
+from hatchmeter.benches import TRANSIENT_OPTIONS as OPTIONS, TRANSIENT_STEP_NS as STEP_NS, run_with_retry  # noqa: E402
 from hatchmeter.design import load_design  # noqa: E402
 
 BenchError = bench.BenchError
@@ -388,8 +388,8 @@ def main(argv: list) -> int:
             wanted = ["css_v", "csr_v"] + ([] if aged else ["start_ns"])
             if settled is None or any(key not in settled for key in wanted):
                 raise BenchError(f"design.json has no {', '.join(wanted)} of size()'s replica for {corner}")
-        ngspice.execute(deck(sequence, header, cells, guesses, vdd, aged), folder, timeout_s=3600.0,
-                        name=f"{sequence}.sp")
+        run_with_retry(ngspice.execute, deck(sequence, header, cells, guesses, vdd, aged), folder, f"{sequence}.sp",
+                       lambda text: print(f"sequence bench: {text}", file=sys.stderr, flush=True))
         waves = bench.read_waves(folder / "waves.txt", SIGNALS)
         if sequence == "ramp":
             figures = ramp(waves, vdd, aged)

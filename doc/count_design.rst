@@ -648,7 +648,12 @@ VOUT under the feed let the runs of CI at 5d79fd3 and ac923e5 that stopped
 finish, but one sample of 60 still stopped at DONE in CI at 6f7a79c. Each of
 the six runs that had stopped finished with a relative tolerance of 5e-4 in
 place of ngspice's default 1e-3 (runs of their decks outside CI), at about 5 %
-more CPU, so the count, front and sequence benches now take 5e-4.
+more CPU, so the count, front and sequence benches now take 5e-4. In CI at
+77903cf one fresh IBIAS-late run at tt still stopped so, at a breakpoint of
+the sequence bench's clock after the second timer had run. A run that stops
+with 'timestep too small' is therefore run once more at 2.5e-4 by the count
+and sequence benches (``run_with_retry`` in ``hatchmeter/benches.py``), which
+say so on their error output, and a second stop fails the run.
 
 A held run at ss_cold and 3.0 V takes 1,355 time points against 2,340 with
 the bench of c387ed8, and a run that goes on at tt and 5 mA takes 1,251

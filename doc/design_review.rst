@@ -48,7 +48,7 @@ Findings R1 to R15
        0 mA and 5 mA. In the fresh IBIAS-late run EN falls for 20 ns while
        the chains run, and the count after it is 0 at every corner, with
        START again waiting the timer's full delay (row enpulse_restart),
-       CI at XXCI.
+       CI at 6f7a79c.
    * - R2
      - high
      - The count budget left out the time from ring enable to the first
@@ -117,7 +117,7 @@ Findings R1 to R15
        moved VOUT by 36.1 mV at tt and 5 mA (a run of the count bench at
        c387ed8). The rows en_falling_vout_low and en_falling_vout_high hold
        VOUT inside 1.164 V to 1.236 V over the whole run at 3.6 V and 0 mA
-       at every corner, XXVOUTFALL (CI at XXCI).
+       at every corner, from 1.1919 V to 1.2040 V (CI at 6f7a79c).
    * - R5
      - medium
      - The 5 mA of the main part flows in a source bus shared with the
@@ -162,9 +162,9 @@ Findings R1 to R15
        RESET is high) and clears DONE, MEAS and the counter, and the timer
        starts only while EN, GOOD and VOK hold. In the power-up with EN tied
        to VDD and DONE and the counter pushed high until VDD passes 1.5 V, a
-       fresh die counts 0 and a 40 mV die XXRAMPAGED, START rises only
+       fresh die counts 0 and a 40 mV die counts 2 to 5, START rises only
        after GOOD, and a 20 ns EN pulse during a measurement leaves a fresh
-       die at 0 (CI at XXCI).
+       die at 0 (CI at 6f7a79c).
    * - R8
      - high
      - With IBIAS absent at power-up the pass gate floats low. VOUT reaches
@@ -561,7 +561,7 @@ key in its state until the part that carries it is built.
        holds until EN falls. In the aged power-up of the sequence bench EN
        is held 2 us past DONE at every corner: the count does not change
        (row en_held_count) and the reference segment's gate-source voltage
-       is below 0.1 V XXREST after DONE (row en_held_rest), CI at XXCI.
+       is below 0.1 V 1.8 ns after DONE (row en_held_rest), CI at 6f7a79c.
      - Count bench with EN held high well past the settled count, fresh and
        with 40 mV. COUNT must keep its value until EN falls, both sense sinks
        must be off and both segments back in their normal-operation state,
@@ -607,10 +607,10 @@ key in its state until the part that carries it is built.
      - Built. The timer is charged by a copy of the sinks' diode current,
        so it cannot run before IBIAS and MEAS, and it needs GOOD and VOK,
        so VOUT must be in regulation. With IBIAS switched on 3 us after EN,
-       START rises XXSTARTLATE after IBIAS, with VOUT at XXVOUTSTART, and
-       a fresh die counts 0 and a 40 mV die XXLATEAGED (rows
+       START rises 2.50 us to 2.99 us after IBIAS, with VOUT at 1.209 V to 1.224 V, and
+       a fresh die counts 0 and a 40 mV die 2 to 5 (rows
        ibias_late_start, ibias_late_vout, ibias_late_fresh, ibias_late_aged,
-       CI at XXCI). The slow ramp of the run column is not run; the ramp
+       CI at 6f7a79c). The slow ramp of the run column is not run; the ramp
        of R7 takes 2 us.
      - Count bench with EN high from power-up and IBIAS 20 us after the
        ramp, and again with a VDD ramp slower than the settling delay. A
@@ -709,9 +709,9 @@ for the bias switching and the extraction cost.
        their settled values.
      - Covered on the schematic. The timer is charged from a copy of the
        sinks' diode and needs VOK. In the IBIAS-late run the chain supplies
-       at START are within XXSUPPLIES of the settled values of size()'s
+       at START are within 1.35 mV of the settled values of size()'s
        replica at every corner (rows ibias_late_reference_supply and
-       ibias_late_stressed_supply), CI at XXCI.
+       ibias_late_stressed_supply), CI at 6f7a79c.
    * - F3
      - high
      - Power-up with EN tied high, or a brown-out, leaves DONE and the
@@ -722,9 +722,9 @@ for the bias switching and the extraction cost.
        and EN low or RESET clears it. In the power-up and in the brown-out
        to 0.5 V, DONE and the counter are pushed high by bench current
        sources until VDD passes 1.5 V: a fresh die counts 0, and a 40 mV die
-       counts XXBROWN again after the brown-out, with the counter read 0
+       counts 2 to 5 again after the brown-out, with the counter read 0
        as GOOD returns (rows ramp_fresh, ramp_aged, brownout_count,
-       brownout_new_measurement), CI at XXCI.
+       brownout_new_measurement), CI at 6f7a79c.
    * - F4
      - medium
      - size()'s sigma cannot be held within 10 % of a 30-sample sigma.

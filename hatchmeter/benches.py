@@ -19,6 +19,22 @@ RUNS = ROOT / "build" / "benches"
 # a relative tolerance of 5e-4 in place of 1e-3 let every such run found finish.
 TRANSIENT_STEP_NS = 0.3
 TRANSIENT_OPTIONS = "rshunt=1e12 klu method=gear reltol=5e-4"
+# A run that still stops with 'timestep too small' is run once more at half the tolerance; the
+# bench says so on its error output.
+RETRY_OPTIONS = "rshunt=1e12 klu method=gear reltol=2.5e-4"
+RETRY_ON = "Timestep too small"
+
+
+def run_with_retry(execute, deck: str, folder, name: str, say) -> None:
+    """Run a transient deck; once more at RETRY_OPTIONS if ngspice stops with RETRY_ON"""
+    try:
+        execute(deck, folder, timeout_s=3600.0, name=name)
+    except ngspice.NgspiceError as error:
+        if RETRY_ON not in str(error) or f".option {TRANSIENT_OPTIONS}" not in deck:
+            raise
+        say(f"{error}; running it once more at {RETRY_OPTIONS}")
+        execute(deck.replace(f".option {TRANSIENT_OPTIONS}", f".option {RETRY_OPTIONS}"), folder, timeout_s=3600.0,
+                name=name)
 
 # deck lines that belong to the corner, not to the bench
 CORNER_LINES = re.compile(r"^\s*\.(lib|temp|option\s+seed)\b", re.I)

@@ -2,12 +2,12 @@
 
 hatchmeter sizes the odometer, a 3.3 V to 1.2 V LDO on IHP SG13G2 thick-oxide devices that also tells a fresh die from a used one, and writes its SPICE, GDS and LEF views from a typed specification. The regulating pass device has an identical idle twin. When EN is asserted, a sense segment of each is biased alone at the same current, and the aged one settles lower. The two drains supply two delay chains, and a counter reads out the difference in their arrival as a 4-bit count.
 
-Today the tool builds the cell `pass_pair` in layout, with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer`: the regulation loop, the sensor front end and the back end that counts and ends the measurement on chip. Every row of the specification is met on the schematic. Still open, each under its key in `signoff/pending`:
+Today the tool builds the cell `pass_pair` in layout, with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer`: the regulation loop, the sensor front end, the back end that counts and ends the measurement on chip, and the measurement control (power good, power-on reset, regulation window and settling timer) with its mode-change sequences. Every row of the specification is met on the schematic. Still open, each under its key in `signoff/pending`:
 
 | Key in `signoff/pending` | What is open |
 |---|---|
 | `build:cell:odometer`, and each `odometer:spec` and `build:spec` row | the layout of the top cell, so every row is held on the schematic only, and the area row |
-| `build:front:settling_delay`, `build:case:start_before_ibias`, `build:case:en_held_high` | the settling timer, power-good detector, power-on reset and the mode-change sequences |
+| `build:budget:ci`, `build:budget:sequences` | CI's CPU over its 100 core-minutes, and the sequences' over their 10 |
 | `build:case:vout_load_capacitance` | a stated load capacitance on VOUT |
 | `build:check:guard_ring_chains` | the guard ring around the chains and the top cell |
 | `odometer:faults:pair_halved`, `build:test:sigma_ff_hot` | a fault that survives a sound design, and size()'s sigma at ff_hot, both listed misses |
@@ -385,7 +385,7 @@ The command bench `benches/count.py` runs one measurement of the odometer schema
 | vout_low_v, vout_high_v | The lowest and the highest VOUT over the whole run |
 | cpu_s | The CPU time of the ngspice run |
 
-recovery_us, vout_step_mv, vout_low_v and vout_high_v are printed only by the runs that go on, and systematic_share only by fresh runs. A run that cannot print a figure exits 1 and names it, and so does a run that stops in ngspice. No run is repeated with other integration settings.
+recovery_us, vout_step_mv, vout_low_v and vout_high_v are printed only by the runs that go on, and systematic_share only by fresh runs. A run that cannot print a figure exits 1 and names it, and so does a run that stops in ngspice. A run that stops with 'timestep too small' is run once more at a relative tolerance of 2.5e-4, and the bench says so on its error output; a second stop fails the run. No other run is repeated. In CI at 77903cf one sequence run of 91 ngspice runs of these benches stopped so, after the circuit mends and the tighter tolerance below.
 
 The step is at most 0.3 ns, with Gear integration, KLU and a relative tolerance of 5e-4, from EN until the settling timer starts (TRUN), and again from 40 ns before START is due by size()'s replica (`start_ns` in `control.corners` of design.json, at 3.0 V, where it is shortest) until 50 ns after EN falls. While the timer runs and through the recovery it is left to ngspice's truncation-error control, bounded by breakpoints every 20 ns. The return to the fine step is at that fixed time, because a return at a stop on TCAP made a run stop with 'timestep too small'. A design.json without the replica's delay for the corner stops the bench. With the measurement control and ngspice's default tolerance of 1e-3, about one run in forty stopped with 'timestep too small' and trouble at IBIAS at an edge of the measurement, in mismatch samples and corner runs alike; with 5e-4 every such run that was kept finishes, at about 5 % more CPU. doc/count_design.rst, section Time step of the count bench, gives the settings tried. With these, S moves by at most 1.1 % against a step of 0.1 ns, and no count moves. The front bench takes the same fine step and integration throughout.
 
@@ -438,3 +438,14 @@ The push stands in for latches that power up in either state. A .ic at t = 0 wou
 ## Continuous integration
 
 `.ci/run` installs what it needs, builds the gm/ID tables, runs `make test`, builds every view from source and checks its guard ring, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
+
+CI is budgeted at 100 core-minutes, so that it ends within 60 minutes on two cores, and it is over that today (`build:budget:ci`). In CI at 77903cf on eight cores it took 148.1 core-minutes and 32 minutes of wall time.
+
+| Stage | CPU |
+|---|---|
+| tables | 155 s |
+| tests | 730 s |
+| build | 12 s |
+| signoff | 7,981 s: 79 count runs 3,589 s, power-up and brown-out 851 s, IBIAS late 469 s (5 runs), the regulator benches about 1,520 s, the faults about 1,530 s |
+
+These are the figures of a run on a shared machine with eight runs at a time. One count run alone takes about 30 s of CPU, and about 45 s among eight.
