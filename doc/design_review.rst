@@ -43,7 +43,7 @@ Findings R1 to R15
        nothing counts before START. START waits for the settling timer,
        which runs only while EN, GOOD and VOK hold and longer than the
        chain supplies' settling at every corner (size()'s replica, at least
-       1.24 times at ff_hot). The count bench runs from EN low, and all 30
+       1.58 times, at ss_cold). The count bench runs from EN low, and all 30
        fresh samples at tt and 3.0 V count 0, as do the fresh corner runs at
        0 mA and 5 mA. In the fresh IBIAS-late run EN falls for 20 ns while
        the chains run, and the count after it is 0 at every corner, with

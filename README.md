@@ -308,7 +308,7 @@ The measurement control decides when a measurement may start and clears every la
 |---|---|---|
 | Comparator bias | XCBP, XCBE, XCBN, XCBO | A PMOS copy of SREFP feeds the NMOS diode CBN through a switch that EN closes. Every comparator's tail and second-stage load copies CBN |
 | Power good | XGDS, XGR1 to XGR28, the comparator PG, the inverters RST and GOOD | A divider of 28 equal rppd units, switched onto VDD by EN, puts its tap GD 9 units above VSS. PG compares GD with VREF, so VDD trips at 0.9 V x 28/9 = 2.8 V. GOOD is high above the trip and RESET is its complement |
-| Regulation window | the comparators VL and VH, the inverter VLI, the NAND VOKN and the inverter VOK | FB against VREF. Each comparator has one narrower input device, which moves its trip by about 3 % of VREF at ff_hot and less at the other corners. VOK is high while FB is inside the window |
+| Regulation window | the comparators VL and VH, the inverter VLI, the NAND VOKN and the inverter VOK | FB against VREF. Each comparator has one narrower input device, which moves its trip by at most 2.5 % of VREF by the tables (ff_hot) and less at the other corners, inside the 3 % of VOUT in regulation, because the simulated edge at ff_hot came out about 0.4 % wider than the tables give. VOK is high while FB is inside the window |
 | Settling timer | the NAND TRN, the inverters TRI and TMR, XTDS, XTI, XCT | TRUN = EN and GOOD and VOK. While TRUN is low, XTDS shorts the MIM XCT from VDD to TCAP. Once it is high, XTI, a copy of the sinks' diode current, charges XCT until TCAP falls through the inverter TMR, whose output is TIMER |
 
 Each comparator is an NMOS pair with a PMOS mirror load and a PMOS second stage that matches the mirror's diode at twice its current, so it trips where the pair balances. While EN is low, its first stage is pulled up and its output pulled low. The power-good comparator has four tail units, because on a 2 us ramp of VDD its delay moves the trip. FB sits on the diode side of both window comparators, where the drain barely moves when the tail starts, so that they kick the regulator's feedback node as little as possible.
