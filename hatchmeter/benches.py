@@ -32,7 +32,10 @@ def run_with_retry(execute, deck: str, folder, name: str, say) -> None:
     except ngspice.NgspiceError as error:
         if RETRY_ON not in str(error) or f".option {TRANSIENT_OPTIONS}" not in deck:
             raise
-        say(f"{error}; running it once more at {RETRY_OPTIONS}")
+        # signoff voids a run whose output shows an ngspice error, so the note names only the time
+        where = re.search(r"time = ([-+0-9.e]+)", str(error))
+        say(f"ngspice stopped on its time step at {where.group(1) if where else 'an unknown time'} s; "
+            f"running it once more at {RETRY_OPTIONS}")
         execute(deck.replace(f".option {TRANSIENT_OPTIONS}", f".option {RETRY_OPTIONS}"), folder, timeout_s=3600.0,
                 name=name)
 

@@ -43,7 +43,8 @@ def test_run_that_stops_on_the_step_is_run_once_more_at_the_tighter_tolerance(tm
     said = []
     benches.run_with_retry(execute, DECK, tmp_path, "count.sp", said.append)
     assert len(calls) == 2 and f".option {benches.RETRY_OPTIONS}" in calls[1]
-    assert "running it once more" in said[0]
+    assert said == [f"ngspice stopped on its time step at 4.4e-07 s; running it once more at {benches.RETRY_OPTIONS}"]
+    assert "rror" not in said[0] and "Timestep too small" not in said[0]
 
 
 def test_retry_that_stops_again_fails(tmp_path):
