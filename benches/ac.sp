@@ -1,6 +1,6 @@
 * odometer supply rejection
 
-.param iload=0
+.param iload=0 cload=0
 
 * feed the regulator, with unit AC on VDD
 vvdd vdd 0 dc {vdd} ac 1
@@ -17,6 +17,9 @@ rcount0 count0 0 1meg
 * join SENSE to VOUT at the load
 vsense vout sense 0
 iload vout 0 {iload}
+
+* the load's own capacitance, a bench element beside the cell's output capacitor
+cl vout 0 {cload}
 
 * Start the solution near regulation, because the first iteration of the divider
 * is singular from all nodes at 0 V, and with IBIAS near the bias diode's level, so

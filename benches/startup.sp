@@ -1,6 +1,6 @@
 * odometer start-up
 
-.param iload=0 ibias_delay_us=0
+.param iload=0 ibias_delay_us=0 cload=0
 
 * Ramp VDD from 0 V in 10 us. IBIAS comes on with the ramp at a delay of 0, and
 * that many us after the ramp ends otherwise.
@@ -21,6 +21,9 @@ rcount0 count0 0 1meg
 * VOUT below ground while the supply is still low.
 vsense vout sense 0
 rload vout 0 {1.2 / max(iload, 1e-12)}
+
+* the load's own capacitance, a bench element beside the cell's output capacitor
+cl vout 0 {cload}
 
 * Gear integration, because the trapezoidal rule stalls at IBIAS while VDD is near 0.6 V on the
 * ramp. With the 96-stage front end, Gear at the default tolerance stalled there too (ss_cold,

@@ -1,6 +1,6 @@
 * odometer loop gain by double injection
 
-.param iload=0
+.param iload=0 cload=0
 
 * feed the regulator
 vvdd vdd 0 {vdd}
@@ -18,6 +18,9 @@ rcount0 count0 0 1meg
 vprobe vout sense dc 0 ac 1
 iprobe 0 sense dc 0 ac 0
 iload vout 0 {iload}
+
+* the load's own capacitance, a bench element beside the cell's output capacitor
+cl vout 0 {cload}
 
 * Start the solution near regulation, because the first iteration of the divider
 * is singular from all nodes at 0 V, and with IBIAS near the bias diode's level, so

@@ -1,10 +1,11 @@
 * odometer load and line steps
 
-.param iload=0
+.param iload=0 cload=0
 
 * Two copies of the regulator share one transient. The first takes a 0 to 5 mA
 * load step at {vdd}, the second a 3.0 V to 3.6 V supply step at {iload}. Both
-* steps start at 2 us and rise in 1 us.
+* steps start at 2 us and rise in 1 us. Each output carries the load's own capacitance {cload}, a
+* bench element beside the cell's output capacitor.
 
 * share the reference
 vref vref 0 0.9
@@ -19,6 +20,7 @@ rcount1 count1 0 1meg
 rcount0 count0 0 1meg
 vsense vout sense 0
 istep vout 0 pwl(0 0 2u 0 3u 5m)
+cl vout 0 {cload}
 
 * step the supply
 vline line 0 pwl(0 3.0 2u 3.0 3u 3.6)
@@ -30,6 +32,7 @@ rlcount1 lcount1 0 1meg
 rlcount0 lcount0 0 1meg
 vsense_line vout_line sense_line 0
 iload_line vout_line 0 {iload}
+cl_line vout_line 0 {cload}
 
 * Start the solution near regulation, because the first iteration of the divider
 * is singular from all nodes at 0 V, and with IBIAS near the bias diode's level, so

@@ -77,6 +77,12 @@ HV_NMOS_MIN_L_UM = 0.45
 
 # Mismatch of one device instance, from sg13g2_moshv_mismatch.lib: threshold
 # in mV um and current factor in % um, over sqrt(W L), and drawn W and L in nm.
+# Gate overlap capacitance on each side, in fF for each um of width: eps_ox lov / toxovo of
+# sg13g2_moshv_parm.lib (PMOS lov 34.7 nm over 6.95 nm, NMOS 63.9 nm over 7.43 nm). The operating-point
+# capacitances of the gm/ID tables leave it out: an AC run of one 5 um PMOS finger at tt, 27 C,
+# Vsg 0.547 V gave 5.55 fF at the gate against 3.84 fF of cgg.
+OVERLAP_FF_UM = {HV_NMOS: 0.297, HV_PMOS: 0.172}
+
 MISMATCH_VTH_MV_UM = {HV_NMOS: 7.0, HV_PMOS: 4.5}
 MISMATCH_BETA_PCT_UM = {HV_NMOS: 0.5, HV_PMOS: 0.4}
 MISMATCH_DL_NM = 3.0
@@ -87,8 +93,13 @@ RPPD = "rppd"
 RPPD_SHEET_OHM = 260.0
 RPPD_END_OHM_UM = 35.0
 RPPD_MISMATCH_PCT_UM = 1.5
+# body capacitance of rppd to its bulk: ca and cp of resistors_mod.lib, in aF/um2 and aF/um
+RPPD_AREA_AF_UM2 = 90.0
+RPPD_PERIMETER_AF_UM = 25.0
 
-# cap_cmim: area capacitance at typ, and rule MIM.g, the largest area of one device
+# cap_cmim: area capacitance at typ, rule MIM.g, the largest area of one device, and the smallest
+# side of the kit's cmim PCell (cmim_minLW in sg13g2_tech.json)
 CMIM = "cap_cmim"
 CMIM_FF_UM2 = 1.5
 CMIM_MAX_AREA_UM2 = 5625.0
+CMIM_MIN_SIDE_UM = 1.14

@@ -24,6 +24,7 @@ class Supply:
 class Load:
     iload_min_ma: float
     iload_max_ma: float
+    cload_max_pf: float
 
 
 @dataclass(frozen=True)
@@ -57,6 +58,8 @@ class Ldo:
     mirror_gm_id: float
     mirror_length_um: float
     ugf_mhz: float
+    miller_direct_share: float
+    zero_mhz: float
     cout_pf: float
     min_load_ua_per_pf: float
     divider_current_ua: float
@@ -107,6 +110,7 @@ RANGES = {
     "supply.vdd_max": (3.0, 3.96),
     "output_load.iload_min_ma": (0.0, 5.0),
     "output_load.iload_max_ma": (0.1, 20.0),
+    "output_load.cload_max_pf": (0.0, 1000.0),
     "regulator.vout": (0.9, 1.5),
     "regulator.vref": (0.5, 1.2),
     "regulator.ibias_ua": (0.5, 20.0),
@@ -125,6 +129,8 @@ RANGES = {
     "ldo.mirror_gm_id": (2.0, 20.0),
     "ldo.mirror_length_um": (0.4, 10.0),
     "ldo.ugf_mhz": (0.1, 10.0),
+    "ldo.miller_direct_share": (0.0, 0.9),
+    "ldo.zero_mhz": (0.1, 50.0),
     "ldo.cout_pf": (0.0, 500.0),
     "ldo.min_load_ua_per_pf": (0.0, 10.0),
     "ldo.divider_current_ua": (0.5, 100.0),

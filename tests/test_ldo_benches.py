@@ -13,6 +13,11 @@ DECKS = Path(__file__).parent / "cases" / "decks"
 POINT = {"vdd": 3.3, "iload": 0.0}
 
 
+def _largest_cload(sized):
+    """The tt, 0 mA point with the largest load capacitance of the specification on VOUT"""
+    return POINT | {"cload": sized.spec.output_load.cload_max_pf * 1e-12}
+
+
 def _report(capsys, line):
     with capsys.disabled():
         print(f"\n  {line}", end="")
@@ -38,6 +43,16 @@ def test_probe_agrees_with_an_lc_break(probe, schematic, tmp_path, capsys):
     assert probe["gain_db"] == pytest.approx(lc_break["loaded_gain_db"], abs=1.0)
 
 
+def test_probe_agrees_with_an_lc_break_at_the_largest_load_capacitance(sized, schematic, tmp_path, capsys):
+    point = _largest_cload(sized)
+    probe = benches.run(BENCHES / "stb.sp", "tt", point, schematic, folder=tmp_path / "probe")
+    lc_break = benches.run(DECKS / "stb_lc.sp", "tt", point, schematic, folder=tmp_path / "lc_break")
+    _report(capsys, f"phase margin at tt, 0 mA, 3.3 V, {point['cload'] * 1e12:g} pF: probe {probe['pm_deg']:.2f} deg, "
+                    f"LC break {lc_break['pm_deg']:.2f} deg")
+    assert probe["pm_deg"] == pytest.approx(lc_break["pm_deg"], abs=2.0)
+    assert probe["ugf_hz"] == pytest.approx(lc_break["ugf_hz"], rel=0.10)
+
+
 def test_psrr_agrees_with_a_ripple_transient(schematic, tmp_path, capsys):
     small_signal = benches.run(BENCHES / "ac.sp", "tt", POINT, schematic, folder=tmp_path / "ac")
     ripple = benches.run(DECKS / "psrr_ripple.sp", "tt", POINT, schematic, folder=tmp_path / "ripple")
@@ -53,6 +68,17 @@ def test_predicted_loop_against_the_stb_bench(sized, probe, capsys):
                     f"{probe['pm_deg']:.2f} deg")
     assert core["ugf_predicted_hz"] == pytest.approx(probe["ugf_hz"], rel=0.15)
     assert core["pm_predicted_deg"] == pytest.approx(probe["pm_deg"], abs=5.0)
+
+
+def test_predicted_loop_against_the_stb_bench_at_the_largest_load_capacitance(sized, schematic, tmp_path, capsys):
+    core = sized.ldo
+    point = _largest_cload(sized)
+    probe = benches.run(BENCHES / "stb.sp", "tt", point, schematic, folder=tmp_path / "probe")
+    _report(capsys, f"tt, 0 mA, 3.3 V, {point['cload'] * 1e12:g} pF: size() predicts "
+                    f"{core['ugf_predicted_cload_max_hz'] / 1e6:.3f} MHz and {core['pm_predicted_cload_max_deg']:.2f} deg, "
+                    f"the stb bench gives {probe['ugf_hz'] / 1e6:.3f} MHz and {probe['pm_deg']:.2f} deg")
+    assert core["ugf_predicted_cload_max_hz"] == pytest.approx(probe["ugf_hz"], rel=0.15)
+    assert core["pm_predicted_cload_max_deg"] == pytest.approx(probe["pm_deg"], abs=5.0)
 
 
 def test_predicted_offset_sigma_against_30_samples(sized, schematic, tmp_path, capsys):

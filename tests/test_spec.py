@@ -37,6 +37,20 @@ def test_missing_key_names_it():
         OdometerSpec.from_dict(data)
 
 
+@pytest.mark.parametrize("table, key, garbled", [("output_load", "cload_max_pf", "100p"),
+                                                 ("ldo", "zero_mhz", "1.2 MHz"),
+                                                 ("ldo", "miller_direct_share", [0.167])])
+def test_load_capacitance_and_miller_network_keys_missing_or_garbled_fail(table, key, garbled):
+    data = _data()
+    del data[table][key]
+    with pytest.raises(SpecError, match=rf"missing key '{table}.{key}'"):
+        OdometerSpec.from_dict(data)
+    data = _data()
+    data[table][key] = garbled
+    with pytest.raises(SpecError, match=rf"'{table}.{key}' must be a number"):
+        OdometerSpec.from_dict(data)
+
+
 def test_missing_table_names_it():
     data = _data()
     del data["sense"]
@@ -75,7 +89,7 @@ def test_just_past_each_limit_fails(key):
         if section == "supply":
             data["supply"] = {"vdd_min": 2.7, "vdd_max": 3.96} | {name: value}
         if section == "output_load":
-            data["output_load"] = {"iload_min_ma": 0.0, "iload_max_ma": 20.0} | {name: value}
+            data["output_load"] = {"iload_min_ma": 0.0, "iload_max_ma": 20.0, "cload_max_pf": 100.0} | {name: value}
         if section == "regulator":
             data["regulator"]["vout"] = 1.5 if name != "vout" else value
             data["regulator"]["vref"] = 0.5 if name != "vref" else value

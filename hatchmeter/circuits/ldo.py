@@ -16,7 +16,7 @@ PULLUP_W_UM, PULLUP_L_UM = 1.0, 1.0
 
 def devices(spec: OdometerSpec, *, bias_w_um: float, bias_l_um: float, pair_w_um: float, mirror_w_um: float,
             output_caps: int, output_side_um: float, divider_w_um: float, divider_l_um: float, load_units: int,
-            miller_side_um: float) -> list:
+            miller_direct_side_um: float, miller_series_side_um: float, zero_w_um: float, zero_l_um: float) -> list:
     """Every device of the LDO core, in the odometer cell"""
     ldo = spec.ldo
     found = []
@@ -51,8 +51,11 @@ def devices(spec: OdometerSpec, *, bias_w_um: float, bias_l_um: float, pair_w_um
     # minimum load of bias units
     found += [nmos(f"XML{index + 1}", "VOUT", "IBIAS", "VSS", bias_w_um, bias_l_um, "minimum load") for index in range(load_units)]
 
-    # Miller capacitor
-    found.append(mim("XCC", "GATE", "VOUT", miller_side_um, "Miller"))
+    # Miller network: a share straight across, the rest in series with the zero resistor, whose
+    # left-half-plane zero holds the phase margin with the largest load capacitance on VOUT
+    found.append(mim("XCC", "GATE", "VOUT", miller_direct_side_um, "Miller, direct"))
+    found.append(mim("XCZ", "GATE", "CZ", miller_series_side_um, "Miller, in series with the zero resistor"))
+    found.append(res("XRZ", "CZ", "VOUT", zero_w_um, zero_l_um, "Miller zero resistor"))
 
     # pull-up of the pass gate while no bias flows
     found += [

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 
 from .. import kit
 from ..circuits.ldo import PULLUP_L_UM, PULLUP_SENSE_L_UM, PULLUP_SENSE_W_UM, PULLUP_W_UM, devices
@@ -18,8 +19,12 @@ HOT = ("ff", 125.0)
 BIAS_LENGTH_UM = 1.0
 BIAS_GM_ID = 10.0
 
-# rppd width of the divider units
+# rppd width of the divider units and of the Miller network's zero resistor
 DIVIDER_W_UM = 1.0
+ZERO_W_UM = 1.0
+
+# size() refuses a design whose predicted phase margin is lower, with no load capacitance or the largest
+MIN_PHASE_MARGIN_DEG = 50.0
 
 # operating points for the lookups
 PAIR_VDS = 1.5
@@ -45,34 +50,81 @@ def _rppd_length_um(resistance_ohm: float, width_um: float) -> float:
     return _snap(body / kit.RPPD_SHEET_OHM * width_um)
 
 
-def loop_gain(frequency: float, ugf0: float, second: float, zero: float, mirror: float) -> complex:
-    """Two-stage Miller loop gain: an integrator, the second pole, the right-half-plane zero and the mirror doublet"""
+@dataclass(frozen=True)
+class Loop:
+    """Small-signal elements of the two-stage loop at one operating point
+
+    The error amplifier drives the gate node (c_gate) with beta gm1, the pass device drives VOUT (c_out)
+    with gm2, and the Miller network joins the two: c_direct straight across, and c_series in series
+    with r_zero; c_direct holds the pass device's drain overlap too. The mirror pole adds its doublet at
+    twice its frequency, and the FB node a pole of the divider against the feedback gate.
+    """
+    beta_gm1: float
+    gm2: float
+    c_gate: float
+    c_out: float
+    c_direct: float
+    c_series: float
+    r_zero: float
+    mirror_hz: float
+    feedback_hz: float = math.inf
+
+
+def loop_gain(frequency: float, loop: Loop) -> complex:
+    """Loop gain by nodal analysis of the gate and output nodes, the stages' own conductances left out"""
     s = 2j * math.pi * frequency
-    return (2 * math.pi * ugf0 / s) * (1 - s / (2 * math.pi * zero)) / (1 + s / (2 * math.pi * second)) \
-        * (1 + s / (4 * math.pi * mirror)) / (1 + s / (2 * math.pi * mirror))
+    miller = s * loop.c_direct + s * loop.c_series / (1 + s * loop.r_zero * loop.c_series)
+    denominator = s * loop.c_gate * s * loop.c_out + miller * (s * loop.c_gate + s * loop.c_out + loop.gm2)
+    mirror = (1 + s / (4 * math.pi * loop.mirror_hz)) / (1 + s / (2 * math.pi * loop.mirror_hz))
+    feedback = 1 / (1 + s / (2 * math.pi * loop.feedback_hz))
+    return loop.beta_gm1 * (loop.gm2 - miller) / denominator * mirror * feedback
 
 
-def crossing(ugf0: float, second: float, zero: float, mirror: float) -> tuple[float, float]:
-    """Unity-gain frequency and phase margin of loop_gain"""
-    low, high = ugf0 / 100, ugf0 * 10
-    for _ in range(80):
+def crossing(loop: Loop) -> tuple[float, float]:
+    """Unity-gain frequency and phase margin at the first fall of the loop gain through 1
+
+    A sweep of 100 points a decade from 1 kHz to 1 GHz finds the first fall, and bisection refines it.
+    """
+    low = None
+    previous = 1e3
+    for step in range(1, 601):
+        frequency = 1e3 * 10 ** (step / 100)
+        if abs(loop_gain(frequency, loop)) < 1:
+            low, high = previous, frequency
+            break
+        previous = frequency
+    if low is None or abs(loop_gain(1e3, loop)) < 1:
+        raise ValueError("the predicted loop gain does not fall through 1 between 1 kHz and 1 GHz")
+    for _ in range(60):
         middle = math.sqrt(low * high)
-        if abs(loop_gain(middle, ugf0, second, zero, mirror)) > 1:
+        if abs(loop_gain(middle, loop)) > 1:
             low = middle
         else:
             high = middle
     ugf = math.sqrt(low * high)
-    gain = loop_gain(ugf, ugf0, second, zero, mirror)
+    gain = loop_gain(ugf, loop)
     return ugf, 180.0 + math.degrees(math.atan2(gain.imag, gain.real))
 
 
+def output_pole_hz(loop: Loop) -> float:
+    """The output pole once the whole Miller capacitance has split it from the gate pole"""
+    cc = loop.c_direct + loop.c_series
+    return loop.gm2 * cc / (loop.c_gate * loop.c_out + cc * (loop.c_gate + loop.c_out)) / (2 * math.pi)
+
+
+def worst_point(figures: dict) -> tuple:
+    """The point, and its (UGF, phase margin, output pole), of the least phase margin"""
+    return min(figures.items(), key=lambda item: item[1][1])
+
+
 def _pass_at_floor(tables, corner, pass_pair, current_a, vsd):
-    """Vsg, gm and gate capacitance of the whole pass device at a current"""
+    """Vsg, gm, gate capacitance to ground with the source overlap, and drain overlap of the whole pass device"""
     table = tables.get(kit.HV_PMOS, *corner)
     width = pass_pair.main_width_um + pass_pair.sense_width_um
     vsg = table.vgs_for_density(current_a / width, l=pass_pair.length_um, vds=vsd)
     gm = table.lookup("GM_ID", l=pass_pair.length_um, vgs=vsg, vds=vsd) * current_a
-    return vsg, gm, table.lookup("CGG_W", l=pass_pair.length_um, vgs=vsg, vds=vsd) * width
+    overlap = kit.OVERLAP_FF_UM[kit.HV_PMOS] * 1e-15 * width
+    return vsg, gm, table.lookup("CGG_W", l=pass_pair.length_um, vgs=vsg, vds=vsd) * width + overlap, overlap
 
 
 def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
@@ -143,47 +195,77 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
         f"of {unit_current * 1e6:.2f} uA each at Vds {regulator.vout:g} V sink {sinks * unit_current * 1e6:.1f} uA from VOUT, "
         f"and the pass device carries at least {floor * 1e6:.1f} uA")
 
-    # Miller capacitor for the unity-gain target at tt, no load, with the poles of the loop
+    # Miller network: the whole capacitance from the integrator's unity-gain frequency, a share of it
+    # straight across and the rest in series with the zero resistor
     pass_vsd = spec.supply.vdd_min - regulator.vout
-    mirror_c = 2 * pmos.lookup("CGG_W", l=ldo.mirror_length_um, vgs=mirror_vsg, vds=mirror_vsg) * mirror_w
+    # the mirror node carries both gates and their overlaps on both sides
+    mirror_c = 2 * (pmos.lookup("CGG_W", l=ldo.mirror_length_um, vgs=mirror_vsg, vds=mirror_vsg)
+                    + 2 * kit.OVERLAP_FF_UM[kit.HV_PMOS] * 1e-15) * mirror_w
     mirror = gm3 / (2 * math.pi * mirror_c)
 
-    def predict(corner, cc_f):
-        vsg, gm2, cgate = _pass_at_floor(tables, corner, pass_pair, floor, pass_vsd)
-        cout_f = cout_pf * 1e-12
-        second = gm2 * cc_f / (cgate * cout_f + cc_f * (cgate + cout_f)) / (2 * math.pi)
-        zero = gm2 / (2 * math.pi * cc_f)
-        ugf0 = beta * gm1 / (2 * math.pi * cc_f)
-        return (vsg, gm2, cgate, second, zero, ugf0) + crossing(ugf0, second, zero, mirror)
-
-    target = ldo.ugf_mhz * 1e6
-    low, high = 0.1e-12, 50e-12
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if predict(TYPICAL, middle)[6] > target:
-            low = middle
-        else:
-            high = middle
-    cc = math.sqrt(low * high)
-    cc_side = _snap(math.sqrt(cc * 1e15 / kit.CMIM_FF_UM2), 0.1)
-    if cc_side > max_side:
-        raise ValueError(f"the Miller capacitor needs {cc * 1e12:.2f} pF, more than one MIM device of {kit.CMIM_MAX_AREA_UM2:g} um2")
-    cc_pf = mim_pf(cc_side)
+    # FB node: the divider's Thevenin resistance against the feedback device's gate with its overlaps,
+    # and the rppd body capacitance (kit ca and cp) of the two units that meet at FB
+    pair_vds = PAIR_VDS
+    fb_gate = (nmos.lookup("CGG_W", l=ldo.pair_length_um, vgs=pair_vgs, vds=pair_vds, vsb=PAIR_VSB)
+               + 2 * kit.OVERLAP_FF_UM[kit.HV_NMOS] * 1e-15) * pair_w
+    unit_body = (kit.RPPD_AREA_AF_UM2 * DIVIDER_W_UM * divider_l + kit.RPPD_PERIMETER_AF_UM * 2 * (DIVIDER_W_UM + divider_l)) * 1e-18
+    fb_c = fb_gate + 2 * unit_body
+    fb_r = unit_ohm * 3 * unit_ohm / (4 * unit_ohm)
+    fb_pole = 1 / (2 * math.pi * fb_r * fb_c)
+    cc = beta * gm1 / (2 * math.pi * ldo.ugf_mhz * 1e6)
+    sides = []
+    for share in (ldo.miller_direct_share, 1 - ldo.miller_direct_share):
+        side = _snap(math.sqrt(share * cc * 1e15 / kit.CMIM_FF_UM2), 0.1)
+        if side > max_side:
+            raise ValueError(f"the Miller capacitor needs {share * cc * 1e12:.2f} pF in one branch, "
+                             f"more than one MIM device of {kit.CMIM_MAX_AREA_UM2:g} um2")
+        if side < kit.CMIM_MIN_SIDE_UM:
+            raise ValueError(f"the Miller capacitor's share of {share * cc * 1e12:.3f} pF in one branch is below "
+                             f"the smallest MIM device, {kit.CMIM_MIN_SIDE_UM:g} um on a side")
+        sides.append(side)
+    direct_side, series_side = sides
+    direct_pf, series_pf = mim_pf(direct_side), mim_pf(series_side)
+    zero_ohm = 1 / (2 * math.pi * ldo.zero_mhz * 1e6 * series_pf * 1e-12)
+    zero_l = _rppd_length_um(zero_ohm, ZERO_W_UM)
+    zero_ohm = kit.RPPD_SHEET_OHM * zero_l / ZERO_W_UM + 2 * kit.RPPD_END_OHM_UM / ZERO_W_UM
     reasoning.append(
-        f"ldo: Miller capacitor {cc * 1e12:.2f} pF for a unity-gain frequency of {ldo.ugf_mhz:g} MHz at tt, no load, "
-        f"one cap_cmim of {cc_side:g} x {cc_side:g} um = {cc_pf:.2f} pF; mirror pole gm3 / (2 Cgg3) = {mirror / 1e6:.1f} MHz")
+        f"ldo: Miller capacitor beta gm1 / (2 pi x {ldo.ugf_mhz:g} MHz) = {cc * 1e12:.2f} pF, "
+        f"{ldo.miller_direct_share:g} of it straight from GATE to VOUT, one cap_cmim of {direct_side:g} x {direct_side:g} um "
+        f"= {direct_pf:.2f} pF, and the rest in series with a zero resistor, one cap_cmim of {series_side:g} x {series_side:g} um "
+        f"= {series_pf:.2f} pF and rppd W/L = {ZERO_W_UM:g}/{zero_l:g} um = {zero_ohm / 1e3:.1f} kohm for a left-half-plane "
+        f"zero at {ldo.zero_mhz:g} MHz; mirror pole gm3 / (2 Cgg3) = {mirror / 1e6:.1f} MHz with the overlaps; "
+        f"FB pole {fb_r / 1e3:.0f} kohm x {fb_c * 1e15:.0f} fF (feedback gate {fb_gate * 1e15:.0f} fF and two divider units) "
+        f"= {fb_pole / 1e6:.1f} MHz")
 
-    # predicted loop at tt, and at 125 C where the pass device is weakest
+    def predict(corner, cload_pf, current):
+        vsg, gm2, cgate, overlap = _pass_at_floor(tables, corner, pass_pair, current, pass_vsd)
+        loop = Loop(beta_gm1=beta * gm1, gm2=gm2, c_gate=cgate, c_out=(cout_pf + cload_pf) * 1e-12,
+                    c_direct=direct_pf * 1e-12 + overlap, c_series=series_pf * 1e-12, r_zero=zero_ohm,
+                    mirror_hz=mirror, feedback_hz=fb_pole)
+        return (vsg, gm2, cgate, output_pole_hz(loop)) + crossing(loop)
+
+    # predicted loop at tt, and at 125 C where the pass device is weakest, with no load capacitance and
+    # with the largest, at no load and at full load
+    cload_max = spec.output_load.cload_max_pf
+    full = floor + spec.output_load.iload_max_ma * 1e-3
     figures = {}
     for label, corner in (("tt 27 C", TYPICAL), ("ff 125 C", HOT)):
-        vsg, gm2, cgate, second, zero, ugf0, ugf, phase_margin = predict(corner, cc_pf * 1e-12)
-        figures[corner] = (ugf, phase_margin)
-        reasoning.append(
-            f"ldo: no load at {label}: pass device at {floor * 1e6:.1f} uA, Vsg {vsg:.3f} V, gm2 = {gm2 * 1e3:.3f} mS, "
-            f"Cgate = {cgate * 1e12:.2f} pF; beta gm1 / (2 pi Cc) = {ugf0 / 1e6:.2f} MHz, second pole "
-            f"gm2 Cc / (Cg Co + Cc (Cg + Co)) = {second / 1e6:.2f} MHz, zero {zero / 1e6:.1f} MHz: "
-            f"UGF {ugf / 1e6:.2f} MHz, phase margin {phase_margin:.1f} deg (gm1 and the mirror at tt 27 C)")
-    ugf, phase_margin = figures[TYPICAL]
+        for load, current in (("no load", floor), ("full load", full)):
+            for cload_pf in (0.0, cload_max):
+                vsg, gm2, cgate, pole, ugf, phase_margin = predict(corner, cload_pf, current)
+                figures[corner, load, cload_pf] = (ugf, phase_margin, pole)
+                reasoning.append(
+                    f"ldo: {load} at {label} and {cload_pf:g} pF on VOUT: pass device at {current * 1e6:.1f} uA, "
+                    f"Vsg {vsg:.3f} V, gm2 = {gm2 * 1e3:.3f} mS, Cgate = {cgate * 1e12:.2f} pF with the source overlap; output pole "
+                    f"gm2 Cc / (Cg Co + Cc (Cg + Co)) = {pole / 1e6:.2f} MHz with Co = {cout_pf + cload_pf:.1f} pF: "
+                    f"UGF {ugf / 1e6:.2f} MHz, phase margin {phase_margin:.1f} deg (gm1 and the mirror at tt 27 C)")
+    (corner, load, cload_pf), (_, worst_margin, _) = worst_point(figures)
+    if worst_margin < MIN_PHASE_MARGIN_DEG:
+        raise ValueError(f"the predicted phase margin is {worst_margin:.1f} deg at {load}, {corner[0]} {corner[1]:g} C and "
+                         f"{cload_pf:g} pF on VOUT, below {MIN_PHASE_MARGIN_DEG:g} deg")
+    ugf, phase_margin, pole = figures[TYPICAL, "no load", 0.0]
+    ugf_max, phase_margin_max, pole_max = figures[TYPICAL, "no load", cload_max]
+    hot_margin, hot_margin_max = figures[HOT, "no load", 0.0][1], figures[HOT, "no load", cload_max][1]
 
     # pull-up of the pass gate while no bias flows
     reasoning.append(
@@ -215,15 +297,26 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
         "ports": ["VDD", "VSS", "VOUT", "SENSE", "VREF", "IBIAS", "EN", "COUNT[3]", "COUNT[2]", "COUNT[1]", "COUNT[0]"],
         "devices": devices(spec, bias_w_um=bias_w, bias_l_um=BIAS_LENGTH_UM, pair_w_um=pair_w, mirror_w_um=mirror_w,
                            output_caps=count, output_side_um=max_side, divider_w_um=DIVIDER_W_UM,
-                           divider_l_um=divider_l, load_units=sinks, miller_side_um=cc_side),
+                           divider_l_um=divider_l, load_units=sinks, miller_direct_side_um=direct_side,
+                           miller_series_side_um=series_side, zero_w_um=ZERO_W_UM, zero_l_um=zero_l),
         "bias_w_um": bias_w,
         "bias_l_um": BIAS_LENGTH_UM,
         "tail_ua": round(tail * 1e6, 4),
         "gm1_us": round(gm1 * 1e6, 4),
-        "cc_pf": round(cc_pf, 4),
+        "cc_pf": round(direct_pf + series_pf, 4),
+        "cc_direct_pf": round(direct_pf, 4),
+        "cc_series_pf": round(series_pf, 4),
+        "zero_kohm": round(zero_ohm / 1e3, 4),
+        "cload_max_pf": cload_max,
         "cout_pf": round(cout_pf, 4),
         "min_load_ua": round(floor * 1e6, 4),
         "ugf_predicted_hz": round(ugf, 1),
         "pm_predicted_deg": round(phase_margin, 2),
+        "output_pole_predicted_hz": round(pole, 1),
+        "ugf_predicted_cload_max_hz": round(ugf_max, 1),
+        "pm_predicted_cload_max_deg": round(phase_margin_max, 2),
+        "output_pole_predicted_cload_max_hz": round(pole_max, 1),
+        "pm_predicted_hot_deg": round(hot_margin, 2),
+        "pm_predicted_hot_cload_max_deg": round(hot_margin_max, 2),
         "offset_sigma_predicted_mv": round(offset_sigma * 1e3, 4),
     }

@@ -7,6 +7,7 @@ vdd_max = 3.6
 [output_load]
 iload_min_ma = 0.0
 iload_max_ma = 5.0
+cload_max_pf = 100.0
 
 [regulator]
 vout = 1.2
@@ -30,8 +31,10 @@ tail_ratio = 3
 pair_gm_id = 18.0
 pair_length_um = 2.0
 mirror_gm_id = 8.0
-mirror_length_um = 4.0
-ugf_mhz = 1.45
+mirror_length_um = 2.0
+ugf_mhz = 1.40
+miller_direct_share = 0.167
+zero_mhz = 1.2
 cout_pf = 42.0
 min_load_ua_per_pf = 1.2
 divider_current_ua = 5.0

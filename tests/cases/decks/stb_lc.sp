@@ -1,6 +1,6 @@
 * odometer loop gain through an LC break
 
-.param iload=0
+.param iload=0 cload=0
 
 * feed the regulator
 vvdd vdd 0 {vdd}
@@ -21,6 +21,9 @@ vfed fed sense 0
 vdrive drive 0 dc 0 ac 1
 itest 0 vout dc 0 ac 0
 iload vout 0 {iload}
+
+* the load's own capacitance, a bench element beside the cell's output capacitor
+cl vout 0 {cload}
 
 * Start the solution near regulation, because the first iteration of the divider
 * is singular from all nodes at 0 V, and with IBIAS near the bias diode's level, so
