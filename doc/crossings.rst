@@ -344,7 +344,55 @@ commit 823c50a (``signoff sim signoff/odometer.toml ac --schematic
 
 The psrr row holds at every crossing, but ff 125 C with wcs capacitors leaves
 only 0.79 dB. It is the thinnest margin of the LDO core, and the extracted
-layout must be checked there first.
+layout must be checked there first. The figures of this section are those of
+the design at 823c50a, before the load capacitance was stated.
+
+Largest load capacitance
+========================
+
+With 100 pF on VOUT (``cload_max_pf``) and the Miller network of
+doc/load_capacitance.rst, the stb and ac benches were run again at the four
+new crossings, at 0 pF and 100 pF, 0 mA and 5 mA and VDD 3.0 V and 3.6 V. The
+scratch copy held the tree at 013e408 with the four ``[[corner]]`` entries
+appended, and the command was::
+
+    signoff sim signoff/odometer.toml stb ac --schematic --samples 0 \
+        --corner ss_cold_bcs,ff_hot_wcs,tt_wcs,tt_bcs \
+        --at cload=0,100p --at iload=0,0.005 --at vdd=3.0,3.6 -j 4
+
+Its 64 runs took 757 s of CPU time (3 min 16 s wall on four cores), on
+2026-12-24. The ss_cold_3v6 and ff_hot_3v0 crossings are the signed-off
+corners, whose figures are in doc/load_capacitance.rst. The worst figure of
+each crossing is given below, over both supplies and both loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pm_deg with 0 pF
+     - pm_deg with 100 pF
+     - psrr_10k_db
+   * - ss_cold_bcs
+     - 76.59 deg
+     - 59.65 deg
+     - 44.19 dB
+   * - ff_hot_wcs
+     - 77.34 deg
+     - 60.61 deg
+     - 40.67 dB
+   * - tt_wcs
+     - 70.57 deg
+     - 61.45 deg
+     - 41.97 dB
+   * - tt_bcs
+     - 78.64 deg
+     - 57.69 deg
+     - 43.61 dB
+
+The thinnest margin of the phase_margin_cload row at the crossings is
+7.69 degrees, at tt_bcs, 0 mA, 100 pF and 3.6 V, wider than the 5.06 degrees
+at ff_hot. The PSRR does not depend on the load capacitance, and its
+thinnest margin is still at ff_hot_wcs, 0.67 dB at 0 mA and 3.6 V.
 
 Not run
 =======
@@ -352,7 +400,8 @@ Not run
 The following were not run at the crossings:
 
 * the benches dropout, startup, steps and sense, and the count bench, which
-  is not built yet (ac was run afterwards, as above)
+  was not built yet at 823c50a (ac was run afterwards, as above), and the
+  dc bench with 100 pF, which has no load capacitance
 * mismatch samples (``--samples 0``), so the vout_mismatch row is not covered
 * the extracted netlist, because the odometer cell has no layout
 * the sf and fs process corners, the hbt corner other than typ, and the

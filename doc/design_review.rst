@@ -630,9 +630,15 @@ key in its state until the part that carries it is built.
        sized for a realistic 5 mA domain, and run stb, steps and startup at
        zero and at that value, with at least 50 degrees of phase margin at
        both. The locked rows stay as they are.
-     - Not built yet. Carried by the datasheet Ports table and the stb,
-       steps and startup benches, with the output capacitor and Miller
-       compensation. Pending key ``build:case:vout_load_capacitance``.
+     - Built on the schematic. The specification states 100 pF
+       (``cload_max_pf``) in the README's port table, and stb, ac, steps and
+       startup take it as a bench capacitor. The Miller capacitor is split
+       into a direct share and a branch with a zero resistor, and the mirror
+       is at L = 2 um (doc/load_capacitance.rst). The phase margin is at
+       least 66.85 deg with 0 pF and 55.06 deg with 100 pF, and the PSRR at
+       10 kHz at least 42.30 dB at both (rows phase_margin_cload,
+       psrr_cload, startup_vout_cload and startup_peak_good_cload, signoff
+       sim at 013e408).
      - stb at 0 mA and 5 mA and at VDD 3.0 V and 3.6 V, then steps and
        startup, each at zero load capacitance and at the stated maximum.
        The phase margin must be at least 50 degrees at both.
@@ -669,7 +675,9 @@ The phase margin column takes a dominant pole that alone would put the
 unity-gain frequency at 1.2 MHz, and f_p as the second pole. It leaves out
 the gate pole and the Miller zero, so the stb bench will give the real
 figure. The estimates agree with the 45 and 20 degrees of the case. By this
-estimate, 150 pF of load already takes the loop below the 50 degree row.
+estimate, 150 pF of load already takes the loop below the 50 degree row. The stb bench on the Miller capacitor alone gave 32.5 deg at ff_hot, 0 mA
+and 100 pF of load (doc/load_capacitance.rst), below this estimate, since
+gm2 at 125 C is 0.87 mS and the gate node adds its own pole.
 
 Findings F1 to F8
 =================

@@ -144,3 +144,14 @@ def test_relations_between_keys():
     data["output_load"]["iload_max_ma"] = 4.9
     with pytest.raises(SpecError, match="must not exceed"):
         OdometerSpec.from_dict(data)
+
+
+def test_signoff_rows_use_the_largest_load_capacitance_of_the_spec():
+    spec = OdometerSpec.load(DEFAULT)
+    rows = tomllib.loads((ROOT / "signoff" / "odometer.toml").read_text())["spec"]
+    held = {row["name"]: row["at"]["cload"] for row in rows if "cload" in row.get("at", {})}
+    print(f"\n  rows with a load capacitance: {', '.join(sorted(held))}")
+    assert {"phase_margin_cload", "psrr_cload", "startup_vout_cload"} <= set(held)
+    for name, value in held.items():
+        assert value.endswith("p"), name
+        assert float(value[:-1]) == spec.output_load.cload_max_pf, name

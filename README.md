@@ -2,13 +2,12 @@
 
 hatchmeter sizes the odometer, a 3.3 V to 1.2 V LDO on IHP SG13G2 thick-oxide devices that also tells a fresh die from a used one, and writes its SPICE, GDS and LEF views from a typed specification. The regulating pass device has an identical idle twin. When EN is asserted, a sense segment of each is biased alone at the same current, and the aged one settles lower. The two drains supply two delay chains, and a counter reads out the difference in their arrival as a 4-bit count.
 
-Today the tool builds the cell `pass_pair` in layout, with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer`: the regulation loop, the sensor front end, the back end that counts and ends the measurement on chip, and the measurement control (power good, power-on reset, regulation window and settling timer) with its mode-change sequences. Every row of the specification is met on the schematic. Still open, each under its key in `signoff/pending`:
+Today the tool builds the cell `pass_pair` in layout, with both pass devices, their interleaved sense segments, tap strips and a guard ring with room for the delay chains, and the schematic of the top cell `odometer`: the regulation loop, the sensor front end, the back end that counts and ends the measurement on chip, and the measurement control (power good, power-on reset, regulation window and settling timer) with its mode-change sequences. VOUT may carry up to 100 pF of load capacitance of the product's own. Every row of the specification is met on the schematic. Still open, each under its key in `signoff/pending`:
 
 | Key in `signoff/pending` | What is open |
 |---|---|
 | `build:cell:odometer`, and each `odometer:spec` and `build:spec` row | the layout of the top cell, so every row is held on the schematic only, and the area row |
 | `build:budget:ci`, `build:budget:sequences` | CI's CPU over its 100 core-minutes, and the sequences' over their 10 |
-| `build:case:vout_load_capacitance` | a stated load capacitance on VOUT |
 | `build:check:guard_ring_chains` | the guard ring around the chains and the top cell |
 | `odometer:faults:pair_halved`, `build:test:sigma_ff_hot` | a fault that survives a sound design, and size()'s sigma at ff_hot, both listed misses |
 | `build:tool:drc_m3e`, `build:goal:tables_vs_per_length` | a rule that signoff's deck did not report, and an unmet speed goal of the tables |
@@ -74,11 +73,11 @@ The device list of each block is kept apart from its sizing, so that the netlist
 | Table | Keys |
 |---|---|
 | `[supply]` | `vdd_min`, `vdd_max` (V) |
-| `[output_load]` | `iload_min_ma`, `iload_max_ma` |
+| `[output_load]` | `iload_min_ma`, `iload_max_ma`, `cload_max_pf` (the largest load capacitance on VOUT) |
 | `[regulator]` | `vout`, `vref`, `dropout_v` (V), `ibias_ua` |
 | `[sense]` | `current_ua`, the sense current I_m of one segment |
 | `[pass_pair]` | `unit_width_um`, `unit_fingers`, `length_um`, `sense_units`, `sense_unit_fingers` (fingers of one sense unit, of the main unit's finger width), `dropout_margin` |
-| `[ldo]` | `tail_ratio`, `pair_gm_id`, `pair_length_um`, `mirror_gm_id`, `mirror_length_um`, `ugf_mhz`, `cout_pf`, `min_load_ua_per_pf`, `divider_current_ua` |
+| `[ldo]` | `tail_ratio`, `pair_gm_id`, `pair_length_um`, `mirror_gm_id`, `mirror_length_um`, `ugf_mhz` (beta gm1 / (2 pi Cc) of the whole Miller capacitance), `miller_direct_share` (the share of it straight from GATE to VOUT), `zero_mhz` (the zero of the rest with its resistor), `cout_pf`, `min_load_ua_per_pf`, `divider_current_ua` |
 | `[control]` | `good_trip_v`, `good_unit_kohm` and `good_tail_ua` of the power good, `regulation_share` (the regulation window's widest edge as a share of VREF), `comparator_tail_ua`, `timer_ua`, `timer_ns` (the timer's aimed delay at 3.0 V), `timer_margin` (the least ratio of TIMER's delay from EN to the chain supplies' settling) |
 | `[floorplan]` | `chain_height_um`, the room kept inside the guard ring for the delay chains |
 
@@ -187,19 +186,31 @@ The cell `odometer` holds the regulation loop around `pass_pair`. `hatchmeter/si
 | Bias decoupling | XCIB | An NMOS of W/L = 40/20 um with its gate on IBIAS. The kit's MIM puts 55 mohm in series with its plates, and on the pin's high-impedance node that made count runs stop with 'timestep too small' at the entry into measurement |
 | Input pair | XM1 (FB, on the mirror's diode side), XM2 (VREF) | `pair_gm_id` at half the tail, L = `pair_length_um`, two fingers |
 | Mirror load | XM3, XM4 | `mirror_gm_id` at half the tail, L = `mirror_length_um` |
-| Miller capacitor | XCC, one cap_cmim from GATE to VOUT | The value that puts the loop's unity-gain frequency at `ugf_mhz` at tt with no load |
+| Miller network | XCC, one cap_cmim from GATE to VOUT; XCZ, one cap_cmim from GATE to CZ, and XRZ, rppd from CZ to VOUT | The whole capacitance Cc = beta gm1 / (2 pi `ugf_mhz`), gm1 at tt. `miller_direct_share` of it is XCC, the rest XCZ, and XRZ of W = 1 um puts the zero 1 / (2 pi Rz Cz) at `zero_mhz`. The series branch's left-half-plane zero holds the phase margin with the largest load capacitance on VOUT, where the output pole falls to about 1 MHz at no load; XCC keeps the loop gain falling above the zero at full load, where a zero resistor alone leaves a floor of beta gm1 Rz (doc/load_capacitance.rst) |
 | Output capacitor | XCO1 to XCO5, cap_cmim of 75 um x 75 um | As many of the largest devices that rule MIM.g allows (5,625 um2) as make up `cout_pf` |
 | Divider | XR1 above FB, XR2A to XR2C below | Four equal rppd units, R1/R2 = 1/3, `divider_current_ua` at 1.2 V |
 | Minimum load | XML1 to XML22 | Bias units that sink, with the divider, `min_load_ua_per_pf` for each pF of output capacitance (design review R15) |
 | Gate pull-up | XMPU, with XMNX, XMPW, XMPI and XMNI | Holds the pass gate at VDD until a bias unit sees IBIAS (design review R8) |
 
+The cell's ports, as the regulator sees them:
+
+| Port | Function |
+|---|---|
+| VDD, VSS | Supply, 3.0 V to 3.6 V, and ground |
+| VOUT | Output, 1.2 V, 0 mA to `iload_max_ma` (5 mA), with at most `cload_max_pf` (100 pF) of load capacitance of the product's own beside the 42 pF inside the cell; the rows with "cload" in their names hold the loop there |
+| SENSE | The divider's top, joined to VOUT at the load |
+| VREF | 0.9 V reference |
+| IBIAS | 2 uA pushed into the cell |
+| EN | Starts a measurement while high |
+| COUNT[3:0] | The count |
+
 Outside a measurement the measurement switches of the front end join the stressed sense segment of `pass_pair` to the main part, so that it carries its share of the load. The reference main part is held off with gate, source and drain on VDD, and its sense segment with gate and drain on VDD. The measurement itself is described under Sensor front end and Sensor back end.
 
-`size()` predicts the loop at no load, where the pass device carries only the minimum load and the phase margin is lowest. The loop gain is taken as an integrator of beta gm1 / (2 pi Cc), the second pole gm2 Cc / (Cg Co + Cc (Cg + Co)), the right-half-plane zero gm2 / (2 pi Cc) and the pole-zero pair of the mirror, with gm1, gm2, the gate capacitance and the mirror from the tables. It also predicts the sigma of the output offset from the kit's mismatch coefficients (threshold and current factor over the square root of the area, 3 nm of drawn length and width, and 1.5 % um of rppd sheet resistance). `tests/test_ldo_benches.py` holds the predicted unity-gain frequency within 15 % and the phase margin within 5 degrees of the stb bench at tt, 3.3 V and no load, and the predicted offset sigma within 35 % of the sigma of 30 mismatch samples of the dc bench.
+`size()` predicts the loop at no load, where the pass device carries only the minimum load and the phase margin is lowest, and at full load, each at tt 27 C and ff 125 C, with no load capacitance and with `cload_max_pf`. The loop gain comes from a nodal analysis of the gate and output nodes: beta gm1 into the gate, gm2 from the gate into VOUT, the gate capacitance Cg with the source overlap to ground, the output capacitance Co of the cell and the load, and between the two the Miller network (XCC with the pass device's drain overlap, and XCZ in series with XRZ). The mirror adds its pole-zero pair, and the FB node a pole of the divider's Thevenin resistance (45 kohm) against the feedback gate and the body capacitance of the two divider units at FB (kit ca and cp of rppd). gm1, gm2, Cg and the mirror come from the tables. The tables' Cgg leaves out the gate overlaps, so `size()` adds eps_ox lov / toxovo of the kit's model card, 0.172 fF/um a side for the PMOS (an AC run of one 5 um finger at tt gave 5.55 fF at the gate against 3.84 fF of Cgg). It prints the output pole gm2 Cc / (Cg Co + Cc (Cg + Co)) and the phase margin at each point, and refuses a design whose least predicted phase margin is below 50 degrees. It also predicts the sigma of the output offset from the kit's mismatch coefficients (threshold and current factor over the square root of the area, 3 nm of drawn length and width, and 1.5 % um of rppd sheet resistance). `tests/test_ldo_benches.py` holds the predicted unity-gain frequency within 15 % and the phase margin within 5 degrees of the stb bench at tt, 3.3 V and no load, with no load capacitance and with `cload_max_pf`, and the predicted offset sigma within 35 % of the sigma of 30 mismatch samples of the dc bench.
 
 ## Regulator benches
 
-The regulator is judged by six plain ngspice decks in `benches/`. Each one instantiates `odometer` with VREF at 0.9 V, 2 uA pushed into IBIAS from ground, EN on VSS and a 1 Meg resistor from each COUNT pin to VSS. VOUT and SENSE are joined in the bench, at the load.
+The regulator is judged by six plain ngspice decks in `benches/`. Each one instantiates `odometer` with VREF at 0.9 V, 2 uA pushed into IBIAS from ground, EN on VSS and a 1 Meg resistor from each COUNT pin to VSS. VOUT and SENSE are joined in the bench, at the load. stb, ac, steps and startup put a capacitor of {cload} from VOUT to ground, a bench element beside the cell's own output capacitor; it is 0 unless a row sets it.
 
 | Bench | Prints | Method |
 |---|---|---|
@@ -210,13 +221,17 @@ The regulator is judged by six plain ngspice decks in `benches/`. Each one insta
 | startup | vout_end, vout_peak_v, settle_us, vout_peak_good_v | VDD ramps from 0 V in 10 us, IBIAS comes on at once or {ibias_delay_us} us after the ramp, and the run lasts 45 us with a step of at most 25 ns. The load is a resistor that draws {iload} at 1.2 V. settle_us is the last time VOUT was outside 1.2 V plus or minus 3 %, and vout_peak_good_v the highest VOUT once VDD has passed 2.7 V |
 | steps | load_undershoot_mv, line_deviation_mv | Two copies of the regulator in one 12 us transient. One takes a 0 to 5 mA load step at {vdd}, the other a 3.0 V to 3.6 V supply step at {iload}, each in 1 us |
 
+Rows of our own hold the loop with `cload_max_pf`, 100 pF, on VOUT at tt, ss_cold and ff_hot: phase_margin_cload (at least 50 degrees) and psrr_cload (at least 40 dB at 10 kHz) at 0 mA and 5 mA and at VDD 3.0 V and 3.6 V, startup_vout_cload (within 3 % of 1.2 V) and startup_peak_good_cload (at most 1.32 V) at 0 mA and 5 mA with IBIAS on at once, and the stretch rows load_step_cload and line_step_cload, which print the step figures there. The locked rows run with no load capacitance.
+
+The stb bench takes its operating points at ngspice's default tolerance. At every point of phase_margin and phase_margin_cload the phase margin is within 0.033 degrees of the one at reltol 1e-6 (24 points at 93d0e6f, doc/load_capacitance.rst), and a tighter reltol in the deck made ngspice step gmin for every operating point, 3.2 times the CPU at 1e-6 and 3.6 times at 1e-5, so the deck sets none.
+
 The row startup_peak_good, one of our own, holds vout_peak_good_v to at most 1.32 V (10 % over the output) with IBIAS on at once or 20 us after the ramp. The fault pull_up_removed leaves the gate pull-up XMPU out and must fail it (design review R8).
 
 Every figure is taken by `meas` or `let` in the run, so a measure that finds nothing voids the run. You run a bench on the schematic with `signoff sim signoff/odometer.toml stb --schematic`, and you add `--corner tt` or `--at iload=0.005` while you design.
 
 From Python, `hatchmeter.benches.run(deck, corner, at)` prepares a deck the way signoff does and runs it in a folder of its own under `build/benches`. It adds the corner's models from `cornerMOShv.lib`, `cornerRES.lib` and `cornerCAP.lib`, the temperature, the schematic netlists from `build/odometer` and `.param` lines for vdd and the point, and it returns the figures. A missing deck or netlist, an unknown corner, a deck that prints no figure, a failed measure and any ngspice error raise an exception.
 
-`tests/test_ldo_benches.py` checks two benches against a second method at tt, 3.3 V and no load. The phase margin of the probe must agree within 3 degrees, and its unity-gain frequency within 10 %, with a loop broken at DC by a 1 GH inductor from VOUT to SENSE and driven through a 1 F capacitor into SENSE. Near the crossover the current injection changes the probe's result by well under a degree, so the phase margin alone would not show Ti taken with the wrong sign. The test therefore also holds gain_db within 1 dB of the LC break's gain scaled by the divider's loading, zb / (zout + zb), where the divider's input impedance zb and the output impedance zout at VOUT come from the same deck. psrr_10k_db must agree within 1 dB with a transient that puts a 10 mV, 10 kHz ripple on VDD and compares the 10 kHz parts of VDD and VOUT over four whole periods after two. The tests print both figures of each comparison.
+`tests/test_ldo_benches.py` checks two benches against a second method at tt, 3.3 V and no load. The phase margin of the probe must agree within 3 degrees with no load capacitance, and within 2 degrees with `cload_max_pf` on VOUT (`tests/cases/decks/stb_lc.sp` takes {cload} too), and its unity-gain frequency within 10 %, with a loop broken at DC by a 1 GH inductor from VOUT to SENSE and driven through a 1 F capacitor into SENSE. Near the crossover the current injection changes the probe's result by well under a degree, so the phase margin alone would not show Ti taken with the wrong sign. The test therefore also holds gain_db within 1 dB of the LC break's gain scaled by the divider's loading, zb / (zout + zb), where the divider's input impedance zb and the output impedance zout at VOUT come from the same deck. psrr_10k_db must agree within 1 dB with a transient that puts a 10 mV, 10 kHz ripple on VDD and compares the 10 kHz parts of VDD and VOUT over four whole periods after two. The tests print both figures of each comparison.
 
 ## Sensor front end
 
