@@ -30,8 +30,8 @@ the loop gain flattens at beta gm1 Rz. Near 1 that floor stretches the
 crossing up towards the gate pole and the mirror. XCC keeps the loop gain
 falling above the zero, so the gain margin at full load stays above 12 dB.
 
-Moving the mirror load from L = 4 um to L = 2 um raises its pole from about
-9 MHz to about 36 MHz and gives 2.7 degrees at the crossing with 100 pF. The
+Moving the mirror load from L = 4 um to L = 2 um raises its pole about four
+times, to about 36 MHz, and gives 2.7 degrees at the crossing with 100 pF. The
 predicted output offset sigma rises from 2.06 mV to 2.22 mV.
 
 .. list-table::
@@ -214,13 +214,20 @@ Solver tolerance
 ================
 
 The stb bench takes its operating point at ngspice's default tolerance.
-Against reltol 1e-6 in the deck, the phase margin moved by at most 0.033
-degrees over the 24 points of 0 mA and 5 mA, 0 pF and 100 pF and VDD 3.0 V
-and 3.6 V at the three corners. This was run on the sized design with
-``ugf_mhz`` 1.33 and the netlist of the second attempt above it. On the
-design at add0a6e, at 0 mA, it moved by at most 0.041 degrees, not the
-0.8 degrees first seen. reltol 1e-4 gave the default's figures to the last
-digit at +4 % of CPU. reltol 1e-5 and 1e-6 made ngspice step gmin for
-every operating point and took 3.6 and 3.2 times the CPU of the default
-(27.9 and 24.4 CPU-minutes for 48 runs against 7.7), so the deck sets no
-tolerance of its own.
+``signoff sim signoff/odometer.toml stb --schematic --samples 0 --at
+cload=0,100p --at iload=0,0.005 --at vdd=3.0,3.6 -j 2`` on the tree at
+013e408 was run twice, once as it is and once with ``.option reltol=1e-6``
+in a copy of the deck. Over the 24 points the phase margin moved by at most
+0.023 degrees (tt, 0 mA, 100 pF, 3.6 V), and the worst stayed 55.059
+degrees. The runs took 388 s and 430 s of CPU time, and ngspice stepped
+gmin in 12 of the 24 runs in both. The deck therefore sets no tolerance of
+its own.
+
+An earlier tree gave 57.76 degrees at the default and 56.93 degrees at reltol
+1e-6 (tt, 3.0 V, 0 mA), and that difference did not come back. On the design at add0a6e the phase
+margin at 0 mA moved by at most 0.041 degrees between the default and reltol
+1e-6 at the three corners and both supplies. On the hand-edited netlist
+with XCC of 21.6 um, XCZ of 48.3 um, 35 kohm and the mirror at 2 um it moved
+by at most 0.033 degrees over 24 points, while reltol 1e-5 and 1e-6 made
+ngspice step gmin in every operating point there and took 27.9 and 24.4 CPU-minutes
+for 48 runs against 7.7 at the default.

@@ -223,7 +223,7 @@ The regulator is judged by six plain ngspice decks in `benches/`. Each one insta
 
 Rows of our own hold the loop with `cload_max_pf`, 100 pF, on VOUT at tt, ss_cold and ff_hot: phase_margin_cload (at least 50 degrees) and psrr_cload (at least 40 dB at 10 kHz) at 0 mA and 5 mA and at VDD 3.0 V and 3.6 V, startup_vout_cload (within 3 % of 1.2 V) and startup_peak_good_cload (at most 1.32 V) at 0 mA and 5 mA with IBIAS on at once, and the stretch rows load_step_cload and line_step_cload, which print the step figures there. The locked rows run with no load capacitance.
 
-The stb bench takes its operating points at ngspice's default tolerance. At every point of phase_margin and phase_margin_cload the phase margin is within 0.033 degrees of the one at reltol 1e-6 (24 points at 93d0e6f, doc/load_capacitance.rst), and a tighter reltol in the deck made ngspice step gmin for every operating point, 3.2 times the CPU at 1e-6 and 3.6 times at 1e-5, so the deck sets none.
+The stb bench takes its operating points at ngspice's default tolerance. At each of the 24 points of phase_margin and phase_margin_cload the phase margin is within 0.023 degrees of the one with reltol 1e-6 in the deck, and the worst is the same 55.059 degrees (signoff sim at 013e408, doc/load_capacitance.rst), so the deck sets no tolerance of its own.
 
 The row startup_peak_good, one of our own, holds vout_peak_good_v to at most 1.32 V (10 % over the output) with IBIAS on at once or 20 us after the ramp. The fault pull_up_removed leaves the gate pull-up XMPU out and must fail it (design review R8).
 
