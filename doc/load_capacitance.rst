@@ -103,7 +103,15 @@ Figures
      - 71.5 mV to 75.3 mV
      - 72.2 mV to 78.0 mV
 
-With 0 pF the least phase margin is now at ss_cold. The gain margin, from the study deck
+With 0 pF the least phase margin is now at ss_cold.
+
+Between the two ends the phase margin falls steadily with the load
+capacitance. At 0 mA and 3.6 V it is 80.98, 70.95, 64.14, 59.06 and 55.06
+degrees at ff_hot and 74.78, 70.31, 66.49, 63.10 and 60.09 degrees at tt,
+with 0, 25, 50, 75 and 100 pF (signoff sim of the stb bench with ``--at
+cload=25p,50p,75p,150p`` on the tree at 013e408, the ends from the run
+above). 150 pF leaves 49.07 degrees at ff_hot, below the row, and 55.07
+degrees at tt. The gain margin, from the study deck
 ``studies/stb_gain_margin.sp`` at VDD 3.0 V over the same corners and loads,
 is at least 12.3 dB (ss_cold, 5 mA, 100 pF). The PSRR at 10 kHz follows the
 integrator and does not depend on the load capacitance. It falls by about
