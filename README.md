@@ -454,13 +454,13 @@ The push stands in for latches that power up in either state. A .ic at t = 0 wou
 
 `.ci/run` installs what it needs, builds the gm/ID tables, runs `make test`, builds every view from source and checks its guard ring, runs `signoff run signoff/odometer.toml` whole and fails when it fails, and prints `signoff/pending`. It prints the wall and CPU time of each stage.
 
-CI is budgeted at 100 core-minutes, so that it ends within 60 minutes on two cores, and it is over that today (`build:budget:ci`). In CI at 77903cf on eight cores it took 148.1 core-minutes and 32 minutes of wall time.
+CI is budgeted at 100 core-minutes, so that it ends within 60 minutes on two cores, and it is over that today (`build:budget:ci`). In CI at 7024323 on eight cores it took 172.0 core-minutes and 39 minutes of wall time, while other simulations of up to four runs shared the machine for part of it.
 
 | Stage | CPU |
 |---|---|
-| tables | 155 s |
-| tests | 730 s |
+| tables | 154 s |
+| tests | 782 s |
 | build | 12 s |
-| signoff | 7,981 s: 79 count runs 3,589 s, power-up and brown-out 851 s, IBIAS late 469 s (5 runs), the regulator benches about 1,520 s, the faults about 1,530 s |
+| signoff | 9,362 s: 79 count runs 3,740 s, power-up and brown-out 727 s (6 runs), IBIAS late 559 s (6 runs), the regulator benches and the faults about 4,340 s |
 
-These are the figures of a run on a shared machine with eight runs at a time. One count run alone takes about 30 s of CPU, and about 45 s among eight.
+The rows with 100 pF on VOUT add 33 runs (12 of stb, 12 of ac, 3 of steps and 6 of startup). Alone, two at a time, they took 852 s of CPU (stb and ac 389 s, steps 234 s, startup 229 s). One count run alone takes about 30 s of CPU, and about 45 s among eight.
