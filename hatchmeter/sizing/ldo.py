@@ -195,23 +195,23 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
         f"of {unit_current * 1e6:.2f} uA each at Vds {regulator.vout:g} V sink {sinks * unit_current * 1e6:.1f} uA from VOUT, "
         f"and the pass device carries at least {floor * 1e6:.1f} uA")
 
-    # Miller network: the whole capacitance from the integrator's unity-gain frequency, a share of it
-    # straight across and the rest in series with the zero resistor
-    pass_vsd = spec.supply.vdd_min - regulator.vout
-    # the mirror node carries both gates and their overlaps on both sides
+    # mirror pole, with both gates and their overlaps on both sides
     mirror_c = 2 * (pmos.lookup("CGG_W", l=ldo.mirror_length_um, vgs=mirror_vsg, vds=mirror_vsg)
                     + 2 * kit.OVERLAP_FF_UM[kit.HV_PMOS] * 1e-15) * mirror_w
     mirror = gm3 / (2 * math.pi * mirror_c)
 
     # FB node: the divider's Thevenin resistance against the feedback device's gate with its overlaps,
     # and the rppd body capacitance (kit ca and cp) of the two units that meet at FB
-    pair_vds = PAIR_VDS
-    fb_gate = (nmos.lookup("CGG_W", l=ldo.pair_length_um, vgs=pair_vgs, vds=pair_vds, vsb=PAIR_VSB)
+    fb_gate = (nmos.lookup("CGG_W", l=ldo.pair_length_um, vgs=pair_vgs, vds=PAIR_VDS, vsb=PAIR_VSB)
                + 2 * kit.OVERLAP_FF_UM[kit.HV_NMOS] * 1e-15) * pair_w
     unit_body = (kit.RPPD_AREA_AF_UM2 * DIVIDER_W_UM * divider_l + kit.RPPD_PERIMETER_AF_UM * 2 * (DIVIDER_W_UM + divider_l)) * 1e-18
     fb_c = fb_gate + 2 * unit_body
-    fb_r = unit_ohm * 3 * unit_ohm / (4 * unit_ohm)
+    fb_r = unit_ohm * 3 / 4
     fb_pole = 1 / (2 * math.pi * fb_r * fb_c)
+
+    # Miller network: the whole capacitance from the integrator's unity-gain frequency, a share of it
+    # straight across and the rest in series with the zero resistor
+    pass_vsd = spec.supply.vdd_min - regulator.vout
     cc = beta * gm1 / (2 * math.pi * ldo.ugf_mhz * 1e6)
     sides = []
     for share in (ldo.miller_direct_share, 1 - ldo.miller_direct_share):
