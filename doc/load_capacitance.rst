@@ -111,8 +111,8 @@ degrees at ff_hot and 74.78, 70.31, 66.49, 63.10 and 60.09 degrees at tt,
 with 0, 25, 50, 75 and 100 pF (signoff sim of the stb bench with ``--at
 cload=25p,50p,75p,150p`` on the tree at 013e408, the ends from the run
 above). 150 pF leaves 49.07 degrees at ff_hot, below the row, and 55.07
-degrees at tt. The gain margin, from the study deck
-``studies/stb_gain_margin.sp`` at VDD 3.0 V over the same corners and loads,
+degrees at tt. The gain margin, from the study patch
+``studies/stb_gain_margin.patch`` at VDD 3.0 V over the same corners and loads,
 is at least 12.3 dB (ss_cold, 5 mA, 100 pF). The PSRR at 10 kHz follows the
 integrator and does not depend on the load capacitance. It falls by about
 1 dB with the larger Cc.
@@ -125,7 +125,7 @@ Every attempt below was run with ``signoff sim signoff/odometer.toml stb
 of the tree at add0a6e whose netlist ``build/odometer/odometer.spice`` was
 edited by hand, on 2026-12-24, at tt, ss_cold and ff_hot, at 0 mA and 5 mA,
 with 0 pF and 100 pF, at VDD 3.0 V. The gain margins come from the study
-deck. Unless named, the worst phase margin is at ff_hot, 0 mA and 100 pF.
+patch. Unless named, the worst phase margin is at ff_hot, 0 mA and 100 pF.
 
 .. list-table::
    :header-rows: 1

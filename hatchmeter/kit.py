@@ -75,14 +75,14 @@ ROW_OVERHEAD_UM = 4.0
 HV_NMOS = "sg13_hv_nmos"
 HV_NMOS_MIN_L_UM = 0.45
 
-# Mismatch of one device instance, from sg13g2_moshv_mismatch.lib: threshold
-# in mV um and current factor in % um, over sqrt(W L), and drawn W and L in nm.
 # Gate overlap capacitance on each side, in fF for each um of width: eps_ox lov / toxovo of
 # sg13g2_moshv_parm.lib (PMOS lov 34.7 nm over 6.95 nm, NMOS 63.9 nm over 7.43 nm). The operating-point
 # capacitances of the gm/ID tables leave it out: an AC run of one 5 um PMOS finger at tt, 27 C,
 # Vsg 0.547 V gave 5.55 fF at the gate against 3.84 fF of cgg.
 OVERLAP_FF_UM = {HV_NMOS: 0.297, HV_PMOS: 0.172}
 
+# Mismatch of one device instance, from sg13g2_moshv_mismatch.lib: threshold
+# in mV um and current factor in % um, over sqrt(W L), and drawn W and L in nm.
 MISMATCH_VTH_MV_UM = {HV_NMOS: 7.0, HV_PMOS: 4.5}
 MISMATCH_BETA_PCT_UM = {HV_NMOS: 0.5, HV_PMOS: 0.4}
 MISMATCH_DL_NM = 3.0

@@ -43,9 +43,16 @@ def test_probe_agrees_with_an_lc_break(probe, schematic, tmp_path, capsys):
     assert probe["gain_db"] == pytest.approx(lc_break["loaded_gain_db"], abs=1.0)
 
 
-def test_probe_agrees_with_an_lc_break_at_the_largest_load_capacitance(sized, schematic, tmp_path, capsys):
+@pytest.fixture(scope="module")
+def probe_cload(sized, schematic, tmp_path_factory):
+    """The stb bench at tt, 0 mA, 3.3 V with the largest load capacitance"""
+    return benches.run(BENCHES / "stb.sp", "tt", _largest_cload(sized), schematic,
+                       folder=tmp_path_factory.mktemp("stb") / "probe_cload")
+
+
+def test_probe_agrees_with_an_lc_break_at_the_largest_load_capacitance(sized, probe_cload, schematic, tmp_path, capsys):
     point = _largest_cload(sized)
-    probe = benches.run(BENCHES / "stb.sp", "tt", point, schematic, folder=tmp_path / "probe")
+    probe = probe_cload
     lc_break = benches.run(DECKS / "stb_lc.sp", "tt", point, schematic, folder=tmp_path / "lc_break")
     _report(capsys, f"phase margin at tt, 0 mA, 3.3 V, {point['cload'] * 1e12:g} pF: probe {probe['pm_deg']:.2f} deg, "
                     f"LC break {lc_break['pm_deg']:.2f} deg")
@@ -70,10 +77,10 @@ def test_predicted_loop_against_the_stb_bench(sized, probe, capsys):
     assert core["pm_predicted_deg"] == pytest.approx(probe["pm_deg"], abs=5.0)
 
 
-def test_predicted_loop_against_the_stb_bench_at_the_largest_load_capacitance(sized, schematic, tmp_path, capsys):
+def test_predicted_loop_against_the_stb_bench_at_the_largest_load_capacitance(sized, probe_cload, capsys):
     core = sized.ldo
     point = _largest_cload(sized)
-    probe = benches.run(BENCHES / "stb.sp", "tt", point, schematic, folder=tmp_path / "probe")
+    probe = probe_cload
     _report(capsys, f"tt, 0 mA, 3.3 V, {point['cload'] * 1e12:g} pF: size() predicts "
                     f"{core['ugf_predicted_cload_max_hz'] / 1e6:.3f} MHz and {core['pm_predicted_cload_max_deg']:.2f} deg, "
                     f"the stb bench gives {probe['ugf_hz'] / 1e6:.3f} MHz and {probe['pm_deg']:.2f} deg")

@@ -141,9 +141,15 @@ def test_phase_margin_just_above_50_degrees_passes_and_just_below_fails(tables, 
                 _sized_core(tables, sized, changed)
 
 
-def test_miller_share_below_the_smallest_mim_fails(tables):
-    with pytest.raises(ValueError, match="below the smallest MIM device"):
-        size(_spec(miller_direct_share=1e-4), tables)
+def test_miller_share_below_the_smallest_mim_fails(tables, sized):
+    # With about 3.98 pF in all, a share of 5.2e-4 draws a 1.2 um side and 4.6e-4 a 1.1 um side,
+    # just below the PCell's 1.14 um. The first passes the MIM check and is refused later, for the
+    # phase margin at full load that a zero resistor almost alone leaves.
+    with pytest.raises(ValueError, match=r"phase margin is .* at full load"):
+        _sized_core(tables, sized, _spec(miller_direct_share=5.2e-4))
+    for share in (4.6e-4, 1e-4):
+        with pytest.raises(ValueError, match="below the smallest MIM device"):
+            _sized_core(tables, sized, _spec(miller_direct_share=share))
 
 
 def test_miller_capacitor_larger_than_one_mim_fails(tables):

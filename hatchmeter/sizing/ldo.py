@@ -50,6 +50,10 @@ def _rppd_length_um(resistance_ohm: float, width_um: float) -> float:
     return _snap(body / kit.RPPD_SHEET_OHM * width_um)
 
 
+def _rppd_ohm(length_um: float, width_um: float) -> float:
+    return kit.RPPD_SHEET_OHM * length_um / width_um + 2 * kit.RPPD_END_OHM_UM / width_um
+
+
 @dataclass(frozen=True)
 class Loop:
     """Small-signal elements of the two-stage loop at one operating point
@@ -85,16 +89,12 @@ def crossing(loop: Loop) -> tuple[float, float]:
 
     A sweep of 100 points a decade from 1 kHz to 1 GHz finds the first fall, and bisection refines it.
     """
-    low = None
-    previous = 1e3
-    for step in range(1, 601):
-        frequency = 1e3 * 10 ** (step / 100)
-        if abs(loop_gain(frequency, loop)) < 1:
-            low, high = previous, frequency
-            break
-        previous = frequency
-    if low is None or abs(loop_gain(1e3, loop)) < 1:
+    sweep = [1e3 * 10 ** (step / 100) for step in range(601)]
+    above = [abs(loop_gain(frequency, loop)) > 1 for frequency in sweep]
+    falls = [index for index in range(1, len(sweep)) if above[index - 1] and not above[index]]
+    if not above[0] or not falls:
         raise ValueError("the predicted loop gain does not fall through 1 between 1 kHz and 1 GHz")
+    low, high = sweep[falls[0] - 1], sweep[falls[0]]
     for _ in range(60):
         middle = math.sqrt(low * high)
         if abs(loop_gain(middle, loop)) > 1:
@@ -225,9 +225,8 @@ def size(spec: OdometerSpec, reasoning: list, tables, pass_pair) -> dict:
         sides.append(side)
     direct_side, series_side = sides
     direct_pf, series_pf = mim_pf(direct_side), mim_pf(series_side)
-    zero_ohm = 1 / (2 * math.pi * ldo.zero_mhz * 1e6 * series_pf * 1e-12)
-    zero_l = _rppd_length_um(zero_ohm, ZERO_W_UM)
-    zero_ohm = kit.RPPD_SHEET_OHM * zero_l / ZERO_W_UM + 2 * kit.RPPD_END_OHM_UM / ZERO_W_UM
+    zero_l = _rppd_length_um(1 / (2 * math.pi * ldo.zero_mhz * 1e6 * series_pf * 1e-12), ZERO_W_UM)
+    zero_ohm = _rppd_ohm(zero_l, ZERO_W_UM)
     reasoning.append(
         f"ldo: Miller capacitor beta gm1 / (2 pi x {ldo.ugf_mhz:g} MHz) = {cc * 1e12:.2f} pF, "
         f"{ldo.miller_direct_share:g} of it straight from GATE to VOUT, one cap_cmim of {direct_side:g} x {direct_side:g} um "
