@@ -207,7 +207,7 @@ ff 125 C, with 0 pF and with ``cload_max_pf``, and refuses a design whose
 least predicted margin is below 50 degrees. At 150 pF it predicts 50.3
 degrees at ff 125 C, and at 155 pF it refuses the design. Against the stb
 bench at tt, 3.3 V and no load (the tests of ``tests/test_ldo_benches.py``
-at this change) it predicted 77.07 deg and 2.352 MHz where the bench gave
+in CI at 9ea7780) it predicted 77.07 deg and 2.352 MHz where the bench gave
 74.98 deg and 2.425 MHz with 0 pF, and 60.66 deg and 1.225 MHz where the
 bench gave 60.12 deg and 1.264 MHz with 100 pF. The LC-break deck gave
 59.94 deg with 100 pF.

@@ -206,7 +206,7 @@ The cell's ports, as the regulator sees them:
 
 Outside a measurement the measurement switches of the front end join the stressed sense segment of `pass_pair` to the main part, so that it carries its share of the load. The reference main part is held off with gate, source and drain on VDD, and its sense segment with gate and drain on VDD. The measurement itself is described under Sensor front end and Sensor back end.
 
-`size()` predicts the loop at no load, where the pass device carries only the minimum load and the phase margin is lowest, and at full load, each at tt 27 C and ff 125 C, with no load capacitance and with `cload_max_pf`. The loop gain comes from a nodal analysis of the gate and output nodes: beta gm1 into the gate, gm2 from the gate into VOUT, the gate capacitance Cg with the source overlap to ground, the output capacitance Co of the cell and the load, and between the two the Miller network (XCC with the pass device's drain overlap, and XCZ in series with XRZ). The mirror adds its pole-zero pair, and the FB node a pole of the divider's Thevenin resistance (45 kohm) against the feedback gate and the body capacitance of the two divider units at FB (kit ca and cp of rppd). gm1, gm2, Cg and the mirror come from the tables. The tables' Cgg leaves out the gate overlaps, so `size()` adds eps_ox lov / toxovo of the kit's model card, 0.172 fF/um a side for the PMOS (an AC run of one 5 um finger at tt gave 5.55 fF at the gate against 3.84 fF of Cgg). It prints the output pole gm2 Cc / (Cg Co + Cc (Cg + Co)) and the phase margin at each point, and refuses a design whose least predicted phase margin is below 50 degrees. It also predicts the sigma of the output offset from the kit's mismatch coefficients (threshold and current factor over the square root of the area, 3 nm of drawn length and width, and 1.5 % um of rppd sheet resistance). `tests/test_ldo_benches.py` holds the predicted unity-gain frequency within 15 % and the phase margin within 5 degrees of the stb bench at tt, 3.3 V and no load, with no load capacitance and with `cload_max_pf`, and the predicted offset sigma within 35 % of the sigma of 30 mismatch samples of the dc bench.
+`size()` predicts the loop at no load, where the pass device carries only the minimum load and the phase margin is lowest, and at full load, each at tt 27 C and ff 125 C, with no load capacitance and with `cload_max_pf`. The loop gain comes from a nodal analysis of the gate and output nodes: beta gm1 into the gate, gm2 from the gate into VOUT, the gate capacitance Cg with the source overlap to ground, the output capacitance Co of the cell and the load, and between the two the Miller network (XCC with the pass device's drain overlap, and XCZ in series with XRZ). The mirror adds its pole-zero pair, and the FB node a pole of the divider's Thevenin resistance (45 kohm) against the feedback gate and the body capacitance of the two divider units at FB (kit ca and cp of rppd). gm1, gm2, Cg and the mirror come from the tables. The tables' Cgg leaves out the gate overlaps, so `size()` adds eps_ox lov / toxovo of the kit's model card, 0.172 fF/um a side for the PMOS (an ngspice AC run of one 5 um finger at tt, 27 C and Vsg 0.547 V, made on 2026-12-24 outside CI, gave 5.55 fF at the gate against 3.84 fF of Cgg). It prints the output pole gm2 Cc / (Cg Co + Cc (Cg + Co)) and the phase margin at each point, and refuses a design whose least predicted phase margin is below 50 degrees. It also predicts the sigma of the output offset from the kit's mismatch coefficients (threshold and current factor over the square root of the area, 3 nm of drawn length and width, and 1.5 % um of rppd sheet resistance). `tests/test_ldo_benches.py` holds the predicted unity-gain frequency within 15 % and the phase margin within 5 degrees of the stb bench at tt, 3.3 V and no load, with no load capacitance and with `cload_max_pf`, and the predicted offset sigma within 35 % of the sigma of 30 mismatch samples of the dc bench.
 
 ## Regulator benches
 
