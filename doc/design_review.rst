@@ -111,9 +111,9 @@ Findings R1 to R15
        measure_vout_step_high and measure_recovery_high). DONE opens the
        chain supplies and the diode connections and holds the stressed
        segment's gate at VDD until JOIN, so that the floating drain is not
-       charged above VOUT. VOUT moves by at most 23.8 mV at 3.0 V (ff_hot,
-       5 mA) and 12.3 mV at 3.6 V, and never leaves 1.2 V +- 3 %
-       (CI at ce07364). Before the gate was held, the join alone
+       charged above VOUT. At full load VOUT leaves the 3 % band for a
+       short time after DONE (measure_vout_step up to 70.7 mV at 3.0 V,
+       CI at 7024323). Before the gate was held, the join alone
        moved VOUT by 36.1 mV at tt and 5 mA (a run of the count bench at
        c387ed8). The rows en_falling_vout_low and en_falling_vout_high hold
        VOUT inside 1.164 V to 1.236 V over the whole run at 3.6 V and 0 mA

@@ -196,8 +196,8 @@ The cell's ports, as the regulator sees them:
 
 | Port | Function |
 |---|---|
-| VDD, VSS | Supply, 3.0 V to 3.6 V, and ground |
-| VOUT | Output, 1.2 V, 0 mA to `iload_max_ma` (5 mA), with at most `cload_max_pf` (100 pF) of load capacitance of the product's own beside the 42 pF inside the cell; the rows with "cload" in their names hold the loop there |
+| VDD, VSS | Supply, 3.0 V to 3.6 V, and ground. The start-up figures hold for VDD ramped from 0 V in 10 us or more; a faster ramp drives VOUT well above 1.32 V |
+| VOUT | Output, 1.2 V, 0 mA to `iload_max_ma` (5 mA), with at most `cload_max_pf` (100 pF) of load capacitance of the product's own beside the 42 pF inside the cell; the rows with "cload" in their names hold the loop there. The load may change by 5 mA in 1 us at the fastest; a faster step takes VOUT far outside 1.2 V +- 3 % |
 | SENSE | The divider's top, joined to VOUT at the load |
 | VREF | 0.9 V reference |
 | IBIAS | 2 uA pushed into the cell |
@@ -214,7 +214,7 @@ The regulator is judged by six plain ngspice decks in `benches/`. Each one insta
 
 | Bench | Prints | Method |
 |---|---|---|
-| dc | vout, iq_ua | Operating point at {vdd} and {iload}. iq_ua is the supply current less the load current |
+| dc | vout, iq_ua | Operating point at {vdd} and {iload}. iq_ua is the supply current less the load current: the VDD current alone, without the 2 uA pushed into IBIAS |
 | dropout | dropout_v | The regulated output is taken at {vdd} with 5 mA, then VDD is swept down in 5 mV steps. dropout_v is VDD - VOUT where VOUT has fallen to 97 % of that value |
 | ac | psrr_10k_db | Unit AC on VDD, VOUT read at 10 kHz |
 | stb | pm_deg, ugf_hz, gain_db | Middlebrook's double injection by a voltage and a current probe where VOUT meets SENSE, in two AC runs. gain_db is the loop gain at 10 Hz |
@@ -313,7 +313,7 @@ The back end turns the shrunk pulse into a count and ends the measurement on chi
 | CLR | RESET, or START low and DONE not set | START high or DONE, while VDD is good |
 | JOIN | MEAS low for two loaded inverter delays | MEAS high, at once |
 
-After DONE the sinks turn off, the chain supplies are disconnected and pulled to VSS, the diode connections open and the reference segment returns to zero gate-source voltage, since all of them follow MEAS. The stressed sense drain rejoins VOUT at JOIN. The count stays on COUNT[3:0] for as long as EN is high. The measurement control below adds RESET and the settling timer.
+After DONE the sinks turn off, the chain supplies are disconnected and pulled to VSS, the diode connections open and the reference segment returns to zero gate-source voltage, since all of them follow MEAS. The stressed sense drain rejoins VOUT at JOIN. At full load VOUT falls below 1.164 V for a short time after DONE, so the 3 % holds in DC and not through this step. The count stays on COUNT[3:0] for as long as EN is high. The measurement control below adds RESET and the settling timer.
 
 ## Measurement control
 
